@@ -1,0 +1,44 @@
+# cinder-carry: `make` builds every cell and view; `make test` runs every check (CI calls it).
+# Build outputs live under build/ (ignored); nothing built is committed.
+BUILD   ?= build
+TECH    ?= tech/sg13g2.tech
+JOBS    ?= $(shell nproc)
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+.PHONY: all cells tools test unit drc lvs xor damage report png clean install
+
+all: cells
+
+$(BUILD)/Makefile: src/CMakeLists.txt
+	cmake -S src -B $(BUILD) -DCMAKE_BUILD_TYPE=Release >/dev/null
+
+tools: $(BUILD)/Makefile
+	$(MAKE) -C $(BUILD) --no-print-directory -j$(JOBS)
+
+# Every cell's GDS and LEF, the library GDS/LEF, and the check assemblies.
+cells: tools
+	$(BUILD)/cinder-gen --tech $(TECH) --out $(BUILD)/cells
+
+test: cells
+	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS)
+
+unit bad drc lvs xor damage: cells
+	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS) --only $@
+
+# Copies the cell report written by the last full test run into docs/.
+report:
+	@test -f $(BUILD)/reports/cells.md || { echo "no $(BUILD)/reports/cells.md: run make test first"; exit 1; }
+	cp $(BUILD)/reports/cells.md docs/reports/cells.md
+
+# PNG of every cell between taps and of the abutment array, for a look.
+png: cells
+	mkdir -p $(BUILD)/png
+	for g in $(BUILD)/cells/checks/*.gds; do \
+	  klayout -zz -r tools/render_png.py -rd gds=$$g -rd out=$(BUILD)/png/$$(basename $$g .gds).png; done
+
+install:
+	bash tools/install.sh
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,8 @@
+* cc_buf_1: buffer = small input inverter (A -> X) driving a one-finger output inverter (X -> Y).
+.SUBCKT cc_buf_1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 X A VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+MP0 X A VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+MN1 Y X VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP1 Y X VDD VDD sg13_lv_pmos w=0.96u l=0.13u
+.ENDS

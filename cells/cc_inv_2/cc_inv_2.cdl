@@ -1,0 +1,8 @@
+* cc_inv_2: static CMOS inverter, two fingers in parallel. Written from the circuit.
+.SUBCKT cc_inv_2 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN1 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=0.96u l=0.13u
+MP1 Y A VDD VDD sg13_lv_pmos w=0.96u l=0.13u
+.ENDS

@@ -1,0 +1,62 @@
+// Drawing helpers for row cells: rails and wells from the template, transistors as gate columns,
+// contact stacks, gate pads and pins. Metal1 and GatPoly are kept per net so that the builder can
+// refuse a cell whose nets touch or sit closer than the spacing rules (the message names the cell).
+#pragma once
+#include <map>
+#include <vector>
+#include <string>
+
+#include "cell.h"
+#include "template.h"
+#include "tech.h"
+
+namespace cc {
+
+class CellError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+class Builder {
+ public:
+  Builder(const Tech& t, const Template& tp, const std::string& name, int sites,
+          CellClass k = CellClass::Core);
+
+  const Template& tp() const { return tp_; }
+  const Tech& tech() const { return t_; }
+  int width() const { return c_.boundary.x1; }
+
+  // NMOS channel under gate centre xg, width w, bottom-aligned at n_lo; PMOS top-aligned at p_hi.
+  // Draws Activ over the gate and both contacted diffusions, and the gate's poly over that Activ.
+  void nfet(int xg, int w, const std::string& gate);
+  void pfet(int xg, int w, const std::string& gate);
+  // One poly line through both rows: the NMOS and PMOS at xg share the gate.
+  void gate_line(int xg, const std::string& net);
+  // Contact stack on an NMOS/PMOS diffusion column at x spanning device width w. A rail net
+  // (VSS/VDD) is strapped to its rail; any other net gets a Metal1 strip over the contacts.
+  void ndiff(int x, int w, const std::string& net);
+  void pdiff(int x, int w, const std::string& net);
+  // Gate poly contact with its Metal1 pad, centred at c; poly joined to the gate net.
+  void gate_pad(Point c, const std::string& net, bool wide_m1 = true);
+  void poly(const std::string& net, const Box& b);
+  void m1(const std::string& net, const Box& b);
+  void pin(const std::string& net, PinDir dir, const Box& shape);
+  void activ(const Box& b) { c_.on("Activ").add(b); }
+  void layer(const std::string& l, const Box& b) { c_.on(l).add(b); }
+  void contacts(const Box& span, bool vertical);  // a row/column of Cont centred in span
+
+  // Checks net separation and returns the finished cell.
+  Cell finish();
+
+ private:
+  int stack(int x, int y0, int y1);
+  void draw_channels();
+  struct Channel { int xg, y0, y1; };
+  std::vector<Channel> channels_;  // contacts in Activ span [y0,y1]; returns count
+  const Tech& t_;
+  Template tp_;
+  Cell c_;
+  std::map<std::string, Region> m1_, poly_;
+};
+
+}  // namespace cc

@@ -1,0 +1,143 @@
+#include "builder.h"
+
+#include <algorithm>
+
+namespace cc {
+
+Builder::Builder(const Tech& t, const Template& tp, const std::string& name, int sites, CellClass k)
+    : t_(t), tp_(tp) {
+  c_.name = name;
+  c_.klass = k;
+  int w = sites * tp.site;
+  c_.boundary = {0, 0, w, tp.height};
+  c_.on("prBoundary").add(c_.boundary);
+  c_.on("NWell").add(Box(0, tp.nw_lo, w, tp.nw_hi));
+  c_.on("pSD").add(Box(0, tp.nw_lo, w, tp.psd_hi));
+  int r = tp.rail_w / 2;
+  m1_["VSS"].add(Box(0, -r, w, r));
+  m1_["VDD"].add(Box(0, tp.height - r, w, tp.height + r));
+  Box vdd(0, tp.height - r, w, tp.height + r), vss(0, -r, w, r);
+  c_.pins.push_back({"VDD", PinDir::Inout, PinUse::Power, "Metal1", {vdd}, vdd});
+  c_.pins.push_back({"VSS", PinDir::Inout, PinUse::Ground, "Metal1", {vss}, vss});
+}
+
+void Builder::contacts(const Box& span, bool vertical) {
+  int a = t_.rule("Cnt.a"), pitch = a + t_.rule("Cnt.b");
+  int len = vertical ? span.height() : span.width();
+  int n = len < a ? 0 : (len - a) / pitch + 1;
+  int used = a + (n - 1) * pitch;
+  int start = (vertical ? span.y0 : span.x0) + (len - used) / 2 / t_.grid() * t_.grid();
+  for (int i = 0; i < n; ++i) {
+    int s = start + i * pitch;
+    c_.on("Cont").add(vertical ? Box(span.x0, s, span.x0 + a, s + a) : Box(s, span.y0, s + a, span.y0 + a));
+  }
+}
+
+int Builder::stack(int x, int y0, int y1) {
+  int a = t_.rule("Cnt.a"), enc = t_.rule("Cnt.c");
+  Box span(x - a / 2, y0 + enc, x - a / 2 + a, y1 - enc);
+  if (span.height() < a) throw CellError(c_.name + ": diffusion at x=" + std::to_string(x) + " too narrow for a contact");
+  contacts(span, true);
+  return 0;
+}
+
+void Builder::nfet(int xg, int w, const std::string& gate) {
+  channels_.push_back({xg, tp_.n_lo, tp_.n_lo + w});
+  if (tp_.n_lo + w > tp_.n_hi) throw CellError(c_.name + ": NMOS at x=" + std::to_string(xg) + " wider than the template allows");
+  int gl = t_.rule("Gat.a"), cap = t_.rule("Gat.c");
+  poly(gate, Box(xg - gl / 2, tp_.n_lo - cap, xg - gl / 2 + gl, tp_.n_lo + w + cap));
+}
+
+void Builder::pfet(int xg, int w, const std::string& gate) {
+  channels_.push_back({xg, tp_.p_hi - w, tp_.p_hi});
+  if (tp_.p_hi - w < tp_.p_lo) throw CellError(c_.name + ": PMOS at x=" + std::to_string(xg) + " wider than the template allows");
+  int gl = t_.rule("Gat.a"), cap = t_.rule("Gat.c");
+  poly(gate, Box(xg - gl / 2, tp_.p_hi - w - cap, xg - gl / 2 + gl, tp_.p_hi + cap));
+}
+
+void Builder::gate_line(int xg, const std::string& net) {
+  int gl = t_.rule("Gat.a");
+  poly(net, Box(xg - gl / 2, tp_.n_lo, xg - gl / 2 + gl, tp_.p_hi));
+}
+
+// Metal1 over a contact column: no side enclosure (M1.c = 0), end caps M1.c1.
+static Box strip(const Tech& t, int x, int y0, int y1) {
+  int a = t.rule("Cnt.a"), enc = t.rule("Cnt.c"), cap = t.rule("M1.c1");
+  return Box(x - a / 2, y0 + enc - cap, x - a / 2 + a, y1 - enc + cap);
+}
+
+void Builder::ndiff(int x, int w, const std::string& net) {
+  stack(x, tp_.n_lo, tp_.n_lo + w);
+  Box s = strip(t_, x, tp_.n_lo, tp_.n_lo + w);
+  if (net == "VSS") s.y0 = 0;
+  m1(net, s);
+}
+
+void Builder::pdiff(int x, int w, const std::string& net) {
+  stack(x, tp_.p_hi - w, tp_.p_hi);
+  Box s = strip(t_, x, tp_.p_hi - w, tp_.p_hi);
+  if (net == "VDD") s.y1 = tp_.height;
+  m1(net, s);
+}
+
+void Builder::gate_pad(Point c, const std::string& net, bool wide_m1) {
+  int a = t_.rule("Cnt.a"), enc = t_.rule("Cnt.d");
+  poly(net, box_at(c, a + 2 * enc, a + 2 * enc));
+  c_.on("Cont").add(box_at(c, a, a));
+  int cap = t_.rule("M1.c1");
+  m1(net, wide_m1 ? box_at(c, tp_.pad_w, tp_.pad_h) : box_at(c, a, a + 2 * cap));
+}
+
+void Builder::poly(const std::string& net, const Box& b) { poly_[net].add(b); }
+void Builder::m1(const std::string& net, const Box& b) { m1_[net].add(b); }
+
+void Builder::pin(const std::string& net, PinDir dir, const Box& shape) {
+  auto it = m1_.find(net);
+  if (it == m1_.end() || !(Region(shape) - it->second).empty())
+    throw CellError(c_.name + ": pin " + net + " shape is not covered by the net's Metal1");
+  c_.pins.push_back({net, dir, PinUse::Signal, "Metal1", {}, shape});
+}
+
+// Activ of each channel spans its gate and both contacted diffusions. Where a wider device shares
+// a diffusion with a narrower one, the wider one's extra Activ keeps Gat.d from the narrow gate.
+void Builder::draw_channels() {
+  int ext = tp_.gd + tp_.diff_w / 2, keep = t_.rule("Gat.a") / 2 + t_.rule("Gat.d");
+  for (const Channel& c : channels_) {
+    Region act(Box(c.xg - ext, c.y0, c.xg + ext, c.y1));
+    for (const Channel& o : channels_) {
+      if (std::abs(o.xg - c.xg) != 2 * tp_.gd) continue;
+      bool same_side = (o.y0 == c.y0) || (o.y1 == c.y1);
+      if (!same_side) continue;
+      // y span where c is wider than o (empty when it is not)
+      int ey0 = o.y0 == c.y0 ? o.y1 : c.y0, ey1 = o.y0 == c.y0 ? c.y1 : o.y0;
+      if (ey1 <= ey0) continue;
+      act = act - (o.xg < c.xg ? Region(Box(c.xg - ext, ey0, o.xg + keep, ey1))
+                               : Region(Box(o.xg - keep, ey0, c.xg + ext, ey1)));
+    }
+    c_.on("Activ").add(act);
+  }
+}
+
+Cell Builder::finish() {
+  draw_channels();
+  // Distinct nets must not touch, and must keep M1.b (Metal1) and Gat.b (GatPoly) apart.
+  auto check = [&](const std::map<std::string, Region>& nets, int space, const char* what) {
+    for (auto a = nets.begin(); a != nets.end(); ++a)
+      for (auto b = std::next(a); b != nets.end(); ++b)
+        if (!(a->second.sized(space / 2) & b->second.sized(space - space / 2)).empty())
+          throw CellError(c_.name + ": " + what + " of nets " + a->first + " and " + b->first +
+                          " closer than " + std::to_string(space) + " nm");
+  };
+  check(m1_, t_.rule("M1.b"), "Metal1");
+  check(poly_, t_.rule("Gat.b"), "GatPoly");
+  for (auto& [net, r] : m1_) c_.on("Metal1").add(r);
+  for (auto& [net, r] : poly_) c_.on("GatPoly").add(r);
+  for (Pin& p : c_.pins) {
+    if (p.use == PinUse::Signal) p.shapes = m1_[p.name].boxes();
+    c_.on("Metal1.pin").add(p.access);
+    c_.labels.push_back({"Metal1.text", p.name, p.access.center()});
+  }
+  return c_;
+}
+
+}  // namespace cc

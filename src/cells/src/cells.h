@@ -1,0 +1,20 @@
+// Cell descriptions (internal to the library): one function per cell family.
+#pragma once
+#include <string>
+
+#include "builder.h"
+#include "cell.h"
+#include "template.h"
+#include "tech.h"
+
+namespace cc {
+
+struct Size { int wn, wp; };
+
+Cell make_inv(const Tech& t, const Template& tp, const std::string& name, int fingers, int wn, int wp);
+Cell make_buf(const Tech& t, const Template& tp, const std::string& name, int fingers, Size in, Size out);
+Cell make_tie(const Tech& t, const Template& tp, const std::string& name, bool high, Size s);
+Cell make_tap(const Tech& t, const Template& tp, const std::string& name);
+Cell make_fill(const Tech& t, const Template& tp, const std::string& name, int sites);
+
+}  // namespace cc

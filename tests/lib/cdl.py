@@ -1,0 +1,44 @@
+"""Hand-written CDL files of the cells, and the tapped wrapper netlist the LVS of one cell uses."""
+import re
+from pathlib import Path
+
+from .tech import ROOT
+
+CELLS = ROOT / "cells"
+
+
+def cdl_path(cell):
+    p = CELLS / cell / f"{cell}.cdl"
+    if not p.is_file():
+        raise SystemExit(f"{cell}: hand-written CDL missing: {p}")
+    return p
+
+
+def subckt_pins(text, cell, path="CDL"):
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise SystemExit(f"{cell}: no .SUBCKT {cell} in {path}")
+    return m.group(1).split()
+
+
+def has_devices(text):
+    return re.search(r"^\s*[MX]", text, re.M | re.I) is not None
+
+
+def tapped_netlist(cell, tap="cc_tap", context="cc_inv_1", cell_cdl=None):
+    """The cell between two taps, as the generator assembles <cell>_tapped, plus the CDLs it uses.
+    A cell without devices sits beside an inverter (the context), as in the layout."""
+    path = cell_cdl or cdl_path(cell)
+    text = Path(path).read_text()
+    pins = subckt_pins(text, cell, path)
+    parts = [text] + [cdl_path(c).read_text() for c in (tap, context) if c != cell]
+    tap_pins = subckt_pins(cdl_path(tap).read_text(), tap)
+    row = [f"XT0 {' '.join(tap_pins)} {tap}"]
+    top_pins = list(pins)
+    if not has_devices(text):
+        ctx_pins = subckt_pins(cdl_path(context).read_text(), context)
+        row.append(f"XK {' '.join(ctx_pins)} {context}")
+        top_pins += [p for p in ctx_pins if p not in top_pins]
+    row += [f"XC {' '.join(pins)} {cell}", f"XT1 {' '.join(tap_pins)} {tap}"]
+    parts.append(f".SUBCKT {cell}_tapped {' '.join(top_pins)}\n" + "\n".join(row) + "\n.ENDS\n")
+    return "\n".join(parts)

@@ -1,0 +1,149 @@
+"""Layout operations the checks need, on klayout.db: reading layers as regions, the XOR comparison
+with kit cells, and the damage edits (each returns a description of what it changed)."""
+import klayout.db as db
+
+from .tech import Tech
+
+UM = 1000  # dbu per um (tech units dbu 0.001)
+
+
+def region(cell, layout, ln):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*ln))).merged()
+
+
+def layers_of(tech, names):
+    return [tech.layer(n) for n in names]
+
+
+# --- XOR against the kit -------------------------------------------------------------------------
+XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
+
+
+def signature(cell, layout, tech, normalise):
+    """Regions of Activ/GatPoly/Metal1; with normalise, moved so the device core (Activ+GatPoly)
+    starts at the origin, which finds a kit cell's devices even when placed in a taller template."""
+    regs = [region(cell, layout, ln) for ln in layers_of(tech, XOR_LAYERS)]
+    if normalise:
+        core = (regs[0] + regs[1]).bbox()
+        regs = [r.moved(-core.left, -core.bottom) for r in regs]
+        regs = regs[:2]  # rails differ with the height; the devices are what a trace would copy
+    return regs
+
+
+def xor_area(a, b):
+    """XOR area in um2."""
+    return sum((ra ^ rb).area() for ra, rb in zip(a, b)) / (UM * UM)
+
+
+def compare_with_kit(our_gds, kit_gds, tech, cells=None):
+    """For each of our cells: the smallest XOR area (um2) against any kit cell of the same width
+    (origin-aligned, Activ+GatPoly+Metal1) and against any kit cell (device cores aligned)."""
+    ours, kit = db.Layout(), db.Layout()
+    ours.read(str(our_gds))
+    kit.read(str(kit_gds))
+    kit_sig = {}
+    for kc in kit.each_cell():
+        if kc.bbox().empty():
+            continue
+        kit_sig[kc.name] = (kc.bbox().width(), signature(kc, kit, tech, False), signature(kc, kit, tech, True))
+    out = {}
+    for c in ours.each_cell():
+        if cells and c.name not in cells:
+            continue
+        aligned, cored = signature(c, ours, tech, False), signature(c, ours, tech, True)
+        w = c.bbox().width()
+        best_same = min((xor_area(aligned, s[1]), n) for n, s in kit_sig.items() if s[0] == w) \
+            if any(s[0] == w for s in kit_sig.values()) else (None, None)
+        best_core = min((xor_area(cored, s[2]), n) for n, s in kit_sig.items())
+        out[c.name] = (best_same, best_core)
+    return out
+
+
+def kit_copy_cell(kit_gds, kit_cell, name, dy_um, out_gds, tech):
+    """A damaged input for the XOR check: a kit cell's Activ/GatPoly/Metal1 under our name,
+    shifted up as if traced into our taller template."""
+    kit = db.Layout()
+    kit.read(str(kit_gds))
+    src = kit.cell(kit_cell)
+    lay = db.Layout()
+    lay.dbu = kit.dbu
+    c = lay.create_cell(name)
+    for ln in layers_of(tech, XOR_LAYERS):
+        c.shapes(lay.layer(*ln)).insert(region(src, kit, ln).moved(0, int(dy_um * UM)))
+    lay.write(str(out_gds))
+
+
+# --- damage edits --------------------------------------------------------------------------------
+def _closest_parallel_pair(reg, limit):
+    """The facing edge pair with the smallest spacing (below `limit` dbu) between distinct shapes."""
+    best = None
+    for ep in reg.space_check(limit).each():
+        e1, e2 = ep.first, ep.second
+        if e1.dx() == 0 and e2.dx() == 0 or e1.dy() == 0 and e2.dy() == 0:
+            d = ep.distance()
+            if best is None or d < best[0]:
+                best = (d, ep)
+    return best
+
+
+def cut_spacing(layout, cell, ln, rule_um, below_um=0.02):
+    """Grows one shape towards its nearest neighbour until their space is rule - below_um."""
+    li = layout.layer(*ln)
+    reg = db.Region(cell.shapes(li)).merged()
+    found = _closest_parallel_pair(reg, int((rule_um + 1.0) * UM))
+    if not found:
+        raise RuntimeError(f"{cell.name}: no facing pair on layer {ln} to damage")
+    d, ep = found
+    target = int(round((rule_um - below_um) * UM))
+    e1, e2 = ep.first, ep.second
+    if e1.dx() == 0:  # vertical edges, gap along x
+        x1, x2 = e1.p1.x, e2.p1.x
+        y0 = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y))
+        y1 = min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
+        if y1 <= y0:
+            y0, y1 = min(e1.p1.y, e1.p2.y), max(e1.p1.y, e1.p2.y)
+        grow = db.Box(x1, y0, x2 - target, y1) if x1 < x2 else db.Box(x2 + target, y0, x1, y1)
+    else:
+        y1_, y2_ = e1.p1.y, e2.p1.y
+        x0 = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x))
+        x1 = min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
+        if x1 <= x0:
+            x0, x1 = min(e1.p1.x, e1.p2.x), max(e1.p1.x, e1.p2.x)
+        grow = db.Box(x0, y1_, x1, y2_ - target) if y1_ < y2_ else db.Box(x0, y2_ + target, x1, y1_)
+    cell.shapes(li).insert(grow)
+    return f"{cell.name}: {ln} space {d / UM:.3f} um cut to {target / UM:.3f} um at {grow}"
+
+
+def remove_only_poly_contact(layout, cell, tech, last=False):
+    """Deletes the one contact of a gate pad (a Cont over GatPoly, off Activ): the first found,
+    or with last=True the one furthest right (an inner gate in a multi-stage cell)."""
+    cont, poly, act = (layout.layer(*tech.layer(n)) for n in ("Cont", "GatPoly", "Activ"))
+    polyr, actr = db.Region(cell.shapes(poly)), db.Region(cell.shapes(act))
+    shapes = sorted(cell.shapes(cont).each(), key=lambda s: s.box.left, reverse=last)
+    for s in shapes:
+        r = db.Region(s.polygon)
+        if not (r & polyr).is_empty() and (r & actr).is_empty():
+            box = s.box
+            cell.shapes(cont).erase(s)
+            return f"{cell.name}: removed poly contact {box}"
+    raise RuntimeError(f"{cell.name}: no poly contact to remove")
+
+
+def remove_upper_shapes(layout, cell, ln):
+    """Deletes the shapes of a layer in the upper half of a cell (the tap's NWell tie)."""
+    li = layout.layer(*ln)
+    mid = cell.bbox().center().y
+    gone = [s for s in cell.shapes(li).each() if s.box.bottom > mid - 300]
+    if not gone:
+        raise RuntimeError(f"{cell.name}: nothing on {ln} in the upper half")
+    for s in gone:
+        cell.shapes(li).erase(s)
+    return f"{cell.name}: removed {len(gone)} shape(s) on {ln} in the upper half"
+
+
+def short_rails(layout, cell, ln, width=160):
+    """Draws a Metal1 strap from the VSS rail to the VDD rail across the cell."""
+    b = cell.bbox()
+    x = b.center().x
+    cell.shapes(layout.layer(*ln)).insert(db.Box(x - width // 2, b.bottom, x + width // 2, b.top))
+    return f"{cell.name}: Metal1 strap VSS-VDD at x={x}"

@@ -1,0 +1,189 @@
+"""cinder-carry test run: unit tests, bad-input handling, kit DRC and LVS of every cell and of the
+abutment array, the XOR against kit cells, and the damage harness. Ends with `N passed, N failed`.
+
+    $PYTHON_EXE tests/run_tests.py [--only unit,bad,drc,lvs,xor,damage] [--jobs N]
+"""
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lib import cdl, kit  # noqa: E402
+from lib.tech import ROOT, TECH_FILE, Tech  # noqa: E402
+import damage  # noqa: E402
+import report  # noqa: E402
+
+BUILD = ROOT / "build"
+CELLS = BUILD / "cells"
+WORK = BUILD / "checks"
+GEN = BUILD / "cinder-gen"
+
+
+class Results:
+    def __init__(self):
+        self.passed, self.failed, self.rows = 0, 0, []
+
+    def add(self, group, name, ok, detail=""):
+        self.passed += ok
+        self.failed += not ok
+        self.rows.append((group, name, ok, detail))
+        print(f"{'PASS' if ok else 'FAIL'} [{group}] {name}{': ' + detail if detail else ''}", flush=True)
+
+
+def cell_names():
+    out = subprocess.run([str(GEN), "--list"], capture_output=True, text=True, check=True)
+    return out.stdout.split()
+
+
+def run_unit(res):
+    out = subprocess.run([str(BUILD / "cc-unit-tests")], capture_output=True, text=True)
+    last = (out.stdout.strip().splitlines() or [""])[-1]
+    try:
+        p, f = int(last.split()[0]), int(last.split()[2])
+    except (ValueError, IndexError):
+        res.add("unit", "cc-unit-tests", False, f"no summary line: {out.stderr[-500:]}")
+        return
+    res.add("unit", f"cc-unit-tests ({p} passed, {f} failed)", out.returncode == 0 and f == 0 and p > 0,
+            out.stderr.strip()[-800:])
+
+
+def run_bad_input(res):
+    tmp = WORK / "bad"
+    shutil.rmtree(tmp, ignore_errors=True)
+    tmp.mkdir(parents=True)
+
+    def gen(args, out):
+        return subprocess.run([str(GEN), *args, "--out", str(out)], capture_output=True, text=True)
+
+    out = tmp / "unknown"
+    r = gen(["--tech", str(TECH_FILE), "--cell", "cc_nand9"], out)
+    res.add("bad", "unknown cell name", r.returncode != 0 and "cc_nand9" in r.stderr
+            and not out.exists() and not Path(str(out) + ".partial").exists(), r.stderr.strip())
+
+    # A technology file lacking one rule the generator uses; an earlier good output must go too.
+    bad_tech = tmp / "no_m1b.tech"
+    bad_tech.write_text("".join(l for l in TECH_FILE.read_text().splitlines(True) if not l.startswith("rule     M1.b ")))
+    out = tmp / "norule"
+    gen(["--tech", str(TECH_FILE), "--cell", "cc_inv_1"], out)
+    r = gen(["--tech", str(bad_tech), "--cell", "cc_inv_1"], out)
+    res.add("bad", "rule missing from technology file", r.returncode != 0 and "M1.b" in r.stderr
+            and str(bad_tech) in r.stderr and not (out / "cc_cells.gds").exists(), r.stderr.strip())
+
+    r = gen(["--tech", str(tmp / "absent.tech")], tmp / "notech")
+    res.add("bad", "technology file missing", r.returncode != 0 and "absent.tech" in r.stderr, r.stderr.strip())
+
+    env = dict(os.environ, PDK_ROOT=str(tmp / "no_pdk"))
+    r = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, 'tests'); from lib import kit; kit.require_kit()"],
+                       cwd=ROOT, env=env, capture_output=True, text=True)
+    res.add("bad", "kit path missing", r.returncode != 0 and "no_pdk" in r.stderr, r.stderr.strip())
+
+    env = dict(os.environ, PYTHON_EXE=str(tmp / "no_python"))
+    r = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, 'tests'); from lib import kit; kit.python_exe()"],
+                       cwd=ROOT, env=env, capture_output=True, text=True)
+    res.add("bad", "kit tool missing", r.returncode != 0 and "no_python" in r.stderr, r.stderr.strip())
+
+
+def run_docs(res):
+    """docs/template.md must carry the template table exactly as the generator derives it."""
+    gen = subprocess.run([str(GEN), "--tech", str(TECH_FILE), "--template"], capture_output=True, text=True)
+    doc = (ROOT / "docs" / "template.md").read_text()
+    begin, end = "<!-- template:begin -->\n", "\n<!-- template:end -->"
+    table = doc[doc.find(begin) + len(begin):doc.find(end)] if begin in doc and end in doc else None
+    res.add("bad", "docs/template.md table equals the generator's template", gen.returncode == 0
+            and table is not None and table.strip() == gen.stdout.strip(),
+            "" if table is not None else "markers missing in docs/template.md")
+
+
+def drc_one(gds, top, tag=""):
+    counts = kit.drc(gds, top, WORK / "drc" / f"{top}{tag}")
+    return sum(counts.values()), counts
+
+
+def lvs_one(cell, gds, top, cell_cdl=None, tag=""):
+    net = WORK / "lvs" / f"{top}{tag}.cdl"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(cdl.tapped_netlist(cell, cell_cdl=cell_cdl))
+    return kit.lvs(gds, net, top, WORK / "lvs" / f"{top}{tag}")
+
+
+def run_drc(res, names, pool, summary):
+    jobs = {n: pool.submit(drc_one, CELLS / "checks" / f"{n}_tapped.gds", f"{n}_tapped") for n in names}
+    jobs["cc_abutment_array"] = pool.submit(drc_one, CELLS / "checks" / "cc_abutment_array.gds", "cc_abutment_array")
+    for n, j in jobs.items():
+        total, counts = j.result()
+        summary.setdefault(n, {})["drc"] = total
+        res.add("drc", f"{n} ({'alone between taps' if n != 'cc_abutment_array' else 'every cell beside every cell'})",
+                total == 0, f"{total} errors {counts}" if total else "0 errors")
+
+
+def run_lvs(res, names, pool, summary):
+    jobs = {n: pool.submit(lvs_one, n, CELLS / "checks" / f"{n}_tapped.gds", f"{n}_tapped") for n in names}
+    for n, j in jobs.items():
+        ok, text = j.result()
+        summary.setdefault(n, {})["lvs"] = "match" if ok else "MISMATCH"
+        res.add("lvs", n, ok, text)
+
+
+def run_xor(res, names, summary, tech):
+    from lib import layout
+    kit_gds = kit.STDCELL / "gds" / "sg13g2_stdcell.gds"
+    found = layout.compare_with_kit(CELLS / "cc_cells.gds", kit_gds, tech, set(names))
+    for n in names:
+        (same, same_kit), (core, core_kit) = found[n]
+        equal = same == 0 or core == 0
+        summary.setdefault(n, {})["xor"] = (same, same_kit, core, core_kit)
+        detail = (f"same-width XOR {same:.3f} um2 vs {same_kit}; " if same is not None else "no kit cell of its width; ") \
+            + f"device-core XOR {core:.3f} um2 vs {core_kit}"
+        res.add("xor", f"{n} differs from every kit cell", not equal, detail)
+    # The check must see a traced cell: a kit inverter's shapes under our name.
+    fake = WORK / "xor" / "cc_traced.gds"
+    fake.parent.mkdir(parents=True, exist_ok=True)
+    layout.kit_copy_cell(kit_gds, "sg13g2_inv_1", "cc_traced", 1.89, fake, tech)
+    (same, _), (core, core_kit) = layout.compare_with_kit(fake, kit_gds, tech)["cc_traced"]
+    res.add("damage", "xor: a kit cell traced into our template is caught", core == 0,
+            f"device-core XOR {core:.3f} um2 vs {core_kit}")
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--only", default="unit,bad,drc,lvs,xor,damage")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    args = ap.parse_args()
+    only = set(args.only.split(","))
+    if not GEN.exists() or not (CELLS / "cc_cells.gds").exists():
+        raise SystemExit(f"build missing ({GEN}, {CELLS}): run `make` first")
+    kit.require_kit()
+    tech = Tech()
+    names = cell_names()
+    res, summary = Results(), {}
+    t0 = time.time()
+    WORK.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        if "unit" in only:
+            run_unit(res)
+        if "bad" in only:
+            run_bad_input(res)
+            run_docs(res)
+        if "drc" in only:
+            run_drc(res, names, pool, summary)
+        if "lvs" in only:
+            run_lvs(res, names, pool, summary)
+        if "xor" in only:
+            run_xor(res, names, summary, tech)
+        if "damage" in only:
+            damage.run_all(res, pool, tech, CELLS, WORK / "damage", drc_one, lvs_one)
+    if {"drc", "lvs", "xor"} <= only:
+        path = report.write_cells(summary, names, CELLS / "cc_cells.gds", BUILD / "reports" / "cells.md",
+                                  time.time() - t0)
+        print(f"report: {path}")
+    print(f"{res.passed} passed, {res.failed} failed")
+    return 1 if res.failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

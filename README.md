@@ -1,0 +1,53 @@
+# cinder-carry
+
+A standard-cell library of low-power full adders for IHP SG13G2 (130 nm, 1.2 V `sg13_lv_nmos` /
+`sg13_lv_pmos`), drawn by our own C++17 generator on Boost.Polygon and checked with the kit's own DRC and
+LVS decks. This release holds the foundation: the geometry core, the row template
+([docs/template.md](docs/template.md)), and the first cells: inverters and buffers (drives 1, 2, 4),
+tie-high, tie-low, a well tap, and fill (1, 2, 4, 8 sites). The adders follow (see the issues).
+
+## Two commands
+On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and `../shared` beside the repo:
+
+    make          # builds the generator and every cell's GDS and LEF into build/
+    make test     # every check; ends with `N passed, N failed`
+
+`make install` (also run by `.ci/run`) installs what is missing: cmake, g++, Boost headers through
+apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, default
+`/opt/eda/bin/python3`) through pip.
+
+## What `make test` checks
+- C++ unit tests of the geometry core, technology file, GDS/LEF writers and reader, and the cells
+  (`build/cc-unit-tests`).
+- Bad input: unknown cell, a rule missing from the technology file, a missing technology file, kit or
+  kit Python: each a clear error naming it, a non-zero exit and no output left behind.
+- Kit DRC (`run_drc.py --no_density`, main and maximal rule sets) on every cell between two taps and on
+  the abutment array (every cell beside every cell, alternate rows mirrored, some rows flipped); the
+  error count is read from the lyrdb.
+- Kit KLayout LVS of every cell (between taps) against its hand-written CDL in `cells/<cell>/`; the
+  verdict is read from the log (the runner exits 0 on a mismatch). Cells without devices (tap, fill) are
+  checked beside an inverter whose wells they must tie or leave alone.
+- KLayout XOR of Activ, GatPoly and Metal1 against every kit cell: same-width cells aligned at the
+  origin, and every kit cell with device cores aligned (which finds a kit cell traced into our height).
+- Damage harness (`tests/damage.py`): damaged copies that must be caught: Metal1 and GatPoly spacing cut
+  below M1.b/Gat.b (DRC), the only contact of a gate removed (LVS, two cells), the tap's NWell tie removed
+  (LVS), a fill shorting the rails (LVS), a kit cell traced into our template (XOR).
+- docs/template.md's table equals what the generator derives.
+`make drc`, `make lvs`, `make xor`, `make damage`, `make unit` run one group. `make report` copies the
+cell report of the last run to [docs/reports/cells.md](docs/reports/cells.md). `make png` renders each
+cell.
+
+## Layout of the repository
+- `tech/sg13g2.tech`: every layer number, rule value (kit deck names) and template parameter; read by the
+  generator and the checks alike.
+- `src/`: the C++ core, one folder per part with `include/`, `src/`, `test/`: `geom` (points, boxes,
+  transforms, regions as sets), `tech` (the technology file), `io` (GDSII writer and reader, LEF writer),
+  `cells` (template, drawing helpers, cell descriptions, abutment array), `gen` (`cinder-gen`).
+- `cells/<cell>/`: each cell's hand-written CDL (from the circuit, never from the layout) and Verilog model.
+- `tests/`: the test run, kit runners, damage harness, report writer. `tools/`: install script, PNG render.
+- `docs/`: the template and the reports. Build outputs go to `build/` and are never committed.
+
+## Tools and versions
+KLayout 0.30 with the kit's `run_drc.py` / `run_lvs.py` (IHP SG13G2 0.3.0), gcc 12, CMake, Boost.Polygon
+(header-only). Every package named in the mission is served here; nothing was substituted.
+References for the adder circuits are in `../shared/references/` (see INDEX.md there).
