@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from lib import kit
+from lib.tech import Tech
 
 
 def nearest_kit(cell):
@@ -16,6 +17,7 @@ def nearest_kit(cell):
 
 
 def write_cells(summary, names, cells_gds, out, seconds):
+    site = Tech().params["site_width"]
     ours = kit.lef_sizes(Path(cells_gds).with_suffix(".lef"))
     theirs = kit.lef_sizes()
     lines = ["# Cell report", "",
@@ -30,7 +32,7 @@ def write_cells(summary, names, cells_gds, out, seconds):
         k = nearest_kit(n)
         ka = theirs[k][0] * theirs[k][1] if k in theirs else None
         xor = s.get("xor")
-        lines.append(f"| {n} | {round(w / 0.48)} | {w:.2f} | {w * h:.4f} | {s.get('drc', '-')} | {s.get('lvs', '-')} | "
+        lines.append(f"| {n} | {round(w / site)} | {w:.2f} | {w * h:.4f} | {s.get('drc', '-')} | {s.get('lvs', '-')} | "
                      f"{'-' if not xor else f'{xor[2]:.3f} ({xor[3]})'} | {k or 'none (kit cells hold their own ties)'} | "
                      f"{'-' if ka is None else f'{ka:.4f}'} | {'-' if ka is None else f'{w * h / ka:.2f}'} |")
     arr = summary.get("cc_abutment_array", {})
