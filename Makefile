@@ -6,7 +6,7 @@ JOBS    ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all cells tools test unit drc lvs xor damage report png clean install
+.PHONY: all cells tools test unit bad drc lvs xor sim sim-ff damage report png clean install
 
 all: cells
 
@@ -23,13 +23,17 @@ cells: tools
 test: cells
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS)
 
-unit bad drc lvs xor damage: cells
+unit bad drc lvs xor sim damage: cells
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS) --only $@
 
-# Copies the cell report written by the last full test run into docs/.
+# The fast corner too (outside CI): extraction and every transition at tt, ss and ff.
+sim-ff: cells
+	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS) --only sim --corners tt,ss,ff
+
+# Copies the reports written by the last test runs into docs/reports/.
 report:
 	@test -f $(BUILD)/reports/cells.md || { echo "no $(BUILD)/reports/cells.md: run make test first"; exit 1; }
-	cp $(BUILD)/reports/cells.md docs/reports/cells.md
+	cp $(BUILD)/reports/*.md docs/reports/
 
 # PNG of every cell between taps and of the abutment array, for a look.
 png: cells

@@ -9,14 +9,17 @@ from typing import Callable
 import klayout.db as db
 
 from lib import layout
+from lib.tech import ROOT
 
 
 @dataclass
 class Damage:
     name: str          # what is damaged
     cell: str          # the cell whose copy is damaged
-    edit: Callable     # (layout, cell, tech) -> description
-    check: str         # "drc:<rule>" (that rule must fire) or "lvs" (must mismatch)
+    edit: Callable     # layout edit (layout, cell, tech) -> description; or model edit (text) -> text
+    check: str         # "drc:<rule>" (that rule must fire), "lvs" (must mismatch),
+                       # "sim" (extracted netlist must disagree with the Verilog model)
+    target: str = "layout"  # "layout" (the cell's GDS) or "model" (its Verilog model)
 
 
 KINDS = [
@@ -32,23 +35,45 @@ KINDS = [
            lambda lay, c, t: layout.remove_upper_shapes(lay, c, t.layer("Activ")), "lvs"),
     Damage("fill shorting VDD to VSS", "cc_fill_2",
            lambda lay, c, t: layout.short_rails(lay, c, t.layer("Metal1")), "lvs"),
+    # The buffer's inner node X cut between its drain strip and the output gates' pad (on the lane).
+    Damage("inner node X of the buffer cut (LVS)", "cc_buf_1",
+           lambda lay, c, t: layout.cut_metal(lay, c, t.layer("Metal1"), 1.41, 3.78), "lvs"),
+    Damage("inner node X of the buffer cut (simulation)", "cc_buf_1",
+           lambda lay, c, t: layout.cut_metal(lay, c, t.layer("Metal1"), 1.41, 3.78), "sim"),
+    Damage("Verilog model with its function altered", "cc_buf_2",
+           lambda text: text.replace("assign Y = A;", "assign Y = ~A;"), "sim", target="model"),
 ]
 
 
 def make_copy(cells_dir, kind, out_dir, tech):
-    """Writes <out_dir>/<cell>_tapped.gds with the damage applied inside the cell itself."""
+    """Writes <out_dir>/<cell>_tapped.gds with the damage applied inside the cell itself, or for a
+    model damage <out_dir>/<cell>.v. Returns (path, description)."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    if kind.target == "model":
+        src = ROOT / "cells" / kind.cell / f"{kind.cell}.v"
+        text = src.read_text()
+        new = kind.edit(text)
+        if new == text:
+            raise RuntimeError(f"{kind.cell}: model edit changed nothing in {src}")
+        dst = out_dir / src.name
+        dst.write_text(new)
+        return dst, f"{src.name} edited"
     src = Path(cells_dir) / "checks" / f"{kind.cell}_tapped.gds"
     lay = db.Layout()
     lay.read(str(src))
     what = kind.edit(lay, lay.cell(kind.cell), tech)
-    out_dir.mkdir(parents=True, exist_ok=True)
     dst = out_dir / src.name
     lay.write(str(dst))
     return dst, what
 
 
-def caught(kind, i, gds, top, drc_one, lvs_one):
+def caught(kind, i, path, top, drc_one, lvs_one, sim_one):
     tag = f"_damaged{i}"
+    gds = path
+    if kind.check == "sim":
+        ok, text = sim_one(kind.cell, path if kind.target == "layout" else None,
+                           path if kind.target == "model" else None, tag)
+        return not ok, f"simulation {text}"
     if kind.check.startswith("drc:"):
         rule = kind.check[4:]
         total, counts = drc_one(gds, top, tag=tag)
@@ -57,12 +82,12 @@ def caught(kind, i, gds, top, drc_one, lvs_one):
     return not ok, f"LVS {text}"
 
 
-def run_all(res, pool, tech, cells_dir, work, drc_one, lvs_one):
+def run_all(res, pool, tech, cells_dir, work, drc_one, lvs_one, sim_one):
     shutil.rmtree(work, ignore_errors=True)
     jobs = []
     for i, kind in enumerate(KINDS):
         gds, what = make_copy(cells_dir, kind, Path(work) / f"{i}", tech)
-        jobs.append((kind, what, pool.submit(caught, kind, i, gds, f"{kind.cell}_tapped", drc_one, lvs_one)))
+        jobs.append((kind, what, pool.submit(caught, kind, i, gds, f"{kind.cell}_tapped", drc_one, lvs_one, sim_one)))
     for kind, what, job in jobs:
         ok, detail = job.result()
         res.add("damage", f"{kind.name} ({kind.cell}) is caught", ok, f"{what}; {detail}")

@@ -43,3 +43,36 @@ def write_cells(summary, names, cells_gds, out, seconds):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
     return out
+
+
+def write_sim(summary, names, tech, corners, out):
+    """Per cell and corner: pass/fail on the extracted netlist, worst output levels, swing."""
+    lines = ["# Simulation report (extracted netlists)", "",
+             "Written by `tests/run_tests.py` (make test) from this run: Magic extraction of each cell between "
+             "taps, kit buffers driving the inputs and loading the outputs, every input-to-input transition, "
+             "outputs sampled after each state and compared with the cell's Verilog model (Icarus). "
+             "Worst levels are at the cell output; 'after load' is the load buffer's output.", "",
+             "| cell | corner | VDD | result | transitions | worst high / low at output (V) | after load (V) | swing |",
+             "|---|---|---|---|---|---|---|---|"]
+    for n in names:
+        for c in corners:
+            x = summary.get(n, {}).get("sim", {}).get(c)
+            if not x:
+                continue
+            vdd = tech.corners[c]["vdd"]
+            if x["kind"] == "logic":
+                lv = ", ".join(f"{o} {v['high_min']:.3f} / {v['low_max']:.3f}" for o, v in x["levels"].items())
+                ll = ", ".join(f"{o} {v['high_min_load']:.3f} / {v['low_max_load']:.3f}" for o, v in x["levels"].items())
+                sw = "full (within 10% of rails)" if x["full_swing"] else "measured: " + ", ".join(
+                    f"{o} {v['high_min'] - v['low_max']:.3f} V" for o, v in x["levels"].items())
+                lines.append(f"| {n} | {c} | {vdd} | {'pass' if x['ok'] else 'FAIL'} | {x['transitions']} | {lv} | {ll} | {sw} |")
+            elif x["kind"] == "tie":
+                lines.append(f"| {n} | {c} | {vdd} | {'pass' if x['ok'] else 'FAIL'} | DC | level {x['level']:.3f} "
+                             f"with {x['load_ua']:g} uA drawn against it | - | - |")
+            else:
+                lines.append(f"| {n} | {c} | {vdd} | {'pass' if x['ok'] else 'FAIL'} | DC | supply current "
+                             f"{x['supply_ua'] * 1000:.3g} nA beside an inverter (limit {x['limit_ua']:g} uA) | - | - |")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return out

@@ -17,6 +17,8 @@ from lib import cdl, kit  # noqa: E402
 from lib.tech import ROOT, TECH_FILE, Tech  # noqa: E402
 import damage  # noqa: E402
 import report  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from char import simulate  # noqa: E402
 
 BUILD = ROOT / "build"
 CELLS = BUILD / "cells"
@@ -129,6 +131,43 @@ def run_lvs(res, names, pool, summary):
         res.add("lvs", n, ok, text)
 
 
+SIM_CORNERS = ("tt", "ss")  # in CI; `make sim-ff` adds the fast corner
+
+
+def sim_one(cell, tapped=None, model=None, tag="", corner="tt"):
+    """Extraction and test bed of one cell (optionally a damaged layout or model) at one corner."""
+    work = WORK / "sim" / f"{cell}{tag}"
+    try:
+        kind, b = simulate.prepare(cell, CELLS, work, model=model, tapped=tapped)
+    except RuntimeError as e:
+        if "lacks pins" in str(e):
+            return False, str(e)
+        raise
+    tech = Tech()
+    r = simulate.run([(kind, b)], dict(tech.corners[corner], name=corner), work)[cell]
+    return r["ok"], f"{len(r.get('mismatches', []))} mismatches" if kind == "logic" else str(r)
+
+
+def run_sim(res, names, summary, tech, corners):
+    work = WORK / "sim" / "all"
+    preps = [simulate.prepare(n, CELLS, work) for n in names]
+    for c in corners:
+        r = simulate.run(preps, dict(tech.corners[c], name=c), work)
+        for n in names:
+            x = r[n]
+            summary.setdefault(n, {}).setdefault("sim", {})[c] = x
+            if x["kind"] == "logic":
+                ok = x["ok"] and x["full_swing"]
+                lv = "; ".join(f"{o}: high >= {v['high_min']:.3f} V, low <= {v['low_max']:.3f} V"
+                               for o, v in x["levels"].items())
+                detail = f"{x['transitions']} transitions, {len(x['mismatches'])} mismatches, {lv}"
+            elif x["kind"] == "tie":
+                ok, detail = x["ok"], f"level {x['level']:.3f} V with {x['load_ua']} uA load"
+            else:
+                ok, detail = x["ok"], f"supply {x['supply_ua']:.4f} uA (limit {x['limit_ua']} uA)"
+            res.add("sim", f"{n} at {c}", ok, detail)
+
+
 def run_xor(res, names, summary, tech):
     from lib import layout
     kit_gds = kit.STDCELL / "gds" / "sg13g2_stdcell.gds"
@@ -151,7 +190,8 @@ def run_xor(res, names, summary, tech):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--only", default="unit,bad,drc,lvs,xor,damage")
+    ap.add_argument("--only", default="unit,bad,drc,lvs,xor,sim,damage")
+    ap.add_argument("--corners", default=",".join(SIM_CORNERS))
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     args = ap.parse_args()
     only = set(args.only.split(","))
@@ -175,11 +215,16 @@ def main():
             run_lvs(res, names, pool, summary)
         if "xor" in only:
             run_xor(res, names, summary, tech)
+        if "sim" in only:
+            run_sim(res, names, summary, tech, args.corners.split(","))
         if "damage" in only:
-            damage.run_all(res, pool, tech, CELLS, WORK / "damage", drc_one, lvs_one)
+            damage.run_all(res, pool, tech, CELLS, WORK / "damage", drc_one, lvs_one, sim_one)
     if {"drc", "lvs", "xor"} <= only:
         path = report.write_cells(summary, names, CELLS / "cc_cells.gds", BUILD / "reports" / "cells.md",
                                   time.time() - t0)
+        print(f"report: {path}")
+    if "sim" in only:
+        path = report.write_sim(summary, names, tech, args.corners.split(","), BUILD / "reports" / "sim.md")
         print(f"report: {path}")
     print(f"{res.passed} passed, {res.failed} failed")
     return 1 if res.failed else 0

@@ -147,3 +147,16 @@ def short_rails(layout, cell, ln, width=160):
     x = b.center().x
     cell.shapes(layout.layer(*ln)).insert(db.Box(x - width // 2, b.bottom, x + width // 2, b.top))
     return f"{cell.name}: Metal1 strap VSS-VDD at x={x}"
+
+
+def cut_metal(layout, cell, ln, x_um, y_um, w_um=0.2, h_um=0.4):
+    """Cuts a gap (w x h um, centred on x, y) into a layer of a cell; fails if nothing was there."""
+    li = layout.layer(*ln)
+    cut = db.Region(db.Box(int((x_um - w_um / 2) * UM), int((y_um - h_um / 2) * UM),
+                           int((x_um + w_um / 2) * UM), int((y_um + h_um / 2) * UM)))
+    reg = db.Region(cell.shapes(li)).merged()
+    if (reg & cut).is_empty():
+        raise RuntimeError(f"{cell.name}: nothing on {ln} at ({x_um}, {y_um}) to cut")
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(reg - cut)
+    return f"{cell.name}: {ln} cut at ({x_um}, {y_um})"

@@ -8,7 +8,7 @@ TECH_FILE = ROOT / "tech" / "sg13g2.tech"
 class Tech:
     def __init__(self, path=TECH_FILE):
         self.path = Path(path)
-        self.layers, self.rules, self.params = {}, {}, {}
+        self.layers, self.rules, self.params, self.corners = {}, {}, {}, {}
         if not self.path.is_file():
             raise SystemExit(f"technology file not found: {self.path}")
         for n, line in enumerate(self.path.read_text().splitlines(), 1):
@@ -22,6 +22,8 @@ class Tech:
                 self.rules[words[1]] = float(words[2])
             elif kind == "param":
                 self.params[words[1]] = float(words[2])
+            elif kind == "corner":
+                self.corners[words[1]] = {"lib": words[2], "vdd": float(words[3]), "temp": float(words[4])}
 
     def rule(self, name):
         if name not in self.rules:

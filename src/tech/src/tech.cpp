@@ -39,6 +39,8 @@ Tech Tech::load(const std::string& path) {
       double v;
       if (!(ls >> name >> v)) throw bad(kind + " needs: name value");
       (kind == "rule" ? t.rules_ : t.params_)[name] = v;
+    } else if (kind == "corner") {
+      continue;  // simulation corners: read by the benches (char/), not by the generator
     } else {
       throw bad("unknown entry '" + kind + "'");
     }

@@ -1,0 +1,154 @@
+"""The SPICE test bed: each cell's inputs driven through kit buffers and each output loaded with a
+kit buffer (the reference test bed of 000_92d08f844684cc1e.txt). One ngspice session per corner holds
+every cell's bench; each applies every input-to-input transition, samples the outputs at the end of
+each state, and compares with the Verilog model. Cells without logic get DC tests."""
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+KIT_SPICE = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Bench settings: the one place these numbers live.
+PERIOD_NS = 2.0        # time each input state is held
+EDGE_PS = 100          # source edges (the kit buffers then shape them)
+SAMPLE_NS = 0.1        # samples taken this long before the next state
+DRIVER = "sg13g2_buf_1"  # kit cell driving every input (pins X A VDD VSS)
+LOAD = "sg13g2_buf_1"    # kit cell loading every output
+SWING = 0.10           # restoring outputs reach within 10% of the rails
+TIE_LOAD_UA = 10.0     # current drawn against a tie cell's output
+RAIL_LEAK_UA = 1.0     # most a tap/fill assembly may draw from VDD at DC
+
+
+@dataclass
+class Bench:
+    cell: str
+    netlist: Path
+    ports: list          # subckt port order
+    inputs: list
+    outputs: list
+    states: list = field(default_factory=list)
+    expected: list = field(default_factory=list)  # per state {output: 0/1}
+
+
+def _env():
+    return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+
+
+def _run(deck, work, timeout=1800):
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice not on PATH")
+    if not SPICEINIT.is_file():
+        raise RuntimeError(f"kit .spiceinit missing: {SPICEINIT}")
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, work / ".spiceinit")
+    (work / "bench.sp").write_text(deck)
+    r = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=work, env=_env(), capture_output=True,
+                       text=True, timeout=timeout)
+    (work / "ngspice.log").write_text(r.stdout + r.stderr)
+    vals = {}
+    for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", r.stdout, re.M):
+        vals[m.group(1).lower()] = float(m.group(2))
+    if r.returncode != 0 and not vals:
+        raise RuntimeError(f"ngspice failed in {work}: {(r.stdout + r.stderr)[-600:]}")
+    return vals
+
+
+def _header(corner, includes):
+    inc = "\n".join(f".include {Path(p).resolve()}" for p in includes)
+    return (f"* cinder-carry bench, corner {corner['name']}\n.lib cornerMOSlv.lib {corner['lib']}\n"
+            f".include {KIT_SPICE}\n{inc}\n.temp {corner['temp']}\n.option noinit\n"
+            f"Vdd vdd 0 {corner['vdd']}\nVss vss 0 0\n")
+
+
+def _node(k, pin):
+    return {"VDD": "vdd", "VSS": "vss"}.get(pin, f"c{k}_{pin.lower()}")
+
+
+def logic(benches, corner, work):
+    """Runs every bench in one session. Returns {cell: result dict}."""
+    vdd = corner["vdd"]
+    period, edge = PERIOD_NS * 1e-9, EDGE_PS * 1e-12
+    lines, meas = [], []
+    tstop = max(len(b.states) for b in benches) * period
+    for k, b in enumerate(benches):
+        for i, p in enumerate(b.inputs):
+            pwl = []
+            for j, s in enumerate(b.states):
+                v = vdd * ((s >> i) & 1)
+                t = j * period
+                pwl += [f"{t + (edge if j else 0):.4g}", f"{v:.4g}"]
+                if j + 1 < len(b.states):
+                    pwl += [f"{(j + 1) * period:.4g}", f"{v:.4g}"]
+            lines.append(f"V{k}_{p} {_node(k, p)}_src 0 PWL({' '.join(pwl)})")
+            lines.append(f"Xd{k}_{p} {_node(k, p)} {_node(k, p)}_src vdd vss {DRIVER}")
+        lines.append(f"X{k} {' '.join(_node(k, p) for p in b.ports)} {b.cell}")
+        for o in b.outputs:
+            lines.append(f"Xl{k}_{o} {_node(k, o)}_l {_node(k, o)} vdd vss {LOAD}")
+            for j in range(len(b.states)):
+                t = (j + 1) * period - SAMPLE_NS * 1e-9
+                meas.append(f"meas tran s{k}_{o.lower()}_{j} FIND v({_node(k, o)}) AT={t:.5g}")
+                meas.append(f"meas tran l{k}_{o.lower()}_{j} FIND v({_node(k, o)}_l) AT={t:.5g}")
+    deck = (_header(corner, sorted({str(b.netlist) for b in benches})) + "\n".join(lines) +
+            f"\n.control\nset noaskquit\ntran 5p {tstop:.5g}\n" + "\n".join(meas) + "\n.endc\n.end\n")
+    vals = _run(deck, work)
+    results = {}
+    for k, b in enumerate(benches):
+        res = {"mismatches": [], "levels": {}, "missing": 0}
+        for o in b.outputs:
+            hi, lo, hil, lol = [], [], [], []
+            for j, exp in enumerate(b.expected):
+                s = vals.get(f"s{k}_{o.lower()}_{j}")
+                l = vals.get(f"l{k}_{o.lower()}_{j}")
+                if s is None or l is None:
+                    res["missing"] += 1
+                    continue
+                want = exp[o]
+                got = 1 if l > vdd / 2 else 0
+                if want not in (0, 1) or got != want or (s > vdd / 2) != bool(want):
+                    res["mismatches"].append((j, b.states[j], o, want, round(s, 3), round(l, 3)))
+                (hi if want == 1 else lo).append(s)
+                (hil if want == 1 else lol).append(l)
+            res["levels"][o] = {"high_min": min(hi) if hi else None, "low_max": max(lo) if lo else None,
+                                "high_min_load": min(hil) if hil else None, "low_max_load": max(lol) if lol else None}
+        res["full_swing"] = all(v["high_min"] is not None and v["low_max"] is not None and
+                                v["high_min"] >= (1 - SWING) * vdd and v["low_max"] <= SWING * vdd
+                                for v in res["levels"].values())
+        res["transitions"] = len(b.states) - 1
+        res["ok"] = not res["mismatches"] and not res["missing"]
+        results[b.cell] = res
+    return results
+
+
+def tie_dc(cell, netlist, ports, out_pin, high, corner, work):
+    """Tie output level while TIE_LOAD_UA is drawn towards the opposite rail, plus a kit buffer input."""
+    vdd = corner["vdd"]
+    nodes = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, "out") for p in ports)
+    i = TIE_LOAD_UA * 1e-6
+    src = f"Iload out 0 {i}" if high else f"Iload vdd out {i}"  # current leaving / entering the output
+    deck = (_header(corner, [netlist]) + f"X0 {nodes} {cell}\nXl outl out vdd vss {LOAD}\n{src}\n"
+            ".control\nop\nprint v(out)\n.endc\n.end\n")
+    vals = _run(deck, work)
+    v = vals.get("v(out)")
+    if v is None:
+        m = re.search(r"v\(out\)\s*=\s*([-+0-9.eE]+)", (Path(work) / "ngspice.log").read_text())
+        v = float(m.group(1)) if m else None
+    ok = v is not None and (v >= (1 - SWING) * vdd if high else v <= SWING * vdd)
+    return {"ok": ok, "level": v, "load_ua": TIE_LOAD_UA}
+
+
+def rails_dc(cell, netlist, ports, corner, work):
+    """A device-less cell beside an inverter (input low): the supply current must be leakage only."""
+    nodes = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, f"n_{p.lower()}") for p in ports)
+    deck = (_header(corner, [netlist]) + f"X0 {nodes} {cell}\nVa n_a 0 0\n"
+            ".control\nop\nprint i(Vdd)\n.endc\n.end\n")
+    _run(deck, work)
+    m = re.search(r"i\(vdd\)\s*=\s*([-+0-9.eE]+)", (Path(work) / "ngspice.log").read_text())
+    i = abs(float(m.group(1))) if m else None
+    return {"ok": i is not None and i < RAIL_LEAK_UA * 1e-6, "supply_ua": None if i is None else i * 1e6,
+            "limit_ua": RAIL_LEAK_UA}

@@ -1,0 +1,75 @@
+"""Parasitic extraction with Magic (kit magicrc): each cell as the generator assembles it between taps
+(so its NWell and substrate are tied as in a row), flattened, extracted with device geometry
+(w, l, as, ad, ps, pd) and every coupling capacitance, then given the cell's pins in CDL order.
+Output: build/pex/<cell>.spice, never committed."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+
+
+def pins_of(cdl_text, cell, where):
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", cdl_text, re.M | re.I)
+    if not m:
+        raise RuntimeError(f"{cell}: no .SUBCKT line in {where}")
+    info = dict(x.split(":") for x in re.findall(r"(\S+:[IOB])", " ".join(
+        re.findall(r"^\*\.PININFO\s+(.*)$", cdl_text, re.M))))
+    return m.group(1).split(), info
+
+
+def extract(cell, tapped_gds, cdl_path, out_dir, context_pins=()):
+    """Extracts <cell>_tapped from tapped_gds. Returns the path of the netlist with subckt <cell>
+    whose ports are the CDL pins (plus context pins for a device-less cell)."""
+    if shutil.which("magic") is None:
+        raise RuntimeError("magic not on PATH (needed for extraction)")
+    if not MAGICRC.is_file():
+        raise RuntimeError(f"kit magicrc missing: {MAGICRC}")
+    work = Path(out_dir) / f"{cell}.magic"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    flat = f"{cell}_flat"
+    (work / "ext.tcl").write_text(
+        f"gds read {Path(tapped_gds).resolve()}\nload {cell}_tapped\nflatten {flat}\nload {flat}\n"
+        "select top cell\nextract path .\nextract all\next2spice lvs\next2spice cthresh 0\n"
+        f"ext2spice -o {flat}.spice\nquit -noprompt\n")
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "ext.tcl"],
+                       cwd=work, capture_output=True, text=True, timeout=300)
+    raw = work / f"{flat}.spice"
+    if r.returncode != 0 or not raw.is_file():
+        raise RuntimeError(f"{cell}: Magic extraction failed ({work}/ext.tcl): {r.stderr[-400:]}")
+    text = raw.read_text()
+    cdl_text = Path(cdl_path).read_text()
+    pins, _ = pins_of(cdl_text, cell, cdl_path)
+    ports = list(pins) + [p for p in context_pins if p not in pins]
+
+    # Net names: '<cell>_0.<pin>' for the cell's own pins, '<any>.VDD/VSS' for the rails.
+    def rename(tok):
+        m = re.match(r"^(\S+?)_\d+\.(\S+)$", tok)
+        if m and m.group(2) in ("VDD", "VSS"):
+            return m.group(2)
+        if m and m.group(1) == cell and m.group(2) in pins:
+            return m.group(2)
+        if m and m.group(2) in context_pins:
+            return m.group(2)
+        return tok.replace(".", "_")
+
+    body = []
+    for line in text.splitlines():
+        if line.startswith((".subckt", ".ends")) or not line.strip() or line.startswith("*"):
+            continue
+        toks = line.split()
+        if toks[0][0] in "XC":
+            n = 5 if toks[0][0] == "X" else 3  # X name d g s b model | C name n1 n2 value
+            toks = [toks[0]] + [rename(t) for t in toks[1:n]] + toks[n:]
+        body.append(" ".join(toks))
+    nets = {t for line in body for t in line.split()[1:5]}
+    missing = [p for p in ports if p not in nets]
+    if missing:
+        raise RuntimeError(f"{cell}: extracted netlist lacks pins {missing} (shorted or open?) in {raw}")
+    out = Path(out_dir) / f"{cell}.spice"
+    out.write_text(f"* {cell}: Magic extraction of {Path(tapped_gds).name}, flattened, with parasitics\n"
+                   f".subckt {cell} {' '.join(ports)}\n" + "\n".join(body) + "\n.ends\n")
+    return out

@@ -31,9 +31,17 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   origin, and every kit cell with device cores aligned (which finds a kit cell traced into our height).
 - Damage harness (`tests/damage.py`): damaged copies that must be caught: Metal1 and GatPoly spacing cut
   below M1.b/Gat.b (DRC), the only contact of a gate removed (LVS, two cells), the tap's NWell tie removed
-  (LVS), a fill shorting the rails (LVS), a kit cell traced into our template (XOR).
+  (LVS), a fill shorting the rails (LVS), a kit cell traced into our template (XOR), the buffer's
+  inner node cut (LVS and simulation), a Verilog model with its function altered (simulation).
+- Simulation after extraction (group `sim`, typical tt 1.20 V 25 C and slow ss 1.08 V 125 C; `make sim-ff`
+  adds fast ff 1.32 V -40 C): every cell between taps is extracted with Magic, and one ngspice session
+  per corner drives every logic cell's inputs through kit `sg13g2_buf_1` cells and loads each output
+  with one, applies every input-to-input transition (an Euler walk over the input states), samples the
+  outputs and compares them with the cell's Verilog model run in Icarus. Restoring outputs must reach
+  within 10% of the rails. Tie cells: output level with 10 uA drawn against it. Tap and fill: supply
+  current beside an inverter must be leakage only (below 1 uA); a short makes the extraction fail.
 - docs/template.md's table equals what the generator derives.
-`make drc`, `make lvs`, `make xor`, `make damage`, `make unit` run one group. `make report` copies the
+`make drc`, `make lvs`, `make xor`, `make sim`, `make damage`, `make unit` run one group. `make report` copies the
 cell report of the last run to [docs/reports/cells.md](docs/reports/cells.md). `make png` renders each
 cell.
 
@@ -44,8 +52,18 @@ cell.
   transforms, regions as sets), `tech` (the technology file), `io` (GDSII writer and reader, LEF writer),
   `cells` (template, drawing helpers, cell descriptions, abutment array), `gen` (`cinder-gen`).
 - `cells/<cell>/`: each cell's hand-written CDL (from the circuit, never from the layout) and Verilog model.
+- `char/`: extraction (`pex.py`), stimulus and Verilog expectations (`stimulus.py`), the ngspice test bed
+  (`bench.py`) and its driver (`simulate.py`).
 - `tests/`: the test run, kit runners, damage harness, report writer. `tools/`: install script, PNG render.
 - `docs/`: the template and the reports. Build outputs go to `build/` and are never committed.
+
+## Extraction
+Magic 8.3.629 with the kit's magicrc (`extract all`, `ext2spice lvs`, `cthresh 0`): under a second a cell,
+device geometry (w, l, as, ad, ps, pd) from the layout, coupling capacitance to every net, and no extra
+install. Each cell is extracted as the generator places it between taps and flattened, so its NWell and
+substrate are tied as in a row (`char/pex.py`). Known limit: klayout-pex notes that Magic older than
+8.3.679 double-counts sidewall capacitance, so our parasitics err on the high (slow) side.
+klayout-pex (Python 3.12 venv) is the alternative once characterisation needs the accuracy.
 
 ## Tools and versions
 KLayout 0.30 with the kit's `run_drc.py` / `run_lvs.py` (IHP SG13G2 0.3.0), gcc 12, CMake, Boost.Polygon
