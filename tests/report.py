@@ -8,12 +8,12 @@ from lib.tech import Tech
 
 
 def nearest_kit(cell):
-    m = re.match(r"cc_(inv|buf|fill)_(\d+)$", cell)
+    m = re.match(r"cc_(inv|buf|fill|xor2|xnor2)_(\d+)$", cell)
     if m:
         return f"sg13g2_{m.group(1)}_{m.group(2)}"
     if cell in ("cc_tiehi", "cc_tielo"):
         return "sg13g2_" + cell[3:]
-    return None  # the kit has no tap cell: its ties sit inside every cell
+    return None  # the kit has no tap cell (its ties sit inside every cell) and no majority cell
 
 
 def write_cells(summary, names, cells_gds, out, seconds):
@@ -33,7 +33,7 @@ def write_cells(summary, names, cells_gds, out, seconds):
         ka = theirs[k][0] * theirs[k][1] if k in theirs else None
         xor = s.get("xor")
         lines.append(f"| {n} | {round(w / site)} | {w:.2f} | {w * h:.4f} | {s.get('drc', '-')} | {s.get('lvs', '-')} | "
-                     f"{'-' if not xor else f'{xor[2]:.3f} ({xor[3]})'} | {k or 'none (kit cells hold their own ties)'} | "
+                     f"{'-' if not xor else f'{xor[2]:.3f} ({xor[3]})'} | {k or 'none in the kit'} | "
                      f"{'-' if ka is None else f'{ka:.4f}'} | {'-' if ka is None else f'{w * h / ka:.2f}'} |")
     arr = summary.get("cc_abutment_array", {})
     lines += ["", f"Abutment array (every cell beside every other, alternate rows mirrored, some rows "

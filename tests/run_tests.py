@@ -101,8 +101,11 @@ def run_docs(res):
             "" if table is not None else "markers missing in docs/template.md")
 
 
+DRC_THREADS = 1  # set in main(): cores per concurrent DRC
+
+
 def drc_one(gds, top, tag=""):
-    counts = kit.drc(gds, top, WORK / "drc" / f"{top}{tag}")
+    counts = kit.drc(gds, top, WORK / "drc" / f"{top}{tag}", threads=DRC_THREADS)
     return sum(counts.values()), counts
 
 
@@ -195,6 +198,8 @@ def main():
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     args = ap.parse_args()
     only = set(args.only.split(","))
+    global DRC_THREADS
+    DRC_THREADS = max(1, (os.cpu_count() or 2) // max(1, args.jobs))
     if not GEN.exists() or not (CELLS / "cc_cells.gds").exists():
         raise SystemExit(f"build missing ({GEN}, {CELLS}): run `make` first")
     kit.require_kit()

@@ -28,15 +28,17 @@ def require_kit():
             raise SystemExit(f"kit file missing: {p} (is PDK_ROOT={PDK_ROOT} the IHP kit?)")
 
 
-def drc(gds, top, run_dir):
-    """Runs the kit DRC (main + maximal sets, no density). Returns {rule: count} from the lyrdb."""
+def drc(gds, top, run_dir, threads=1):
+    """Runs the kit DRC (main + maximal sets, no density). Returns {rule: count} from the lyrdb.
+    `threads` is KLayout's thread count (run_drc.py's --density_thr sets it for every deck); the
+    caller runs several DRCs at once, and KLayout 0.30.8 crashed once in a deep-mode multi-thread run."""
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     log = run_dir / "run.log"
     with open(log, "w") as f:
         subprocess.run([python_exe(), str(RUN_DRC), f"--path={gds}", f"--topcell={top}",
-                        f"--run_dir={run_dir}", "--no_density"], stdout=f, stderr=subprocess.STDOUT)
+                        f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads}"], stdout=f, stderr=subprocess.STDOUT)
     dbs = sorted(run_dir.glob("*_full.lyrdb"))
     if not dbs:
         raise RuntimeError(f"DRC of {top} ({gds}) wrote no lyrdb; see {log}")

@@ -40,6 +40,16 @@ class Builder {
   void gate_pad(Point c, const std::string& net, bool wide_m1 = true);
   void poly(const std::string& net, const Box& b);
   void m1(const std::string& net, const Box& b);
+  void m2(const std::string& net, const Box& b);
+  // Metal1 wires of minimum width: vertical at x from y0 to y1, horizontal at y from x0 to x1.
+  void m1v(const std::string& net, int x, int y0, int y1);
+  void m1h(const std::string& net, int y, int x0, int x1);
+  // Metal2 vertical of minimum width.
+  void m2v(const std::string& net, int x, int y0, int y1);
+  // Via1 at c with Metal1 and Metal2 landings (end caps along y).
+  void via1(const std::string& net, Point c);
+  // A Metal1 square that holds a Via1 landing, for a pin's access point.
+  void spot(const std::string& net, Point c);
   void pin(const std::string& net, PinDir dir, const Box& shape);
   void activ(const Box& b) { c_.on("Activ").add(b); }
   void layer(const std::string& l, const Box& b) { c_.on(l).add(b); }
@@ -56,7 +66,7 @@ class Builder {
   const Tech& t_;
   Template tp_;
   Cell c_;
-  std::map<std::string, Region> m1_, poly_;
+  std::map<std::string, Region> m1_, m2_, poly_;
 };
 
 }  // namespace cc

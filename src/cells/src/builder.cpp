@@ -90,6 +90,31 @@ void Builder::gate_pad(Point c, const std::string& net, bool wide_m1) {
 
 void Builder::poly(const std::string& net, const Box& b) { poly_[net].add(b); }
 void Builder::m1(const std::string& net, const Box& b) { m1_[net].add(b); }
+void Builder::m2(const std::string& net, const Box& b) { m2_[net].add(b); }
+
+void Builder::m1v(const std::string& net, int x, int y0, int y1) {
+  int w = t_.rule("M1.a");
+  m1(net, Box(x - w / 2, std::min(y0, y1) - w / 2, x - w / 2 + w, std::max(y0, y1) + w / 2));
+}
+
+void Builder::m1h(const std::string& net, int y, int x0, int x1) {
+  int w = t_.rule("M1.a");
+  m1(net, Box(std::min(x0, x1) - w / 2, y - w / 2, std::max(x0, x1) + w / 2, y - w / 2 + w));
+}
+
+void Builder::m2v(const std::string& net, int x, int y0, int y1) {
+  int w = t_.rule("M2.a");
+  m2(net, Box(x - w / 2, std::min(y0, y1), x - w / 2 + w, std::max(y0, y1)));
+}
+
+void Builder::via1(const std::string& net, Point c) {
+  int v = t_.rule("V1.a");
+  c_.on("Via1").add(box_at(c, v, v));
+  m1(net, box_at(c, v + 2 * t_.rule("V1.c"), v + 2 * t_.rule("V1.c1")));
+  m2(net, box_at(c, std::max(t_.rule("M2.a"), v + 2 * t_.rule("M2.c")), v + 2 * t_.rule("M2.c1")));
+}
+
+void Builder::spot(const std::string& net, Point c) { m1(net, box_at(c, tp_.pad_w, tp_.pad_w)); }
 
 void Builder::pin(const std::string& net, PinDir dir, const Box& shape) {
   auto it = m1_.find(net);
@@ -120,15 +145,33 @@ void Builder::draw_channels() {
 
 Cell Builder::finish() {
   draw_channels();
-  // Distinct nets must not touch, and must keep M1.b (Metal1) and Gat.b (GatPoly) apart.
+  // Distinct nets must not touch, and must keep M1.b / M2.b / Gat.b apart (Euclidean, as the
+  // kit deck measures corners).
   auto check = [&](const std::map<std::string, Region>& nets, int space, const char* what) {
     for (auto a = nets.begin(); a != nets.end(); ++a)
       for (auto b = std::next(a); b != nets.end(); ++b)
-        if (!(a->second.sized(space / 2) & b->second.sized(space - space / 2)).empty())
-          throw CellError(c_.name + ": " + what + " of nets " + a->first + " and " + b->first +
-                          " closer than " + std::to_string(space) + " nm");
+        for (const Box& p : a->second.boxes())
+          for (const Box& q : b->second.boxes()) {
+            int64_t dx = std::max({0, q.x0 - p.x1, p.x0 - q.x1}), dy = std::max({0, q.y0 - p.y1, p.y0 - q.y1});
+            if (dx * dx + dy * dy < int64_t(space) * space)
+              throw CellError(c_.name + ": " + what + " of nets " + a->first + " and " + b->first +
+                              " closer than " + std::to_string(space) + " nm between (" + std::to_string(p.x0) +
+                              "," + std::to_string(p.y0) + ")-(" + std::to_string(p.x1) + "," +
+                              std::to_string(p.y1) + ") and (" + std::to_string(q.x0) + "," +
+                              std::to_string(q.y0) + ")-(" + std::to_string(q.x1) + "," + std::to_string(q.y1) + ")");
+          }
   };
+  // Close each net's gaps and notches narrower than the spacing rule (same-net space, M1.b etc.).
+  auto close = [](std::map<std::string, Region>& nets, int space) {
+    int d = (space + 1) / 2;
+    for (auto& [net, r] : nets) r = r.sized(d).sized(-d);
+  };
+  close(m1_, t_.rule("M1.b"));
+  close(m2_, t_.rule("M2.b"));
+  close(poly_, t_.rule("Gat.b"));
   check(m1_, t_.rule("M1.b"), "Metal1");
+  check(m2_, t_.rule("M2.b"), "Metal2");
+  for (auto& [net, r] : m2_) c_.on("Metal2").add(r);
   check(poly_, t_.rule("Gat.b"), "GatPoly");
   for (auto& [net, r] : m1_) c_.on("Metal1").add(r);
   for (auto& [net, r] : poly_) c_.on("GatPoly").add(r);

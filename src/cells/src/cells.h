@@ -13,6 +13,8 @@ struct Size { int wn, wp; };
 
 Cell make_inv(const Tech& t, const Template& tp, const std::string& name, int fingers, int wn, int wp);
 Cell make_buf(const Tech& t, const Template& tp, const std::string& name, int fingers, Size in, Size out);
+Cell make_xor(const Tech& t, const Template& tp, const std::string& name, bool xnor, Size s);
+Cell make_maj3(const Tech& t, const Template& tp, const std::string& name, Size s);
 Cell make_tie(const Tech& t, const Template& tp, const std::string& name, bool high, Size s);
 Cell make_tap(const Tech& t, const Template& tp, const std::string& name);
 Cell make_fill(const Tech& t, const Template& tp, const std::string& name, int sites);

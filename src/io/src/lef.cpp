@@ -67,10 +67,15 @@ void write_lef(const std::string& path, const std::vector<Cell>& cells, const Te
       o << "    END\n  END " << p.name << "\n";
     }
     const Region* m1 = c.find("Metal1");
-    Region obs = m1 ? *m1 - pins : Region();
-    if (!obs.empty()) {
-      o << "  OBS\n    LAYER Metal1 ;\n";
-      for (const Box& b : obs.boxes()) o << "      " << rect(t, b) << "\n";
+    const Region* m2 = c.find("Metal2");
+    Region obs1 = m1 ? *m1 - pins : Region(), obs2 = m2 ? *m2 : Region();
+    if (!obs1.empty() || !obs2.empty()) {
+      o << "  OBS\n";
+      for (auto& [name, obs] : {std::pair<const char*, Region&>{"Metal1", obs1}, {"Metal2", obs2}}) {
+        if (obs.empty()) continue;
+        o << "    LAYER " << name << " ;\n";
+        for (const Box& b : obs.boxes()) o << "      " << rect(t, b) << "\n";
+      }
       o << "  END\n";
     }
     o << "END " << c.name << "\n\n";

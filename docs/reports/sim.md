@@ -16,6 +16,12 @@ Written by `tests/run_tests.py` (make test) from this run: Magic extraction of e
 | cc_buf_2 | ss | 1.08 | pass | 2 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
 | cc_buf_4 | tt | 1.2 | pass | 2 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_buf_4 | ss | 1.08 | pass | 2 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
+| cc_xor2_1 | tt | 1.2 | pass | 12 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
+| cc_xor2_1 | ss | 1.08 | pass | 12 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
+| cc_xnor2_1 | tt | 1.2 | pass | 12 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
+| cc_xnor2_1 | ss | 1.08 | pass | 12 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
+| cc_maj3_1 | tt | 1.2 | pass | 56 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
+| cc_maj3_1 | ss | 1.08 | pass | 56 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
 | cc_tiehi | tt | 1.2 | pass | DC | level 1.163 with 10 uA drawn against it | - | - |
 | cc_tiehi | ss | 1.08 | pass | DC | level 1.023 with 10 uA drawn against it | - | - |
 | cc_tielo | tt | 1.2 | pass | DC | level 0.015 with 10 uA drawn against it | - | - |
