@@ -6,7 +6,7 @@ JOBS    ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all cells tools test unit bad drc lvs xor sim sim-ff damage report png clean install
+.PHONY: all cells tools test unit bad drc lvs xor sim sim-ff majn damage report png clean install
 
 all: cells
 
@@ -29,6 +29,11 @@ unit bad drc lvs xor sim damage: cells
 # The fast corner too (outside CI): extraction and every transition at tt, ss and ff.
 sim-ff: cells
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS) --only sim --corners tt,ss,ff
+
+# MAJ-not on its extracted netlist: majority-node levels at tt/ss/ff x 0/25/125 C, sizing rule,
+# hold time after reset, 200-sample Monte Carlo (outside CI; writes build/reports/majn.md).
+majn: cells
+	python3 char/majnot/extracted.py --jobs $(JOBS)
 
 # Copies the reports written by the last test runs into docs/reports/.
 report:

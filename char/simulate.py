@@ -6,6 +6,7 @@ from pathlib import Path
 from . import bench, pex, stimulus
 
 ROOT = Path(__file__).resolve().parents[1]
+RESET_PIN = "R"  # an input of this name is a reset: the bench pulses it once, then holds it low
 
 
 def cell_kind(cdl_text):
@@ -33,7 +34,16 @@ def prepare(cell, cells_dir, work, cdl=None, model=None, tapped=None):
     inputs = [p for p in pins if info.get(p) == "I"]
     outputs = [p for p in pins if info.get(p) == "O"]
     b = bench.Bench(cell, netlist, ports, inputs, outputs)
-    if kind == "logic":
+    if kind == "logic" and RESET_PIN in inputs:
+        # A cell with a reset: one reset state (reset high, other inputs low), then every transition
+        # of the other inputs with the reset low.
+        r = inputs.index(RESET_PIN)
+        others = [i for i in range(len(inputs)) if i != r]
+        walk = stimulus.all_transitions(len(others))
+        spread = lambda s: sum(((s >> j) & 1) << others[j] for j in range(len(others)))
+        b.states = [1 << r] + [spread(s) for s in walk]
+        b.expected = stimulus.verilog_expect(cell, model, inputs, outputs, b.states, Path(work) / "verilog")
+    elif kind == "logic":
         b.states = stimulus.all_transitions(len(inputs))
         b.expected = stimulus.verilog_expect(cell, model, inputs, outputs, b.states, Path(work) / "verilog")
     return kind, b

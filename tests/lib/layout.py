@@ -160,3 +160,35 @@ def cut_metal(layout, cell, ln, x_um, y_um, w_um=0.2, h_um=0.4):
     cell.shapes(li).clear()
     cell.shapes(li).insert(reg - cut)
     return f"{cell.name}: {ln} cut at ({x_um}, {y_um})"
+
+
+def swap_pin_labels(layout, cell, tech, p, q):
+    """Swaps the pin labels p and q of a cell (as if two inputs were wired the other way round)."""
+    li = layout.layer(*tech.layer("Metal1.text"))
+    found = {}
+    for s in cell.shapes(li).each():
+        if s.is_text() and s.text_string in (p, q):
+            found[s.text_string] = s
+    if set(found) != {p, q}:
+        raise RuntimeError(f"{cell.name}: labels {p} and {q} not both found")
+    found[p].text_string, found[q].text_string = q, p
+    return f"{cell.name}: pin labels {p} and {q} swapped"
+
+
+def remove_island_gate(layout, cell, tech, index):
+    """Removes the GatPoly over the capacitor in the index-th NWell island (from the left) of the
+    lower band: that input's capacitor is gone."""
+    nw = db.Region(cell.shapes(layout.layer(*tech.layer("NWell")))).merged()
+    mid = cell.bbox().center().y
+    islands = sorted((p for p in nw.each() if p.bbox().top < mid), key=lambda p: p.bbox().left)
+    if index >= len(islands):
+        raise RuntimeError(f"{cell.name}: no NWell island {index}")
+    isl = db.Region(islands[index])
+    li = layout.layer(*tech.layer("GatPoly"))
+    poly = db.Region(cell.shapes(li)).merged()
+    gone = poly.interacting(isl)
+    if gone.is_empty():
+        raise RuntimeError(f"{cell.name}: no GatPoly over island {index}")
+    cell.shapes(li).clear()
+    cell.shapes(li).insert(poly - gone)
+    return f"{cell.name}: capacitor gate of island {index} removed"

@@ -55,6 +55,11 @@ class Builder {
   void layer(const std::string& l, const Box& b) { c_.on(l).add(b); }
   void contacts(const Box& span, bool vertical);  // a row/column of Cont centred in span
 
+  // Raises the NWell band's lower edge across the whole cell (a cell with other-net wells below).
+  void nwell_bottom(int y);
+  // Contacts along a tie that straddles the cell's lower or upper edge, on site lines only, so that
+  // ties of facing cells in mirrored rows overlap exactly or not at all.
+  void edge_contacts(int x0, int x1, int yc);
   // Checks net separation and returns the finished cell.
   Cell finish();
 

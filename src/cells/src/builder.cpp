@@ -88,6 +88,16 @@ void Builder::gate_pad(Point c, const std::string& net, bool wide_m1) {
   m1(net, wide_m1 ? box_at(c, tp_.pad_w, tp_.pad_h) : box_at(c, a, a + 2 * cap));
 }
 
+void Builder::nwell_bottom(int y) {
+  c_.layers["NWell"] = Region(Box(0, y, c_.boundary.x1, tp_.nw_hi));
+}
+
+void Builder::edge_contacts(int x0, int x1, int yc) {
+  int a = t_.rule("Cnt.a");
+  for (int x = (x0 + tp_.site - 1) / tp_.site * tp_.site; x <= x1; x += tp_.site)
+    c_.on("Cont").add(box_at({x, yc}, a, a));
+}
+
 void Builder::poly(const std::string& net, const Box& b) { poly_[net].add(b); }
 void Builder::m1(const std::string& net, const Box& b) { m1_[net].add(b); }
 void Builder::m2(const std::string& net, const Box& b) { m2_[net].add(b); }

@@ -58,10 +58,7 @@ Cell make_tap(const Tech& t, const Template& tp, const std::string& name) {
   b.activ(nw);
   int e = t.rule("pSD.c1");
   b.layer("pSD", Box(0, -h - e, w, h + e));  // full width: abutting taps share it
-  for (const Box& tie : {sub, nw}) {
-    int yc = tie.center().y;
-    b.contacts(Box(tie.x0 + enc, yc - a / 2, tie.x1 - enc, yc - a / 2 + a), false);
-  }
+  for (const Box& tie : {sub, nw}) b.edge_contacts(tie.x0 + enc + a / 2, tie.x1 - enc - a / 2, tie.center().y);
   return b.finish();
 }
 

@@ -32,16 +32,20 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
 - Damage harness (`tests/damage.py`): damaged copies that must be caught: Metal1 and GatPoly spacing cut
   below M1.b/Gat.b (DRC), the only contact of a gate removed (LVS, two cells), the tap's NWell tie removed
   (LVS), a fill shorting the rails (LVS), a kit cell traced into our template (XOR), the buffer's
-  inner node cut (LVS and simulation), a Verilog model with its function altered (simulation).
+  inner node cut (LVS and simulation), a Verilog model with its function altered (simulation), the
+  MAJ-not with one input capacitor removed (LVS and simulation), and two inputs of an asymmetric cell
+  (the MAJ-not's A and R) swapped (LVS and simulation).
 - Simulation after extraction (group `sim`, typical tt 1.20 V 25 C and slow ss 1.08 V 125 C; `make sim-ff`
   adds fast ff 1.32 V -40 C): every cell between taps is extracted with Magic, and one ngspice session
   per corner drives every logic cell's inputs through kit `sg13g2_buf_1` cells and loads each output
   with one, applies every input-to-input transition (an Euler walk over the input states), samples the
-  outputs and compares them with the cell's Verilog model run in Icarus. Restoring outputs must reach
+  outputs and compares them with the cell's Verilog model run in Icarus. A cell with a reset input R
+  gets one reset first, then every transition of its other inputs. Restoring outputs must reach
   within 10% of the rails. Tie cells: output level with 10 uA drawn against it. Tap and fill: supply
   current beside an inverter must be leakage only (below 1 uA); a short makes the extraction fail.
 - docs/template.md's table equals what the generator derives.
-`make drc`, `make lvs`, `make xor`, `make sim`, `make damage`, `make unit` run one group. `make report` copies the
+`make drc`, `make lvs`, `make xor`, `make sim`, `make damage`, `make unit` run one group; `make majn`
+(outside CI, about 10 minutes on 8 cores) writes the MAJ-not report. `make report` copies the
 cell report of the last run to [docs/reports/cells.md](docs/reports/cells.md). `make png` renders each
 cell.
 

@@ -1,0 +1,15 @@
+# cc_majn_1 (capacitive MAJ-not) schematic study
+
+Files: `cc_majn_1_sch.spice` (schematic subckt `cc_majn_1 A B C R Y VDD VSS`),
+`tb_majn.sp.tmpl` (bench template: inputs/R through kit sg13g2_buf_1, Y loaded by sg13g2_buf_1),
+`study.py` (stdlib-only driver: `build_deck`, `run`, `parse_wrdata`, `check_walk`, `study_*`).
+Any file holding subckt `cc_majn_1` (e.g. an extracted netlist) can be passed with `--cell`;
+if X gets another name there, change `xnode` in `build_deck` (default `xdut.x`).
+Outputs go to `build/majnot/<study>/`.
+
+    python3 char/majnot/study.py sweep  --sizes 0.5,0.6,0.7,0.8,0.9,1.0,1.2 --inv 1.2/0.45,1.5/0.3,0.8/0.45
+    python3 char/majnot/study.py levels [--cell FILE] [--cond tt_25C ...]
+    python3 char/majnot/study.py hold   [--cell FILE]
+    python3 char/majnot/study.py mc     [--cell FILE] --n 200 --budget 900
+    python3 char/majnot/study.py timing [--cell FILE] --cond ss_125C --cond ss_0C --cond tt_25C
+    python3 char/majnot/study.py vsw    --inv 0.5/0.6
