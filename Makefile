@@ -6,7 +6,7 @@ JOBS    ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all cells tools test unit bad drc lvs xor sim sim-ff majn damage report png clean install
+.PHONY: all cells tools test unit bad drc lvs xor sim sim-ff majn kit-compare damage report png clean install
 
 all: cells
 
@@ -34,6 +34,10 @@ sim-ff: cells
 # hold time after reset, 200-sample Monte Carlo (outside CI; writes build/reports/majn.md).
 majn: cells
 	python3 char/majnot/extracted.py --jobs $(JOBS)
+
+# XOR2/XNOR2 against the kit's cells in the same bench at tt: delay and area (build/reports/kit_compare.md).
+kit-compare: cells
+	python3 char/compare_kit.py
 
 # Copies the reports written by the last test runs into docs/reports/.
 report:

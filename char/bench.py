@@ -94,6 +94,10 @@ def logic(benches, corner, work):
                 t = (j + 1) * period - SAMPLE_NS * 1e-9
                 meas.append(f"meas tran s{k}_{o.lower()}_{j} FIND v({_node(k, o)}) AT={t:.5g}")
                 meas.append(f"meas tran l{k}_{o.lower()}_{j} FIND v({_node(k, o)}_l) AT={t:.5g}")
+                # Delay: first 50% crossing of the output after the state's source edge.
+                if j and b.expected and b.expected[j][o] != b.expected[j - 1][o]:
+                    meas.append(f"meas tran t{k}_{o.lower()}_{j} WHEN v({_node(k, o)})={vdd / 2:.4g} "
+                                f"TD={j * period:.5g} CROSS=1")
     deck = (_header(corner, sorted({str(b.netlist) for b in benches})) + "\n".join(lines) +
             f"\n.control\nset noaskquit\ntran 5p {tstop:.5g}\n" + "\n".join(meas) + "\n.endc\n.end\n")
     vals = _run(deck, work)
@@ -119,6 +123,10 @@ def logic(benches, corner, work):
         res["full_swing"] = all(v["high_min"] is not None and v["low_max"] is not None and
                                 v["high_min"] >= (1 - SWING) * vdd and v["low_max"] <= SWING * vdd
                                 for v in res["levels"].values())
+        # Worst delay from a source edge's midpoint to the output at 50% (includes the kit driver).
+        delays = [vals[f"t{k}_{o.lower()}_{j}"] - (j * period + edge / 2) for o in b.outputs
+                  for j in range(1, len(b.states)) if f"t{k}_{o.lower()}_{j}" in vals]
+        res["delay_max"] = max(delays) if delays else None
         res["transitions"] = len(b.states) - 1
         res["ok"] = not res["mismatches"] and not res["missing"]
         results[b.cell] = res
