@@ -4,9 +4,9 @@
 * inverter (sizes from the study in char/majnot: docs/reports/majn.md).
 .SUBCKT cc_majn_1 A B C R Y VDD VSS
 *.PININFO A:I B:I C:I R:I Y:O VDD:B VSS:B
-MCA A X A A sg13_lv_pmos w=0.85u l=1.18u
-MCB B X B B sg13_lv_pmos w=0.85u l=1.18u
-MCC C X C C sg13_lv_pmos w=0.85u l=1.18u
+MCA A X A A sg13_lv_pmos w=0.85u l=1.60u
+MCB B X B B sg13_lv_pmos w=0.85u l=1.60u
+MCC C X C C sg13_lv_pmos w=0.85u l=1.60u
 MR X R VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 MN Y X VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 MP Y X VDD VDD sg13_lv_pmos w=0.50u l=0.13u

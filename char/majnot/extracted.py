@@ -61,14 +61,15 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--mc", type=int, default=200)
-    ap.add_argument("--quick", action="store_true", help="tt/ss/ff nominal only, no hold or MC")
+    ap.add_argument("--quick", action="store_true", help="levels only (no hold, MC or timing)")
+    ap.add_argument("--cond", action="append", help="with --quick: conditions, e.g. ss_0C (default tt/ss/ff nominal)")
     args = ap.parse_args()
     t0 = time.time()
     OUT.mkdir(parents=True, exist_ok=True)
     cell, cx = extracted_netlist()
     conds = study.conditions()
     if args.quick:
-        conds = [study.cond(n) for n in ("tt_25C", "ss_125C", "ff_-40C")]
+        conds = [study.cond(n) for n in (args.cond or ("tt_25C", "ss_125C", "ff_-40C"))]
     levels = study.study_levels(str(cell), OUT / "levels", args.jobs, conds)
     inv = inverter_sizes()
     sw = {c["name"]: study.vsw(c, wn=inv["MN"], wp=inv["MP"], work=OUT / "vsw") for c in conds}
@@ -158,8 +159,9 @@ def write_report(levels, sw, hold, mc, timing, cx, seconds, args):
           "(char/majnot/study.py sweep: capacitor size against sense-inverter sizing over tt/ss/ff x 0/25/125 C) "
           "and `wellx_*.txt` (char/majnot/wellx/runall.sh: the other orientation, gate on the inputs and one "
           "NWell island as X, with the kit's NWell-substrate diode on X). The chosen orientation keeps junctions "
-          "off X; the layout's capacitor is drawn W x L with the area of the study's chosen W = L, because the "
-          "island must fit NW.b1 below the NWell band.", "",
+          "off X. In the layout the capacitor's W is limited by the island height (NW.b1 below the NWell band); "
+          "its L was then raised on the extracted netlist, where the parasitics on X are larger than the study "
+          "assumed, to balance the slow-cold and fast-hot margins. Sizes: cells/cc_majn_1/cc_majn_1.cdl.", "",
           f"Run wall time {seconds:.0f} s with {args.jobs} jobs.", "",
           f"Verdict: sizing rule {'met at every condition run' if ok_all else 'NOT met at some condition (see table)'}."]
     out = ROOT / "build" / "reports" / "majn.md"

@@ -110,7 +110,10 @@ Cell make_majn(const Tech& t, const Template& tp, const std::string& name, const
   int rx = gR / tp.site * tp.site;
   int vw = t.rule("V1.a") / 2 + t.rule("V1.c"), vh = t.rule("V1.a") / 2 + t.rule("V1.c1");
   Box raccess(rx - vw, lane - vh, rx + vw, lane + vh);
-  b.m1("R", Box(raccess.x0, raccess.y0, std::max(raccess.x1, gR + a / 2), raccess.y1));
+  // Joined to the gate pad, and long enough for M1.d.
+  int rlen = tp.snap_up(int(std::ceil(t.rule_area("M1.d") / (raccess.height() * t.dbu() * t.dbu()))));
+  int rx1 = std::max(raccess.x1, gR + a / 2);
+  b.m1("R", Box(std::min(raccess.x0, rx1 - rlen), raccess.y0, rx1, raccess.y1));
   b.pin("R", PinDir::Input, raccess);
   // Y: drains joined on Metal2; pin on the upper channel's track 1.
   const int nmid = tp.n_lo + z.inv_wn / 2, pmid = tp.p_hi - z.inv_wp / 2;

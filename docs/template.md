@@ -76,3 +76,16 @@ generator's output. Coordinates: y from the cell's lower edge (the VSS rail cent
   The flow places taps with `tapcell -distance` at most this value.
 - Checks follow the policy: every tapless cell is checked between two taps; device-less cells (tap, fill)
   are checked beside an inverter whose wells they must tie or leave alone.
+
+## Ties on the cell edges
+- Anything that straddles the lower or upper cell edge (a tap's ties, the MAJ-not's guard-ring tie) is
+  shared with the mirrored row, where another cell may sit at any site offset. Contacts on an edge are
+  therefore placed only on site lines (x = k x 0.48 um): facing contacts then coincide or stay 0.48 um
+  apart, never partly overlapping (which the deck reports as contact bars, CntB.*). An edge tie's Activ
+  and pSD run the cell's full width, so facing ties merge.
+
+## Cells with their own wells (MAJ-not)
+- NWell islands of other nets keep NW.b1 = 1.8 um from the row's NWell band and from each other. An island
+  sits at least 0.9 um (NW.b1 / 2) above the lower edge, so a MAJ-not facing it in the mirrored row still
+  keeps NW.b1; the cell raises its own NWell band over its width, and keeps its first island NW.b1 from
+  the corner of a neighbour's band.
