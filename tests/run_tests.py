@@ -102,6 +102,7 @@ def run_docs(res):
 
 
 DRC_THREADS = 1  # set in main(): cores per concurrent DRC
+CPUS = len(os.sched_getaffinity(0))  # the cores this run may use (CI may pin fewer than the host has)
 
 
 def drc_one(gds, top, tag=""):
@@ -195,11 +196,11 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--only", default="unit,bad,drc,lvs,xor,sim,damage")
     ap.add_argument("--corners", default=",".join(SIM_CORNERS))
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=CPUS)
     args = ap.parse_args()
     only = set(args.only.split(","))
     global DRC_THREADS
-    DRC_THREADS = max(1, (os.cpu_count() or 2) // max(1, args.jobs))
+    DRC_THREADS = max(1, CPUS // max(1, args.jobs))
     if not GEN.exists() or not (CELLS / "cc_cells.gds").exists():
         raise SystemExit(f"build missing ({GEN}, {CELLS}): run `make` first")
     kit.require_kit()

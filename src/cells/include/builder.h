@@ -64,10 +64,10 @@ class Builder {
   Cell finish();
 
  private:
-  int stack(int x, int y0, int y1);
+  void stack(int x, int y0, int y1);  // a contact column in the Activ span [y0, y1]
   void draw_channels();
-  struct Channel { int xg, y0, y1; };
-  std::vector<Channel> channels_;  // contacts in Activ span [y0,y1]; returns count
+  struct Channel { int xg, y0, y1; };  // a transistor: gate centre and Activ span
+  std::vector<Channel> channels_;
   const Tech& t_;
   Template tp_;
   Cell c_;

@@ -33,12 +33,11 @@ void Builder::contacts(const Box& span, bool vertical) {
   }
 }
 
-int Builder::stack(int x, int y0, int y1) {
+void Builder::stack(int x, int y0, int y1) {
   int a = t_.rule("Cnt.a"), enc = t_.rule("Cnt.c");
   Box span(x - a / 2, y0 + enc, x - a / 2 + a, y1 - enc);
   if (span.height() < a) throw CellError(c_.name + ": diffusion at x=" + std::to_string(x) + " too narrow for a contact");
   contacts(span, true);
-  return 0;
 }
 
 void Builder::nfet(int xg, int w, const std::string& gate) {
