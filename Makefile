@@ -31,7 +31,7 @@ sim-ff: cells
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS) --only sim --corners tt,ss,ff
 
 # MAJ-not on its extracted netlist: majority-node levels at tt/ss/ff x 0/25/125 C, sizing rule,
-# hold time after reset, 200-sample Monte Carlo (outside CI; writes build/reports/majn.md).
+# hold time after reset, 200-sample Monte Carlo, reset timing (outside CI; writes build/reports/majn.md).
 majn: cells
 	python3 char/majnot/extracted.py --jobs $(JOBS)
 

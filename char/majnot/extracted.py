@@ -1,7 +1,7 @@
 """MAJ-not on its extracted netlist: majority-node levels (8 states through all 56 transitions, tt/ss/ff
 at 0/25/125 C), the capacitor-sizing rule checked after extraction, hold time after a reset, Monte Carlo
 with the kit's mismatch models, and reset/evaluation timing. Writes build/reports/majn.md (copied to
-docs/reports/ by `make report`). Run by `make majn` (outside CI: about 10-20 minutes on 8 cores).
+docs/reports/ by `make report`). Run by `make majn` (outside CI: about 4 minutes on 8 cores).
 
     python3 char/majnot/extracted.py [--jobs N] [--mc N] [--quick]
 """

@@ -45,7 +45,7 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   current beside an inverter must be leakage only (below 1 uA); a short makes the extraction fail.
 - docs/template.md's table equals what the generator derives.
 `make drc`, `make lvs`, `make xor`, `make sim`, `make damage`, `make unit` run one group; `make majn`
-(outside CI, about 10 minutes on 8 cores) writes the MAJ-not report; `make kit-compare` runs our XOR2 and
+(outside CI, about 4 minutes on 8 cores) writes the MAJ-not report; `make kit-compare` runs our XOR2 and
 XNOR2 and the kit's in one bench (delay and area, docs/reports/kit_compare.md). `make report` copies the
 cell report of the last run to [docs/reports/cells.md](docs/reports/cells.md). `make png` renders each
 cell.
