@@ -168,7 +168,7 @@ def run_sim(res, names, summary, tech, corners):
             elif x["kind"] == "tie":
                 ok, detail = x["ok"], f"level {x['level']:.3f} V with {x['load_ua']} uA load"
             else:
-                ok, detail = x["ok"], f"supply {x['supply_ua']:.4f} uA (limit {x['limit_ua']} uA)"
+                ok, detail = x["ok"], f"supply {x['supply_ua'] * 1000:.3g} nA (limit {x['limit_ua']} uA)"
             res.add("sim", f"{n} at {c}", ok, detail)
 
 

@@ -1,8 +1,13 @@
 """Hand-written CDL files of the cells, and the tapped wrapper netlist the LVS of one cell uses."""
 import re
+import sys
 from pathlib import Path
 
+
 from .tech import ROOT
+
+sys.path.insert(0, str(ROOT))
+from char.pex import pins_of  # noqa: E402
 
 CELLS = ROOT / "cells"
 
@@ -15,10 +20,11 @@ def cdl_path(cell):
 
 
 def subckt_pins(text, cell, path="CDL"):
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise SystemExit(f"{cell}: no .SUBCKT {cell} in {path}")
-    return m.group(1).split()
+    """The .SUBCKT pin list (the one parser, shared with the benches: char/pex.py)."""
+    try:
+        return pins_of(text, cell, path)[0]
+    except RuntimeError as e:
+        raise SystemExit(str(e))
 
 
 def has_devices(text):
