@@ -60,6 +60,11 @@ class Builder {
   // Contacts along a tie that straddles the cell's lower or upper edge, on site lines only, so that
   // ties of facing cells in mirrored rows overlap exactly or not at all.
   void edge_contacts(int x0, int x1, int yc);
+  // Shapes drawn so far, per net, for the router (terminals and obstacles).
+  const std::map<std::string, Region>& m1_nets() const { return m1_; }
+  const std::map<std::string, Region>& m2_nets() const { return m2_; }
+  const Region* layer_of(const std::string& l) const { return c_.find(l); }
+  const std::string& name() const { return c_.name; }
   // Checks net separation and returns the finished cell.
   Cell finish();
 

@@ -18,6 +18,7 @@ Cell make_buf(const Tech& t, const Template& tp, const std::string& name, int fi
 Cell make_xor(const Tech& t, const Template& tp, const std::string& name, bool xnor, Size s);
 Cell make_maj3(const Tech& t, const Template& tp, const std::string& name, Size s);
 Cell make_majn(const Tech& t, const Template& tp, const std::string& name, const MajnSize& z);
+Cell make_fa_mirror(const Tech& t, const Template& tp, const std::string& name, Size s);
 Cell make_tie(const Tech& t, const Template& tp, const std::string& name, bool high, Size s);
 Cell make_tap(const Tech& t, const Template& tp, const std::string& name);
 Cell make_fill(const Tech& t, const Template& tp, const std::string& name, int sites);

@@ -1,0 +1,24 @@
+// In-cell router: joins the pieces of each net (diffusion straps, gate pads) with Metal1, Metal2
+// and Via1 on a grid of the cell's device columns, site lines and half tracks, keeping every rule
+// of the technology file against the other nets (Euclidean spacing, as the kit deck measures).
+// Nets are routed one by one (shortest path from the growing tree to the next piece); a net that
+// finds no path is moved to the front and all nets are routed again.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "builder.h"
+
+namespace cc {
+
+struct RouteNet {
+  std::string name;
+  bool pin = false;  // an I/O net: also gets a pin spot (a Via1 landing on a site line x track)
+  PinDir dir = PinDir::Input;
+};
+
+// Routes `nets` in `b`; `xs` are extra grid x positions (the device columns). Throws CellError
+// naming the cell and the net when a net cannot be routed.
+void route_cell(Builder& b, const std::vector<RouteNet>& nets, const std::vector<int>& xs);
+
+}  // namespace cc

@@ -1,0 +1,85 @@
+#include "plan.h"
+
+#include <sstream>
+
+namespace cc {
+namespace {
+
+std::vector<std::string> tokens(const std::string& s) {
+  std::istringstream in(s);
+  std::vector<std::string> v;
+  for (std::string w; in >> w;) v.push_back(w);
+  return v;
+}
+
+struct Dev { std::string gate; int w = 0; };
+
+Dev gate_of(const std::string& tok, int w) {
+  if (tok == ".") return {};
+  auto c = tok.find(':');
+  if (c == std::string::npos) return {tok, w};
+  return {tok.substr(0, c), std::stoi(tok.substr(c + 1))};
+}
+
+}  // namespace
+
+Cell make_planned(const Tech& t, const Template& tp, const std::string& name, const Plan& p) {
+  auto lo = tokens(p.lower), up = tokens(p.upper);
+  const size_t n = std::max(lo.size(), up.size());
+  lo.resize(n, "."); up.resize(n, ".");
+  if (n % 2 == 0) throw CellError(name + ": a plan row must start and end with a diffusion");
+  const int g = tp.gd, x0 = tp.diff_w / 2 + (t.rule("Act.b") + 1) / 2 + 15;  // Act.b/2 from the edge
+  auto X = [&](size_t i) { return x0 + int(i) * g; };
+  const int right = X(n - 1) + tp.diff_w / 2 + (t.rule("Act.b") + 1) / 2;
+  Builder b(t, tp, name, (right + tp.site - 1) / tp.site);
+  std::vector<Dev> dn(n), dp(n);
+  for (size_t i = 1; i < n; i += 2) {
+    dn[i] = gate_of(lo[i], p.wn);
+    dp[i] = gate_of(up[i], p.wp);
+    if (!dn[i].gate.empty()) b.nfet(X(i), dn[i].w, dn[i].gate);
+    if (!dp[i].gate.empty()) b.pfet(X(i), dp[i].w, dp[i].gate);
+  }
+  // Diffusion contacts span the narrower neighbour.
+  for (size_t i = 0; i < n; i += 2) {
+    for (int band = 0; band < 2; ++band) {
+      const std::string& net = band ? up[i] : lo[i];
+      if (net == ".") continue;
+      auto& d = band ? dp : dn;
+      int w = 0;
+      for (size_t j : {i - 1, i + 1})
+        if (j < n && !d[j].gate.empty()) w = w ? std::min(w, d[j].w) : d[j].w;
+      if (!w) throw CellError(name + ": diffusion " + net + " at column " + std::to_string(i) + " has no device");
+      if (band) b.pdiff(X(i), w, net); else b.ndiff(X(i), w, net);
+    }
+  }
+  // Gates: one line and a lane pad where both bands share the net; otherwise a pad per band,
+  // far enough from the lane that the two pads keep Gat.b.
+  const int gl = t.rule("Gat.a"), pad = t.rule("Cnt.a") + 2 * t.rule("Cnt.d");
+  const int split = (pad + t.rule("Gat.b") + 1) / 2 + tp.grid;
+  std::vector<int> xs;
+  for (size_t i = 0; i < n; ++i) xs.push_back(X(i));
+  for (size_t i = 1; i < n; i += 2) {
+    const int x = X(i);
+    const std::string &gn = dn[i].gate, &gp = dp[i].gate;
+    if (!gn.empty() && gn == gp) {
+      b.gate_line(x, gn);
+      b.gate_pad({x, tp.lane_y}, gn, false);
+      continue;
+    }
+    const bool both = !gn.empty() && !gp.empty();
+    if (!gn.empty()) {
+      int y = both ? tp.lane_y - split : tp.lane_y;
+      b.poly(gn, Box(x - gl / 2, tp.n_lo + dn[i].w, x - gl / 2 + gl, y));
+      b.gate_pad({x, y}, gn, false);
+    }
+    if (!gp.empty()) {
+      int y = both ? tp.lane_y + split : tp.lane_y;
+      b.poly(gp, Box(x - gl / 2, y, x - gl / 2 + gl, tp.p_hi - dp[i].w));
+      b.gate_pad({x, y}, gp, false);
+    }
+  }
+  route_cell(b, p.nets, xs);
+  return b.finish();
+}
+
+}  // namespace cc

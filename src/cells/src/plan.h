@@ -1,0 +1,25 @@
+// A cell as two rows of columns (the classic gate-matrix plan): each band is a string of tokens
+// alternating diffusion, gate, diffusion, ... on a contacted pitch. The generator draws the devices
+// and gate pads, and the router joins the nets.
+//   diffusion token: a net name, or "." for an uncontacted shared diffusion
+//   gate token:      a net name, "NET:W" for a device width W (nm) other than the band's, "." for
+//                    no device (two "." around it make a diffusion break)
+// A gate column with the same net in both bands is one poly line with its pad on the gate-pad lane;
+// a column with a device in one band only, or different nets, gets a pad per band beside the lane.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "router.h"
+
+namespace cc {
+
+struct Plan {
+  std::string lower, upper;     // NMOS band, PMOS band
+  int wn = 0, wp = 0;           // default device widths (nm)
+  std::vector<RouteNet> nets;   // nets to route, in order of difficulty; pins flagged
+};
+
+Cell make_planned(const Tech& t, const Template& tp, const std::string& name, const Plan& p);
+
+}  // namespace cc

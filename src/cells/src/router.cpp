@@ -1,0 +1,324 @@
+#include "router.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <functional>
+#include <iostream>
+#include <limits>
+#include <map>
+#include <queue>
+#include <set>
+
+namespace cc {
+namespace {
+
+enum Layer { M1 = 0, M2 = 1 };
+struct Shape { int net; Box b; };
+
+int64_t gap2(const Box& p, const Box& q) {
+  int64_t dx = std::max({0, q.x0 - p.x1, p.x0 - q.x1}), dy = std::max({0, q.y0 - p.y1, p.y0 - q.y1});
+  return dx * dx + dy * dy;
+}
+bool touches(const Box& p, const Box& q) { return p.x0 <= q.x1 && q.x0 <= p.x1 && p.y0 <= q.y1 && q.y0 <= p.y1; }
+
+// Groups boxes into connected pieces (touching or overlapping).
+std::vector<std::vector<Box>> pieces(const std::vector<Box>& boxes) {
+  std::vector<int> up(boxes.size());
+  for (size_t i = 0; i < up.size(); ++i) up[i] = int(i);
+  std::function<int(int)> root = [&](int i) { return up[i] == i ? i : up[i] = root(up[i]); };
+  for (size_t i = 0; i < boxes.size(); ++i)
+    for (size_t j = i + 1; j < boxes.size(); ++j)
+      if (touches(boxes[i], boxes[j])) up[root(int(i))] = root(int(j));
+  std::map<int, std::vector<Box>> g;
+  for (size_t i = 0; i < boxes.size(); ++i) g[root(int(i))].push_back(boxes[i]);
+  std::vector<std::vector<Box>> out;
+  for (auto& [r, v] : g) out.push_back(v);
+  return out;
+}
+
+class Router {
+ public:
+  Router(Builder& b, const std::vector<int>& extra_xs) : b_(b), t_(b.tech()), tp_(b.tp()) {
+    w_[M1] = t_.rule("M1.a"); w_[M2] = t_.rule("M2.a");
+    s_[M1] = t_.rule("M1.b"); s_[M2] = t_.rule("M2.b");
+    v_ = t_.rule("V1.a"); vs_ = t_.rule("V1.b");
+    land_[M1] = {v_ + 2 * t_.rule("V1.c"), v_ + 2 * t_.rule("V1.c1")};
+    land_[M2] = {std::max(w_[M2], v_ + 2 * t_.rule("M2.c")), v_ + 2 * t_.rule("M2.c1")};
+    for (auto* nets : {&b.m1_nets(), &b.m2_nets()})
+      for (auto& [n, r] : *nets) id(n);
+    for (auto& [n, r] : b.m1_nets()) for (const Box& x : r.boxes()) base_.m[M1].push_back({id(n), x});
+    for (auto& [n, r] : b.m2_nets()) for (const Box& x : r.boxes()) base_.m[M2].push_back({id(n), x});
+    // Pieces below M1.d (gate pads): a via that lands on one gets a Metal1 landing wide enough
+    // to meet M1.d on its own.
+    const double need = t_.rule_area("M1.d") / (t_.dbu() * t_.dbu());
+    for (auto& [n, r] : b.m1_nets())
+      for (auto& part : pieces(r.boxes())) {
+        Region q;
+        for (const Box& x : part) q.add(x);
+        if (double(q.area()) < need) for (const Box& x : part) small_.push_back(x);
+      }
+    if (const Region* v = b.layer_of("Via1")) for (const Box& x : v->boxes()) base_.via.push_back({-1, x});
+    int w = b.width();
+    std::set<int> xs(extra_xs.begin(), extra_xs.end()), ys;
+    for (int x = 0; x <= w; x += tp_.site) xs.insert(x);
+    for (int y = tp_.track / 2; y < tp_.height; y += tp_.track / 2) ys.insert(y);
+    for (auto& [n, r] : b.m1_nets())
+      for (const Box& x : r.boxes()) { xs.insert(x.center().x); ys.insert(x.center().y); }
+    for (int x : xs) if (x > 0 && x < w) xs_.push_back(x);
+    for (int y : ys) if (y > 0 && y < tp_.height) ys_.push_back(y);
+  }
+
+  void run(std::vector<RouteNet> nets) {
+    std::string last;
+    for (size_t attempt = 0; attempt <= 3 * nets.size() + 3; ++attempt) {
+      st_ = base_;
+      paths_.clear();
+      spots_.clear();
+      size_t k = 0;
+      for (; k < nets.size(); ++k)
+        if (!route(nets[k])) break;
+      if (k == nets.size()) { fix_area(); commit(); return; }
+      last = nets[k].name;
+      std::rotate(nets.begin(), nets.begin() + k, nets.begin() + k + 1);  // the failed net first
+    }
+    if (std::getenv("CC_ROUTE_PARTIAL")) {  // debugging: keep the last attempt's wires to look at
+      std::cerr << b_.name() << ": partial routing, net " << last << " unrouted\n";
+      commit();
+      return;
+    }
+    throw CellError(b_.name() + ": router found no path for net " + last);
+  }
+
+ private:
+  struct State { std::vector<Shape> m[2], via; };
+  struct Step { int net; int layer; Box b; bool via; Point at; };
+
+  int id(const std::string& n) {
+    auto it = ids_.find(n);
+    if (it != ids_.end()) return it->second;
+    names_.push_back(n);
+    return ids_[n] = int(names_.size()) - 1;
+  }
+  int node(int ix, int iy, int l) const { return (l * int(ys_.size()) + iy) * int(xs_.size()) + ix; }
+  Point at(int n) const { return {xs_[n % xs_.size()], ys_[(n / xs_.size()) % ys_.size()]}; }
+  int lay(int n) const { return n / int(xs_.size() * ys_.size()); }
+
+  bool legal(int net, int l, const Box& x) const {
+    int64_t s2 = int64_t(s_[l]) * s_[l];
+    for (const Shape& o : st_.m[l])
+      if (o.net != net && gap2(o.b, x) < s2) return false;
+    return true;
+  }
+  Box wire(int l, Point a, Point c) const {
+    int h = w_[l] / 2;
+    return Box(std::min(a.x, c.x) - h, std::min(a.y, c.y) - h, std::max(a.x, c.x) + h, std::max(a.y, c.y) + h);
+  }
+  Box landing(int l, Point c) const {
+    Box b = box_at(c, land_[l].first, land_[l].second);
+    if (l == M1)
+      for (const Box& x : small_)
+        if (x.contains(c)) {
+          const double need = t_.rule_area("M1.d") / (t_.dbu() * t_.dbu());
+          int w = int(std::ceil(need / b.height() / (2 * tp_.grid))) * 2 * tp_.grid;
+          return box_at(c, std::max(w, b.width()), b.height());
+        }
+    return b;
+  }
+  bool via_ok(int net, Point c) const {
+    Box cut = box_at(c, v_, v_);
+    int64_t s2 = int64_t(vs_) * vs_;
+    for (const Shape& o : st_.via)
+      if (!(o.b == cut) && gap2(o.b, cut) < s2) return false;
+    return legal(net, M1, landing(M1, c)) && legal(net, M2, landing(M2, c));
+  }
+  void add(int net, const Step& s) {
+    if (s.via) {
+      st_.via.push_back({net, box_at(s.at, v_, v_)});
+      st_.m[M1].push_back({net, landing(M1, s.at)});
+      st_.m[M2].push_back({net, landing(M2, s.at)});
+    } else {
+      st_.m[s.layer].push_back({net, s.b});
+    }
+    paths_.push_back(s);
+  }
+
+  // Shortest path from `from` (nodes) to any node satisfying `goal`; the path's steps are added.
+  bool search(int net, const std::vector<int>& from, const std::function<bool(int)>& goal, int* reached) {
+    const int n = int(xs_.size() * ys_.size() * 2);
+    std::vector<int64_t> dist(n, std::numeric_limits<int64_t>::max());
+    std::vector<int> prev(n, -1);
+    using QE = std::pair<int64_t, int>;
+    std::priority_queue<QE, std::vector<QE>, std::greater<QE>> q;
+    for (int f : from) { dist[f] = 0; q.push({0, f}); }
+    const int nx = int(xs_.size()), ny = int(ys_.size());
+    while (!q.empty()) {
+      auto [d, u] = q.top();
+      q.pop();
+      if (d != dist[u]) continue;
+      if (goal(u) && d > 0) {
+        *reached = u;
+        std::vector<int> p;
+        for (int v = u; v != -1; v = prev[v]) p.push_back(v);
+        for (size_t i = 1; i < p.size(); ++i) {
+          int a = p[i], c = p[i - 1];
+          if (lay(a) != lay(c)) add(net, {net, 0, {}, true, at(a)});
+          else add(net, {net, lay(a), wire(lay(a), at(a), at(c)), false, {}});
+        }
+        return true;
+      }
+      if (goal(u)) { *reached = u; return true; }  // a source already meets the goal
+      int ix = u % nx, iy = (u / nx) % ny, l = lay(u);
+      auto relax = [&](int v, int64_t c) {
+        if (d + c < dist[v]) { dist[v] = d + c; prev[v] = u; q.push({dist[v], v}); }
+      };
+      Point p = at(u);
+      const int64_t cost = l == M2 ? 3 : 1;
+      for (auto [dx, dy] : {std::pair<int, int>{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) {
+        int jx = ix + dx, jy = iy + dy;
+        if (jx < 0 || jy < 0 || jx >= nx || jy >= ny) continue;
+        int v = node(jx, jy, l);
+        Point r = at(v);
+        if (!legal(net, l, wire(l, p, r))) continue;
+        // Horizontal Metal1 beside the gate-pad lane would fence the pads in: it costs more.
+        int64_t c = cost * (std::abs(r.x - p.x) + std::abs(r.y - p.y));
+        if (l == M1 && dy == 0 && std::abs(p.y - tp_.lane_y) <= tp_.track) c *= 4;
+        relax(v, c);
+      }
+      int v = node(ix, iy, 1 - l);
+      if (via_ok(net, p)) relax(v, 1500);
+    }
+    return false;
+  }
+
+  bool route(const RouteNet& rn) {
+    const int net = id(rn.name);
+    std::vector<Box> own;
+    for (const Shape& s : st_.m[M1]) if (s.net == net) own.push_back(s.b);
+    auto parts = pieces(own);
+    if (parts.empty()) throw CellError(b_.name() + ": net " + rn.name + " has nothing to route");
+    auto in = [&](int u, const std::vector<Box>& part) {
+      if (lay(u) != M1) return false;
+      Point p = at(u);
+      for (const Box& x : part) if (x.contains(p)) return true;
+      return false;
+    };
+    const int total = int(xs_.size() * ys_.size() * 2);
+    std::vector<char> tree(total, 0);
+    std::vector<char> done(parts.size(), 0);
+    auto grow = [&](size_t k) {
+      done[k] = 1;
+      for (int u = 0; u < total; ++u) if (in(u, parts[k]) && legal(net, M1, wire(M1, at(u), at(u)))) tree[u] = 1;
+    };
+    grow(0);
+    size_t before = paths_.size();
+    for (;;) {
+      bool all = std::all_of(done.begin(), done.end(), [](char c) { return c; });
+      if (all) break;
+      std::vector<int> from;
+      for (int u = 0; u < total; ++u) if (tree[u]) from.push_back(u);
+      int reached = -1;
+      auto goal = [&](int u) {
+        for (size_t k = 0; k < parts.size(); ++k) if (!done[k] && in(u, parts[k])) return true;
+        return false;
+      };
+      if (std::getenv("CC_ROUTE_DEBUG"))
+        std::cerr << rn.name << ": " << parts.size() << " pieces, tree " << from.size() << "\n";
+      if (from.empty() || !search(net, from, goal, &reached)) return false;
+      for (size_t i = before; i < paths_.size(); ++i) {  // the new path joins the tree
+        const Step& s = paths_[i];
+        for (int u = 0; u < total; ++u) {
+          Point p = at(u);
+          if (s.via ? (p == s.at) : (lay(u) == s.layer && s.b.contains(p))) tree[u] = 1;
+        }
+      }
+      before = paths_.size();
+      for (size_t k = 0; k < parts.size(); ++k) if (!done[k] && in(reached, parts[k])) grow(k);
+    }
+    if (rn.pin) {
+      auto spot_ok = [&](int u) {
+        Point p = at(u);
+        return lay(u) == M1 && p.x % tp_.site == 0 && p.y % tp_.track == 0 &&
+               legal(net, M1, box_at(p, tp_.pad_w, tp_.pad_w));
+      };
+      std::vector<int> from;
+      for (int u = 0; u < total; ++u) if (tree[u]) from.push_back(u);
+      int reached = -1;
+      if (!search(net, from, spot_ok, &reached)) return false;
+      Box spot = box_at(at(reached), tp_.pad_w, tp_.pad_w);
+      add(net, {net, M1, spot, false, {}});
+      spots_[rn.name] = {spot, rn.dir};
+    }
+    return true;
+  }
+
+  // Metal pieces below the minimum area (a short Metal2 jumper, a via landing on a pad) are
+  // lengthened along their long side where the neighbours allow.
+  void fix_area() {
+    for (int l : {M1, M2}) {
+      const double need = t_.rule_area(l == M1 ? "M1.d" : "M2.d") / (t_.dbu() * t_.dbu());
+      std::map<int, std::vector<Box>> per;
+      for (const Shape& s : st_.m[l]) per[s.net].push_back(s.b);
+      for (auto& [net, boxes] : per) {
+        if (net < 0 || names_[net] == "VDD" || names_[net] == "VSS") continue;
+        for (auto& part : pieces(boxes)) {
+          Region r;
+          for (const Box& x : part) r.add(x);
+          if (double(r.area()) >= need) continue;
+          // Lengthen the bounding box along y or x (both ends, then one end) until the added
+          // strip alone makes up the shortfall.
+          Box bb = r.bbox();
+          bool ok = false;
+          for (bool vert : {bb.height() >= bb.width(), bb.height() < bb.width()}) {
+            int across = vert ? bb.width() : bb.height();
+            int grow = int(std::ceil((need - double(r.area())) / across / tp_.grid)) * tp_.grid;
+            for (int side : {0, 1, -1}) {
+              Box e = bb;
+              int g = side == 0 ? (grow / 2 + tp_.grid) / tp_.grid * tp_.grid : grow;
+              if (vert) { if (side >= 0) e.y1 += g; if (side <= 0) e.y0 -= g; }
+              else { if (side >= 0) e.x1 += g; if (side <= 0) e.x0 -= g; }
+              if (legal(net, l, e)) { st_.m[l].push_back({net, e}); paths_.push_back({net, l, e, false, {}}); ok = true; break; }
+            }
+            if (ok) break;
+          }
+          if (!ok) throw CellError(b_.name() + ": net " + names_[net] + " has a piece on " +
+                                   (l == M1 ? "Metal1" : "Metal2") + " below the minimum area at (" +
+                                   std::to_string(r.bbox().x0) + "," + std::to_string(r.bbox().y0) + ")-(" +
+                                   std::to_string(r.bbox().x1) + "," + std::to_string(r.bbox().y1) + ")");
+        }
+      }
+    }
+  }
+
+  void commit() {
+    for (const Step& s : paths_) {
+      const std::string& n = names_[s.net];
+      if (s.via) { b_.via1(n, s.at); b_.m1(n, landing(M1, s.at)); }
+      else if (s.layer == M1) b_.m1(n, s.b);
+      else b_.m2(n, s.b);
+    }
+    for (auto& [n, sp] : spots_) b_.pin(n, sp.second, sp.first);
+  }
+
+  Builder& b_;
+  const Tech& t_;
+  const Template& tp_;
+  int w_[2], s_[2], v_, vs_;
+  std::pair<int, int> land_[2];
+  std::map<std::string, int> ids_;
+  std::vector<std::string> names_;
+  std::vector<int> xs_, ys_;
+  std::vector<Box> small_;
+  State base_, st_;
+  std::vector<Step> paths_;
+  std::map<std::string, std::pair<Box, PinDir>> spots_;
+};
+
+}  // namespace
+
+void route_cell(Builder& b, const std::vector<RouteNet>& nets, const std::vector<int>& xs) {
+  Router r(b, xs);
+  r.run(nets);
+}
+
+}  // namespace cc
