@@ -11,6 +11,8 @@ import klayout.db as db
 from lib import layout
 from lib.tech import ROOT
 
+NETS = ROOT / "build" / "cells" / "nets"  # Via1 centres per net, written by cinder-gen
+
 
 @dataclass
 class Damage:
@@ -48,6 +50,14 @@ KINDS = [
            lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "R"), "lvs"),
     Damage("two inputs of an asymmetric cell swapped, A and R (simulation)", "cc_majn_1",
            lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "R"), "sim"),
+    # Full adders (issue 4). A full adder's function is symmetric in its inputs, but the mirror
+    # adder's circuit is not: CI drives other devices than A, so LVS must see the swap.
+    Damage("two inputs of an asymmetric adder swapped, A and CI (LVS)", "cc_fa_mirror_1",
+           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "CI"), "lvs"),
+    Damage("inner node COb of the mirror adder cut (LVS)", "cc_fa_mirror_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mirror_1.txt", "COb"), "lvs"),
+    Damage("inner node COb of the mirror adder cut (simulation)", "cc_fa_mirror_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mirror_1.txt", "COb"), "sim"),
     Damage("Verilog model with its function altered", "cc_buf_2",
            lambda text: text.replace("assign Y = A;", "assign Y = ~A;"), "sim", target="model"),
 ]

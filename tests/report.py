@@ -77,3 +77,46 @@ def write_sim(summary, names, tech, corners, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return out
+
+
+def kit_full_adder():
+    """Yosys/ABC maps a behavioural full adder onto the kit's typ Liberty: (area um2, cells)."""
+    import subprocess
+    lib = kit.STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    src = Path(__file__).resolve().parent / "cases" / "full_adder.v"
+    script = (f"read_verilog {src}; synth -top full_adder -flatten; "
+              f"abc -liberty {lib}; opt_clean; stat -liberty {lib}")
+    out = subprocess.run(["yosys", "-p", script], capture_output=True, text=True)
+    m = re.search(r"Chip area for (?:top )?module '\\?full_adder':\s*([\d.]+)", out.stdout)
+    if not m:
+        raise RuntimeError(f"yosys: no chip area for full_adder in its output:\n{out.stdout[-1500:]}{out.stderr[-800:]}")
+    cells = re.findall(r"^\s+(\d+)\s+(?:[\d.]+\s+)?(sg13g2_\w+)", out.stdout, re.M)
+    return float(m.group(1)), ", ".join(f"{n}x {c}" for n, c in cells)
+
+
+def write_adders(summary, names, cells_gds, cells_dir, out):
+    """Per adder: transistor count (hand CDL), width in sites, area; beside them the kit-cell full
+    adder that Yosys/ABC maps, the reference a designer would otherwise use."""
+    site = Tech().params["site_width"]
+    ours = kit.lef_sizes(Path(cells_gds).with_suffix(".lef"))
+    ref_area, ref_cells = kit_full_adder()
+    lines = ["# Full adder cells", "",
+             "Written by `tests/run_tests.py` (make test): transistors counted in each hand-written CDL, "
+             "sizes from our generated LEF, DRC/LVS from this run. Reference: a behavioural full adder "
+             "(tests/cases/full_adder.v) mapped by Yosys/ABC onto the kit's typ Liberty.", "",
+             "| cell | transistors | sites | width um | area um2 | vs kit-cell adder | DRC | LVS |",
+             "|---|---|---|---|---|---|---|---|"]
+    for n in names:
+        if not n.startswith("cc_fa_"):
+            continue
+        cdl_text = (Path(cells_dir) / n / f"{n}.cdl").read_text()
+        t = len(re.findall(r"^M\S*\s", cdl_text, re.M))
+        w, h = ours[n]
+        s = summary.get(n, {})
+        lines.append(f"| {n} | {t} | {round(w / site)} | {w:.2f} | {w * h:.2f} | {w * h / ref_area:.2f}x | "
+                     f"{s.get('drc', '-')} | {s.get('lvs', '-')} |")
+    lines += ["", f"Kit-cell full adder (Yosys/ABC, typ 1.20 V Liberty): {ref_area:.2f} um2 ({ref_cells}).", ""]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out

@@ -229,6 +229,8 @@ def main():
         path = report.write_cells(summary, names, CELLS / "cc_cells.gds", BUILD / "reports" / "cells.md",
                                   time.time() - t0)
         print(f"report: {path}")
+        path = report.write_adders(summary, names, CELLS / "cc_cells.gds", ROOT / "cells", BUILD / "reports" / "adders.md")
+        print(f"report: {path}")
     if "sim" in only:
         path = report.write_sim(summary, names, tech, args.corners.split(","), BUILD / "reports" / "sim.md")
         print(f"report: {path}")

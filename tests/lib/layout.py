@@ -1,5 +1,7 @@
 """Layout operations the checks need, on klayout.db: reading layers as regions, the XOR comparison
 with kit cells, and the damage edits (each returns a description of what it changed)."""
+from pathlib import Path
+
 import klayout.db as db
 
 from .tech import Tech
@@ -192,3 +194,22 @@ def remove_island_gate(layout, cell, tech, index):
     cell.shapes(li).clear()
     cell.shapes(li).insert(poly - gone)
     return f"{cell.name}: capacitor gate of island {index} removed"
+
+
+def cut_net_vias(layout, cell, tech, nets_file, net):
+    """Removes every Via1 of one net (centres from the generator's nets/<cell>.txt): the net's
+    Metal1 and Metal2 pieces fall apart, as if an inner node were cut."""
+    pts = [tuple(float(v) for v in l.split()[1:]) for l in Path(nets_file).read_text().splitlines()
+           if l.split() and l.split()[0] == net]
+    if not pts:
+        raise RuntimeError(f"{cell.name}: no Via1 of net {net} in {nets_file}")
+    li = layout.layer(*tech.layer("Via1"))
+    gone = 0
+    for s in list(cell.shapes(li).each()):
+        c = s.box.center()
+        if any(abs(c.x - x * UM) < 2 and abs(c.y - y * UM) < 2 for x, y in pts):
+            cell.shapes(li).erase(s)
+            gone += 1
+    if gone != len(pts):
+        raise RuntimeError(f"{cell.name}: found {gone} of {len(pts)} Via1 of net {net}")
+    return f"{cell.name}: {gone} Via1 of net {net} removed"

@@ -119,6 +119,7 @@ void Builder::m2v(const std::string& net, int x, int y0, int y1) {
 void Builder::via1(const std::string& net, Point c) {
   int v = t_.rule("V1.a");
   c_.on("Via1").add(box_at(c, v, v));
+  c_.vias[net].push_back(c);
   m1(net, box_at(c, v + 2 * t_.rule("V1.c"), v + 2 * t_.rule("V1.c1")));
   m2(net, box_at(c, std::max(t_.rule("M2.a"), v + 2 * t_.rule("M2.c")), v + 2 * t_.rule("M2.c1")));
 }

@@ -8,6 +8,7 @@
 #include <limits>
 #include <map>
 #include <queue>
+#include <random>
 #include <set>
 
 namespace cc {
@@ -71,7 +72,11 @@ class Router {
 
   void run(std::vector<RouteNet> nets) {
     std::string last;
-    for (size_t attempt = 0; attempt <= 3 * nets.size() + 3; ++attempt) {
+    // The failed net moves to the front; after as many tries as nets, orders are shuffled
+    // (fixed seed: the same cell always routes the same way).
+    std::mt19937 rng(1);
+    const size_t tries = 400;
+    for (size_t attempt = 0; attempt < tries; ++attempt) {
       st_ = base_;
       paths_.clear();
       spots_.clear();
@@ -80,7 +85,11 @@ class Router {
         if (!route(nets[k])) break;
       if (k == nets.size()) { fix_area(); commit(); return; }
       last = nets[k].name;
-      std::rotate(nets.begin(), nets.begin() + k, nets.begin() + k + 1);  // the failed net first
+      if (attempt < nets.size()) std::rotate(nets.begin(), nets.begin() + k, nets.begin() + k + 1);
+      else {
+        std::shuffle(nets.begin(), nets.end(), rng);
+        std::iter_swap(nets.begin(), std::find_if(nets.begin(), nets.end(), [&](const RouteNet& r) { return r.name == last; }));
+      }
     }
     if (std::getenv("CC_ROUTE_PARTIAL")) {  // debugging: keep the last attempt's wires to look at
       std::cerr << b_.name() << ": partial routing, net " << last << " unrouted\n";
@@ -173,7 +182,7 @@ class Router {
         if (d + c < dist[v]) { dist[v] = d + c; prev[v] = u; q.push({dist[v], v}); }
       };
       Point p = at(u);
-      const int64_t cost = l == M2 ? 3 : 1;
+      const int64_t cost = l == M2 ? 2 : 1;
       for (auto [dx, dy] : {std::pair<int, int>{1, 0}, {-1, 0}, {0, 1}, {0, -1}}) {
         int jx = ix + dx, jy = iy + dy;
         if (jx < 0 || jy < 0 || jx >= nx || jy >= ny) continue;
@@ -186,7 +195,7 @@ class Router {
         relax(v, c);
       }
       int v = node(ix, iy, 1 - l);
-      if (via_ok(net, p)) relax(v, 1500);
+      if (via_ok(net, p)) relax(v, 1000);
     }
     return false;
   }
@@ -224,7 +233,15 @@ class Router {
       };
       if (std::getenv("CC_ROUTE_DEBUG"))
         std::cerr << rn.name << ": " << parts.size() << " pieces, tree " << from.size() << "\n";
-      if (from.empty() || !search(net, from, goal, &reached)) return false;
+      if (from.empty() || !search(net, from, goal, &reached)) {
+        if (std::getenv("CC_ROUTE_DEBUG"))
+          for (size_t k = 0; k < parts.size(); ++k) {
+            Box bb = parts[k][0];
+            std::cerr << "  piece " << k << (done[k] ? " joined " : " open ") << bb.x0 << "," << bb.y0 << " "
+                      << bb.x1 << "," << bb.y1 << "\n";
+          }
+        return false;
+      }
       for (size_t i = before; i < paths_.size(); ++i) {  // the new path joins the tree
         const Step& s = paths_[i];
         for (int u = 0; u < total; ++u) {

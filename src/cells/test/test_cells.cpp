@@ -1,5 +1,6 @@
 #include "builder.h"
 #include "library.h"
+#include "router.h"
 #include "template.h"
 #include "test_harness.h"
 
@@ -49,4 +50,36 @@ TEST(builder_refuses_nets_too_close) {
   b.m1("A", Box(400, 3000, 560, 3400));
   b.m1("B", Box(700, 3000, 860, 3400));  // 140 nm apart, M1.b is 180
   CHECK_THROWS(b.finish(), "bad_cell: Metal1 of nets A and B");
+}
+
+TEST(router_joins_a_net_and_keeps_spacing) {
+  Tech t = Tech::load(CC_TECH_FILE);
+  Template p = Template::from(t);
+  Builder b(t, p, "route_cell", 10);
+  b.m1("N", Box(500, 2000, 660, 2300));
+  b.m1("N", Box(3500, 2000, 3660, 2300));
+  b.m1("O", Box(2000, 1200, 2160, 3000));  // a wall of another net between the two pieces
+  route_cell(b, {{"N", true}}, {});
+  Cell c = b.finish();  // throws if the route came closer than M1.b to O
+  Region m1 = *c.find("Metal1");
+  CHECK(!(m1 & Region(Box(500, 2000, 3660, 2300))).empty());
+  bool pin = false;
+  for (auto& q : c.pins) pin |= q.name == "N";
+  CHECK(pin);
+}
+
+TEST(router_names_the_net_it_cannot_route) {
+  Tech t = Tech::load(CC_TECH_FILE);
+  Template p = Template::from(t);
+  Builder b(t, p, "boxed_cell", 10);
+  b.m1("N", Box(2000, 2000, 2160, 2300));
+  b.m1("N", Box(4000, 2000, 4160, 2300));
+  // A closed ring of net O around the first piece, on Metal1 and Metal2.
+  for (auto l : {0, 1}) {
+    auto add = [&](const Box& x) { l ? b.m2("O", x) : b.m1("O", x); };
+    add(Box(1400, 1400, 2760, 1600)); add(Box(1400, 2700, 2760, 2900));
+    add(Box(1400, 1400, 1600, 2900)); add(Box(2560, 1400, 2760, 2900));
+  }
+  b.m2("O", Box(1400, 1400, 2760, 2900));  // and Metal2 over it: no via inside
+  CHECK_THROWS(route_cell(b, {{"N"}}, {}), "boxed_cell: router found no path for net N");
 }

@@ -4,6 +4,7 @@
 // never leaves a half-written library looking valid; on an error the old OUT is removed too.
 #include <cstdio>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 
 #include "gds.h"
@@ -81,6 +82,12 @@ int main(int argc, char** argv) {
     fs::remove_all(part);
     fs::create_directories(part / "gds");
     fs::create_directories(part / "checks");
+    fs::create_directories(part / "nets");
+    for (const Cell& c : cells) {  // Via1 centres per net (um), read by the damage harness
+      std::ofstream f(part / "nets" / (c.name + ".txt"));
+      for (auto& [net, pts] : c.vias)
+        for (const Point& p : pts) f << net << " " << p.x * tech.dbu() << " " << p.y * tech.dbu() << "\n";
+    }
     for (const Cell& c : cells) write_gds((part / "gds" / (c.name + ".gds")).string(), {c}, tech);
     write_gds((part / "cc_cells.gds").string(), cells, tech);
     write_lef((part / "cc_cells.lef").string(), cells, tech);

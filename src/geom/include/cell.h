@@ -42,6 +42,8 @@ struct Cell {
   std::vector<Label> labels;
   std::vector<Pin> pins;
   std::vector<Instance> instances;
+  // Via1 centres per net (for the damage harness: cutting a named inner node).
+  std::map<std::string, std::vector<Point>> vias;
 
   Region& on(const std::string& layer) { return layers[layer]; }
   const Region* find(const std::string& layer) const {

@@ -33,8 +33,10 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   below M1.b/Gat.b (DRC), the only contact of a gate removed (LVS, two cells), the tap's NWell tie removed
   (LVS), a fill shorting the rails (LVS), a kit cell traced into our template (XOR), the buffer's
   inner node cut (LVS and simulation), a Verilog model with its function altered (simulation), the
-  MAJ-not with one input capacitor removed (LVS and simulation), and two inputs of an asymmetric cell
-  (the MAJ-not's A and R) swapped (LVS and simulation).
+  MAJ-not with one input capacitor removed (LVS and simulation), two inputs of an asymmetric cell
+  (the MAJ-not's A and R) swapped (LVS and simulation), two inputs of the mirror adder (A and CI, which
+  drive different devices) swapped (LVS), and the mirror adder's inner node COb cut (LVS and simulation;
+  the generator writes each net's Via1 centres to build/cells/nets/ so the harness can cut a named node).
 - Simulation after extraction (group `sim`, typical tt 1.20 V 25 C and slow ss 1.08 V 125 C; `make sim-ff`
   adds fast ff 1.32 V -40 C): every cell between taps is extracted with Magic, and one ngspice session
   per corner drives every logic cell's inputs through kit `sg13g2_buf_1` cells and loads each output
@@ -44,6 +46,8 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   within 10% of the rails. Tie cells: output level with 10 uA drawn against it. Tap and fill: supply
   current beside an inverter must be leakage only (below 1 uA); a short makes the extraction fail.
 - docs/template.md's table equals what the generator derives.
+- Full adders: a committed table (docs/reports/adders.md) of transistor count, sites and area per adder,
+  against the kit-cell full adder that Yosys/ABC maps from `tests/cases/full_adder.v`.
 `make drc`, `make lvs`, `make xor`, `make sim`, `make damage`, `make unit` run one group; `make majn`
 (outside CI, about 4 minutes on 8 cores) writes the MAJ-not report; `make kit-compare` runs our XOR2 and
 XNOR2 and the kit's in one bench (delay and area, docs/reports/kit_compare.md). `make report` copies the
@@ -56,6 +60,10 @@ cell.
 - `src/`: the C++ core, one folder per part with `include/`, `src/`, `test/`: `geom` (points, boxes,
   transforms, regions as sets), `tech` (the technology file), `io` (GDSII writer and reader, LEF writer),
   `cells` (template, drawing helpers, cell descriptions, abutment array), `gen` (`cinder-gen`).
+  Larger cells are described as column plans (`cells/src/plan.h`: the NMOS and PMOS bands as strings of
+  diffusion and gate nets) and wired by the in-cell router (`cells/include/router.h`: shortest paths on
+  Metal1/Metal2 over device columns, site lines and half tracks, every spacing checked as the kit deck
+  measures; a net that finds no path is tried first, then orders are shuffled with a fixed seed).
 - `cells/<cell>/`: each cell's hand-written CDL (from the circuit, never from the layout) and Verilog model.
 - `char/`: extraction (`pex.py`), stimulus and Verilog expectations (`stimulus.py`), the ngspice test bed
   (`bench.py`) and its driver (`simulate.py`).

@@ -6,52 +6,37 @@ Written by `tests/run_tests.py` (make test) from this run: Magic extraction of e
 |---|---|---|---|---|---|---|---|
 | cc_inv_1 | tt | 1.2 | pass | 2 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_inv_1 | ss | 1.08 | pass | 2 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
-| cc_inv_1 | ff | 1.32 | pass | 2 | Y 1.320 / 0.000 | Y 1.320 / 0.000 | full (within 10% of rails) |
 | cc_inv_2 | tt | 1.2 | pass | 2 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_inv_2 | ss | 1.08 | pass | 2 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
-| cc_inv_2 | ff | 1.32 | pass | 2 | Y 1.320 / 0.000 | Y 1.320 / 0.000 | full (within 10% of rails) |
 | cc_inv_4 | tt | 1.2 | pass | 2 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_inv_4 | ss | 1.08 | pass | 2 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
-| cc_inv_4 | ff | 1.32 | pass | 2 | Y 1.320 / 0.000 | Y 1.320 / 0.000 | full (within 10% of rails) |
 | cc_buf_1 | tt | 1.2 | pass | 2 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_buf_1 | ss | 1.08 | pass | 2 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
-| cc_buf_1 | ff | 1.32 | pass | 2 | Y 1.320 / 0.000 | Y 1.320 / 0.000 | full (within 10% of rails) |
 | cc_buf_2 | tt | 1.2 | pass | 2 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_buf_2 | ss | 1.08 | pass | 2 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
-| cc_buf_2 | ff | 1.32 | pass | 2 | Y 1.320 / 0.000 | Y 1.320 / 0.000 | full (within 10% of rails) |
 | cc_buf_4 | tt | 1.2 | pass | 2 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_buf_4 | ss | 1.08 | pass | 2 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
-| cc_buf_4 | ff | 1.32 | pass | 2 | Y 1.320 / 0.000 | Y 1.320 / 0.000 | full (within 10% of rails) |
 | cc_xor2_1 | tt | 1.2 | pass | 12 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_xor2_1 | ss | 1.08 | pass | 12 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
-| cc_xor2_1 | ff | 1.32 | pass | 12 | Y 1.320 / 0.000 | Y 1.320 / 0.000 | full (within 10% of rails) |
 | cc_xnor2_1 | tt | 1.2 | pass | 12 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_xnor2_1 | ss | 1.08 | pass | 12 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
-| cc_xnor2_1 | ff | 1.32 | pass | 12 | Y 1.320 / 0.000 | Y 1.320 / 0.000 | full (within 10% of rails) |
 | cc_maj3_1 | tt | 1.2 | pass | 56 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_maj3_1 | ss | 1.08 | pass | 56 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
-| cc_maj3_1 | ff | 1.32 | pass | 56 | Y 1.320 / 0.000 | Y 1.320 / 0.000 | full (within 10% of rails) |
 | cc_majn_1 | tt | 1.2 | pass | 57 | Y 1.162 / 0.017 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_majn_1 | ss | 1.08 | pass | 57 | Y 1.061 / 0.019 | Y 1.080 / 0.000 | full (within 10% of rails) |
-| cc_majn_1 | ff | 1.32 | pass | 57 | Y 1.215 / 0.016 | Y 1.320 / 0.000 | full (within 10% of rails) |
+| cc_fa_mirror_1 | tt | 1.2 | pass | 56 | CO 1.200 / 0.000, S 1.200 / 0.000 | CO 1.200 / 0.000, S 1.200 / 0.000 | full (within 10% of rails) |
+| cc_fa_mirror_1 | ss | 1.08 | pass | 56 | CO 1.080 / 0.000, S 1.080 / 0.000 | CO 1.080 / 0.000, S 1.080 / 0.000 | full (within 10% of rails) |
 | cc_tiehi | tt | 1.2 | pass | DC | level 1.163 with 10 uA drawn against it | - | - |
 | cc_tiehi | ss | 1.08 | pass | DC | level 1.023 with 10 uA drawn against it | - | - |
-| cc_tiehi | ff | 1.32 | pass | DC | level 1.295 with 10 uA drawn against it | - | - |
 | cc_tielo | tt | 1.2 | pass | DC | level 0.015 with 10 uA drawn against it | - | - |
 | cc_tielo | ss | 1.08 | pass | DC | level 0.024 with 10 uA drawn against it | - | - |
-| cc_tielo | ff | 1.32 | pass | DC | level 0.011 with 10 uA drawn against it | - | - |
 | cc_tap | tt | 1.2 | pass | DC | supply current 0.0284 nA beside an inverter (limit 1 uA) | - | - |
 | cc_tap | ss | 1.08 | pass | DC | supply current 0.101 nA beside an inverter (limit 1 uA) | - | - |
-| cc_tap | ff | 1.32 | pass | DC | supply current 0.0483 nA beside an inverter (limit 1 uA) | - | - |
 | cc_fill_1 | tt | 1.2 | pass | DC | supply current 0.0284 nA beside an inverter (limit 1 uA) | - | - |
 | cc_fill_1 | ss | 1.08 | pass | DC | supply current 0.101 nA beside an inverter (limit 1 uA) | - | - |
-| cc_fill_1 | ff | 1.32 | pass | DC | supply current 0.0483 nA beside an inverter (limit 1 uA) | - | - |
 | cc_fill_2 | tt | 1.2 | pass | DC | supply current 0.0284 nA beside an inverter (limit 1 uA) | - | - |
 | cc_fill_2 | ss | 1.08 | pass | DC | supply current 0.101 nA beside an inverter (limit 1 uA) | - | - |
-| cc_fill_2 | ff | 1.32 | pass | DC | supply current 0.0483 nA beside an inverter (limit 1 uA) | - | - |
 | cc_fill_4 | tt | 1.2 | pass | DC | supply current 0.0284 nA beside an inverter (limit 1 uA) | - | - |
 | cc_fill_4 | ss | 1.08 | pass | DC | supply current 0.101 nA beside an inverter (limit 1 uA) | - | - |
-| cc_fill_4 | ff | 1.32 | pass | DC | supply current 0.0483 nA beside an inverter (limit 1 uA) | - | - |
 | cc_fill_8 | tt | 1.2 | pass | DC | supply current 0.0284 nA beside an inverter (limit 1 uA) | - | - |
 | cc_fill_8 | ss | 1.08 | pass | DC | supply current 0.101 nA beside an inverter (limit 1 uA) | - | - |
-| cc_fill_8 | ff | 1.32 | pass | DC | supply current 0.0483 nA beside an inverter (limit 1 uA) | - | - |

@@ -1,0 +1,9 @@
+# Full adder cells
+
+Written by `tests/run_tests.py` (make test): transistors counted in each hand-written CDL, sizes from our generated LEF, DRC/LVS from this run. Reference: a behavioural full adder (tests/cases/full_adder.v) mapped by Yosys/ABC onto the kit's typ Liberty.
+
+| cell | transistors | sites | width um | area um2 | vs kit-cell adder | DRC | LVS |
+|---|---|---|---|---|---|---|---|
+| cc_fa_mirror_1 | 28 | 18 | 8.64 | 65.32 | 1.29x | 0 | match |
+
+Kit-cell full adder (Yosys/ABC, typ 1.20 V Liberty): 50.80 um2 (1x sg13g2_a21o_1, 1x sg13g2_and2_1, 2x sg13g2_xor2_1).
