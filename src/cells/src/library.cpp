@@ -24,6 +24,9 @@ const std::vector<std::pair<std::string, Maker>>& makers() {
       {"cc_maj3_1", [](auto& t, auto& p, auto& n) { return make_maj3(t, p, n, {700, 1000}); }},
       {"cc_majn_1", [](auto& t, auto& p, auto& n) { return make_majn(t, p, n, {850, 1600, 600, 500, 300}); }},
       {"cc_fa_mirror_1", [](auto& t, auto& p, auto& n) { return make_fa_mirror(t, p, n, {640, 960}); }},
+      // Drawn, DRC and LVS clean, but not in the library until they pass simulation at ss:
+      // cc_fa_cpl_1 (make_fa_cpl, {500, 800}, 300): right at tt, CO/S stuck mid-rail at ss;
+      // cc_fa_pt10_1 / cc_fa_pt10r_1 (make_fa_pt10): degraded H gives wrong outputs at tt.
       {"cc_tiehi", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, true, {500, 500}); }},
       {"cc_tielo", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, false, {500, 500}); }},
       {"cc_tap", [](auto& t, auto& p, auto& n) { return make_tap(t, p, n); }},

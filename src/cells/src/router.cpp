@@ -7,6 +7,7 @@
 #include <iostream>
 #include <limits>
 #include <map>
+#include <deque>
 #include <queue>
 #include <random>
 #include <set>
@@ -72,24 +73,12 @@ class Router {
 
   void run(std::vector<RouteNet> nets) {
     std::string last;
-    // The failed net moves to the front; after as many tries as nets, orders are shuffled
-    // (fixed seed: the same cell always routes the same way).
+    // Rip-up and reroute from the given order; if that runs out of budget, again from shuffled
+    // orders (fixed seed: the same cell always routes the same way).
     std::mt19937 rng(1);
-    const size_t tries = 400;
-    for (size_t attempt = 0; attempt < tries; ++attempt) {
-      st_ = base_;
-      paths_.clear();
-      spots_.clear();
-      size_t k = 0;
-      for (; k < nets.size(); ++k)
-        if (!route(nets[k])) break;
-      if (k == nets.size()) { fix_area(); commit(); return; }
-      last = nets[k].name;
-      if (attempt < nets.size()) std::rotate(nets.begin(), nets.begin() + k, nets.begin() + k + 1);
-      else {
-        std::shuffle(nets.begin(), nets.end(), rng);
-        std::iter_swap(nets.begin(), std::find_if(nets.begin(), nets.end(), [&](const RouteNet& r) { return r.name == last; }));
-      }
+    for (int attempt = 0; attempt < 12; ++attempt) {
+      if (attempt) std::shuffle(nets.begin(), nets.end(), rng);
+      if (rip_up_route(nets, &last)) { fix_area(); commit(); return; }
     }
     if (std::getenv("CC_ROUTE_PARTIAL")) {  // debugging: keep the last attempt's wires to look at
       std::cerr << b_.name() << ": partial routing, net " << last << " unrouted\n";
@@ -102,6 +91,92 @@ class Router {
  private:
   struct State { std::vector<Shape> m[2], via; };
   struct Step { int net; int layer; Box b; bool via; Point at; };
+
+  // Routes the nets in order. A net that finds no path is routed alone (only the pieces of other
+  // nets in its way); the routed nets its path would touch are ripped up and queued again.
+  bool rip_up_route(const std::vector<RouteNet>& nets, std::string* last) {
+    st_ = base_;
+    paths_.clear();
+    spots_.clear();
+    std::deque<size_t> q;
+    for (size_t i = 0; i < nets.size(); ++i) q.push_back(i);
+    hist_.assign(xs_.size() * ys_.size() * 2, 0);
+    size_t budget = 40 * nets.size();
+    while (!q.empty()) {
+      if (budget-- == 0) {
+        if (std::getenv("CC_ROUTE_DEBUG")) std::cerr << "rip-up budget spent\n";
+        return false;
+      }
+      const RouteNet& rn = nets[q.front()];
+      q.pop_front();
+      if (route(rn)) continue;
+      *last = rn.name;
+      const int net = id(rn.name);
+      drop(net);
+      auto keep = paths_;
+      auto keep_spots = spots_;
+      st_ = base_;
+      paths_.clear();
+      spots_.clear();
+      const bool alone = route(rn);
+      std::vector<Step> ideal = paths_;
+      paths_ = keep;
+      spots_ = keep_spots;
+      rebuild();
+      if (!alone) {
+        if (std::getenv("CC_ROUTE_DEBUG")) std::cerr << rn.name << " cannot route even alone\n";
+        return false;
+      }
+      std::set<int> blockers;
+      for (const Step& a : ideal)
+        for (const Step& b : paths_)
+          if (b.net != net && clash(a, b)) blockers.insert(b.net);
+      // Contested ground gets dearer for every net (negotiated congestion, as in PathFinder).
+      for (const Step& a : ideal)
+        for (int u = 0; u < int(hist_.size()); ++u) {
+          Point p = at(u);
+          if (a.via ? p == a.at : (lay(u) == a.layer && a.b.contains(p))) ++hist_[u];
+        }
+      for (int m : blockers) drop(m);
+      if (!route(rn)) return false;
+      for (int m : blockers)
+        for (size_t i = 0; i < nets.size(); ++i)
+          if (nets[i].name == names_[m]) q.push_back(i);
+    }
+    return true;
+  }
+  // Shapes of a step: (layer, box) with layer 0 Metal1, 1 Metal2, 2 Via1.
+  std::vector<std::pair<int, Box>> shapes(const Step& s) const {
+    if (!s.via) return {{s.layer, s.b}};
+    return {{M1, landing(M1, s.at)}, {M2, landing(M2, s.at)}, {2, box_at(s.at, v_, v_)}};
+  }
+  bool clash(const Step& a, const Step& b) const {
+    for (auto& [la, ba] : shapes(a))
+      for (auto& [lb, bb] : shapes(b)) {
+        if (la != lb) continue;
+        int64_t s = la == 2 ? vs_ : s_[la];
+        if (gap2(ba, bb) < s * s) return true;
+      }
+    return false;
+  }
+  void place(const Step& s) {
+    if (s.via) {
+      st_.via.push_back({s.net, box_at(s.at, v_, v_)});
+      st_.m[M1].push_back({s.net, landing(M1, s.at)});
+      st_.m[M2].push_back({s.net, landing(M2, s.at)});
+    } else {
+      st_.m[s.layer].push_back({s.net, s.b});
+    }
+  }
+  void rebuild() {
+    st_ = base_;
+    for (const Step& s : paths_) place(s);
+  }
+  void drop(int net) {
+    paths_.erase(std::remove_if(paths_.begin(), paths_.end(), [&](const Step& s) { return s.net == net; }), paths_.end());
+    spots_.erase(names_[net]);
+    rebuild();
+  }
 
   int id(const std::string& n) {
     auto it = ids_.find(n);
@@ -142,13 +217,8 @@ class Router {
     return legal(net, M1, landing(M1, c)) && legal(net, M2, landing(M2, c));
   }
   void add(int net, const Step& s) {
-    if (s.via) {
-      st_.via.push_back({net, box_at(s.at, v_, v_)});
-      st_.m[M1].push_back({net, landing(M1, s.at)});
-      st_.m[M2].push_back({net, landing(M2, s.at)});
-    } else {
-      st_.m[s.layer].push_back({net, s.b});
-    }
+    (void)net;
+    place(s);
     paths_.push_back(s);
   }
 
@@ -179,6 +249,7 @@ class Router {
       if (goal(u)) { *reached = u; return true; }  // a source already meets the goal
       int ix = u % nx, iy = (u / nx) % ny, l = lay(u);
       auto relax = [&](int v, int64_t c) {
+        c = c * (1 + hist_[v]) + 100 * hist_[v];
         if (d + c < dist[v]) { dist[v] = d + c; prev[v] = u; q.push({dist[v], v}); }
       };
       Point p = at(u);
@@ -326,6 +397,7 @@ class Router {
   std::vector<std::string> names_;
   std::vector<int> xs_, ys_;
   std::vector<Box> small_;
+  std::vector<int> hist_;  // per grid node: how often it was contested
   State base_, st_;
   std::vector<Step> paths_;
   std::map<std::string, std::pair<Box, PinDir>> spots_;
