@@ -2,9 +2,15 @@
 
 A standard-cell library of low-power full adders for IHP SG13G2 (130 nm, 1.2 V `sg13_lv_nmos` /
 `sg13_lv_pmos`), drawn by our own C++17 generator on Boost.Polygon and checked with the kit's own DRC and
-LVS decks. This release holds the foundation: the geometry core, the row template
-([docs/template.md](docs/template.md)), and the first cells: inverters and buffers (drives 1, 2, 4),
-tie-high, tie-low, a well tap, and fill (1, 2, 4, 8 sites). The adders follow (see the issues).
+LVS decks. This release holds the geometry core, the row template ([docs/template.md](docs/template.md)),
+inverters and buffers (drives 1, 2, 4), tie-high, tie-low, a well tap, fill (1, 2, 4, 8 sites), XOR2,
+XNOR2, MAJ3, the capacitive MAJ-not, and the first full adder, the 28-transistor mirror adder
+`cc_fa_mirror_1` ([docs/reports/adders.md](docs/reports/adders.md)).
+
+Drawn but not yet in the library, because they fail simulation: the CPL adder (`cells/cc_fa_cpl_1`:
+right at tt, outputs stuck mid-rail at ss) and the 10T pass-transistor adder with its restoring variant
+(`cells/cc_fa_pt10_1`, `cells/cc_fa_pt10r_1`: wrong outputs at tt from the degraded XOR node). See
+src/cells/src/library.cpp. The XOR/XNOR+TG adder with MAJ-not carry and the 16T majority adder follow.
 
 ## Two commands
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and `../shared` beside the repo:
