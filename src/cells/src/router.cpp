@@ -60,6 +60,8 @@ class Router {
         for (const Box& x : part) q.add(x);
         if (double(q.area()) < need) for (const Box& x : part) small_.push_back(x);
       }
+    wide_w_ = std::max(land_[M1].first,
+                       int(std::ceil(need / land_[M1].second / (2 * tp_.grid))) * 2 * tp_.grid);
     if (const Region* v = b.layer_of("Via1")) for (const Box& x : v->boxes()) base_.via.push_back({-1, x});
     int w = b.width();
     std::set<int> xs(extra_xs.begin(), extra_xs.end()), ys;
@@ -202,11 +204,7 @@ class Router {
     Box b = box_at(c, land_[l].first, land_[l].second);
     if (l == M1)
       for (const Box& x : small_)
-        if (x.contains(c)) {
-          const double need = t_.rule_area("M1.d") / (t_.dbu() * t_.dbu());
-          int w = int(std::ceil(need / b.height() / (2 * tp_.grid))) * 2 * tp_.grid;
-          return box_at(c, std::max(w, b.width()), b.height());
-        }
+        if (x.contains(c)) return box_at(c, wide_w_, b.height());
     return b;
   }
   bool via_ok(int net, Point c) const {
@@ -216,8 +214,7 @@ class Router {
       if (!(o.b == cut) && gap2(o.b, cut) < s2) return false;
     return legal(net, M1, landing(M1, c)) && legal(net, M2, landing(M2, c));
   }
-  void add(int net, const Step& s) {
-    (void)net;
+  void add(const Step& s) {
     place(s);
     paths_.push_back(s);
   }
@@ -241,8 +238,8 @@ class Router {
         for (int v = u; v != -1; v = prev[v]) p.push_back(v);
         for (size_t i = 1; i < p.size(); ++i) {
           int a = p[i], c = p[i - 1];
-          if (lay(a) != lay(c)) add(net, {net, 0, {}, true, at(a)});
-          else add(net, {net, lay(a), wire(lay(a), at(a), at(c)), false, {}});
+          if (lay(a) != lay(c)) add({net, 0, {}, true, at(a)});
+          else add({net, lay(a), wire(lay(a), at(a), at(c)), false, {}});
         }
         return true;
       }
@@ -334,7 +331,7 @@ class Router {
       int reached = -1;
       if (!search(net, from, spot_ok, &reached)) return false;
       Box spot = box_at(at(reached), tp_.pad_w, tp_.pad_w);
-      add(net, {net, M1, spot, false, {}});
+      add({net, M1, spot, false, {}});
       spots_[rn.name] = {spot, rn.dir};
     }
     return true;
@@ -397,6 +394,7 @@ class Router {
   std::vector<std::string> names_;
   std::vector<int> xs_, ys_;
   std::vector<Box> small_;
+  int wide_w_ = 0;  // Metal1 landing width that meets M1.d on a via over a gate pad
   std::vector<int> hist_;  // per grid node: how often it was contested
   State base_, st_;
   std::vector<Step> paths_;
