@@ -6,7 +6,7 @@ JOBS    ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all cells views views-update tools test unit bad drc lvs xor sim sim-ff majn datasheet damage report png clean install
+.PHONY: all cells views views-update tools test unit bad drc lvs xor sim sim-ff majn datasheet drafts damage report png clean install
 
 all: cells views
 
@@ -49,6 +49,11 @@ majn: cells
 # power, PDP, area (build/reports/datasheet.md).
 datasheet: cells
 	python3 -m char.datasheet
+
+# Adders drawn but kept out of the library (bare 10T, CPL): DRC, LVS, every transition at tt and
+# ss with measured swing and the wrong transitions (outside CI; build/reports/drafts.md).
+drafts: tools
+	python3 -m char.drafts
 
 # Copies the reports written by the last test runs into docs/reports/.
 report:

@@ -58,6 +58,14 @@ KINDS = [
            lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mirror_1.txt", "COb"), "lvs"),
     Damage("inner node COb of the mirror adder cut (simulation)", "cc_fa_mirror_1",
            lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mirror_1.txt", "COb"), "sim"),
+    # The restoring 10T adder: its XOR node H (A xor B) feeds every mux; and A and B drive
+    # different devices (A is passed, B selects), so a swap changes the circuit.
+    Damage("XOR node H of the 10T adder (restoring variant) cut (LVS)", "cc_fa_pt10r_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_pt10r_1.txt", "H"), "lvs"),
+    Damage("XOR node H of the 10T adder (restoring variant) cut (simulation)", "cc_fa_pt10r_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_pt10r_1.txt", "H"), "sim"),
+    Damage("two inputs of an asymmetric adder swapped, A and B of the 10T adder (LVS)", "cc_fa_pt10r_1",
+           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
     Damage("Verilog model with its function altered", "cc_buf_2",
            lambda text: text.replace("assign Y = A;", "assign Y = ~A;"), "sim", target="model"),
 ]

@@ -1008,6 +1008,383 @@ MACRO cc_fa_mirror_1
   END
 END cc_fa_mirror_1
 
+MACRO cc_fa_pt10r_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN cc_fa_pt10r_1 0 0 ;
+  SIZE 9.6 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE cc_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.32 9.6 7.8 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.24 9.6 0.24 ;
+    END
+  END VSS
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.19 0.5 0.35 2.23 ;
+        RECT 0.19 2.23 0.605 2.39 ;
+        RECT 0.855 2.375 1.065 2.44 ;
+        RECT 0.35 2.39 0.61 2.44 ;
+        RECT 0.35 2.44 1.065 2.6 ;
+        RECT 0.35 2.6 0.61 2.65 ;
+        RECT 0.855 2.6 1.065 2.665 ;
+        RECT 1.695 3.635 1.905 3.65 ;
+        RECT 1.695 3.65 2.135 3.91 ;
+        RECT 1.695 3.91 1.905 3.925 ;
+        RECT 1.335 5.735 1.545 6.01 ;
+        RECT 1.21 6.01 1.545 6.025 ;
+        RECT 1.21 6.025 1.52 6.17 ;
+        RECT 1.21 6.17 1.37 7.06 ;
+      LAYER Metal2 ;
+        RECT 0.86 2.375 1.06 2.42 ;
+        RECT 0.86 2.42 1.135 2.665 ;
+        RECT 0.935 2.665 1.135 3.47 ;
+        RECT 0.935 3.47 1.9 3.67 ;
+        RECT 0.935 3.67 1.135 4.73 ;
+        RECT 1.7 3.67 1.9 3.925 ;
+        RECT 0.935 4.73 1.54 4.93 ;
+        RECT 1.34 4.93 1.54 6.025 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.21 3.07 1.88 3.23 ;
+        RECT 1.21 3.23 1.37 3.65 ;
+        RECT 1.72 3.23 1.88 3.28 ;
+        RECT 2.27 3.23 2.53 3.28 ;
+        RECT 1.72 3.28 2.53 3.44 ;
+        RECT 2.27 3.44 2.53 3.49 ;
+        RECT 2.32 3.49 2.53 3.65 ;
+        RECT 0.955 3.65 1.37 3.86 ;
+        RECT 2.32 3.65 2.645 3.86 ;
+        RECT 0.955 3.86 1.115 3.91 ;
+        RECT 2.485 3.86 2.645 3.91 ;
+    END
+  END B
+  PIN CI
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.78 0.5 4.94 0.71 ;
+        RECT 4.67 0.71 4.94 0.97 ;
+        RECT 4.78 0.97 4.94 1.39 ;
+        RECT 4.78 1.39 5.195 1.55 ;
+        RECT 5.035 1.55 5.195 1.81 ;
+        RECT 6.615 1.745 6.825 1.81 ;
+        RECT 5.035 1.81 6.825 1.97 ;
+        RECT 6.615 1.97 6.825 2.035 ;
+        RECT 6.615 3.005 6.825 3.295 ;
+        RECT 6.64 3.295 6.8 3.65 ;
+        RECT 6.565 3.65 6.8 3.91 ;
+        RECT 6.64 3.91 6.8 4.12 ;
+        RECT 6.64 4.12 6.98 4.28 ;
+        RECT 6.82 4.28 6.98 5.38 ;
+        RECT 5.68 5.38 6.98 5.54 ;
+        RECT 5.68 5.54 5.84 6.14 ;
+        RECT 5.68 6.14 5.96 6.59 ;
+        RECT 5.8 6.59 5.96 7.06 ;
+      LAYER Metal2 ;
+        RECT 6.62 1.745 6.82 3.295 ;
+    END
+  END CI
+  PIN CO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 8.86 0.5 9.02 0.71 ;
+        RECT 8.86 0.71 9.25 0.97 ;
+        RECT 8.86 0.97 9.225 1.13 ;
+        RECT 9.015 1.13 9.225 1.195 ;
+        RECT 9.015 4.685 9.225 4.75 ;
+        RECT 8.86 4.75 9.225 4.975 ;
+        RECT 8.86 4.975 9.02 7.06 ;
+      LAYER Metal2 ;
+        RECT 9.02 0.905 9.22 4.975 ;
+    END
+  END CO
+  PIN S
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.84 0.5 8 1.39 ;
+        RECT 7.84 1.39 9.2 1.55 ;
+        RECT 8.99 1.55 9.25 1.81 ;
+        RECT 9.04 1.81 9.2 4.33 ;
+        RECT 8.35 4.33 9.2 4.49 ;
+        RECT 8.35 4.49 8.51 4.96 ;
+        RECT 8.08 4.96 8.51 5.12 ;
+        RECT 8.08 5.12 8.24 5.59 ;
+        RECT 7.84 5.59 8.24 5.75 ;
+        RECT 7.84 5.75 8 7.06 ;
+    END
+  END S
+  OBS
+    LAYER Metal1 ;
+      RECT 2.23 0.24 2.39 1.1 ;
+      RECT 6.82 0.24 6.98 1.1 ;
+      RECT 8.35 0.24 8.51 1.1 ;
+      RECT 1.695 0.485 1.905 0.55 ;
+      RECT 3.255 0.485 3.465 0.5 ;
+      RECT 3.735 0.485 3.945 0.775 ;
+      RECT 0.7 0.5 0.86 1.18 ;
+      RECT 1.21 0.5 1.37 0.55 ;
+      RECT 2.74 0.5 2.9 1.115 ;
+      RECT 3.25 0.5 3.465 0.775 ;
+      RECT 4.27 0.5 4.43 1.115 ;
+      RECT 5.29 0.5 5.45 0.655 ;
+      RECT 5.8 0.5 5.96 1.115 ;
+      RECT 6.31 0.5 6.47 1.115 ;
+      RECT 7.33 0.5 7.49 1.81 ;
+      RECT 1.21 0.55 1.905 0.71 ;
+      RECT 5.265 0.655 5.475 0.945 ;
+      RECT 1.21 0.71 1.37 1.1 ;
+      RECT 1.695 0.71 1.905 0.775 ;
+      RECT 1.72 0.775 1.88 1.1 ;
+      RECT 3.25 0.775 3.41 1.1 ;
+      RECT 3.76 0.775 3.92 1.1 ;
+      RECT 5.29 0.945 5.45 1.1 ;
+      RECT 2.715 1.115 2.925 1.405 ;
+      RECT 4.245 1.115 4.455 1.405 ;
+      RECT 5.8 1.115 6.47 1.34 ;
+      RECT 0.7 1.18 1.04 1.34 ;
+      RECT 0.88 1.34 1.04 1.39 ;
+      RECT 6.03 1.34 6.24 1.405 ;
+      RECT 0.88 1.39 1.88 1.55 ;
+      RECT 1.72 1.55 1.88 1.6 ;
+      RECT 1.72 1.6 2 1.76 ;
+      RECT 8.535 1.745 8.745 1.81 ;
+      RECT 1.84 1.76 2 2.23 ;
+      RECT 7.33 1.81 8.745 1.97 ;
+      RECT 7.33 1.97 7.49 2.23 ;
+      RECT 8.535 1.97 8.745 2.035 ;
+      RECT 8.055 2.165 8.265 2.455 ;
+      RECT 1.84 2.23 2.645 2.39 ;
+      RECT 5.8 2.23 7.49 2.39 ;
+      RECT 2.485 2.39 2.645 2.44 ;
+      RECT 5.8 2.39 5.96 3.07 ;
+      RECT 2.485 2.44 3.665 2.6 ;
+      RECT 8.095 2.455 8.255 2.65 ;
+      RECT 3.505 2.6 3.665 2.86 ;
+      RECT 6.16 2.65 7.235 2.81 ;
+      RECT 8.095 2.65 8.51 2.81 ;
+      RECT 6.16 2.81 6.32 4.75 ;
+      RECT 7.075 2.81 7.235 3.91 ;
+      RECT 8.35 2.81 8.51 3.07 ;
+      RECT 2.995 2.86 3.92 3.02 ;
+      RECT 2.995 3.02 3.155 5.38 ;
+      RECT 3.76 3.02 3.92 3.07 ;
+      RECT 3.76 3.07 4.175 3.23 ;
+      RECT 5.545 3.07 5.96 3.23 ;
+      RECT 8.35 3.07 8.72 3.23 ;
+      RECT 7.815 3.215 8.025 3.505 ;
+      RECT 4.015 3.23 4.175 3.425 ;
+      RECT 5.545 3.23 5.705 4.33 ;
+      RECT 8.56 3.23 8.72 3.65 ;
+      RECT 3.99 3.425 4.2 3.715 ;
+      RECT 4.695 3.425 4.905 3.65 ;
+      RECT 7.84 3.505 8.025 3.65 ;
+      RECT 0.445 3.65 0.605 4.75 ;
+      RECT 3.505 3.65 3.665 4.33 ;
+      RECT 4.695 3.65 5.195 3.715 ;
+      RECT 7.84 3.65 8.255 3.91 ;
+      RECT 8.56 3.65 8.765 3.86 ;
+      RECT 4.015 3.715 4.175 3.91 ;
+      RECT 4.72 3.715 5.195 4.07 ;
+      RECT 8.605 3.86 8.765 3.91 ;
+      RECT 7.84 3.91 8.24 4.07 ;
+      RECT 4.78 4.07 4.94 4.265 ;
+      RECT 7.84 4.07 8 4.475 ;
+      RECT 4.755 4.265 4.965 4.555 ;
+      RECT 3.505 4.33 3.92 4.49 ;
+      RECT 5.2 4.33 5.705 4.49 ;
+      RECT 7.815 4.475 8.025 4.765 ;
+      RECT 3.76 4.49 3.92 4.54 ;
+      RECT 5.2 4.49 5.36 4.96 ;
+      RECT 3.76 4.54 4.175 4.7 ;
+      RECT 2.295 4.685 2.505 4.75 ;
+      RECT 5.655 4.685 5.865 4.75 ;
+      RECT 4.015 4.7 4.175 4.96 ;
+      RECT 0.445 4.75 2.505 4.91 ;
+      RECT 5.655 4.75 6.32 4.91 ;
+      RECT 3.48 4.895 3.69 5.185 ;
+      RECT 2.295 4.91 2.505 4.975 ;
+      RECT 5.655 4.91 5.865 4.975 ;
+      RECT 4.015 4.96 5.36 5.12 ;
+      RECT 0.7 5.17 1.52 5.33 ;
+      RECT 3.505 5.185 3.665 5.8 ;
+      RECT 0.7 5.33 0.86 7.06 ;
+      RECT 1.36 5.33 1.52 5.38 ;
+      RECT 1.36 5.38 3.155 5.54 ;
+      RECT 7.305 5.525 7.515 5.815 ;
+      RECT 3.505 5.8 3.92 5.96 ;
+      RECT 7.33 5.815 7.49 7.06 ;
+      RECT 3.76 5.96 3.92 7.06 ;
+      RECT 0.19 6.14 0.35 6.365 ;
+      RECT 1.72 6.14 1.88 6.65 ;
+      RECT 2.23 6.14 2.39 7.32 ;
+      RECT 2.74 6.14 2.9 6.365 ;
+      RECT 3.25 6.14 3.41 6.155 ;
+      RECT 4.27 6.14 4.43 6.785 ;
+      RECT 4.78 6.14 4.94 6.155 ;
+      RECT 5.29 6.14 5.45 6.785 ;
+      RECT 6.31 6.14 6.47 6.155 ;
+      RECT 6.82 6.14 6.98 7.32 ;
+      RECT 8.35 6.14 8.51 7.32 ;
+      RECT 3.25 6.155 3.465 6.445 ;
+      RECT 4.755 6.155 4.965 6.445 ;
+      RECT 6.285 6.155 6.495 6.445 ;
+      RECT 0.165 6.365 0.375 6.655 ;
+      RECT 2.715 6.365 2.925 6.655 ;
+      RECT 3.25 6.445 3.41 7.06 ;
+      RECT 4.78 6.445 4.94 7.06 ;
+      RECT 6.31 6.445 6.47 7.06 ;
+      RECT 1.72 6.65 2 6.785 ;
+      RECT 0.19 6.655 0.35 7.06 ;
+      RECT 2.74 6.655 2.9 7.06 ;
+      RECT 1.72 6.785 2.025 7.06 ;
+      RECT 4.245 6.785 4.455 7.075 ;
+      RECT 5.265 6.785 5.475 7.075 ;
+      RECT 1.815 7.06 2.025 7.075 ;
+    LAYER Via1 ;
+      RECT 1.705 0.535 1.895 0.725 ;
+      RECT 3.265 0.535 3.455 0.725 ;
+      RECT 3.745 0.535 3.935 0.725 ;
+      RECT 5.275 0.705 5.465 0.895 ;
+      RECT 9.025 0.955 9.215 1.145 ;
+      RECT 2.725 1.165 2.915 1.355 ;
+      RECT 4.255 1.165 4.445 1.355 ;
+      RECT 6.04 1.165 6.23 1.355 ;
+      RECT 6.625 1.795 6.815 1.985 ;
+      RECT 8.545 1.795 8.735 1.985 ;
+      RECT 8.065 2.215 8.255 2.405 ;
+      RECT 0.865 2.425 1.055 2.615 ;
+      RECT 6.625 3.055 6.815 3.245 ;
+      RECT 7.825 3.265 8.015 3.455 ;
+      RECT 4 3.475 4.19 3.665 ;
+      RECT 4.705 3.475 4.895 3.665 ;
+      RECT 1.705 3.685 1.895 3.875 ;
+      RECT 4.765 4.315 4.955 4.505 ;
+      RECT 7.825 4.525 8.015 4.715 ;
+      RECT 2.305 4.735 2.495 4.925 ;
+      RECT 5.665 4.735 5.855 4.925 ;
+      RECT 9.025 4.735 9.215 4.925 ;
+      RECT 3.49 4.945 3.68 5.135 ;
+      RECT 7.315 5.575 7.505 5.765 ;
+      RECT 1.345 5.785 1.535 5.975 ;
+      RECT 3.265 6.205 3.455 6.395 ;
+      RECT 4.765 6.205 4.955 6.395 ;
+      RECT 6.295 6.205 6.485 6.395 ;
+      RECT 0.175 6.415 0.365 6.605 ;
+      RECT 2.725 6.415 2.915 6.605 ;
+      RECT 1.825 6.835 2.015 7.025 ;
+      RECT 4.255 6.835 4.445 7.025 ;
+      RECT 5.275 6.835 5.465 7.025 ;
+    LAYER Metal2 ;
+      RECT 0.425 0.11 3.46 0.31 ;
+      RECT 3.74 0.11 7.78 0.31 ;
+      RECT 0.425 0.31 0.625 0.57 ;
+      RECT 1.7 0.31 1.9 0.775 ;
+      RECT 3.26 0.31 3.46 0.775 ;
+      RECT 3.74 0.31 3.94 2 ;
+      RECT 7.58 0.31 7.78 2.21 ;
+      RECT 0.17 0.57 0.625 0.77 ;
+      RECT 6.14 0.57 7 0.7 ;
+      RECT 5.27 0.655 5.47 0.7 ;
+      RECT 5.27 0.7 7 0.77 ;
+      RECT 0.17 0.77 0.37 7.04 ;
+      RECT 5.27 0.77 6.34 0.9 ;
+      RECT 6.8 0.77 7 0.95 ;
+      RECT 5.27 0.9 5.47 0.945 ;
+      RECT 6.8 0.95 7.3 1.15 ;
+      RECT 2.72 1.115 2.92 1.16 ;
+      RECT 4.25 1.115 4.45 1.16 ;
+      RECT 6.035 1.115 6.235 1.16 ;
+      RECT 7.1 1.15 7.3 2.63 ;
+      RECT 2.465 1.16 2.92 1.405 ;
+      RECT 4.25 1.16 6.34 1.36 ;
+      RECT 4.25 1.36 4.45 1.405 ;
+      RECT 6.035 1.36 6.34 1.405 ;
+      RECT 2.465 1.405 2.665 4.685 ;
+      RECT 6.14 1.405 6.34 5.57 ;
+      RECT 8.54 1.745 8.74 2.84 ;
+      RECT 3.26 2 3.94 2.2 ;
+      RECT 8.06 2.165 8.26 2.21 ;
+      RECT 3.26 2.2 3.46 4.1 ;
+      RECT 7.58 2.21 8.26 2.41 ;
+      RECT 8.06 2.41 8.26 2.455 ;
+      RECT 7.1 2.63 7.78 2.83 ;
+      RECT 7.58 2.83 7.78 2.84 ;
+      RECT 7.58 2.84 8.02 3.04 ;
+      RECT 8.33 2.84 8.74 3.04 ;
+      RECT 7.82 3.04 8.02 3.505 ;
+      RECT 8.33 3.04 8.53 3.89 ;
+      RECT 3.995 3.425 4.195 3.47 ;
+      RECT 4.7 3.425 4.9 3.47 ;
+      RECT 3.995 3.47 4.9 3.67 ;
+      RECT 3.995 3.67 4.195 3.715 ;
+      RECT 4.7 3.67 4.9 3.715 ;
+      RECT 7.31 3.89 8.53 4.09 ;
+      RECT 7.31 4.09 7.51 5.815 ;
+      RECT 3.26 4.1 3.685 4.3 ;
+      RECT 4.76 4.265 4.96 4.31 ;
+      RECT 3.485 4.3 3.685 5.185 ;
+      RECT 4.76 4.31 5.47 4.51 ;
+      RECT 7.82 4.475 8.02 6.63 ;
+      RECT 4.76 4.51 4.96 4.555 ;
+      RECT 5.27 4.51 5.47 4.685 ;
+      RECT 2.3 4.685 2.665 4.975 ;
+      RECT 5.27 4.685 5.86 4.93 ;
+      RECT 5.66 4.93 5.86 4.975 ;
+      RECT 2.465 4.975 2.665 6.365 ;
+      RECT 6.14 5.57 6.49 5.77 ;
+      RECT 6.29 5.77 6.49 6.2 ;
+      RECT 3.485 5.78 4.705 5.98 ;
+      RECT 3.485 5.98 3.685 6.155 ;
+      RECT 4.505 5.98 4.705 6.155 ;
+      RECT 3.26 6.155 3.685 6.4 ;
+      RECT 4.505 6.155 4.96 6.2 ;
+      RECT 4.505 6.2 6.49 6.4 ;
+      RECT 2.465 6.365 2.92 6.61 ;
+      RECT 3.26 6.4 3.46 6.445 ;
+      RECT 4.76 6.4 4.96 6.445 ;
+      RECT 6.29 6.4 6.49 6.445 ;
+      RECT 2.72 6.61 2.92 6.655 ;
+      RECT 7.055 6.63 8.02 6.83 ;
+      RECT 1.82 6.785 2.02 6.83 ;
+      RECT 4.25 6.785 4.45 7.25 ;
+      RECT 5.27 6.785 5.47 7.25 ;
+      RECT 1.82 6.83 2.155 7.25 ;
+      RECT 7.055 6.83 7.255 7.25 ;
+      RECT 0.17 7.04 0.625 7.24 ;
+      RECT 0.425 7.24 0.625 7.25 ;
+      RECT 0.425 7.25 4.45 7.45 ;
+      RECT 5.27 7.25 7.255 7.45 ;
+  END
+END cc_fa_pt10r_1
+
 MACRO cc_tiehi
   CLASS CORE ;
   ORIGIN 0 0 ;

@@ -16,7 +16,7 @@ Structure (p = a * b, two's complement, 8 bits):
   first XOR becomes an XNOR (x xnor y = x ^ y ^ 1), or, when the column holds one bit (it does at N = 4,
   only the carry from column 6), a cc_inv_1;
 - column compression, low column first: three bits make a full adder, two make a half adder; full adders
-  alternate between cc_fa_mirror_1 and a split adder (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)), half
+  rotate through cc_fa_mirror_1, cc_fa_pt10r_1 and a split adder (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)), half
   adders between S = XOR2 and S = INV(XNOR2), carry MAJ3(x, y, 0); the top column keeps sums only;
 - output drivers: each p[k] through cc_inv_2 then cc_inv_4.
 """
@@ -51,6 +51,10 @@ class Net:
         return out
 
 
+# The full-adder cells of the library (each gets used as the columns are compressed).
+FULL_ADDERS = ("cc_fa_mirror_1", "cc_fa_pt10r_1")
+
+
 def build():
     g = Net()
     lo = [g.cell("cc_tielo", {}, "lo", "L") for _ in range(3)]   # one tie per few loads, spread
@@ -71,7 +75,7 @@ def build():
             cols[i + j].append(y)
     cols[N].append(hi)                       # Baugh-Wooley + 2^N
     top_const = True                         # Baugh-Wooley + 2^(2N-1), folded into an XNOR
-    fa_kind = itertools.cycle(["mirror", "split"])
+    fa_kind = itertools.cycle(["cc_fa_mirror_1", "cc_fa_pt10r_1", "split"])
     ha_kind = itertools.cycle(["xor", "xnor_inv"])
     p = []
     for c in range(2 * N):
@@ -88,9 +92,10 @@ def build():
                 bits.append(s)
             elif len(bits) >= 3:
                 x, y, z = bits.pop(0), bits.pop(0), bits.pop(0)
-                if next(fa_kind) == "mirror":
+                kind = next(fa_kind)
+                if kind in FULL_ADDERS:
                     s, co = g.wire(f"s{c}"), g.wire(f"c{c}")
-                    g.cells.append(("cc_fa_mirror_1", f"u_{len(g.cells):03d}_fa_mirror_1",
+                    g.cells.append((kind, f"u_{len(g.cells):03d}_{kind[3:]}",
                                     {"A": x, "B": y, "CI": z, "S": s, "CO": co}))
                 else:
                     t = g.cell("cc_xnor2_1", {"A": x, "B": y}, f"t{c}", "Y")
@@ -123,7 +128,8 @@ FUNCS = {
     "cc_xor2_1": lambda v: {"Y": v["A"] ^ v["B"]}, "cc_xnor2_1": lambda v: {"Y": 1 - (v["A"] ^ v["B"])},
     "cc_maj3_1": lambda v: {"Y": int(v["A"] + v["B"] + v["C"] >= 2)},
     "cc_majn_1": lambda v: {"Y": 1 if v["R"] else int(v["A"] + v["B"] + v["C"] < 2)},
-    "cc_fa_mirror_1": lambda v: {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": int(v["A"] + v["B"] + v["CI"] >= 2)},
+    **{fa: lambda v: {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": int(v["A"] + v["B"] + v["CI"] >= 2)}
+       for fa in FULL_ADDERS},
     "cc_tiehi": lambda v: {"H": 1}, "cc_tielo": lambda v: {"L": 0},
 }
 OUTPUTS = {"Y", "S", "CO", "H", "L"}

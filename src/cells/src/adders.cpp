@@ -41,13 +41,17 @@ Cell make_fa_mirror(const Tech& t, const Template& tp, const std::string& name, 
 // alone: input inverters give the complements, NMOS pass networks form X = A^B and XN, then
 // Sb = ~(X^CI) and COb = ~CO; inverters restore S and CO, and feeble PMOS (gate on the output) pull
 // Sb and COb to full VDD. A cross-coupled feeble PMOS pair restores X and XN, whose highs would
-// otherwise sit a threshold below VDD where they drive the next pass gates.
-Cell make_fa_cpl(const Tech& t, const Template& tp, const std::string& name, Size s, int feeble) {
+// otherwise sit a threshold below VDD where they drive the next pass gates. The output inverters
+// have their own sizes (`out`), skewed to switch low so that a pass-transistor high starts the
+// feedback; at ss this is still marginal (docs/reports/drafts.md), and stronger skews did not route.
+Cell make_fa_cpl(const Tech& t, const Template& tp, const std::string& name, Size s, int feeble, Size out) {
   Plan p;
   const std::string f = ":" + std::to_string(feeble);
-  p.lower = "A Bn X B An Bn XN B A . X CI Sb Cn XN . Cn X COb XN An . An A VSS B Bn . S Sb VSS COb CO . Cn CI VSS";
-  p.upper = ". . . . . . . . . . . . . . . . XN X" + f + " VDD XN" + f +
-            " X . An A VDD B Bn . S Sb VDD COb CO . Cn CI VDD S" + f + " Sb . COb CO" + f + " VDD";
+  const std::string on = ":" + std::to_string(out.wn), op = ":" + std::to_string(out.wp);
+  p.lower = "A Bn X B An Bn XN B A . X CI Sb Cn XN . Cn X COb XN An . An A VSS B Bn . S Sb" + on +
+            " VSS COb" + on + " CO . Cn CI VSS";
+  p.upper = ". . . . . . . . . . . . . . . . XN X" + f + " VDD XN" + f + " X . An A VDD B Bn . S Sb" + op +
+            " VDD COb" + op + " CO . Cn CI VDD S" + f + " Sb . COb CO" + f + " VDD";
   p.wn = s.wn; p.wp = s.wp;
   p.nets = {{"X"}, {"XN"}, {"An"}, {"Bn"}, {"Cn"}, {"Sb"}, {"COb"}, {"A", true}, {"B", true}, {"CI", true},
             {"S", true, PinDir::Output}, {"CO", true, PinDir::Output}};
@@ -57,24 +61,31 @@ Cell make_fa_cpl(const Tech& t, const Template& tp, const std::string& name, Siz
 // The 10-transistor pass-transistor XOR-XOR adder of 001_c1877daf150411a0.txt: two inverters
 // give An and Cn; three two-transistor muxes (PMOS passes on 0, NMOS on 1) form
 //   H = B ? An : A,  S = H ? Cn : CI,  CO = H ? CI : A   (CO = ~H.A + H.CI).
-// No output is restored. The restoring variant (16 transistors) restores H with an inverter,
-// Hn = ~H, and muxes the complements on Hn:  Sb = Hn ? Cn : CI,  COb = Hn ? An : Cn;
-// inverters give S and CO. A degraded H (a threshold off either rail) can no longer half-open
-// both devices of a mux, and the outputs swing rail to rail.
-Cell make_fa_pt10(const Tech& t, const Template& tp, const std::string& name, Size s, bool restore) {
+// No output is restored.
+Cell make_fa_pt10(const Tech& t, const Template& tp, const std::string& name, Size s) {
   Plan p;
-  if (!restore) {
-    p.lower = "CO H CI . H B An A VSS CI Cn H S";
-    p.upper = "CO H A B H . An A VDD CI Cn . S H CI";
-  } else {
-    p.lower = "COb Hn An . An A VSS . An B H . Sb Hn Cn CI VSS H Hn . . . CO COb VSS Sb S";
-    p.upper = "COb Hn Cn CI VDD A An . A B H . Sb Hn CI . Hn H VDD Sb S . CO COb VDD";
-  }
+  p.lower = "CO H CI . H B An A VSS CI Cn H S";
+  p.upper = "CO H A B H . An A VDD CI Cn . S H CI";
   p.wn = s.wn; p.wp = s.wp;
-  p.nets = {{"H"}, {"An"}, {"Cn"}};
-  if (restore) p.nets.insert(p.nets.end(), {{"Hn"}, {"Sb"}, {"COb"}});
-  p.nets.insert(p.nets.end(), {{"A", true}, {"B", true}, {"CI", true}, {"S", true, PinDir::Output},
-                               {"CO", true, PinDir::Output}});
+  p.nets = {{"H"}, {"An"}, {"Cn"}, {"A", true}, {"B", true}, {"CI", true}, {"S", true, PinDir::Output},
+            {"CO", true, PinDir::Output}};
+  return make_planned(t, tp, name, p);
+}
+
+// The restoring variant of the 10T adder (24 transistors): the same three muxes on H, each a full
+// transmission gate so that no node sits a threshold off a rail (single devices left H and the
+// outputs 0.4 V short at tt and wrong at ss), H restored as Hn for the gates' other side, and the
+// muxes passing complements into output inverters:
+//   H = B ? An : A,  Sb = H ? CI : Cn,  COb = H ? Cn : An,  S = ~Sb,  CO = ~COb.
+Cell make_fa_pt10r(const Tech& t, const Template& tp, const std::string& name, Size s) {
+  Plan p;
+  // Each transmission gate's two devices share a poly line: the NMOS and PMOS passing on the same
+  // gate net sit in one column (their diffusions differ).
+  p.lower = "A Bn H B An . An A VSS B Bn . An Hn COb H Cn . CI H Sb Hn Cn . Cn CI VSS H Hn . S Sb VSS COb CO";
+  p.upper = "An Bn H B A . An A VDD B Bn . Cn Hn COb H An . Cn H Sb Hn CI . Cn CI VDD H Hn . S Sb VDD COb CO";
+  p.wn = s.wn; p.wp = s.wp;
+  p.nets = {{"H"}, {"Hn"}, {"An"}, {"Bn"}, {"Cn"}, {"Sb"}, {"COb"}, {"A", true}, {"B", true}, {"CI", true},
+            {"S", true, PinDir::Output}, {"CO", true, PinDir::Output}};
   return make_planned(t, tp, name, p);
 }
 

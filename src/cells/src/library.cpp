@@ -24,9 +24,7 @@ const std::vector<std::pair<std::string, Maker>>& makers() {
       {"cc_maj3_1", [](auto& t, auto& p, auto& n) { return make_maj3(t, p, n, {700, 1000}); }},
       {"cc_majn_1", [](auto& t, auto& p, auto& n) { return make_majn(t, p, n, {850, 1600, 600, 500, 300}); }},
       {"cc_fa_mirror_1", [](auto& t, auto& p, auto& n) { return make_fa_mirror(t, p, n, {640, 960}); }},
-      // Drawn, DRC and LVS clean, but not in the library until they pass simulation at ss:
-      // cc_fa_cpl_1 (make_fa_cpl, {500, 800}, 300): right at tt, CO/S stuck mid-rail at ss;
-      // cc_fa_pt10_1 / cc_fa_pt10r_1 (make_fa_pt10): degraded H gives wrong outputs at tt.
+      {"cc_fa_pt10r_1", [](auto& t, auto& p, auto& n) { return make_fa_pt10r(t, p, n, {640, 960}); }},
       {"cc_tiehi", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, true, {500, 500}); }},
       {"cc_tielo", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, false, {500, 500}); }},
       {"cc_tap", [](auto& t, auto& p, auto& n) { return make_tap(t, p, n); }},
@@ -34,6 +32,16 @@ const std::vector<std::pair<std::string, Maker>>& makers() {
       {"cc_fill_2", [](auto& t, auto& p, auto& n) { return make_fill(t, p, n, 2); }},
       {"cc_fill_4", [](auto& t, auto& p, auto& n) { return make_fill(t, p, n, 4); }},
       {"cc_fill_8", [](auto& t, auto& p, auto& n) { return make_fill(t, p, n, 8); }},
+  };
+  return m;
+}
+
+// Drawn, but not in the library (nor in cell_names()): built by name (`cinder-gen --cell`) for the
+// draft studies in char/drafts.py, which state why each one is out.
+const std::vector<std::pair<std::string, Maker>>& drafts() {
+  static const std::vector<std::pair<std::string, Maker>> m = {
+      {"cc_fa_cpl_1", [](auto& t, auto& p, auto& n) { return make_fa_cpl(t, p, n, {500, 800}, 300, {640, 500}); }},
+      {"cc_fa_pt10_1", [](auto& t, auto& p, auto& n) { return make_fa_pt10(t, p, n, {640, 960}); }},
   };
   return m;
 }
@@ -49,6 +57,8 @@ std::vector<std::string> cell_names() {
 Cell build_cell(const std::string& name, const Tech& tech) {
   Template tp = Template::from(tech);
   for (auto& [n, f] : makers())
+    if (n == name) return f(tech, tp, n);
+  for (auto& [n, f] : drafts())
     if (n == name) return f(tech, tp, n);
   throw CellError("unknown cell '" + name + "' (known: cc_inv_1 ... cc_fill_8; see `cinder-gen --list`)");
 }

@@ -4,13 +4,20 @@ A standard-cell library of low-power full adders for IHP SG13G2 (130 nm, 1.2 V `
 `sg13_lv_pmos`), drawn by our own C++17 generator on Boost.Polygon and checked with the kit's own DRC and
 LVS decks. This release holds the geometry core, the row template ([docs/template.md](docs/template.md)),
 inverters and buffers (drives 1, 2, 4), tie-high, tie-low, a well tap, fill (1, 2, 4, 8 sites), XOR2,
-XNOR2, MAJ3, the capacitive MAJ-not, and the first full adder, the 28-transistor mirror adder
-`cc_fa_mirror_1` ([docs/reports/adders.md](docs/reports/adders.md)).
+XNOR2, MAJ3, the capacitive MAJ-not, and two full adders: the 28-transistor mirror adder
+`cc_fa_mirror_1` and `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
+(001_c1877daf150411a0.txt: H = A xor B, S and CO muxed on H) built with transmission gates and
+restoring output inverters (24 transistors) ([docs/reports/adders.md](docs/reports/adders.md)).
 
-Drawn but not yet in the library, because they fail simulation: the CPL adder (`cells/cc_fa_cpl_1`:
-right at tt, outputs stuck mid-rail at ss) and the 10T pass-transistor adder with its restoring variant
-(`cells/cc_fa_pt10_1`, `cells/cc_fa_pt10r_1`: wrong outputs at tt from the degraded XOR node). See
-src/cells/src/library.cpp. The XOR/XNOR+TG adder with MAJ-not carry and the 16T majority adder follow.
+Drawn but not in the library, because they fail simulation (`make drafts` measures them:
+[docs/reports/drafts.md](docs/reports/drafts.md)): the bare 10T adder (`cells/cc_fa_pt10_1`: its pass
+devices leave H and the outputs a threshold off the rails, and some transitions are wrong at tt) and
+the CPL adder (`cells/cc_fa_cpl_1`: right at tt; at ss a pass-transistor high, a threshold below
+VDD, barely flips the output inverter that starts its feeble-PMOS feedback. Output inverters skewed to
+switch low (NMOS 0.64 um against PMOS 0.50 um) left few wrong transitions at ss (see the report);
+stronger skews found no route in the cell, and a stronger feedback PMOS (0.5 um) held outputs low in
+many more transitions). See src/cells/src/library.cpp. The XOR/XNOR+TG adder with MAJ-not carry
+and the 16T majority adder are not drawn yet.
 
 ## Two commands
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and `../shared` beside the repo:
@@ -41,7 +48,8 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   inner node cut (LVS and simulation), a Verilog model with its function altered (simulation), the
   MAJ-not with one input capacitor removed (LVS and simulation), two inputs of an asymmetric cell
   (the MAJ-not's A and R) swapped (LVS and simulation), two inputs of the mirror adder (A and CI, which
-  drive different devices) swapped (LVS), and the mirror adder's inner node COb cut (LVS and simulation;
+  drive different devices) and of the restoring 10T adder (A and B) swapped (LVS), the restoring 10T
+  adder's XOR node H cut (LVS and simulation), and the mirror adder's inner node COb cut (LVS and simulation;
   the generator writes each net's Via1 centres to build/cells/nets/ so the harness can cut a named node).
 - Simulation after extraction (group `sim`, typical tt 1.20 V 25 C and slow ss 1.08 V 125 C; `make sim-ff`
   adds fast ff 1.32 V -40 C): every cell between taps is extracted with Magic, and one ngspice session
@@ -61,7 +69,7 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   its shape, a Liberty delay halved (caught by the re-simulation and by the equality), a Liberty missing
   a cell (OpenSTA).
 - Block (group `block`, `flow/`, see flow/README.md): a signed 4 x 4 Baugh-Wooley multiplier written in
-  our cells only (70 cells, every library cell used, netlist generated and checked against a*b by
+  our cells only (68 cells, every library cell used, netlist generated and checked against a*b by
   `flow/block/gen_mult.py`), placed and routed by plain OpenROAD on `cc_site` with our taps in columns
   and our fill, Metal1 rails plus Metal4 straps; merged with our generated GDS; kit DRC (`--no_density`)
   zero; kit KLayout LVS (deep mode) against a reference built from the routed Verilog and our
@@ -72,7 +80,8 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
 - Full adders: a committed table (docs/reports/adders.md) of transistor count, sites and area per adder,
   against the kit-cell full adder that Yosys/ABC maps from `tests/cases/full_adder.v`.
 `make drc`, `make lvs`, `make xor`, `make sim`, `make views`, `make damage`, `make unit` run one group;
-`make majn` (outside CI, about 4 minutes on 8 cores) writes the MAJ-not report; `make datasheet` runs every
+`make majn` (outside CI, about 4 minutes on 8 cores) writes the MAJ-not report; `make drafts` (outside CI) measures the adders kept out of the library (DRC, LVS, every transition at tt and
+ss, measured swing, the wrong transitions). `make datasheet` runs every
 adder and our XOR2/XNOR2/INV/BUF beside the kit's cells (and the kit-cell full adder Yosys/ABC maps) in one
 bench per corner: worst delay, average power, PDP, area ([docs/reports/datasheet.md](docs/reports/datasheet.md)).
 `make report` copies the reports of the last runs to [docs/reports/](docs/reports/). `make png` renders

@@ -1,0 +1,42 @@
+# Adders drawn but not in the library
+
+Written by `char/drafts.py` (`make drafts`) from this run: kit DRC (`--no_density`) and LVS between taps, then Magic extraction and the test bed of `make test` (kit buffers in and out, every input-to-input transition, outputs compared with the cell's Verilog model).
+
+| cell | corner | DRC | LVS | transitions right | output levels at the cell (lowest high / highest low, V) | full swing | worst delay (ps) |
+|---|---|---|---|---|---|---|---|
+| cc_fa_pt10_1 | tt | 0 | match | 45/56 | CO 0.414 / 0.637, S 0.346 / 0.641 | no | 8134 |
+| cc_fa_cpl_1 | tt | 2 | match | 56/56 | CO 1.200 / 0.000, S 1.200 / 0.000 | yes | 849 |
+| cc_fa_pt10_1 | ss | 0 | match | 45/56 | CO 0.363 / 0.571, S 0.259 / 0.635 | no | 8286 |
+| cc_fa_cpl_1 | ss | 2 | match | 55/56 | CO 1.077 / 0.381, S 1.080 / 0.082 | no | 1581 |
+
+Why each is drawn: `cc_fa_pt10_1`: the bare 10T adder of 001_c1877daf150411a0.txt: no output is restored; the library holds its restoring variant cc_fa_pt10r_1; `cc_fa_cpl_1`: the CPL adder of 000_92d08f844684cc1e.txt with restoring inverters and feeble PMOS.
+
+## Wrong transitions
+
+State bits are CI B A (A the lowest); levels in V at the cell's output and after the load buffer.
+
+| cell | corner | step | state | output | want | at cell | after load |
+|---|---|---|---|---|---|---|---|
+| cc_fa_pt10_1 | tt | 15 | 110 | CO | 1 | 0.414 | -0.000 |
+| cc_fa_pt10_1 | tt | 18 | 100 | CO | 0 | 0.637 | 1.200 |
+| cc_fa_pt10_1 | tt | 23 | 110 | CO | 1 | 0.501 | -0.000 |
+| cc_fa_pt10_1 | tt | 28 | 100 | CO | 0 | 0.627 | 1.200 |
+| cc_fa_pt10_1 | tt | 22 | 010 | S | 1 | 0.346 | -0.000 |
+| cc_fa_pt10_1 | tt | 32 | 010 | S | 1 | 0.581 | -0.000 |
+| cc_fa_pt10_1 | tt | 44 | 000 | S | 0 | 0.641 | 1.200 |
+| cc_fa_pt10_1 | tt | 46 | 010 | S | 1 | 0.589 | 0.000 |
+| cc_fa_pt10_1 | tt | 51 | 010 | S | 1 | 0.443 | -0.000 |
+| cc_fa_pt10_1 | tt | 54 | 000 | S | 0 | 0.627 | 1.200 |
+| cc_fa_pt10_1 | tt | 56 | 000 | S | 0 | 0.634 | 1.200 |
+| cc_fa_pt10_1 | ss | 15 | 110 | CO | 1 | 0.363 | -0.000 |
+| cc_fa_pt10_1 | ss | 18 | 100 | CO | 0 | 0.571 | 1.080 |
+| cc_fa_pt10_1 | ss | 23 | 110 | CO | 1 | 0.404 | -0.000 |
+| cc_fa_pt10_1 | ss | 28 | 100 | CO | 0 | 0.556 | 1.070 |
+| cc_fa_pt10_1 | ss | 22 | 010 | S | 1 | 0.259 | 0.000 |
+| cc_fa_pt10_1 | ss | 32 | 010 | S | 1 | 0.505 | -0.000 |
+| cc_fa_pt10_1 | ss | 44 | 000 | S | 0 | 0.635 | 1.080 |
+| cc_fa_pt10_1 | ss | 46 | 010 | S | 1 | 0.539 | 0.001 |
+| cc_fa_pt10_1 | ss | 51 | 010 | S | 1 | 0.408 | -0.000 |
+| cc_fa_pt10_1 | ss | 54 | 000 | S | 0 | 0.559 | 1.079 |
+| cc_fa_pt10_1 | ss | 56 | 000 | S | 0 | 0.567 | 1.080 |
+| cc_fa_cpl_1 | ss | 48 | 001 | CO | 0 | 0.381 | 1.104 |
