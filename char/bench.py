@@ -106,7 +106,12 @@ def logic(benches, corner, work):
                 if j and b.expected and b.expected[j][o] != b.expected[j - 1][o]:
                     meas.append(f"meas tran t{k}_{o.lower()}_{j} WHEN v({_node(k, o)})={vdd / 2:.4g} "
                                 f"TD={j * period:.5g} CROSS=1")
-    deck = (_header(corner, sorted({str(b.netlist) for b in benches})) + "\n".join(lines) +
+    # rshunt: 1 TOhm from every node to ground (1.2 pA at VDD, a 4 ms time constant on 4 fF, far
+    # beyond the bench): a metal piece cut off from every device (a damaged layout) gets a DC path, and
+    # the run shows what the circuit does instead of stopping on a singular matrix. Logic bench only:
+    # the characterisation decks (nldm, resim) that measure leakage keep the plain header.
+    deck = (_header(corner, sorted({str(b.netlist) for b in benches})) + ".option rshunt=1e12\n" +
+            "\n".join(lines) +
             f"\n.control\nset noaskquit\ntran 5p {tstop:.5g}\n" + "\n".join(meas) + "\n.endc\n.end\n")
     vals = _run(deck, work)
     results = {}
