@@ -42,21 +42,21 @@ Cells by master: cc_buf_1 3, cc_buf_2 3, cc_buf_4 3, cc_fa_mirror_1 3, cc_fa_pt1
 
 | step | seconds |
 |---|---|
-| pre-check | 0.06 |
-| OpenROAD | 43.26 |
+| pre-check | 0.04 |
+| OpenROAD | 35.82 |
 |   OpenROAD read | 0.03 |
 |   OpenROAD floorplan | 0.00 |
 |   OpenROAD taps | 0.00 |
-|   OpenROAD pdn | 0.01 |
-|   OpenROAD place | 0.08 |
-|   OpenROAD groute | 0.07 |
-|   OpenROAD droute | 41.77 |
+|   OpenROAD pdn | 0.00 |
+|   OpenROAD place | 0.05 |
+|   OpenROAD groute | 0.08 |
+|   OpenROAD droute | 34.51 |
 |   OpenROAD fill | 0.00 |
-|   OpenROAD write | 0.01 |
-| merge | 3.55 |
-| simulation | 0.13 |
-| PNG | 3.62 |
-| DRC | 47.01 |
-| LVS | 17.69 |
-| bad-input cases | 0.11 |
-| total | 93.99 |
+|   OpenROAD write | 0.02 |
+| merge | 3.65 |
+| simulation | 0.10 |
+| PNG | 3.04 |
+| DRC | 36.54 |
+| LVS | 13.56 |
+| bad-input cases | 0.09 |
+| total | 76.13 |

@@ -25,4 +25,4 @@ Written by `tests/run_tests.py` (make test) from this run's DRC, LVS and XOR res
 | cc_fill_8 | 8 | 3.84 | 29.0304 | 0 | match | 0.672 (sg13g2_fill_1) | sg13g2_fill_8 | 14.5152 | 2.00 |
 
 Abutment array (every cell beside every other, alternate rows mirrored, some rows flipped left-right): 0 DRC errors.
-Check run wall time: 583 s.
+Check run wall time: 544 s.

@@ -7,6 +7,7 @@ Written by `char/datasheet.py` (make datasheet) from this run. Bench: inputs thr
 | cell | transitions right | worst delay (ps) | avg power (uW) | PDP (fJ) | area (um2) |
 |---|---|---|---|---|---|
 | cc_fa_mirror_1 | 56/56 | 319.0 | 9.959 | 3.177 | 65.32 |
+| cc_fa_pt10r_1 | 56/56 | 373.4 | 16.100 | 6.011 | 72.58 |
 | cc_xor2_1 | 12/12 | 125.4 | 3.913 | 0.491 | 29.03 |
 | sg13g2_xor2_1_pex | 12/12 | 112.3 | 3.733 | 0.419 | 14.52 |
 | cc_xnor2_1 | 12/12 | 108.0 | 3.908 | 0.422 | 29.03 |
@@ -22,6 +23,7 @@ Written by `char/datasheet.py` (make datasheet) from this run. Bench: inputs thr
 | cell | transitions right | worst delay (ps) | avg power (uW) | PDP (fJ) | area (um2) |
 |---|---|---|---|---|---|
 | cc_fa_mirror_1 | 56/56 | 507.8 | 7.879 | 4.001 | 65.32 |
+| cc_fa_pt10r_1 | 56/56 | 597.8 | 12.866 | 7.692 | 72.58 |
 | cc_xor2_1 | 12/12 | 199.8 | 3.116 | 0.623 | 29.03 |
 | sg13g2_xor2_1_pex | 12/12 | 178.2 | 2.971 | 0.529 | 14.52 |
 | cc_xnor2_1 | 12/12 | 174.7 | 3.110 | 0.543 | 29.03 |
@@ -37,6 +39,7 @@ Written by `char/datasheet.py` (make datasheet) from this run. Bench: inputs thr
 | cell | transitions right | worst delay (ps) | avg power (uW) | PDP (fJ) | area (um2) |
 |---|---|---|---|---|---|
 | cc_fa_mirror_1 | 56/56 | 206.8 | 12.508 | 2.586 | 65.32 |
+| cc_fa_pt10r_1 | 56/56 | 237.0 | 20.014 | 4.743 | 72.58 |
 | cc_xor2_1 | 12/12 | 80.3 | 4.868 | 0.391 | 29.03 |
 | sg13g2_xor2_1_pex | 12/12 | 72.3 | 4.653 | 0.337 | 14.52 |
 | cc_xnor2_1 | 12/12 | 71.2 | 4.857 | 0.346 | 29.03 |
@@ -47,4 +50,4 @@ Written by `char/datasheet.py` (make datasheet) from this run. Bench: inputs thr
 | sg13g2_buf_1_pex | 2/2 | 43.1 | 5.625 | 0.243 | 7.26 |
 | kit_fa_yosys | 56/56 | 191.8 | 18.530 | 3.553 | 50.80 |
 
-Wall time: 112 s.
+Wall time: 411 s.
