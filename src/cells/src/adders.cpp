@@ -72,20 +72,25 @@ Cell make_fa_pt10(const Tech& t, const Template& tp, const std::string& name, Si
   return make_planned(t, tp, name, p);
 }
 
-// The restoring variant of the 10T adder (24 transistors): the same three muxes on H, each a full
+// The restoring variant of the 10T adder (28 transistors): the same three muxes on H, each a full
 // transmission gate so that no node sits a threshold off a rail (single devices left H and the
 // outputs 0.4 V short at tt and wrong at ss), H restored as Hn for the gates' other side, and the
 // muxes passing complements into output inverters:
-//   H = B ? An : A,  Sb = H ? CI : Cn,  COb = H ? Cn : An,  S = ~Sb,  CO = ~COb.
+//   H = B ? An : Ar,  Sb = H ? Cr : Cn,  COb = H ? Cn : An,  S = ~Sb,  CO = ~COb,
+// with Ar = ~An and Cr = ~Cn so that every input pin drives gates only: with CI into a transmission
+// gate the cell ran 11% slower in a ring than its ideal-ramp Liberty arc (docs/reports/rings.md).
 Cell make_fa_pt10r(const Tech& t, const Template& tp, const std::string& name, Size s) {
   Plan p;
   // Each transmission gate's two devices share a poly line: the NMOS and PMOS passing on the same
-  // gate net sit in one column (their diffusions differ).
-  p.lower = "A Bn H B An . An A VSS B Bn . An Hn COb H Cn . CI H Sb Hn Cn . Cn CI VSS H Hn . S Sb VSS COb CO";
-  p.upper = "An Bn H B A . An A VDD B Bn . Cn Hn COb H An . Cn H Sb Hn CI . Cn CI VDD H Hn . S Sb VDD COb CO";
+  // gate net sit in one column (their diffusions differ). The Ar and Cr inverters share a diffusion
+  // with the mux they feed.
+  p.lower = "Ar Bn H B An A VSS An Ar . Bn B VSS . An Hn COb H Cn . Cr H Sb Hn Cn CI VSS Cn Cr . VSS H Hn"
+            " . S Sb VSS COb CO";
+  p.upper = "An Bn H B Ar An VDD A An . Bn B VDD . Cn Hn COb H An . Cn H Sb Hn Cr Cn VDD CI Cn . VDD H Hn"
+            " . S Sb VDD COb CO";
   p.wn = s.wn; p.wp = s.wp;
-  p.nets = {{"H"}, {"Hn"}, {"An"}, {"Bn"}, {"Cn"}, {"Sb"}, {"COb"}, {"A", true}, {"B", true}, {"CI", true},
-            {"S", true, PinDir::Output}, {"CO", true, PinDir::Output}};
+  p.nets = {{"H"}, {"Hn"}, {"An"}, {"Bn"}, {"Cn"}, {"Ar"}, {"Cr"}, {"Sb"}, {"COb"}, {"A", true}, {"B", true},
+            {"CI", true}, {"S", true, PinDir::Output}, {"CO", true, PinDir::Output}};
   return make_planned(t, tp, name, p);
 }
 

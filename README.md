@@ -7,7 +7,7 @@ inverters and buffers (drives 1, 2, 4), tie-high, tie-low, a well tap, fill (1, 
 XNOR2, MAJ3, the capacitive MAJ-not, and two full adders: the 28-transistor mirror adder
 `cc_fa_mirror_1` and `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
 (001_c1877daf150411a0.txt: H = A xor B, S and CO muxed on H) built with transmission gates and
-restoring output inverters (24 transistors) ([docs/reports/adders.md](docs/reports/adders.md)).
+restoring output inverters, with A and CI buffered so that every input drives gates only (28 transistors) ([docs/reports/adders.md](docs/reports/adders.md)).
 
 Drawn but not in the library, because they fail simulation (`make drafts` measures them:
 [docs/reports/drafts.md](docs/reports/drafts.md)): the bare 10T adder (`cells/cc_fa_pt10_1`: its pass
