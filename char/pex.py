@@ -20,26 +20,33 @@ def pins_of(cdl_text, cell, where):
     return m.group(1).split(), info
 
 
-def extract(cell, tapped_gds, cdl_path, out_dir, context_pins=()):
-    """Extracts <cell>_tapped from tapped_gds. Returns the path of the netlist with subckt <cell>
-    whose ports are the CDL pins (plus context pins for a device-less cell)."""
+def magic_flat(gds, top, work, flat):
+    """Magic (kit magicrc): reads `gds`, flattens cell `top` into `flat`, extracts it with device
+    geometry and every coupling capacitance (cthresh 0). `work` is emptied first. Returns the path of
+    Magic's SPICE netlist (work/<flat>.spice). Shared by the cell extraction below and the ring flow."""
     if shutil.which("magic") is None:
         raise RuntimeError("magic not on PATH (needed for extraction)")
     if not MAGICRC.is_file():
         raise RuntimeError(f"kit magicrc missing: {MAGICRC}")
-    work = Path(out_dir) / f"{cell}.magic"
+    work = Path(work)
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    flat = f"{cell}_flat"
     (work / "ext.tcl").write_text(
-        f"gds read {Path(tapped_gds).resolve()}\nload {cell}_tapped\nflatten {flat}\nload {flat}\n"
+        f"gds read {Path(gds).resolve()}\nload {top}\nflatten {flat}\nload {flat}\n"
         "select top cell\nextract path .\nextract all\next2spice lvs\next2spice cthresh 0\n"
         f"ext2spice -o {flat}.spice\nquit -noprompt\n")
     r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "ext.tcl"],
                        cwd=work, capture_output=True, text=True, timeout=300)
     raw = work / f"{flat}.spice"
     if r.returncode != 0 or not raw.is_file():
-        raise RuntimeError(f"{cell}: Magic extraction failed ({work}/ext.tcl): {r.stderr[-400:]}")
+        raise RuntimeError(f"{top}: Magic extraction failed ({work}/ext.tcl): {r.stderr[-400:]}")
+    return raw
+
+
+def extract(cell, tapped_gds, cdl_path, out_dir, context_pins=()):
+    """Extracts <cell>_tapped from tapped_gds. Returns the path of the netlist with subckt <cell>
+    whose ports are the CDL pins (plus context pins for a device-less cell)."""
+    raw = magic_flat(tapped_gds, f"{cell}_tapped", Path(out_dir) / f"{cell}.magic", f"{cell}_flat")
     text = raw.read_text()
     cdl_text = Path(cdl_path).read_text()
     pins, _ = pins_of(cdl_text, cell, cdl_path)

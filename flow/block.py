@@ -68,8 +68,10 @@ def cell_model(master):
 
 
 # ---------------------------------------------------------------- OpenROAD
-def place_and_route(out, netlist=NETLIST, lef=LEF, libs=None, gds=GDS):
+def place_and_route(out, netlist=NETLIST, lef=LEF, libs=None, gds=GDS, top=TOP, settings=None):
     """Pre-checks the inputs (InputError naming the cell), then runs flow/block.tcl.
+    `settings` ({FLOW_*: value}) sets the script's floorplan knobs (rows, tap spans, density); the
+    ring flow (flow/ring/ring.py) uses this same entry with a smaller floorplan.
     Returns (returncode, log text, {step: seconds})."""
     libs = liberty_files() if libs is None else libs
     if not libs:
@@ -81,9 +83,10 @@ def place_and_route(out, netlist=NETLIST, lef=LEF, libs=None, gds=GDS):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     cdls = [str(cell_cdl(m)) for m in sorted(precheck.lef_macros(lef)) if cell_cdl(m).exists()]
-    env = dict(os.environ, FLOW_OUT=str(out), FLOW_TOP=TOP, FLOW_NETLIST=str(netlist),
+    env = dict(os.environ, FLOW_OUT=str(out), FLOW_TOP=top, FLOW_NETLIST=str(netlist),
                FLOW_LEF=str(lef), FLOW_LIBS=" ".join(str(l) for l in flow_lib),
                FLOW_TECH_LEF=str(TECH_LEF), FLOW_CDLS=" ".join(cdls), FLOW_THREADS=str(THREADS))
+    env.update({k: str(v) for k, v in (settings or {}).items()})
     log = out / "openroad.log"
     with open(log, "w") as f:
         rc = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "block.tcl")], env=env, cwd=ROOT,
@@ -124,11 +127,14 @@ def read_stats(out):
 
 
 # ---------------------------------------------------------------- merge, DRC, LVS
-def merge(out, lef=LEF, gds=GDS):
-    merged = Path(out) / f"{TOP}.gds"
-    r = subprocess.run(["klayout", "-zz", "-r", str(FLOW / "merge.py"), "-rd", f"def={out}/{TOP}.def",
-                        "-rd", f"top={TOP}", "-rd", f"lefs={TECH_LEF} {lef}", "-rd", f"gds={gds}",
-                        "-rd", f"map={FLOW / 'sg13g2_def.map'}", "-rd", f"out={merged}"],
+def merge(out, lef=LEF, gds=GDS, top=TOP, net_labels=False):
+    """flow/merge.py on the routed DEF. net_labels: also a text label with each routed net's name on
+    one of its wires (for an extraction that must name the nets, as the ring flow's)."""
+    merged = Path(out) / f"{top}.gds"
+    r = subprocess.run(["klayout", "-zz", "-r", str(FLOW / "merge.py"), "-rd", f"def={out}/{top}.def",
+                        "-rd", f"top={top}", "-rd", f"lefs={TECH_LEF} {lef}", "-rd", f"gds={gds}",
+                        "-rd", f"map={FLOW / 'sg13g2_def.map'}", "-rd", f"out={merged}",
+                        "-rd", f"net_labels={int(net_labels)}"],
                        capture_output=True, text=True)
     msg = (r.stdout + r.stderr).strip()
     (Path(out) / "merge.log").write_text(msg + "\n")

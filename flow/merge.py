@@ -19,6 +19,12 @@ cfg.dbu = 0.001
 cfg.produce_cell_outlines = False
 cfg.produce_placement_blockages = False
 cfg.produce_regions = False
+# net_labels=1: every routed net's name also becomes a text label (X/25) on one of its wires, so that an
+# extraction of the merged layout names the nets after the routed netlist (the ring flow's).
+NET_LABELS = globals().get("net_labels", "0") == "1"
+if NET_LABELS:
+    cfg.produce_net_names = True
+    cfg.net_property_name = "net"
 opts.lefdef_config = cfg
 
 layout = pya.Layout()
@@ -46,6 +52,30 @@ if missing:
         print(f"[ERROR] cell {n} is placed in the DEF but has no (or an empty) cell in {gds}")
     sys.exit(1)
 layout.read(gds)
+
+if NET_LABELS:
+    # One label per net, on the first of its routing shapes (Metal1..Metal5 drawing) that holds its own
+    # centre; the label goes on the metal's text datatype (25), which Magic and the LVS deck read.
+    metals = [8, 10, 30, 50, 67]
+    labelled = set()
+    for num in metals:
+        li = layout.find_layer(num, 0)
+        if li is None:
+            continue
+        text_li = layout.layer(num, 25)
+        for sh in top_cell.shapes(li).each():
+            name = sh.property("net")
+            if name is None or name in labelled:
+                continue
+            poly = sh.polygon
+            if poly is None:
+                continue
+            c = poly.bbox().center()
+            if not poly.inside(c):
+                continue
+            top_cell.shapes(text_li).insert(pya.Text(str(name), pya.Trans(c)))
+            labelled.add(name)
+    print(f"[INFO] labelled {len(labelled)} nets")
 
 out_layout = pya.Layout()
 out_layout.dbu = layout.dbu

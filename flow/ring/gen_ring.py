@@ -3,10 +3,14 @@
 
     python3 flow/ring/gen_ring.py --adder cc_fa_mirror_1 --stages 11 --out ring.v
 
-Each stage is a full adder's carry path made inverting: A = EN, B = 0 (cc_tielo), CI from the previous
-stage, CO into a cc_inv_1 whose output is the stage output. With EN = 1 (A != B) CO = CI, so a stage
-inverts; with EN = 0 (A = B = 0) every CO is 0 and the ring rests with every stage output at 1, so EN is
-the enable without any extra gate in the loop. S is left open. OUT is the last stage's output.
+Each stage is a full adder's carry path made inverting: B = 0 (cc_tielo), CI from the previous stage,
+CO into a cc_inv_1 whose output is the stage output; with A != B, CO = CI, so a stage inverts. Stage 0
+has A = EN, every other stage A = 1 (cc_tiehi): with EN = 0 stage 0 holds CO = 0 and the rest of the
+ring settles to alternate levels (a rest state with one defined start), and EN rising sends a single
+edge round the ring, so the ring starts in its fundamental mode. (With A = EN on every stage, all stages
+rest at 1 and EN flips them all at once: the ring starts in the mode where every stage switches
+together, which takes many cycles to decay, and an even ring toggles in it too.) Every stage has the
+same loads and side state (A = 1, B = 0) while EN = 1. S is left open. OUT is the last stage's output.
 An even stage count is refused here (it would latch, not oscillate); `--allow-even` exists only so the
 checks can build the damaged ring and show that they catch it.
 """
@@ -33,12 +37,13 @@ def ring_verilog(adder, stages, allow_even=False):
     lines = [f"// {name}: {stages}-stage ring oscillator through the carry path of {adder}",
              "// (written by flow/ring/gen_ring.py).",
              f"module {name} (input EN, output OUT);",
-             "  wire lo;",
+             "  wire lo, hi;",
              f"  wire [{stages - 1}:0] co, n;",
-             "  cc_tielo u_lo (.L(lo));"]
+             "  cc_tielo u_lo (.L(lo));",
+             "  cc_tiehi u_hi (.H(hi));"]
     for i in range(stages):
         prev = f"n[{(i - 1) % stages}]"
-        lines.append(f"  {adder} u_fa{i} (.A(EN), .B(lo), .CI({prev}), .CO(co[{i}]), .S());")
+        lines.append(f"  {adder} u_fa{i} (.A({'EN' if i == 0 else 'hi'}), .B(lo), .CI({prev}), .CO(co[{i}]), .S());")
         lines.append(f"  cc_inv_1 u_inv{i} (.A(co[{i}]), .Y(n[{i}]));")
     lines += [f"  assign OUT = n[{stages - 1}];", "endmodule", ""]
     return "\n".join(lines)

@@ -78,3 +78,23 @@ def fields(g, path=""):
         yield f"{here}/{k}", v
     for s in g.groups:
         yield from fields(s, here)
+
+
+def _segment(index, x):
+    """Bracketing index positions for x (the end segments extend the table linearly)."""
+    i = 0
+    while i < len(index) - 2 and x > index[i + 1]:
+        i += 1
+    return i, (x - index[i]) / (index[i + 1] - index[i])
+
+
+def lookup(table, x1, x2):
+    """An NLDM table group (index_1 input slew, index_2 load, values) at (x1, x2): bilinear
+    interpolation between the grid points, linear extrapolation beyond the first and last."""
+    i1 = numbers(table.attr("index_1"))[0]
+    i2 = numbers(table.attr("index_2"))[0]
+    v = numbers(table.attr("values"))
+    a, u = _segment(i1, x1)
+    b, w = _segment(i2, x2)
+    return ((1 - u) * (1 - w) * v[a][b] + u * (1 - w) * v[a + 1][b] +
+            (1 - u) * w * v[a][b + 1] + u * w * v[a + 1][b + 1])

@@ -1,0 +1,554 @@
+#!/usr/bin/env python3
+"""Ring oscillators of issue 8: one per library full adder (flow/block/gen_mult.py FULL_ADDERS), each
+stage the adder's carry path CI->CO made inverting by a cc_inv_1 (flow/ring/gen_ring.py), through the
+block's own flow: OpenROAD on cc_site with our LEF, tap columns and PDN (flow/block.tcl through
+flow/block.py's place_and_route, a smaller floorplan), merged with our cell GDS (flow/merge.py, every
+routed net labelled), extracted flat by Magic with the kit magicrc (char/pex.py: coupling caps,
+cthresh 0), simulated in ngspice at tt with EN rising after a rest.
+
+    python3 flow/ring/ring.py [--work DIR] [--jobs 3]     # PASS/FAIL lines; exit 1 on any FAIL
+
+Per ring:
+- static loop check on the routed netlist: the constant nets (ties, EN = 1) propagated through the
+  Liberty functions, the loop through OUT followed cell by cell, its inversions counted; an even count
+  (or a loop that does not close) is not an oscillator;
+- simulation: OUT's rising VDD/2 crossings after SETTLE_CYCLES cycles, the mean period over
+  MEASURE_CYCLES cycles, the swing over those cycles; an oscillator swings within 10% of both rails;
+- prediction from views/cc_cells_typ_1p20V_25C.lib: per stage the adder's CI->CO arc under the ring's
+  side state (A = 1, B = 0: `when "A&!B"`) and the inverter's A->Y arc, rise and fall, NLDM-interpolated
+  at the stage's input slew (iterated round the ring until it repeats) and its load: the fanout pin's
+  Liberty capacitance (rise or fall, as the edge) plus the net's wire capacitance from the ring's
+  extraction (the net's total extracted capacitance, coupling counted to a quiet neighbour, less the
+  capacitance the standalone cell extractions already put on the same pins, which the Liberty includes).
+  The check: simulated / predicted within RATIO_TOL.
+The damaged ring (EVEN_STAGES, --allow-even) goes through the same flow; the check passes only if both
+the static check and the simulation refuse to call it an oscillator.
+
+Outputs in work (default build/flow/ring), report build/reports/rings.md. `run(work)` returns
+[(check, ok, detail)].
+"""
+import argparse
+import os
+import re
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+RING = Path(__file__).resolve().parent
+FLOW = RING.parent
+ROOT = FLOW.parent
+sys.path.insert(0, str(FLOW))
+sys.path.insert(0, str(RING))
+sys.path.insert(0, str(ROOT / "tests" / "lib"))
+sys.path.insert(0, str(ROOT))
+import block  # noqa: E402  place_and_route, route_verdict, merge, read_stats, InputError
+import gen_ring  # noqa: E402
+import liberty as L  # noqa: E402  tests/lib/liberty.py
+from tech import Tech  # noqa: E402
+from char import bench, pex  # noqa: E402
+
+FULL_ADDERS = gen_ring.FULL_ADDERS
+STAGES = gen_ring.DEFAULT_STAGES
+EVEN_STAGES = STAGES - 1          # the damaged ring
+INVERTER = "cc_inv_1"
+CORNER = "tt"
+TYP_LIB = block.TYP_LIB
+# Floorplan for a ring (flow/block.tcl knobs): 3 rows of 2 tap spans (146 sites a row, 3 tap
+# columns) hold an 11-stage ring of either adder at about 60% utilisation.
+SETTINGS = {"FLOW_CORE_ROWS": 3, "FLOW_TAP_SPANS": 2, "FLOW_THREADS": 1}
+REST_NS = 1.0           # EN low this long (the DC operating point is the rest state), then rises
+EN_EDGE_PS = 50
+SETTLE_CYCLES = 3       # rising crossings of OUT skipped after EN rises (one edge starts the ring)
+MEASURE_CYCLES = 6      # cycles averaged for the period
+SIM_MARGIN = 1.3        # simulated time: the crossings needed at 1.3 x the predicted period
+TSTEP_PS = 20           # ngspice's largest time step (error control takes smaller ones on the edges;
+                        # against 2 ps the crossings moved under 0.3%, at a sixth of the run time)
+SWING = 0.10            # an oscillator's OUT reaches within 10% of both rails
+RATIO_TOL = 0.10        # simulated period within 10% of the Liberty prediction
+REPORT = ROOT / "build" / "reports" / "rings.md"
+TOOLS = ("openroad", "klayout", "magic", "ngspice")
+
+
+class RingError(Exception):
+    """A missing tool or input: the ring flow stops with a message naming it."""
+
+
+def require_tools(tools=TOOLS):
+    missing = [t for t in tools if shutil.which(t) is None]
+    if missing:
+        raise RingError(f"ring flow: {', '.join(missing)} not on PATH")
+    if not pex.MAGICRC.is_file():
+        raise RingError(f"ring flow: kit magicrc missing: {pex.MAGICRC}")
+    if not bench.SPICEINIT.is_file():
+        raise RingError(f"ring flow: kit .spiceinit missing: {bench.SPICEINIT}")
+
+
+# ---------------------------------------------------------------- Liberty
+def lib_cells(lib_path=TYP_LIB):
+    lib = L.parse(Path(lib_path).read_text())
+    return {c.args[0]: c for c in lib.find("cell")}
+
+
+def pin_info(cell_group):
+    """{pin: (direction, function or None)}"""
+    return {p.args[0]: (p.attr("direction"), p.attr("function")) for p in cell_group.find("pin")}
+
+
+def evaluate(function, values):
+    """A Liberty function ("(A*B)+(A*CI)+(B*CI)", "!A", "0") at {pin: 0/1}."""
+    expr = re.sub(r"[A-Za-z_]\w*", lambda m: str(values[m.group(0)]), function)
+    expr = expr.replace("!", " not ").replace("*", " and ").replace("&", " and ")
+    expr = expr.replace("+", " or ").replace("|", " or ")
+    return int(bool(eval(expr, {"__builtins__": {}})))  # noqa: S307  digits and operators only
+
+
+def pin_cap(cell_group, pin, rising):
+    p = cell_group.find("pin", pin)[0]
+    v = p.attr("rise_capacitance" if rising else "fall_capacitance") or p.attr("capacitance")
+    return float(v)
+
+
+def arc(cell_group, out_pin, related, side):
+    """The timing group of related -> out_pin whose `when` equals the side state ({pin: 0/1}); a cell
+    whose arc has no `when` (one sensitising state) gives its only group."""
+    groups = [t for t in cell_group.find("pin", out_pin)[0].find("timing") if t.attr("related_pin") == related]
+    if not groups:
+        raise RingError(f"{cell_group.args[0]}: no timing arc {related} -> {out_pin} in {TYP_LIB}")
+    want = "&".join(("" if side[p] else "!") + p for p in sorted(side, key=list(side).index))
+    for t in groups:
+        if t.attr("when") is None and len(groups) == 1:
+            return t, "(no when)"
+        if t.attr("when") is not None and set(t.attr("when").split("&")) == set(want.split("&")):
+            return t, t.attr("when")
+    raise RingError(f"{cell_group.args[0]}: no {related} -> {out_pin} arc with when \"{want}\" in {TYP_LIB}")
+
+
+# ---------------------------------------------------------------- routed netlist, static loop check
+def parse_netlist(path):
+    """Instances [(master, name, {pin: net})] and aliases [(a, b)] (assign) of a flat Verilog module."""
+    text = re.sub(r"//.*", "", Path(path).read_text())
+    insts = []
+    for m in re.finditer(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", text, re.M | re.S):
+        if m.group(1) in ("module", "input", "output", "inout", "wire", "assign"):
+            continue
+        conns = {p: n.strip() for p, n in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", m.group(3))}
+        insts.append((m.group(1), m.group(2), conns))
+    aliases = re.findall(r"^\s*assign\s+(\S+)\s*=\s*(\S+?)\s*;", text, re.M)
+    return insts, aliases
+
+
+def loop_check(netlist, cells, start="OUT", enable="EN"):
+    """Static check of a routed ring: the loop through `start` with `enable` = 1 and every tie at its
+    value. Returns (oscillator?, detail, loop) where loop lists (instance, master, input pin, output
+    pin, inverting) from the first stage after `start` round to the cell driving `start`."""
+    insts, aliases = parse_netlist(netlist)
+    parent = {}
+
+    def find(n):
+        while parent.get(n, n) != n:
+            n = parent[n]
+        return n
+    for a, b in aliases:
+        parent[find(a)] = find(b)
+    const = {find(enable): 1}
+    logic = []
+    for master, name, conns in insts:
+        if master in block.PHYSICAL:
+            continue
+        if master not in cells:
+            raise RingError(f"{name}: cell {master} is not in {TYP_LIB}")
+        pins = pin_info(cells[master])
+        ins = [p for p, (d, _) in pins.items() if d == "input"]
+        outs = [(p, f) for p, (d, f) in pins.items() if d == "output" and f]
+        if outs:
+            logic.append((master, name, {p: find(conns[p]) for p in conns if conns[p]}, ins, outs))
+    changed = True
+    while changed:                               # constants through the cells (ties first)
+        changed = False
+        for master, name, c, ins, outs in logic:
+            if all(c.get(p) in const for p in ins):
+                for p, f in outs:
+                    if p in c and c[p] not in const:
+                        const[c[p]] = evaluate(f, {q: const[c[q]] for q in ins})
+                        changed = True
+    driver = {}
+    for master, name, c, ins, outs in logic:
+        for p, f in outs:
+            if p in c and c[p] not in const:
+                driver[c[p]] = (master, name, c, ins, p, f)
+    net, loop, seen = find(start), [], set()
+    while True:
+        if net not in driver:
+            return False, f"net {net} has no switching driver: the loop does not close", loop
+        master, name, c, ins, out_pin, f = driver[net]
+        if name in seen:
+            return False, f"the path back from {start} enters a loop at {name} without passing {start}", loop
+        seen.add(name)
+        moving = [p for p in ins if c.get(p) not in const]
+        if len(moving) != 1:
+            return False, f"{name} ({master}) has {len(moving)} switching inputs, a ring stage has one", loop
+        p = moving[0]
+        side = {q: const[c[q]] for q in ins if q != p}
+        lo, hi = evaluate(f, dict(side, **{p: 0})), evaluate(f, dict(side, **{p: 1}))
+        if lo == hi:
+            return False, f"{name} ({master}) holds {out_pin} at {lo} with {side}: not sensitised", loop
+        loop.insert(0, (name, master, p, out_pin, hi == 0, side))
+        net = c[p]
+        if net == find(start):
+            break
+    inversions = sum(s[4] for s in loop)
+    ok = inversions % 2 == 1
+    return ok, (f"loop of {len(loop)} cells through {start}, {inversions} inverting: " +
+                ("odd, an oscillator" if ok else "even, a latch, not an oscillator")), loop
+
+
+# ---------------------------------------------------------------- extraction
+def extract(gds, top, work):
+    """Flat Magic extraction of the merged ring. Returns (netlist path, ports, {net: total C fF})."""
+    raw = pex.magic_flat(gds, top, Path(work) / "magic", f"{top}_flat")
+    lines, ports, caps = [], None, {}
+    safe = lambda n: n.replace("[", "_").replace("]", "").replace(".", "_")  # noqa: E731
+    for line in raw.read_text().splitlines():
+        t = line.split()
+        if not t or line.startswith("*"):
+            continue
+        if t[0] == ".subckt":
+            ports = t[2:]
+            lines.append(f".subckt {top} {' '.join(ports)}")
+            continue
+        if t[0][0] == "X":
+            t = [t[0]] + [safe(x) for x in t[1:5]] + t[5:]
+        elif t[0][0] == "C":
+            t = [t[0]] + [safe(x) for x in t[1:3]] + t[3:]
+            f = to_ff(t[3])
+            for n in t[1:3]:
+                caps[n] = caps.get(n, 0.0) + f
+        lines.append(" ".join(t))
+    if ports is None:
+        raise RingError(f"{top}: no .subckt in Magic's netlist {raw}")
+    out = Path(work) / f"{top}.spice"
+    out.write_text(f"* {top}: Magic flat extraction of {Path(gds).name} (coupling caps, cthresh 0)\n" +
+                   "\n".join(lines) + "\n")
+    return out, ports, caps
+
+
+def to_ff(value):
+    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", value)
+    scale = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3, "n": 1e6}[m.group(2).lower()[:1]]
+    return float(m.group(1)) * scale
+
+
+def cell_pin_caps(cell, work):
+    """{pin: total extracted C fF} of a cell alone between taps (char/pex.py, as the Liberty was made)."""
+    cdl = ROOT / "cells" / cell / f"{cell}.cdl"
+    tapped = block.LEF.parent / "checks" / f"{cell}_tapped.gds"
+    if not tapped.is_file():
+        raise RingError(f"{cell}: no tapped layout {tapped} (run make cells)")
+    net = pex.extract(cell, tapped, cdl, work)
+    caps = {}
+    for line in Path(net).read_text().splitlines():
+        t = line.split()
+        if t and t[0][0] == "C":
+            for n in t[1:3]:
+                caps[n] = caps.get(n, 0.0) + to_ff(t[3])
+    return caps
+
+
+# ---------------------------------------------------------------- prediction
+def predict(adder, stages, cells, wire_ff):
+    """Ring period (ns) from the Liberty. wire_ff(net) -> wire capacitance in fF of a ring net (the
+    names gen_ring.py gives: co[i], n[i]). Returns (period ns, per-stage rows, detail)."""
+    fa, inv = cells[adder], cells[INVERTER]
+    fa_arc, fa_when = arc(fa, "CO", "CI", {"A": 1, "B": 0})
+    inv_arc, inv_when = arc(inv, "Y", "A", {})
+    tab = lambda t, kind: t.find(kind)[0]  # noqa: E731
+
+    def hop(t, rising_out, slew, load):
+        d = L.lookup(tab(t, "cell_rise" if rising_out else "cell_fall"), slew, load)
+        s = L.lookup(tab(t, "rise_transition" if rising_out else "fall_transition"), slew, load)
+        return d, s
+
+    # An edge enters stage 0 at its CI from n[N-1]; the adder passes it (CO = CI), the inverter flips it.
+    rising, slew = True, 0.05
+    history = []
+    for lap in range(8):                      # 8 laps = 4 periods; the slews repeat after the first
+        delays = []
+        for i in range(stages):
+            load_co = pin_cap(inv, "A", rising) + wire_ff(f"co[{i}]") / 1000
+            d1, slew = hop(fa_arc, rising, slew, load_co)
+            rising = not rising
+            load_n = pin_cap(fa, "CI", rising) + wire_ff(f"n[{i}]") / 1000
+            d2, slew = hop(inv_arc, rising, slew, load_n)
+            delays.append((i, not rising, d1, load_co, d2, load_n, slew))
+        history.append(delays)
+    period = sum(d[2] + d[4] for lap in history[-2:] for d in lap)
+    first = sum(d[2] + d[4] for lap in history[2:4] for d in lap)
+    detail = (f"{adder} CI->CO when \"{fa_when}\", {INVERTER} A->Y {inv_when}; slews iterated 8 laps "
+              f"(period of laps 3-4 {first:.4f} ns, laps 7-8 {period:.4f} ns)")
+    return period, history[-2] + history[-1], detail
+
+
+# ---------------------------------------------------------------- simulation
+def simulate(netlist, top, ports, predicted_ns, work, corner):
+    """EN low REST_NS, then rising; OUT's rising VDD/2 crossings. Returns a dict: crossings, period,
+    periods (each of the measured cycles), vmin, vmax, oscillates."""
+    vdd = corner["vdd"]
+    n_cross = SETTLE_CYCLES + MEASURE_CYCLES + 1
+    tstop = REST_NS + (n_cross + 1.5) * predicted_ns * SIM_MARGIN
+    node = {"EN": "en", "OUT": "out", "VDD": "vdd", "VSS": "0"}
+    missing = [p for p in ("EN", "OUT", "VDD", "VSS") if p not in ports]
+    if missing:
+        raise RingError(f"{top}: extracted netlist {netlist} lacks ports {missing}")
+    conns = " ".join(node.get(p, f"nc_{p}") for p in ports)
+    t_en = REST_NS * 1e-9
+    meas = [f"meas tran r{k} WHEN v(out)={vdd / 2:.4g} RISE={k} TD={t_en:.4g}" for k in range(1, n_cross + 1)]
+    # the swing over the measured window (from the first measured crossing to the end)
+    t_from = REST_NS + SETTLE_CYCLES * predicted_ns
+    meas += [f"meas tran vmax MAX v(out) FROM={t_from:.4g}n TO={tstop:.4g}n",
+             f"meas tran vmin MIN v(out) FROM={t_from:.4g}n TO={tstop:.4g}n",
+             f"meas tran vend FIND v(out) AT={tstop - 0.05:.4g}n"]
+    deck = (bench._header(dict(corner, name=CORNER), [netlist]) + ".option klu\n" +
+            f"Ven en 0 PWL(0 0 {t_en:.4g} 0 {t_en + EN_EDGE_PS * 1e-12:.4g} {vdd})\n"
+            f"X1 {conns} {top}\n"
+            f".control\nset noaskquit\nsave v(out) v(en)\ntran {TSTEP_PS}p {tstop:.4g}n\n" + "\n".join(meas) + "\n.endc\n.end\n")
+    vals = bench._run(deck, work, timeout=900)
+    cross = [vals[f"r{k}"] for k in range(1, n_cross + 1) if f"r{k}" in vals]
+    res = {"crossings": len(cross), "vmin": vals.get("vmin"), "vmax": vals.get("vmax"),
+           "vend": vals.get("vend"), "tstop_ns": tstop, "period": None, "periods": []}
+    if len(cross) == n_cross:
+        w = cross[SETTLE_CYCLES:]
+        res["periods"] = [(b - a) * 1e9 for a, b in zip(w, w[1:])]
+        res["period"] = (w[-1] - w[0]) * 1e9 / MEASURE_CYCLES
+    swing_ok = (res["vmin"] is not None and res["vmax"] is not None and
+                res["vmin"] <= SWING * vdd and res["vmax"] >= (1 - SWING) * vdd)
+    res["oscillates"] = res["period"] is not None and swing_ok
+    return res
+
+
+# ---------------------------------------------------------------- one ring
+def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, lef=block.LEF, gds=block.GDS):
+    """Everything for one ring; returns a dict of results (never raises for a flow failure: the
+    dict's 'error' says where it stopped)."""
+    t0 = time.time()
+    top = gen_ring.module_name(adder, stages)
+    work = Path(work) / top
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    r = {"adder": adder, "stages": stages, "top": top, "error": None, "times": {}}
+    try:
+        netlist = work / f"{top}.v"
+        netlist.write_text(gen_ring.ring_verilog(adder, stages, allow_even=allow_even))
+        t = time.time()
+        rc, text, _ = block.place_and_route(work / "or", netlist=netlist, lef=lef, gds=gds, top=top,
+                                            settings=SETTINGS)
+        routed, detail = block.route_verdict(text, work / "or")
+        r["times"]["OpenROAD"] = time.time() - t
+        r["route"] = detail
+        if rc != 0 or not routed:
+            raise RingError(f"{top}: place and route failed: {detail} ({work}/or/openroad.log)")
+        insts, core, die, dbu = block.read_stats(work / "or")
+        r["die"] = ((die[2] - die[0]) / dbu, (die[3] - die[1]) / dbu)
+        r["core"] = ((core[2] - core[0]) / dbu, (core[3] - core[1]) / dbu)
+        r["cells"] = sum(1 for m, _, _ in insts if m not in block.PHYSICAL)
+        r["loop_ok"], r["loop"], loop = loop_check(work / "or" / f"{top}.v", cells)
+        r["loop_stages"] = sum(1 for s in loop if s[1] == adder)
+        t = time.time()
+        ok, merged, detail = block.merge(work / "or", lef=lef, gds=gds, top=top, net_labels=True)
+        r["times"]["merge"] = time.time() - t
+        if not ok:
+            raise RingError(f"{top}: merge failed: {detail}")
+        t = time.time()
+        spice, ports, caps = extract(merged, top, work / "pex")
+        r["times"]["extraction"] = time.time() - t
+
+        def wire_ff(net):
+            # the ring's names for a stage net; the last stage's output is the port OUT
+            name = "OUT" if net == f"n[{stages - 1}]" else net.replace("[", "_").replace("]", "")
+            if name not in caps:
+                raise RingError(f"{top}: net {net} not named in the extraction {spice}")
+            kind, i = net[:-1].split("[")
+            own = (pin_caps[adder]["CO"] + pin_caps[INVERTER]["A"] if kind == "co"
+                   else pin_caps[INVERTER]["Y"] + pin_caps[adder]["CI"])
+            return caps[name] - own
+        r["predicted"], r["stage_rows"], r["predict_detail"] = predict(adder, stages, cells, wire_ff)
+        r["wire_ff"] = {n: wire_ff(n) for i in range(stages) for n in (f"co[{i}]", f"n[{i}]")}
+        t = time.time()
+        r["sim"] = simulate(spice, top, ports, r["predicted"], work / "sim", corner)
+        r["times"]["ngspice"] = time.time() - t
+    except (RingError, block.InputError, RuntimeError, ValueError) as e:
+        r["error"] = str(e).replace(f"{ROOT}/", "")
+    r["times"]["total"] = time.time() - t0
+    return r
+
+
+# ---------------------------------------------------------------- bad input
+def bad_input_cases(work):
+    """A cell missing from the LEF or the GDS, and a missing tool: each a clear error naming it."""
+    work = Path(work)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    adder = FULL_ADDERS[0]
+    netlist = work / "ring.v"
+    netlist.write_text(gen_ring.ring_verilog(adder, STAGES))
+    top = gen_ring.module_name(adder, STAGES)
+    out = []
+    bad_lef = work / "no_inv.lef"
+    block.drop_lef_macro(block.LEF, bad_lef, INVERTER)
+    bad_gds = work / "no_adder.gds"
+    block.drop_gds_cell(block.GDS, bad_gds, adder)
+    for what, cell, where, kw in (("cell missing from the LEF", INVERTER, bad_lef, dict(lef=bad_lef)),
+                                  ("cell missing from the GDS", adder, bad_gds, dict(gds=bad_gds))):
+        case = work / cell
+        try:
+            block.place_and_route(case, netlist=netlist, top=top, settings=SETTINGS, **kw)
+            out.append((what, False, "the flow ran on"))
+        except block.InputError as e:
+            msg = str(e)
+            ok = cell in msg and str(where) in msg and not (case / "openroad.log").exists()
+            out.append((what, ok, msg.splitlines()[0].replace(f"{ROOT}/", "")))
+    saved = os.environ["PATH"]
+    try:
+        os.environ["PATH"] = ":".join(p for p in saved.split(":") if not (Path(p) / "ngspice").exists())
+        require_tools()
+        out.append(("ngspice missing from PATH", False, "no error"))
+    except RingError as e:
+        out.append(("ngspice missing from PATH", "ngspice" in str(e), str(e)))
+    finally:
+        os.environ["PATH"] = saved
+    return out
+
+
+# ---------------------------------------------------------------- the run
+def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS):
+    t_all = time.time()
+    work = Path(work_dir)
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    results = []
+
+    def add(name, ok, detail):
+        results.append((name, bool(ok), str(detail).replace(f"{ROOT}/", "")))
+    try:
+        require_tools()
+        for f in (block.LEF, block.GDS, TYP_LIB):
+            if not Path(f).is_file():
+                raise RingError(f"ring flow: input missing: {f} (run make cells)")
+        cells = lib_cells()
+        for c in list(FULL_ADDERS) + [INVERTER]:
+            if c not in cells:
+                raise RingError(f"ring flow: cell {c} is not in {TYP_LIB}")
+        pin_caps = {c: cell_pin_caps(c, work / "cells") for c in list(adders) + [INVERTER]}
+    except (RingError, RuntimeError) as e:
+        add("ring flow inputs and tools", False, str(e))
+        write_report([], results, time.time() - t_all)
+        return results
+    corner = Tech().corners[CORNER]
+    jobs_list = [(a, STAGES, False) for a in adders] + [(adders[0], EVEN_STAGES, True)]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futs = [pool.submit(build_ring, a, n, work, cells, pin_caps, corner, even) for a, n, even in jobs_list]
+        bad = bad_input_cases(work / "bad")
+        rings = [f.result() for f in futs]
+    for r in rings:
+        even = r["stages"] % 2 == 0
+        if not even:
+            name = f"{r['top']}: oscillates, period within {RATIO_TOL:.0%} of the Liberty prediction"
+            if r["error"]:
+                add(name, False, r["error"])
+                continue
+            s = r["sim"]
+            ratio = s["period"] / r["predicted"] if s["period"] else None
+            ok = (r["loop_ok"] and r["loop_stages"] == r["stages"] and s["oscillates"] and
+                  ratio is not None and abs(ratio - 1) <= RATIO_TOL)
+            r["ratio"] = ratio
+            add(name, ok, (f"{r['loop']}; " +
+                           (f"simulated {s['period']:.4f} ns, predicted {r['predicted']:.4f} ns, ratio {ratio:.3f}, "
+                            if ratio else f"no steady oscillation ({s['crossings']} rising crossings), ") +
+                           f"OUT {volts(s['vmin'])}..{volts(s['vmax'])} V"))
+        else:
+            if r["error"]:
+                add(f"{r['top']} (even, damaged): static loop check refuses it", False, r["error"])
+                add(f"{r['top']} (even, damaged): simulation shows no oscillation", False, r["error"])
+                continue
+            s = r["sim"]
+            add(f"{r['top']} (even, damaged): static loop check refuses it", not r["loop_ok"], r["loop"])
+            add(f"{r['top']} (even, damaged): simulation shows no oscillation", not s["oscillates"],
+                f"{s['crossings']} rising VDD/2 crossings of OUT after EN in {s['tstop_ns'] - REST_NS:.1f} ns, "
+                f"OUT {volts(s['vmin'])}..{volts(s['vmax'])} V after {SETTLE_CYCLES} predicted periods, "
+                f"{volts(s['vend'])} V at the end: " + ("called an oscillator" if s["oscillates"] else "not an oscillator"))
+    for what, ok, detail in bad:
+        add(f"bad input stops the ring flow: {what}", ok, detail)
+    write_report(rings, results, time.time() - t_all)
+    return results
+
+
+def volts(v):
+    return "?" if v is None else f"{v:.3f}"
+
+
+def write_report(rings, results, wall):
+    lines = ["# Ring oscillators (issue 8)", "",
+             "Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, each stage the "
+             "adder's carry path CI->CO (A = 1, B = tie-low; stage 0's A = EN) and a `cc_inv_1`; placed and routed by OpenROAD "
+             "(`flow/block.tcl`), merged with our cell GDS, extracted flat by Magic (coupling caps, cthresh 0), "
+             f"simulated in ngspice at tt 1.20 V 25 C, EN rising after {REST_NS:g} ns. Period: mean over "
+             f"{MEASURE_CYCLES} cycles of OUT after {SETTLE_CYCLES}. Predicted: Liberty "
+             "`views/cc_cells_typ_1p20V_25C.lib`, adder CI->CO (when A&!B) and inverter A->Y, rise and fall, at "
+             "each stage's iterated input slew and its load (fanout pin capacitance + extracted wire "
+             "capacitance).", "",
+             "## Checks", "", "| check | result | detail |", "|---|---|---|"]
+    for name, ok, detail in results:
+        lines.append(f"| {name} | {'PASS' if ok else 'FAIL'} | {detail.replace('|', '/')} |")
+    lines += ["", "## Rings", "",
+              "| ring | stages (static loop) | predicted ns | simulated ns | ratio | OUT min..max V | die um | "
+              "wall s (OpenROAD / merge / pex / ngspice / total) |", "|---|---|---|---|---|---|---|---|"]
+    for r in rings:
+        if r["error"]:
+            lines.append(f"| {r['top']} | {r['stages']} | - | - | - | - | - | stopped: {r['error'][:120]} |")
+            continue
+        s, tm = r["sim"], r["times"]
+        lines.append(
+            f"| {r['top']} | {r['stages']} ({r['loop_stages']} adders in the loop, "
+            f"{'odd' if r['loop_ok'] else 'NOT an oscillator'}) | {r['predicted']:.4f} | "
+            f"{s['period']:.4f} | {s['period'] / r['predicted']:.3f} | " if s["period"] else
+            f"| {r['top']} | {r['stages']} ({r['loop_stages']} adders in the loop, "
+            f"{'odd' if r['loop_ok'] else 'NOT an oscillator'}) | {r['predicted']:.4f} | none | - | ")
+        lines[-1] += (f"{volts(s['vmin'])}..{volts(s['vmax'])} | {r['die'][0]:.2f} x {r['die'][1]:.2f} "
+                      f"(core {r['core'][0]:.2f} x {r['core'][1]:.2f}, {r['cells']} cells) | "
+                      f"{tm.get('OpenROAD', 0):.1f} / {tm.get('merge', 0):.1f} / {tm.get('extraction', 0):.1f} / "
+                      f"{tm.get('ngspice', 0):.1f} / {tm['total']:.1f} |")
+    for r in rings:
+        if r["error"] or r["stages"] % 2 == 0:
+            continue
+        lines += ["", f"### {r['top']}: prediction per stage (last period)", "", r["predict_detail"] + ".", "",
+                  "| stage | edge at CO | adder CI->CO ns | load co pF | inverter ns | load n pF | slew out ns |",
+                  "|---|---|---|---|---|---|---|"]
+        for i, rising, d1, lco, d2, ln, sl in r["stage_rows"]:
+            lines.append(f"| {i} | {'rise' if rising else 'fall'} | {d1:.4f} | {lco:.5f} | {d2:.4f} | {ln:.5f} | {sl:.4f} |")
+        wires = r["wire_ff"]
+        lines += ["", "Wire capacitance (extracted, less the cells' own pin parasitics), fF: " +
+                  ", ".join(f"{n} {v:.2f}" for n, v in wires.items()) + "."]
+        if r["sim"]["periods"]:
+            p = r["sim"]["periods"]
+            lines += ["", f"Simulated cycles (ns): {', '.join(f'{x:.4f}' for x in p)}."]
+    lines += ["", f"Wall time of the whole ring run: {wall:.1f} s.", ""]
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    REPORT.write_text("\n".join(lines))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--work", default=str(ROOT / "build" / "flow" / "ring"))
+    ap.add_argument("--jobs", type=int, default=3)
+    a = ap.parse_args()
+    results = run(a.work, jobs=a.jobs)
+    for name, ok, detail in results:
+        print(f"{'PASS' if ok else 'FAIL'}  {name}: {detail}")
+    failed = sum(not ok for _, ok, _ in results)
+    print(f"{len(results) - failed} passed, {failed} failed; report {os.path.relpath(REPORT, ROOT)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
