@@ -6,7 +6,7 @@ JOBS    ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all cells views views-update tools test unit bad drc lvs xor sim sim-ff majn datasheet drafts damage report png clean install
+.PHONY: all cells views views-update tools test unit bad drc lvs xor sim ring sim-ff majn datasheet drafts damage report png clean install
 
 all: cells views
 
@@ -33,7 +33,7 @@ views-update: views
 test: cells views
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS)
 
-unit bad drc lvs xor sim damage: cells views
+unit bad drc lvs xor sim damage ring: cells views
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS) --only $@
 
 # The fast corner too (outside CI): extraction and every transition at tt, ss and ff.

@@ -1,7 +1,7 @@
 """cinder-carry test run: unit tests, bad-input handling, kit DRC and LVS of every cell and of the
 abutment array, the XOR against kit cells, and the damage harness. Ends with `N passed, N failed`.
 
-    $PYTHON_EXE tests/run_tests.py [--only unit,bad,drc,lvs,xor,damage] [--jobs N]
+    $PYTHON_EXE tests/run_tests.py [--only unit,bad,drc,lvs,xor,sim,views,block,ring,damage] [--jobs N]
 """
 import argparse
 import os
@@ -201,9 +201,18 @@ def run_block(res):
         res.add("block", name, ok, detail)
 
 
+def run_ring(res, jobs):
+    """Issue 8: one ring oscillator per library adder through the block flow, extracted and simulated at
+    tt against its Liberty prediction; an even ring must not be called an oscillator."""
+    sys.path.insert(0, str(ROOT / "flow" / "ring"))
+    import ring
+    for name, ok, detail in ring.run(jobs=jobs):
+        res.add("ring", name, ok, detail)
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--only", default="unit,bad,drc,lvs,xor,sim,views,block,damage")
+    ap.add_argument("--only", default="unit,bad,drc,lvs,xor,sim,views,block,ring,damage")
     ap.add_argument("--corners", default=",".join(SIM_CORNERS))
     ap.add_argument("--jobs", type=int, default=CPUS)
     args = ap.parse_args()
@@ -236,6 +245,8 @@ def main():
             views.run_checks(res, names, tech, BUILD / "views", CELLS, BUILD / "char" / "pex", WORK / "views", pool)
         if "block" in only:
             run_block(res)
+        if "ring" in only:
+            run_ring(res, args.jobs)
         if "damage" in only:
             damage.run_all(res, pool, tech, CELLS, WORK / "damage", drc_one, lvs_one, sim_one)
             views.run_damages(res, tech, CELLS, BUILD / "char" / "pex", WORK / "damage" / "views")

@@ -28,6 +28,7 @@ Outputs in work (default build/flow/ring), report build/reports/rings.md. `run(w
 [(check, ok, detail)].
 """
 import argparse
+import bisect
 import os
 import re
 import shutil
@@ -47,7 +48,8 @@ import block  # noqa: E402  place_and_route, route_verdict, merge, read_stats, I
 import gen_ring  # noqa: E402
 import liberty as L  # noqa: E402  tests/lib/liberty.py
 from tech import Tech  # noqa: E402
-from char import bench, pex  # noqa: E402
+from char import bench, pex, raw  # noqa: E402
+from char.nldm import SLEW_HI, SLEW_LO  # noqa: E402  (20-80%, as the Liberty)
 
 FULL_ADDERS = gen_ring.FULL_ADDERS
 STAGES = gen_ring.DEFAULT_STAGES
@@ -69,6 +71,7 @@ SWING = 0.10            # an oscillator's OUT reaches within 10% of both rails
 RATIO_TOL = 0.10        # simulated period within 10% of the Liberty prediction
 REPORT = ROOT / "build" / "reports" / "rings.md"
 TOOLS = ("openroad", "klayout", "magic", "ngspice")
+MAX_JOBS = 3            # rings built at once (each OpenROAD on one thread; ngspice takes about two cores)
 
 
 class RingError(Exception):
@@ -291,7 +294,7 @@ def predict(adder, stages, cells, wire_ff):
 
 
 # ---------------------------------------------------------------- simulation
-def simulate(netlist, top, ports, predicted_ns, work, corner):
+def simulate(netlist, top, ports, predicted_ns, work, corner, stage_nets=()):
     """EN low REST_NS, then rising; OUT's rising VDD/2 crossings. Returns a dict: crossings, period,
     periods (each of the measured cycles), vmin, vmax, oscillates."""
     vdd = corner["vdd"]
@@ -309,10 +312,12 @@ def simulate(netlist, top, ports, predicted_ns, work, corner):
     meas += [f"meas tran vmax MAX v(out) FROM={t_from:.4g}n TO={tstop:.4g}n",
              f"meas tran vmin MIN v(out) FROM={t_from:.4g}n TO={tstop:.4g}n",
              f"meas tran vend FIND v(out) AT={tstop - 0.05:.4g}n"]
+    stage_nodes = " ".join(f"v(x1.{n})" for n in stage_nets if n != "OUT")
     deck = (bench._header(dict(corner, name=CORNER), [netlist]) + ".option klu\n" +
             f"Ven en 0 PWL(0 0 {t_en:.4g} 0 {t_en + EN_EDGE_PS * 1e-12:.4g} {vdd})\n"
             f"X1 {conns} {top}\n"
-            f".control\nset noaskquit\nsave v(out) v(en)\ntran {TSTEP_PS}p {tstop:.4g}n\n" + "\n".join(meas) + "\n.endc\n.end\n")
+            f".control\nset noaskquit\nset filetype=binary\nsave v(out) v(en) {stage_nodes}\n"
+            f"tran {TSTEP_PS}p {tstop:.4g}n\nwrite waves.raw\n" + "\n".join(meas) + "\n.endc\n.end\n")
     vals = bench._run(deck, work, timeout=900)
     cross = [vals[f"r{k}"] for k in range(1, n_cross + 1) if f"r{k}" in vals]
     res = {"crossings": len(cross), "vmin": vals.get("vmin"), "vmax": vals.get("vmax"),
@@ -324,7 +329,78 @@ def simulate(netlist, top, ports, predicted_ns, work, corner):
     swing_ok = (res["vmin"] is not None and res["vmax"] is not None and
                 res["vmin"] <= SWING * vdd and res["vmax"] >= (1 - SWING) * vdd)
     res["oscillates"] = res["period"] is not None and swing_ok
+    if res["oscillates"] and stage_nets:
+        res["arcs"] = stage_arcs(Path(work) / "waves.raw", stage_nets, cross[-3], vdd)
     return res
+
+
+def _cross(t, v, level, t0, rising):
+    """First time after t0 where v crosses level in the given direction (linear interpolation)."""
+    for k in range(max(1, bisect.bisect_left(t, t0)), len(t)):
+        a, b = v[k - 1], v[k]
+        if (a < level <= b) if rising else (a > level >= b):
+            return t[k - 1] + (level - a) / (b - a) * (t[k] - t[k - 1])
+    return None
+
+
+def stage_arcs(wav, stage_nets, t0, vdd):
+    """Per stage of the simulated ring, from the waveforms after t0 (one full period): for each
+    direction of the adder's CI edge, (input 20-80 slew, adder CI->CO 50% delay, inverter A->Y 50%
+    delay) in ns. stage_nets: [n[N-1], co[0], n[0], co[1], ...] as extracted names."""
+    w = raw.read(wav)
+    t = list(w["time"])
+    v = lambda n: list(w[f"v(x1.{n})"] if f"v(x1.{n})" in w else w["v(out)"])  # noqa: E731
+    out = []
+    nets = list(stage_nets)
+    for i in range((len(nets) - 1) // 2):
+        vin, vco, vn = v(nets[2 * i]), v(nets[2 * i + 1]), v(nets[2 * i + 2])
+        row = {}
+        for rising in (True, False):
+            t_in = _cross(t, vin, vdd / 2, t0, rising)
+            t_co = _cross(t, vco, vdd / 2, t_in, rising) if t_in else None
+            t_n = _cross(t, vn, vdd / 2, t_co, not rising) if t_co else None
+            lo, hi = (SLEW_LO, SLEW_HI) if rising else (SLEW_HI, SLEW_LO)
+            a = _cross(t, vin, vdd * lo, t_in - 1e-9, rising) if t_in else None
+            b = _cross(t, vin, vdd * hi, t_in - 1e-9, rising) if t_in else None
+            if None in (t_in, t_co, t_n, a, b):
+                continue
+            row["rise" if rising else "fall"] = ((b - a) * 1e9, (t_co - t_in) * 1e9, (t_n - t_co) * 1e9)
+        out.append(row)
+    return out
+
+
+# ---------------------------------------------------------------- where a difference comes from
+def stage_bench(adder, cell_nets, cells, corner, work):
+    """The adder's CI->CO arc (A = 1, B = 0) outside the ring, on the standalone extracted cells: (a)
+    driven by an extracted cc_inv_1 (itself driven by one) and loaded by one, as in the ring without
+    wires; (b) driven by an ideal ramp of the same 20-80 slew into a capacitor of the inverter's Liberty
+    input capacitance, the characterisation's own condition; (c) the Liberty table at that slew and
+    load. Returns {"rise"/"fall": (slew ns, a, b, c)}: (b) against (c) checks the table, (a) against (b)
+    is what a real driver does to this input that an ideal ramp does not."""
+    vdd = corner["vdd"]
+    load = pin_cap(cells[INVERTER], "A", True)
+    head = (bench._header(dict(corner, name=CORNER), [cell_nets[adder], cell_nets[INVERTER]]) +
+            ".option klu\nVa a 0 {v}\nVb b 0 0\n".format(v=vdd))
+    chain = ("Vin in 0 PWL(0 0 1n 0 1.05n {v} 4n {v} 4.05n 0)\n"
+             "Xi0 in n0 vdd 0 {inv}\nXf1 a b n0 c1 s1 vdd 0 {fa}\nXi1 c1 n1 vdd 0 {inv}\n"
+             "Xf2 a b n1 c2 s2 vdd 0 {fa}\nXi2 c2 n2 vdd 0 {inv}\nXf3 a b n2 c3 s3 vdd 0 {fa}\n"
+             ).format(v=vdd, inv=INVERTER, fa=adder)
+    m = lambda what, a, b, d: (f"meas tran {what} TRIG v({a}) VAL={vdd / 2} {d}=1 "  # noqa: E731
+                               f"TARG v({b}) VAL={vdd / 2} {d}=1")
+    ctl = lambda ms: ".control\nset noaskquit\ntran 1p 7n\n" + "\n".join(ms) + "\n.endc\n.end\n"  # noqa: E731
+    hi, lo = vdd * SLEW_HI, vdd * SLEW_LO
+    ms = [m("dr", "n1", "c2", "RISE"), m("df", "n1", "c2", "FALL"),
+          f"meas tran sr TRIG v(n1) VAL={lo} RISE=1 TARG v(n1) VAL={hi} RISE=1",
+          f"meas tran sf TRIG v(n1) VAL={hi} FALL=1 TARG v(n1) VAL={lo} FALL=1"]
+    a = bench._run(head + chain + ctl(ms), Path(work) / "driven")
+    sr, sf = a["sr"] * 1e9, a["sf"] * 1e9
+    rr, rf = sr / (SLEW_HI - SLEW_LO), sf / (SLEW_HI - SLEW_LO)
+    ramp = (f"Vr r 0 PWL(0 0 1n 0 {1 + rr:.5g}n {vdd} 4n {vdd} {4 + rf:.5g}n 0)\n"
+            f"Xf a b r c s vdd 0 {adder}\nCl c 0 {load}p\nCs s 0 {load}p\n")
+    b = bench._run(head + ramp + ctl([m("dr", "r", "c", "RISE"), m("df", "r", "c", "FALL")]), Path(work) / "ramp")
+    t, _ = arc(cells[adder], "CO", "CI", {"A": 1, "B": 0})
+    return {"rise": (sr, a["dr"] * 1e9, b["dr"] * 1e9, L.lookup(t.find("cell_rise")[0], sr, load)),
+            "fall": (sf, a["df"] * 1e9, b["df"] * 1e9, L.lookup(t.find("cell_fall")[0], sf, load))}
 
 
 # ---------------------------------------------------------------- one ring
@@ -375,7 +451,10 @@ def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, l
         r["predicted"], r["stage_rows"], r["predict_detail"] = predict(adder, stages, cells, wire_ff)
         r["wire_ff"] = {n: wire_ff(n) for i in range(stages) for n in (f"co[{i}]", f"n[{i}]")}
         t = time.time()
-        r["sim"] = simulate(spice, top, ports, r["predicted"], work / "sim", corner)
+        # the stage nets in ring order as the extraction names them (the last stage's output is OUT)
+        nets = ["OUT"] + [x for i in range(stages) for x in (f"co_{i}", f"n_{i}" if i < stages - 1 else "OUT")]
+        r["sim"] = simulate(spice, top, ports, r["predicted"], work / "sim", corner,
+                            stage_nets=nets if stages % 2 else ())
         r["times"]["ngspice"] = time.time() - t
     except (RingError, block.InputError, RuntimeError, ValueError) as e:
         r["error"] = str(e).replace(f"{ROOT}/", "")
@@ -446,10 +525,17 @@ def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS):
         return results
     corner = Tech().corners[CORNER]
     jobs_list = [(a, STAGES, False) for a in adders] + [(adders[0], EVEN_STAGES, True)]
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
         futs = [pool.submit(build_ring, a, n, work, cells, pin_caps, corner, even) for a, n, even in jobs_list]
         bad = bad_input_cases(work / "bad")
         rings = [f.result() for f in futs]
+    cell_nets = {c: work / "cells" / f"{c}.spice" for c in list(adders) + [INVERTER]}
+    for r in rings:
+        if not r["error"] and r["stages"] % 2:
+            try:
+                r["stage_bench"] = stage_bench(r["adder"], cell_nets, cells, corner, work / "stage" / r["adder"])
+            except RuntimeError as e:
+                r["stage_bench_error"] = str(e)
     for r in rings:
         even = r["stages"] % 2 == 0
         if not even:
@@ -532,6 +618,42 @@ def write_report(rings, results, wall):
         if r["sim"]["periods"]:
             p = r["sim"]["periods"]
             lines += ["", f"Simulated cycles (ns): {', '.join(f'{x:.4f}' for x in p)}."]
+        arcs = r["sim"].get("arcs")
+        if arcs:
+            rows = r["stage_rows"]
+            pred = {(i, "rise" if up else "fall"): (d1, d2) for i, up, d1, _, d2, _, _ in rows}
+            slew_in = {}
+            for k, row in enumerate(rows):     # the slew into stage i's CI is the previous row's slew out
+                prev = rows[k - 1]
+                slew_in[(row[0], "rise" if row[1] else "fall")] = prev[6]
+            lines += ["", f"Per stage in the ring (one period after cycle {SETTLE_CYCLES + MEASURE_CYCLES - 1}), "
+                      "predicted / simulated, ns (edge = the adder's CI and CO edge):", "",
+                      "| stage | edge | CI slew | adder CI->CO | inverter A->Y |", "|---|---|---|---|---|"]
+            tot = [0.0, 0.0, 0.0, 0.0]
+            for i, row in enumerate(arcs):
+                for e in ("rise", "fall"):
+                    if e not in row or (i, e) not in pred:
+                        continue
+                    sl, dfa, dinv = row[e]
+                    pf, pi = pred[(i, e)]
+                    tot = [tot[0] + pf, tot[1] + dfa, tot[2] + pi, tot[3] + dinv]
+                    lines.append(f"| {i} | {e} | {slew_in[(i, e)]:.4f} / {sl:.4f} | {pf:.4f} / {dfa:.4f} | "
+                                 f"{pi:.4f} / {dinv:.4f} |")
+            lines += ["", f"Sums over the ring: adders predicted {tot[0]:.4f} ns, simulated {tot[1]:.4f} ns "
+                      f"({(tot[1] / tot[0] - 1) * 100:+.1f}%); inverters predicted {tot[2]:.4f} ns, simulated "
+                      f"{tot[3]:.4f} ns ({(tot[3] / tot[2] - 1) * 100:+.1f}%)."]
+        sb = r.get("stage_bench")
+        if sb:
+            lines += ["", f"{r['adder']} CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no "
+                      "wires (`stage_bench`): driven by an extracted cc_inv_1 and loaded by one; the same slew as "
+                      "an ideal ramp into the inverter's Liberty capacitance (the characterisation's condition); "
+                      "the Liberty table there:", "",
+                      "| CI edge | slew ns | inverter-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |",
+                      "|---|---|---|---|---|---|---|"]
+            for e, (sl, a, b, c) in sb.items():
+                lines.append(f"| {e} | {sl:.4f} | {a:.4f} | {b:.4f} | {c:.4f} | {a / b:.3f} | {b / c:.3f} |")
+        elif r.get("stage_bench_error"):
+            lines += ["", f"stage bench failed: {r['stage_bench_error']}"]
     lines += ["", f"Wall time of the whole ring run: {wall:.1f} s.", ""]
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text("\n".join(lines))
@@ -540,7 +662,7 @@ def write_report(rings, results, wall):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--work", default=str(ROOT / "build" / "flow" / "ring"))
-    ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--jobs", type=int, default=MAX_JOBS)
     a = ap.parse_args()
     results = run(a.work, jobs=a.jobs)
     for name, ok, detail in results:
