@@ -36,3 +36,61 @@ one PASS/FAIL line per check; `run(work_dir)` returns `[(check, ok, detail)]`. O
   (`Y,p[0]`) and the strict top-port check fails; in deep mode the tapless cells carry their well and
   substrate as extra pins, so cell-by-cell matching cannot work, and the flat reference lets KLayout's
   align step flatten the layout cells. A damaged reference (one driver moved) must mismatch.
+
+# flow/ring/: ring oscillators (issue 8)
+
+`python3 flow/ring/ring.py` (`make rings`; test group `ring` of `make test`, alone `make ring`) builds one
+ring per library full adder (`FULL_ADDERS` in `block/gen_mult.py`) and one damaged ring, prints one
+PASS/FAIL line per ring, per damage check and per bad-input case, and writes `build/reports/rings.md`
+(per ring: stages, predicted and simulated period, ratio, OUT swing, die size, wall time per step, the
+prediction stage by stage against the delays measured in the ring's waveforms, and the stage bench below).
+Outputs go to `build/flow/ring/`. About 4.5 minutes with 3 rings at once (at most 3: `MAX_JOBS`).
+
+| file | what |
+|---|---|
+| `ring/gen_ring.py` | `cc_ro_<adder>_<N>(EN, OUT)`: N stages of the adder's CI->CO (B = tie-low; stage 0 A = EN, the others A = tie-high) and a `cc_inv_1`; even N refused unless `--allow-even` |
+| `ring/ring.py` | the driver: netlist, OpenROAD, merge, static loop check, Magic, prediction, ngspice, stage bench, bad input |
+
+Steps, all through the block's own code: `block.place_and_route` runs `block.tcl` with a smaller floorplan
+(`FLOW_CORE_ROWS=3`, 2 tap spans: 3 rows of 146 sites, 3 tap columns, the same PDN), so the pre-check
+stops on a cell missing from the LEF, a Liberty or the GDS with the cell and the file named;
+`block.merge(..., net_labels=True)` merges with `build/cells/cc_cells.gds` and puts each routed net's name
+on one of its wires (X/25), so that the flat Magic extraction (`pex.magic_flat`: kit magicrc, coupling
+caps, cthresh 0, the same commands as the cells') names the ring's nets; ngspice at tt (1.20 V, 25 C,
+`mos_tt`, the kit `.spiceinit`) with EN low for 1 ns (the DC operating point is the rest state), then
+rising; the period is the mean of 6 cycles of OUT (rising VDD/2 crossings) after 3; an oscillator swings
+within 10% of both rails.
+
+- Enable: only stage 0 takes EN. With EN low it holds its CO low and the ring settles to alternating
+  levels; EN rising sends one edge round, so the ring starts in its fundamental mode. The first version
+  (A = EN on every stage) rested with every stage at 1 and EN flipped all of them at once: the ring
+  then toggled every stage together (a 0.55 ns "period") for many cycles before settling, and an even
+  ring would toggle the same way.
+- Static check: on the routed Verilog (`write_verilog`), constants (ties, EN = 1) are carried through
+  the Liberty `function`s, then the loop through OUT is followed back driver by driver; each cell must
+  have one switching input and be sensitised; the inversions are counted. Odd: an oscillator; even, or
+  a loop that does not close: not.
+- Prediction (`predict`): per stage the adder's CI->CO arc with `when "A&!B"` (the ring's side state)
+  and the inverter's A->Y arc, rise and fall, bilinear in `views/cc_cells_typ_1p20V_25C.lib`
+  (`tests/lib/liberty.py lookup`), at the stage's input slew (the previous arc's transition, iterated
+  8 laps; it repeats after 2) and its load: the fanout pin's rise or fall capacitance from the Liberty
+  plus the net's wire capacitance. Wire capacitance = the net's total extracted capacitance in the ring
+  (ground and coupling, coupling counted as to a quiet neighbour) less the capacitance that the
+  standalone extraction of the same cells puts on the same pins (already inside the Liberty numbers);
+  0.1 to 3.6 fF a net here. The check: simulated / predicted within 10%.
+- Stage bench (`stage_bench`, diagnosis only, no check): the adder's CI->CO on the standalone
+  extracted cells, (a) driven and loaded by an extracted `cc_inv_1`, (b) driven by an ideal ramp of the
+  same 20-80 slew into a capacitor (the characterisation's condition), (c) the Liberty there.
+- Damage: the 10-stage mirror ring (`--allow-even`) through the whole flow: the static check must call
+  it even and the simulation must see no oscillation (it rests at a level: 0 crossings).
+
+Results (tt, `docs/reports/rings.md`): `cc_fa_mirror_1` 11 stages simulated 6.295 ns against 5.878 ns
+predicted (1.071, PASS); `cc_fa_pt10r_1` 11 stages 6.209 ns against 5.584 ns (1.112, FAIL). Measured in the
+ring, the inverters land within 6% of their arcs and the pt10r adders are 17% slower than theirs. The
+stage bench shows why: with an ideal ramp the pt10r's CI->CO is within 3% of its table (the table is
+right for its condition), driven by a real `cc_inv_1` it is 14% (CI rising) and 10% (falling) slower. The
+restoring 10T adder's CI goes into a transmission gate, not a gate: the charge behind the gate is
+drawn through the driver, which an ideal-ramp NLDM table cannot hold (the mirror adder, CI on gates
+only: 5% and 1%). Not fixed here: the honest fixes are a characterisation that drives inputs through a
+real cell (every Liberty changes) or a buffered CI in the cell; the tolerance stays at 10% and the check
+fails.
