@@ -1,4 +1,4 @@
-// cc_fa_cpl_1: full adder (CPL with restoring inverters, 22T).
+// cc_fa_cpl_1: full adder (CPL with restoring inverters, dual rail, 28T).
 `timescale 1ns/1ps
 module cc_fa_cpl_1 (input A, input B, input CI, output CO, output S);
   assign S = A ^ B ^ CI;

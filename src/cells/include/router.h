@@ -17,8 +17,17 @@ struct RouteNet {
   PinDir dir = PinDir::Input;
 };
 
+// Router settings; the defaults are those every cell was first routed with (changing them moves
+// wires, so a cell opts in).
+struct RouteOptions {
+  int bend = 0;          // cost of a turn, in nm of wire (0: none; a staircase then costs as an L)
+  bool aligned = false;  // a wire joins a strip or pad only where its end square lies inside it
+  int effort = 40;       // rip-up budget per net and attempt
+};
+
 // Routes `nets` in `b`; `xs` are extra grid x positions (the device columns). Throws CellError
 // naming the cell and the net when a net cannot be routed.
-void route_cell(Builder& b, const std::vector<RouteNet>& nets, const std::vector<int>& xs);
+void route_cell(Builder& b, const std::vector<RouteNet>& nets, const std::vector<int>& xs,
+                const RouteOptions& o = {});
 
 }  // namespace cc

@@ -37,24 +37,35 @@ Cell make_fa_mirror(const Tech& t, const Template& tp, const std::string& name, 
   return make_planned(t, tp, name, p);
 }
 
-// CPL adder with restoring inverters (the CPL cell of 000_92d08f844684cc1e.txt), made to stand
-// alone: input inverters give the complements, NMOS pass networks form X = A^B and XN, then
-// Sb = ~(X^CI) and COb = ~CO; inverters restore S and CO, and feeble PMOS (gate on the output) pull
-// Sb and COb to full VDD. A cross-coupled feeble PMOS pair restores X and XN, whose highs would
-// otherwise sit a threshold below VDD where they drive the next pass gates. The output inverters
-// have their own sizes (`out`), skewed to switch low so that a pass-transistor high starts the
-// feedback; at ss this is still marginal (docs/reports/drafts.md), and stronger skews did not route.
-Cell make_fa_cpl(const Tech& t, const Template& tp, const std::string& name, Size s, int feeble, Size out) {
+// CPL adder with restoring inverters (the CPL cell of 000_92d08f844684cc1e.txt), dual rail, made to
+// stand alone: input inverters give An, Bn, Cn; NMOS pass pairs form both rails of each function,
+//   X = B ? An : A (A^B),   XN = B ? A : An,
+//   Sb = CI ? X : XN (~S),  St = CI ? XN : X (S),
+//   COb = X ? Cn : An (~CO), COt = X ? CI : A (CO),
+// each pair restored by a cross-coupled feeble PMOS pair (the low rail's PMOS pulls the high rail
+// to VDD, so no node stays a threshold below it); inverters give S = ~Sb and CO = ~COb. 28T.
+Cell make_fa_cpl(const Tech& t, const Template& tp, const std::string& name, Size s, int feeble) {
   Plan p;
   const std::string f = ":" + std::to_string(feeble);
-  const std::string on = ":" + std::to_string(out.wn), op = ":" + std::to_string(out.wp);
-  p.lower = "A Bn X B An Bn XN B A . X CI Sb Cn XN . Cn X COb XN An . An A VSS B Bn . S Sb" + on +
-            " VSS COb" + on + " CO . Cn CI VSS";
-  p.upper = ". . . . . . . . . . . . . . . . XN X" + f + " VDD XN" + f + " X . An A VDD B Bn . S Sb" + op +
-            " VDD COb" + op + " CO . Cn CI VDD S" + f + " Sb . COb CO" + f + " VDD";
+  auto F = [&](std::string x) {  // "@" marks a feeble device
+    for (size_t i; (i = x.find('@')) != std::string::npos;) x.replace(i, 1, f);
+    return x;
+  };
+  // Left to right: inverters B and A; X/XN muxes; COb mux under the X/XN keepers (shared gates);
+  // COt mux under the COb/COt keepers; sum muxes under the Sb/St keepers; inverter C; output
+  // inverters. Columns with an NMOS and a PMOS on different gates get a pad per band.
+  p.lower = "Bn B VSS A An B X Bn A B XN Bn An XN COb X Cn . CI X COt XN A . X CI Sb Cn XN CI St Cn X . Cn CI VSS . "
+            "S Sb VSS COb CO";
+  p.upper = F("Bn B VDD A An . . . . . . . X XN@ VDD X@ XN . COb COt@ VDD COb@ COt . . . Sb St@ VDD Sb@ St . . . "
+              "Cn CI VDD . S Sb VDD COb CO");
   p.wn = s.wn; p.wp = s.wp;
-  p.nets = {{"X"}, {"XN"}, {"An"}, {"Bn"}, {"Cn"}, {"Sb"}, {"COb"}, {"A", true}, {"B", true}, {"CI", true},
-            {"S", true, PinDir::Output}, {"CO", true, PinDir::Output}};
+  p.nets = {{"X"}, {"XN"}, {"An"}, {"Cn"}, {"Sb"}, {"St"}, {"COb"}, {"COt"}, {"Bn"}, {"A", true}, {"B", true},
+            {"CI", true}, {"S", true, PinDir::Output}, {"CO", true, PinDir::Output}};
+  // 14 nets over 21 gate columns: straight wires (a turn costs 0.6 um of wire), joins inside the
+  // strips and pads, and a larger rip-up budget (the defaults found no route).
+  p.route.bend = 600;
+  p.route.aligned = true;
+  p.route.effort = 160;
   return make_planned(t, tp, name, p);
 }
 

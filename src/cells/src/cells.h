@@ -19,7 +19,7 @@ Cell make_xor(const Tech& t, const Template& tp, const std::string& name, bool x
 Cell make_maj3(const Tech& t, const Template& tp, const std::string& name, Size s);
 Cell make_majn(const Tech& t, const Template& tp, const std::string& name, const MajnSize& z);
 Cell make_fa_mirror(const Tech& t, const Template& tp, const std::string& name, Size s);
-Cell make_fa_cpl(const Tech& t, const Template& tp, const std::string& name, Size s, int feeble, Size out);
+Cell make_fa_cpl(const Tech& t, const Template& tp, const std::string& name, Size s, int feeble);
 Cell make_fa_pt10(const Tech& t, const Template& tp, const std::string& name, Size s);
 Cell make_fa_pt10r(const Tech& t, const Template& tp, const std::string& name, Size s);
 Cell make_tie(const Tech& t, const Template& tp, const std::string& name, bool high, Size s);

@@ -40,7 +40,7 @@ const std::vector<std::pair<std::string, Maker>>& makers() {
 // draft studies in char/drafts.py, which state why each one is out.
 const std::vector<std::pair<std::string, Maker>>& drafts() {
   static const std::vector<std::pair<std::string, Maker>> m = {
-      {"cc_fa_cpl_1", [](auto& t, auto& p, auto& n) { return make_fa_cpl(t, p, n, {500, 800}, 300, {640, 500}); }},
+      {"cc_fa_cpl_1", [](auto& t, auto& p, auto& n) { return make_fa_cpl(t, p, n, {500, 800}, 300); }},
       {"cc_fa_pt10_1", [](auto& t, auto& p, auto& n) { return make_fa_pt10(t, p, n, {640, 960}); }},
   };
   return m;

@@ -78,7 +78,7 @@ Cell make_planned(const Tech& t, const Template& tp, const std::string& name, co
       b.gate_pad({x, y}, gp, false);
     }
   }
-  route_cell(b, p.nets, xs);
+  route_cell(b, p.nets, xs, p.route);
   return b.finish();
 }
 

@@ -18,6 +18,7 @@ struct Plan {
   std::string lower, upper;     // NMOS band, PMOS band
   int wn = 0, wp = 0;           // default device widths (nm)
   std::vector<RouteNet> nets;   // nets to route, in order of difficulty; pins flagged
+  RouteOptions route;           // router settings (router.h)
 };
 
 Cell make_planned(const Tech& t, const Template& tp, const std::string& name, const Plan& p);

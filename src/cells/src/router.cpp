@@ -41,7 +41,8 @@ std::vector<std::vector<Box>> pieces(const std::vector<Box>& boxes) {
 
 class Router {
  public:
-  Router(Builder& b, const std::vector<int>& extra_xs) : b_(b), t_(b.tech()), tp_(b.tp()) {
+  Router(Builder& b, const std::vector<int>& extra_xs, const RouteOptions& o)
+      : b_(b), t_(b.tech()), tp_(b.tp()), bend_(o.bend), aligned_(o.aligned), effort_(o.effort) {
     w_[M1] = t_.rule("M1.a"); w_[M2] = t_.rule("M2.a");
     s_[M1] = t_.rule("M1.b"); s_[M2] = t_.rule("M2.b");
     v_ = t_.rule("V1.a"); vs_ = t_.rule("V1.b");
@@ -97,16 +98,16 @@ class Router {
   // Routes the nets in order. A net that finds no path is routed alone (only the pieces of other
   // nets in its way); the routed nets its path would touch are ripped up and queued again.
   bool rip_up_route(const std::vector<RouteNet>& nets, std::string* last) {
-    st_ = base_;
+    reset();
     paths_.clear();
     spots_.clear();
     std::deque<size_t> q;
     for (size_t i = 0; i < nets.size(); ++i) q.push_back(i);
     hist_.assign(xs_.size() * ys_.size() * 2, 0);
-    size_t budget = 40 * nets.size();
+    size_t budget = size_t(effort_) * nets.size();
     while (!q.empty()) {
       if (budget-- == 0) {
-        if (std::getenv("CC_ROUTE_DEBUG")) std::cerr << "rip-up budget spent\n";
+        if (std::getenv("CC_ROUTE_DEBUG")) std::cerr << "rip-up budget spent, " << q.size() << " queued\n";
         return false;
       }
       const RouteNet& rn = nets[q.front()];
@@ -117,7 +118,7 @@ class Router {
       drop(net);
       auto keep = paths_;
       auto keep_spots = spots_;
-      st_ = base_;
+      reset();
       paths_.clear();
       spots_.clear();
       const bool alone = route(rn);
@@ -135,10 +136,7 @@ class Router {
           if (b.net != net && clash(a, b)) blockers.insert(b.net);
       // Contested ground gets dearer for every net (negotiated congestion, as in PathFinder).
       for (const Step& a : ideal)
-        for (int u = 0; u < int(hist_.size()); ++u) {
-          Point p = at(u);
-          if (a.via ? p == a.at : (lay(u) == a.layer && a.b.contains(p))) ++hist_[u];
-        }
+        for_step(a, [&](int u) { ++hist_[u]; });
       for (int m : blockers) drop(m);
       if (!route(rn)) return false;
       for (int m : blockers)
@@ -171,7 +169,7 @@ class Router {
     }
   }
   void rebuild() {
-    st_ = base_;
+    reset();
     for (const Step& s : paths_) place(s);
   }
   void drop(int net) {
@@ -190,11 +188,58 @@ class Router {
   Point at(int n) const { return {xs_[n % xs_.size()], ys_[(n / xs_.size()) % ys_.size()]}; }
   int lay(int n) const { return n / int(xs_.size() * ys_.size()); }
 
+  // The routing state changes only by appending shapes or by a reset to base_; a bucket index over
+  // x (rebuilt after a reset, extended after appends) keeps the spacing checks local.
+  void reset() {
+    st_ = base_;
+    for (auto& b : bins_) b.clear();
+    indexed_[M1] = indexed_[M2] = 0;
+  }
+  static constexpr int kBin = 1000;
+  int bin_of(int x) const { return std::max(0, x / kBin); }
+  void index(int l) const {
+    auto& bins = bins_[l];
+    for (; indexed_[l] < st_.m[l].size(); ++indexed_[l]) {
+      const Box& b = st_.m[l][indexed_[l]].b;
+      int hi = bin_of(b.x1);
+      if (int(bins.size()) <= hi) bins.resize(hi + 1);
+      for (int k = bin_of(b.x0); k <= hi; ++k) bins[k].push_back(int(indexed_[l]));
+    }
+  }
   bool legal(int net, int l, const Box& x) const {
+    index(l);
     int64_t s2 = int64_t(s_[l]) * s_[l];
-    for (const Shape& o : st_.m[l])
-      if (o.net != net && gap2(o.b, x) < s2) return false;
+    const auto& bins = bins_[l];
+    int lo = bin_of(x.x0 - s_[l]), hi = std::min(int(bins.size()) - 1, bin_of(x.x1 + s_[l]));
+    for (int k = lo; k <= hi; ++k)
+      for (int i : bins[k]) {
+        const Shape& o = st_.m[l][i];
+        if (o.net != net && gap2(o.b, x) < s2) return false;
+      }
     return true;
+  }
+  // A wire end at p joins a drawn piece x: p lies in x, and with `aligned_` the wire's end square
+  // lies in x too, so that no wire overlaps a strip or pad by less than its width (a jog whose
+  // corner-to-corner width is below M1.a).
+  bool joins(const Box& x, Point p) const {
+    if (!x.contains(p)) return false;
+    if (!aligned_) return true;
+    const int h = w_[M1] / 2;
+    return p.x - h >= x.x0 && p.x + h <= x.x1 && p.y - h >= x.y0 && p.y + h <= x.y1;
+  }
+  // Calls f on every grid node a step covers (a via: its point on both layers).
+  template <class F> void for_nodes(const Box& b, int l0, int l1, F f) const {
+    auto x0 = std::lower_bound(xs_.begin(), xs_.end(), b.x0) - xs_.begin();
+    auto x1 = std::upper_bound(xs_.begin(), xs_.end(), b.x1) - xs_.begin();
+    auto y0 = std::lower_bound(ys_.begin(), ys_.end(), b.y0) - ys_.begin();
+    auto y1 = std::upper_bound(ys_.begin(), ys_.end(), b.y1) - ys_.begin();
+    for (int l = l0; l <= l1; ++l)
+      for (auto iy = y0; iy < y1; ++iy)
+        for (auto ix = x0; ix < x1; ++ix) f(node(int(ix), int(iy), l));
+  }
+  template <class F> void for_step(const Step& s, F f) const {
+    if (s.via) for_nodes(Box(s.at.x, s.at.y, s.at.x, s.at.y), M1, M2, f);
+    else for_nodes(s.b, s.layer, s.layer, f);
   }
   Box wire(int l, Point a, Point c) const {
     int h = w_[l] / 2;
@@ -260,6 +305,9 @@ class Router {
         // Horizontal Metal1 beside the gate-pad lane would fence the pads in: it costs more.
         int64_t c = cost * (std::abs(r.x - p.x) + std::abs(r.y - p.y));
         if (l == M1 && dy == 0 && std::abs(p.y - tp_.lane_y) <= tp_.track) c *= 4;
+        // A turn costs `bend_` (0: off): straight wires leave tracks free where a staircase fills
+        // several. The previous step's direction stands in for the search state (a heuristic).
+        if (bend_ && prev[u] >= 0 && lay(prev[u]) == l && (at(prev[u]).y == p.y) != (dy == 0)) c += bend_;
         relax(v, c);
       }
       int v = node(ix, iy, 1 - l);
@@ -277,7 +325,7 @@ class Router {
     auto in = [&](int u, const std::vector<Box>& part) {
       if (lay(u) != M1) return false;
       Point p = at(u);
-      for (const Box& x : part) if (x.contains(p)) return true;
+      for (const Box& x : part) if (joins(x, p)) return true;
       return false;
     };
     const int total = int(xs_.size() * ys_.size() * 2);
@@ -285,7 +333,10 @@ class Router {
     std::vector<char> done(parts.size(), 0);
     auto grow = [&](size_t k) {
       done[k] = 1;
-      for (int u = 0; u < total; ++u) if (in(u, parts[k]) && legal(net, M1, wire(M1, at(u), at(u)))) tree[u] = 1;
+      for (const Box& x : parts[k])
+        for_nodes(x, M1, M1, [&](int u) {
+          if (!tree[u] && joins(x, at(u)) && legal(net, M1, wire(M1, at(u), at(u)))) tree[u] = 1;
+        });
     };
     grow(0);
     size_t before = paths_.size();
@@ -310,13 +361,8 @@ class Router {
           }
         return false;
       }
-      for (size_t i = before; i < paths_.size(); ++i) {  // the new path joins the tree
-        const Step& s = paths_[i];
-        for (int u = 0; u < total; ++u) {
-          Point p = at(u);
-          if (s.via ? (p == s.at) : (lay(u) == s.layer && s.b.contains(p))) tree[u] = 1;
-        }
-      }
+      for (size_t i = before; i < paths_.size(); ++i)  // the new path joins the tree
+        for_step(paths_[i], [&](int u) { tree[u] = 1; });
       before = paths_.size();
       for (size_t k = 0; k < parts.size(); ++k) if (!done[k] && in(reached, parts[k])) grow(k);
     }
@@ -388,6 +434,9 @@ class Router {
   Builder& b_;
   const Tech& t_;
   const Template& tp_;
+  int bend_ = 0;
+  bool aligned_ = false;
+  int effort_ = 40;
   int w_[2], s_[2], v_, vs_;
   std::pair<int, int> land_[2];
   std::map<std::string, int> ids_;
@@ -397,14 +446,16 @@ class Router {
   int wide_w_ = 0;  // Metal1 landing width that meets M1.d on a via over a gate pad
   std::vector<int> hist_;  // per grid node: how often it was contested
   State base_, st_;
+  mutable std::vector<std::vector<int>> bins_[2];
+  mutable size_t indexed_[2] = {0, 0};
   std::vector<Step> paths_;
   std::map<std::string, std::pair<Box, PinDir>> spots_;
 };
 
 }  // namespace
 
-void route_cell(Builder& b, const std::vector<RouteNet>& nets, const std::vector<int>& xs) {
-  Router r(b, xs);
+void route_cell(Builder& b, const std::vector<RouteNet>& nets, const std::vector<int>& xs, const RouteOptions& o) {
+  Router r(b, xs, o);
   r.run(nets);
 }
 
