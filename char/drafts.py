@@ -2,7 +2,7 @@
 bed (extraction, every transition, Verilog model) at tt and ss, with each output's measured swing
 and every wrong transition. Writes build/reports/drafts.md (`make drafts`, outside CI).
 
-    python3 -m char.drafts [--cells cc_fa_pt10_1,cc_fa_cpl_1]
+    python3 -m char.drafts [--cells cc_fa_pt10_1]
 """
 import argparse
 import subprocess
@@ -18,11 +18,10 @@ from lib import cdl, kit  # noqa: E402
 from lib.tech import Tech  # noqa: E402
 
 BUILD = ROOT / "build"
-DRAFTS = ("cc_fa_pt10_1", "cc_fa_cpl_1")
+DRAFTS = ("cc_fa_pt10_1",)
 WHY = {
     "cc_fa_pt10_1": "the bare 10T adder of 001_c1877daf150411a0.txt: no output is restored; the library holds "
                     "its restoring variant cc_fa_pt10r_1",
-    "cc_fa_cpl_1": "the CPL adder of 000_92d08f844684cc1e.txt with restoring inverters and feeble PMOS",
 }
 
 

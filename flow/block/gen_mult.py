@@ -16,7 +16,7 @@ Structure (p = a * b, two's complement, 8 bits):
   first XOR becomes an XNOR (x xnor y = x ^ y ^ 1), or, when the column holds one bit (it does at N = 4,
   only the carry from column 6), a cc_inv_1;
 - column compression, low column first: three bits make a full adder, two make a half adder; full adders
-  rotate through cc_fa_mirror_1, cc_fa_pt10r_1 and a split adder (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)), half
+  rotate through cc_fa_mirror_1, cc_fa_pt10r_1, cc_fa_cpl_1 and a split adder (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)), half
   adders between S = XOR2 and S = INV(XNOR2), carry MAJ3(x, y, 0); the top column keeps sums only;
 - output drivers: each p[k] through cc_inv_2 then cc_inv_4.
 """
@@ -52,7 +52,7 @@ class Net:
 
 
 # The full-adder cells of the library (each gets used as the columns are compressed).
-FULL_ADDERS = ("cc_fa_mirror_1", "cc_fa_pt10r_1")
+FULL_ADDERS = ("cc_fa_mirror_1", "cc_fa_pt10r_1", "cc_fa_cpl_1")
 
 
 def build():
@@ -75,7 +75,7 @@ def build():
             cols[i + j].append(y)
     cols[N].append(hi)                       # Baugh-Wooley + 2^N
     top_const = True                         # Baugh-Wooley + 2^(2N-1), folded into an XNOR
-    fa_kind = itertools.cycle(["cc_fa_mirror_1", "cc_fa_pt10r_1", "split"])
+    fa_kind = itertools.cycle(["cc_fa_mirror_1", "cc_fa_pt10r_1", "cc_fa_cpl_1", "split"])
     ha_kind = itertools.cycle(["xor", "xnor_inv"])
     p = []
     for c in range(2 * N):

@@ -4,20 +4,21 @@ A standard-cell library of low-power full adders for IHP SG13G2 (130 nm, 1.2 V `
 `sg13_lv_pmos`), drawn by our own C++17 generator on Boost.Polygon and checked with the kit's own DRC and
 LVS decks. This release holds the geometry core, the row template ([docs/template.md](docs/template.md)),
 inverters and buffers (drives 1, 2, 4), tie-high, tie-low, a well tap, fill (1, 2, 4, 8 sites), XOR2,
-XNOR2, MAJ3, the capacitive MAJ-not, and two full adders: the 28-transistor mirror adder
-`cc_fa_mirror_1` and `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
+XNOR2, MAJ3, the capacitive MAJ-not, and three full adders: the 28-transistor mirror adder
+`cc_fa_mirror_1`; `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
 (001_c1877daf150411a0.txt: H = A xor B, S and CO muxed on H) built with transmission gates and
-restoring output inverters (24 transistors) ([docs/reports/adders.md](docs/reports/adders.md)).
+restoring output inverters (24 transistors); and `cc_fa_cpl_1`, the CPL adder with restoring
+inverters (000_92d08f844684cc1e.txt) in dual rail: NMOS pass pairs give X = A xor B and XN, Sb and St,
+COb and COt, each pair restored to VDD by a cross-coupled 0.3 um PMOS pair, and inverters give S and
+CO (28 transistors) ([docs/reports/adders.md](docs/reports/adders.md)).
 
-Drawn but not in the library, because they fail simulation (`make drafts` measures them:
+Drawn but not in the library, because it fails simulation (`make drafts` measures it:
 [docs/reports/drafts.md](docs/reports/drafts.md)): the bare 10T adder (`cells/cc_fa_pt10_1`: its pass
-devices leave H and the outputs a threshold off the rails, and some transitions are wrong at tt) and
-the CPL adder (`cells/cc_fa_cpl_1`: right at tt; at ss a pass-transistor high, a threshold below
-VDD, barely flips the output inverter that starts its feeble-PMOS feedback. Output inverters skewed to
-switch low (NMOS 0.64 um against PMOS 0.50 um) left few wrong transitions at ss (see the report);
-stronger skews found no route in the cell, and a stronger feedback PMOS (0.5 um) held outputs low in
-many more transitions). See src/cells/src/library.cpp. The XOR/XNOR+TG adder with MAJ-not carry
-and the 16T majority adder are not drawn yet.
+devices leave H and the outputs a threshold off the rails, and some transitions are wrong at tt). An
+earlier single-rail CPL draft (Sb and COb with feeble PMOS from the outputs) was 55/56 at ss: COb's
+pass-transistor high barely flipped the output inverter; the dual-rail cell replaced it. See
+src/cells/src/library.cpp. The XOR/XNOR+TG adder with MAJ-not carry and the 16T majority adder are
+not drawn yet.
 
 ## Two commands
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and `../shared` beside the repo:
@@ -49,7 +50,8 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   MAJ-not with one input capacitor removed (LVS and simulation), two inputs of an asymmetric cell
   (the MAJ-not's A and R) swapped (LVS and simulation), two inputs of the mirror adder (A and CI, which
   drive different devices) and of the restoring 10T adder (A and B) swapped (LVS), the restoring 10T
-  adder's XOR node H cut (LVS and simulation), and the mirror adder's inner node COb cut (LVS and simulation;
+  adder's XOR node H cut (LVS and simulation), the CPL adder's XOR node X cut (LVS and simulation) and
+  its A and B swapped (LVS), and the mirror adder's inner node COb cut (LVS and simulation;
   the generator writes each net's Via1 centres to build/cells/nets/ so the harness can cut a named node).
 - Simulation after extraction (group `sim`, typical tt 1.20 V 25 C and slow ss 1.08 V 125 C; `make sim-ff`
   adds fast ff 1.32 V -40 C): every cell between taps is extracted with Magic, and one ngspice session
@@ -69,7 +71,7 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   its shape, a Liberty delay halved (caught by the re-simulation and by the equality), a Liberty missing
   a cell (OpenSTA).
 - Block (group `block`, `flow/`, see flow/README.md): a signed 4 x 4 Baugh-Wooley multiplier written in
-  our cells only (68 cells, every library cell used, netlist generated and checked against a*b by
+  our cells only (66 cells, every library cell used, netlist generated and checked against a*b by
   `flow/block/gen_mult.py`), placed and routed by plain OpenROAD on `cc_site` with our taps in columns
   and our fill, Metal1 rails plus Metal4 straps; merged with our generated GDS; kit DRC (`--no_density`)
   zero; kit KLayout LVS (deep mode) against a reference built from the routed Verilog and our
@@ -115,7 +117,9 @@ runs at one corner (build/reports/char_speed.md; run it on a quiet machine).
   Larger cells are described as column plans (`cells/src/plan.h`: the NMOS and PMOS bands as strings of
   diffusion and gate nets) and wired by the in-cell router (`cells/include/router.h`: shortest paths on
   Metal1/Metal2 over device columns, site lines and half tracks, every spacing checked as the kit deck
-  measures; a net that finds no path is tried first, then orders are shuffled with a fixed seed).
+  measures; a net that finds no path is tried first, then orders are shuffled with a fixed seed). A
+  plan may ask the router for a turn cost, joins only inside strips and pads, and a larger rip-up
+  budget (`RouteOptions`; the CPL adder, whose 14 nets found no route with the defaults, uses them).
 - `cells/<cell>/`: each cell's hand-written CDL (from the circuit, never from the layout) and Verilog model.
 - `char/`: extraction (`pex.py`), stimulus and Verilog expectations (`stimulus.py`), the ngspice test bed
   (`bench.py`) and its driver (`simulate.py`); characterisation (`characterise.py` driving `nldm.py`
