@@ -5,11 +5,9 @@ Written by `char/drafts.py` (`make drafts`) from this run: kit DRC (`--no_densit
 | cell | corner | DRC | LVS | transitions right | output levels at the cell (lowest high / highest low, V) | full swing | worst delay (ps) |
 |---|---|---|---|---|---|---|---|
 | cc_fa_pt10_1 | tt | 0 | match | 45/56 | CO 0.414 / 0.637, S 0.346 / 0.641 | no | 8134 |
-| cc_fa_cpl_1 | tt | 2 | match | 56/56 | CO 1.200 / 0.000, S 1.200 / 0.000 | yes | 849 |
 | cc_fa_pt10_1 | ss | 0 | match | 45/56 | CO 0.363 / 0.571, S 0.259 / 0.635 | no | 8286 |
-| cc_fa_cpl_1 | ss | 2 | match | 55/56 | CO 1.077 / 0.381, S 1.080 / 0.082 | no | 1581 |
 
-Why each is drawn: `cc_fa_pt10_1`: the bare 10T adder of 001_c1877daf150411a0.txt: no output is restored; the library holds its restoring variant cc_fa_pt10r_1; `cc_fa_cpl_1`: the CPL adder of 000_92d08f844684cc1e.txt with restoring inverters and feeble PMOS.
+Why each is drawn: `cc_fa_pt10_1`: the bare 10T adder of 001_c1877daf150411a0.txt: no output is restored; the library holds its restoring variant cc_fa_pt10r_1.
 
 ## Wrong transitions
 
@@ -39,4 +37,3 @@ State bits are CI B A (A the lowest); levels in V at the cell's output and after
 | cc_fa_pt10_1 | ss | 51 | 010 | S | 1 | 0.408 | -0.000 |
 | cc_fa_pt10_1 | ss | 54 | 000 | S | 0 | 0.559 | 1.079 |
 | cc_fa_pt10_1 | ss | 56 | 000 | S | 0 | 0.567 | 1.080 |
-| cc_fa_cpl_1 | ss | 48 | 001 | CO | 0 | 0.381 | 1.104 |
