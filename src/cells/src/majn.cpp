@@ -1,97 +1,25 @@
-// MAJ-not: three sg13_lv_pmos MOS capacitors from A, B, C onto the summing node X (gate on X;
-// source, drain and NWell on the input), a reset NMOS (X to VSS while R is high) and a sense
-// inverter X -> Y. Each capacitor sits in its own NWell island (the island is its input net),
-// islands NW.b1 apart in the lower band, all inside one P+ guard ring tied to VSS along the bottom
-// edge. X gathers the gate pads above the capacitors and runs over the ring to the inverter.
+// MAJ-not: the capacitor array of cap_array.h (A, B, C onto the summing node X), a reset NMOS
+// (X to VSS while R is high) and a sense inverter X -> Y right of the guard ring.
 #include <algorithm>
 #include <cmath>
 
-#include "cells.h"
+#include "cap_array.h"
 
 namespace cc {
 
 Cell make_majn(const Tech& t, const Template& tp, const std::string& name, const MajnSize& z) {
-  const int a = t.rule("Cnt.a"), cc = t.rule("Cnt.c"), cf = t.rule("Cnt.f"), act_b = t.rule("Act.b");
-  const int nwc = t.rule("NW.c"), nwe = t.rule("NW.e"), nwf = t.rule("NW.f"), nwb1 = t.rule("NW.b1");
-  const int psd_c1 = t.rule("pSD.c1"), psd_c = t.rule("pSD.c"), gat_c = t.rule("Gat.c");
-  const int tie = tp.tie_h, half = tie / 2, k = tp.track, lane = tp.lane_y;
-  // Island geometry (relative to the island's left edge xi).
-  const int psd_i = t.rule("pSD.i"), psd_b = t.rule("pSD.b");
-  // Capacitor Activ: NW.c inside its island, and its pSD (pSD.i around the gate) pSD.b from the ring's.
-  // Islands at least NW.b1/2 above the edge, so that a MAJ-not in the mirrored row below keeps NW.b1.
-  const int isl_y0 = std::max(half + nwf, (nwb1 + 1) / 2);
-  const int cap_y0 = std::max(isl_y0 + nwc, half + psd_c1 + psd_b + psd_i), cap_y1 = cap_y0 + z.cap_w;
-  const int isl_y1 = cap_y1 + nwc;                                       // NWell island
-  const int s_x = nwc + a / 2 + cc;                                      // source contact column
-  const int g_x = s_x + a / 2 + cf + z.cap_l / 2;                         // gate centre
-  const int d_x = g_x + z.cap_l / 2 + cf + a / 2;                         // drain contact column
-  const int act_x1 = d_x + a / 2 + cc;
-  const int tie_x0 = act_x1 + act_b, tie_x1 = tie_x0 + tie;              // N+ well tie
-  const int isl_w = tie_x1 + nwe;
-  const int pad_y = cap_y1 + std::max(t.rule("Cnt.e") + a / 2,           // X pad: Cnt.e from Activ,
-                                      t.rule("M1.b") + t.rule("M1.c1") - cc + tp.pad_w / 2);  // M1.b from the input strips
-  const int poly_top = pad_y + a / 2 + t.rule("Cnt.d");
-  const int ring_y0 = std::max({isl_y1 + nwf, poly_top + t.rule("Gat.d"), cap_y1 + psd_i + psd_b + psd_c1});
-  const int ring_y1 = ring_y0 + tie;
-  // The cell's NWell band is raised to NW.b1 above the islands; a neighbour's band still starts at
-  // the template edge, so the first island keeps NW.b1 from that band's corner at (0, nw_lo).
-  const int well_lo = std::max(tp.nw_lo, isl_y1 + nwb1);
-  if (well_lo > tp.p_hi - z.inv_wp - nwc)
-    throw CellError(name + ": capacitor islands leave no NWell for the inverter's PMOS");
-  const double dy = std::max(0, tp.nw_lo - isl_y1);
-  const int clear_x = dy >= nwb1 ? 0 : tp.snap_up(int(std::ceil(std::sqrt(double(nwb1) * nwb1 - dy * dy))));
-  const int ring_x0 = std::max(2 * psd_c1 + act_b, clear_x - nwf - tie);  // outer ring side
-  const int isl0 = std::max(ring_x0 + tie + nwf, clear_x);
-  const int pitch = isl_w + nwb1;
-  const int ring_x1 = isl0 + 2 * pitch + isl_w + nwf;                     // right ring side
+  const int a = t.rule("Cnt.a"), act_b = t.rule("Act.b");
+  const int k = tp.track, lane = tp.lane_y;
+  const CapArray g = cap_array(t, tp, name, z, z.inv_wp);
   // Sense inverter and reset device right of the ring: d0 = X (reset drain), gR, d1 = VSS, gX, d2 = Y.
-  const int d0 = ring_x1 + tie + psd_c1 + t.rule("pSD.d") + tp.diff_w / 2 + 20;
+  const int d0 = g.d0;
   const int gR = d0 + tp.gd, d1 = gR + tp.gd, gX = d1 + tp.gd, d2 = gX + tp.gd;
   const int right = d2 + tp.diff_w / 2 + act_b / 2;
   const int sites = (right + tp.site - 1) / tp.site + 1;
   Builder b(t, tp, name, sites);
-  const int w = b.width();
-  b.nwell_bottom(well_lo);
-
-  // Guard ring: bottom side on the cell edge under VSS (contacted to the rail), sides and top bare.
-  Region ring;
-  ring.add(Box(0, -half, w, half));  // bottom side: the full width, merging with facing taps and rings
-  ring.add(Box(ring_x0, -half, ring_x0 + tie, ring_y1));
-  ring.add(Box(ring_x1, -half, ring_x1 + tie, ring_y1));
-  ring.add(Box(ring_x0, ring_y0, ring_x1 + tie, ring_y1));
-  for (int i = 1; i < 3; ++i) {  // ring sides between islands
-    int x = isl0 + i * pitch - nwb1 / 2 - tie / 2;
-    ring.add(Box(x, -half, x + tie, ring_y1));
-  }
-  for (const Box& r : ring.boxes()) b.activ(r);
-  for (const Box& r : ring.sized(psd_c1).boxes()) b.layer("pSD", r);
-  b.layer("pSD", Box(0, -half - psd_c1, w, half + psd_c1));  // full width, as a tap's: neighbours' pSD merges
-  b.edge_contacts(cc + a / 2, w - cc - a / 2, 0);
-
-  const char* inputs[3] = {"A", "B", "C"};
-  const int bar_y = ((cap_y0 + cap_y1) / 2 + k / 2) / k * k;  // input bar on the track through the contacts
-  for (int i = 0; i < 3; ++i) {
-    const std::string in = inputs[i];
-    const int xi = isl0 + i * pitch;
-    b.layer("NWell", Box(xi, isl_y0, xi + isl_w, isl_y1));
-    b.activ(Box(xi + nwc, cap_y0, xi + act_x1, cap_y1));
-    b.layer("pSD", Box(xi + nwc - psd_c, cap_y0 - psd_i, xi + act_x1 + psd_c, cap_y1 + psd_i));
-    b.activ(Box(xi + tie_x0, cap_y0, xi + tie_x1, cap_y1));
-    b.poly("X", Box(xi + g_x - z.cap_l / 2, cap_y0 - gat_c, xi + g_x + z.cap_l / 2, poly_top));
-    b.gate_pad({xi + g_x, pad_y}, "X", false);
-    for (int x : {s_x, d_x, (tie_x0 + tie_x1) / 2}) {
-      b.contacts(Box(xi + x - a / 2, cap_y0 + cc, xi + x + a / 2, cap_y1 - cc), true);
-      b.m1v(in, xi + x, cap_y0 + cc - t.rule("M1.c1") + a / 2, cap_y1 - cc + t.rule("M1.c1") - a / 2);
-    }
-    b.m1(in, Box(xi + s_x - a / 2, bar_y - tp.pad_w / 2, xi + (tie_x0 + tie_x1) / 2 + a / 2, bar_y + tp.pad_w / 2));
-    Point spot{(xi + g_x) / tp.site * tp.site, bar_y};
-    b.pin(in, PinDir::Input, box_at(spot, tp.pad_w, tp.pad_w));
-  }
-  // X: bar over the pads, up over the ring's top side on its right, to the inverter gate and reset drain.
-  const int xv = ring_x1 + tie / 2, xy = 6 * k;
-  b.m1h("X", pad_y, isl0 + g_x, xv);
-  b.m1v("X", xv, pad_y, xy);
-  b.m1h("X", xy, xv, gX);
+  draw_cap_array(b, g, z, {"A", "B", "C"});
+  const int xy = g.xy;
+  b.m1h("X", xy, g.xv, gX);
   // Reset NMOS and inverter.
   b.nfet(gR, z.rst_w, "R");
   b.nfet(gX, z.inv_wn, "X");

@@ -21,5 +21,10 @@ struct Plan {
 };
 
 Cell make_planned(const Tech& t, const Template& tp, const std::string& name, const Plan& p);
+// For a plan inside a larger cell: the plan's right edge (Act.b/2 past its last diffusion) with
+// column 0 at x0, and drawing its devices into b (column 0 at x0); returns the columns' x for the
+// router.
+int plan_right(const Tech& t, const Template& tp, const Plan& p, int x0);
+std::vector<int> draw_plan(Builder& b, const Plan& p, int x0);
 
 }  // namespace cc
