@@ -111,6 +111,8 @@ def write_adders(summary, names, cells_gds, cells_dir, out):
             continue
         cdl_text = (Path(cells_dir) / n / f"{n}.cdl").read_text()
         t = len(re.findall(r"^M\S*\s", cdl_text, re.M))
+        caps = len(re.findall(r"^M\S*\s+(\S+)\s+\S+\s+\1\s+\1\s", cdl_text, re.M))  # drain = source = bulk
+        t = f"{t - caps} + {caps} MOS capacitors" if caps else t
         w, h = ours[n]
         s = summary.get(n, {})
         lines.append(f"| {n} | {t} | {round(w / site)} | {w:.2f} | {w * h:.2f} | {w * h / ref_area:.2f}x | "

@@ -52,7 +52,11 @@ class Net:
 
 
 # The full-adder cells of the library (each gets used as the columns are compressed).
-FULL_ADDERS = ("cc_fa_mirror_1", "cc_fa_pt10r_1")
+FULL_ADDERS = ("cc_fa_mirror_1", "cc_fa_pt10r_1", "cc_fa_mxc_1")
+# Full adders with the MAJ-not reset (pin R on rst): each must see A = B = CI = 0 while rst is high
+# with a = b = 0, so one is used only where its three bits are zero then (partial products and what
+# is made of them alone); check() verifies it on the netlist.
+RESET_ADDERS = ("cc_fa_mxc_1",)
 
 
 def build():
@@ -63,6 +67,7 @@ def build():
     b = [g.cell("cc_buf_4" if j == N - 1 else "cc_buf_2", {"A": f"b[{j}]"}, f"b{j}", "Y") for j in range(N)]
     r = g.cell("cc_buf_4", {"A": "rst"}, "rstb", "Y")
     cols = [[] for _ in range(2 * N)]
+    zero = set()  # nets at 0 while rst is high with a = b = 0
     k = 0
     for i in range(N):
         for j in range(N):
@@ -71,11 +76,12 @@ def build():
                 y = g.cell("cc_majn_1", {"A": a[i], "B": b[j], "C": lo[k % 3], "R": r}, f"pn{i}{j}", "Y")
             else:
                 y = g.cell("cc_maj3_1", {"A": a[i], "B": b[j], "C": lo[k % 3]}, f"pp{i}{j}", "Y")
+                zero.add(y)
             k += 1
             cols[i + j].append(y)
     cols[N].append(hi)                       # Baugh-Wooley + 2^N
     top_const = True                         # Baugh-Wooley + 2^(2N-1), folded into an XNOR
-    fa_kind = itertools.cycle(["cc_fa_mirror_1", "cc_fa_pt10r_1", "split"])
+    fa_kind = itertools.cycle(["cc_fa_mxc_1", "cc_fa_mirror_1", "cc_fa_pt10r_1", "split"])
     ha_kind = itertools.cycle(["xor", "xnor_inv"])
     p = []
     for c in range(2 * N):
@@ -93,14 +99,19 @@ def build():
             elif len(bits) >= 3:
                 x, y, z = bits.pop(0), bits.pop(0), bits.pop(0)
                 kind = next(fa_kind)
+                while kind in RESET_ADDERS and not {x, y, z} <= zero:
+                    kind = next(fa_kind)
                 if kind in FULL_ADDERS:
                     s, co = g.wire(f"s{c}"), g.wire(f"c{c}")
+                    pins = {"A": x, "B": y, "CI": z, "S": s, "CO": co}
                     g.cells.append((kind, f"u_{len(g.cells):03d}_{kind[3:]}",
-                                    {"A": x, "B": y, "CI": z, "S": s, "CO": co}))
+                                    dict(pins, R=r) if kind in RESET_ADDERS else pins))
                 else:
                     t = g.cell("cc_xnor2_1", {"A": x, "B": y}, f"t{c}", "Y")
                     s = g.cell("cc_xnor2_1", {"A": t, "B": z}, f"s{c}", "Y")
                     co = g.cell("cc_maj3_1", {"A": x, "B": y, "C": z}, f"c{c}", "Y")
+                if {x, y, z} <= zero:
+                    zero |= {s, co}
                 bits.append(s)
                 cols[c + 1].append(co)
             else:
@@ -111,6 +122,8 @@ def build():
                     t = g.cell("cc_xnor2_1", {"A": x, "B": y}, f"t{c}", "Y")
                     s = g.cell("cc_inv_1", {"A": t}, f"s{c}", "Y")
                 co = g.cell("cc_maj3_1", {"A": x, "B": y, "C": lo[c % 3]}, f"c{c}", "Y")
+                if {x, y} <= zero:
+                    zero |= {s, co}
                 bits.append(s)
                 cols[c + 1].append(co)
         if last and top_const:               # a single bit in the top column: invert it
@@ -130,15 +143,17 @@ FUNCS = {
     "cc_majn_1": lambda v: {"Y": 1 if v["R"] else int(v["A"] + v["B"] + v["C"] < 2)},
     **{fa: lambda v: {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": int(v["A"] + v["B"] + v["CI"] >= 2)}
        for fa in FULL_ADDERS},
+    **{fa: lambda v: {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": 0 if v["R"] else int(v["A"] + v["B"] + v["CI"] >= 2)}
+       for fa in RESET_ADDERS},
     "cc_tiehi": lambda v: {"H": 1}, "cc_tielo": lambda v: {"L": 0},
 }
 OUTPUTS = {"Y", "S", "CO", "H", "L"}
 
 
-def evaluate(g, a, b):
+def evaluate(g, a, b, rst=0, nets=False):
     val = {f"a[{i}]": (a >> i) & 1 for i in range(N)}
     val.update({f"b[{i}]": (b >> i) & 1 for i in range(N)})
-    val["rst"] = 0
+    val["rst"] = rst
     pending = list(g.cells)
     while pending:
         rest = []
@@ -151,10 +166,14 @@ def evaluate(g, a, b):
                 rest.append((m, _, pins))
         assert len(rest) < len(pending), "combinational loop or undriven net"
         pending = rest
-    return sum(val[f"p[{k}]"] << k for k in range(2 * N))
+    return val if nets else sum(val[f"p[{k}]"] << k for k in range(2 * N))
 
 
 def check(g):
+    val = evaluate(g, 0, 0, rst=1, nets=True)  # the reset state: every reset adder armed
+    for m, name, pins in g.cells:
+        if m in RESET_ADDERS and any(val[pins[p]] for p in ("A", "B", "CI")):
+            raise SystemExit(f"netlist wrong: {name} ({m}) has an input high during the reset")
     for a in range(1 << N):
         for b in range(1 << N):
             sa = a - (1 << N) if a >> (N - 1) else a
