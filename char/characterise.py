@@ -38,17 +38,29 @@ def kind_of(cell, cdl_text):
     return "logic" if ":I" in " ".join(re.findall(r"^\*\.PININFO\s+(.*)$", cdl_text, re.M)) else "tie"
 
 
-def truth(cell, model, inputs, outputs, reset, work):
-    """{out: [value per input state]} from the Verilog model (after a reset for cells with one)."""
+def truth(cell, model, inputs, outputs, reset, work, held=False):
+    """{out: [value per input state]} from the Verilog model (after a reset for cells with one;
+    held: with the reset still high)."""
     states, pick = [], []
     for s in range(1 << len(inputs)):
         if reset:
             states += [1 << len(inputs), 0]
         pick.append(len(states))
-        states.append(s)
+        states.append(s | (1 << len(inputs) if held else 0))
     names = inputs + ([nldm.RESET_PIN] if reset else [])
     exp = stimulus.verilog_expect(cell, model, names, outputs, states, work)
     return {o: [exp[i][o] for i in pick] for o in outputs}
+
+
+def reset_function(o, f, held):
+    """The Liberty function of output o (f after the reset) with the reset pin: R high forces it
+    to a constant (the MAJ-not and the carry it gives) or leaves it alone (an adder's sum)."""
+    if set(held) == {1}:
+        return f"({nldm.RESET_PIN})+({f})"
+    if set(held) == {0}:
+        return f"(!{nldm.RESET_PIN})*({f})"
+    raise RuntimeError(f"output {o}: with the reset high the model gives neither a constant nor a function "
+                       f"of the other inputs alone ({held})")
 
 
 def prepare(cell, cells_dir, work):
@@ -68,8 +80,10 @@ def prepare(cell, cells_dir, work):
     reset = nldm.RESET_PIN in pins
     tab = truth(cell, model, inputs, outputs, reset, Path(work) / "verilog" / cell)
     c["functions"] = {o: boolfn.sop(tab[o], inputs) for o in outputs}
-    if reset:  # R high forces the output high (the cell's reset state)
-        c["functions"] = {o: f"({nldm.RESET_PIN})+({f})" for o, f in c["functions"].items()}
+    if reset:  # R high forces an output to its reset level, or leaves it a function of the inputs
+        held = truth(cell, model, inputs, outputs, reset, Path(work) / "verilog" / f"{cell}_held", held=True)
+        c["functions"] = {o: f if held[o] == tab[o] else reset_function(o, f, held[o])
+                          for o, f in c["functions"].items()}
     c.update(netlist=netlist, ports=pins, inputs=inputs, outputs=outputs, reset=reset, model=model)
     return c
 
