@@ -41,9 +41,11 @@ sim-ff: cells
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS) --only sim --corners tt,ss,ff
 
 # MAJ-not on its extracted netlist: majority-node levels at tt/ss/ff x 0/25/125 C, sizing rule,
-# hold time after reset, 200-sample Monte Carlo, reset timing (outside CI; writes build/reports/majn.md).
+# hold time after reset, 200-sample Monte Carlo, reset timing (outside CI; writes build/reports/majn.md);
+# the levels of the MAJ-not carry inside cc_fa_mxc_1 (build/reports/majn_cc_fa_mxc_1.md).
 majn: cells
 	python3 char/majnot/extracted.py --jobs $(JOBS)
+	python3 char/majnot/extracted.py --jobs $(JOBS) --cell cc_fa_mxc_1 --levels-only
 
 # Adders, XOR2/XNOR2/INV/BUF against the kit's cells in the same bench at every corner: delay,
 # power, PDP, area (build/reports/datasheet.md).

@@ -3,7 +3,11 @@ at 0/25/125 C), the capacitor-sizing rule checked after extraction, hold time af
 with the kit's mismatch models, and reset/evaluation timing. Writes build/reports/majn.md (copied to
 docs/reports/ by `make report`). Run by `make majn` (outside CI: about 4 minutes on 8 cores).
 
-    python3 char/majnot/extracted.py [--jobs N] [--mc N] [--quick]
+    python3 char/majnot/extracted.py [--jobs N] [--mc N] [--quick | --levels-only] [--cell cc_fa_mxc_1]
+
+--cell names an adder whose carry is this MAJ-not (pins A B CI R): its extracted netlist is wrapped as
+the bench's cc_majn_1 (CI as C, the carry inverter's input COb, the inverter on X, as Y); the report
+goes to build/reports/majn_<cell>.md.
 """
 import argparse
 import os
@@ -39,7 +43,15 @@ def extracted_netlist():
             x = t[1] if t[3] == "VSS" else t[3]
     if x is None:
         raise SystemExit(f"{path}: no reset NMOS (gate R) found")
-    text = "\n".join(" ".join("X" if tok == x else tok for tok in l.split()) if not l.startswith("*") else l
+    ren = {x: "X"}
+    if CELL != "cc_majn_1":  # an adder: the inverter on X drives COb, which becomes the bench's Y
+        y = {t[1] if t[3] == "VSS" else t[3] for t in map(str.split, lines)
+             if t and t[0].startswith("X") and len(t) > 5 and t[2] == x and "nmos" in t[5]}
+        if len(y) != 1:
+            raise SystemExit(f"{path}: no single inverter on X ({y})")
+        ren.update({y.pop(): "Y", "CI": "C", "CO": "CO_int", "S": "S_int"})
+        lines = [f".subckt cc_majn_1 A B C R Y VDD VSS" if l.startswith(".subckt") else l for l in lines]
+    text = "\n".join(" ".join(ren.get(tok, tok) for tok in l.split()) if not l.startswith((".subckt", "*")) else l
                      for l in lines) + "\n"
     out = OUT / f"{CELL}_pex_x.spice"
     out.write_text(text)
@@ -51,19 +63,25 @@ def extracted_netlist():
 def inverter_sizes():
     """Sense inverter widths (um) from the hand-written CDL (devices MN and MP)."""
     cdl = (ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
-    out = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(MN|MP) Y X \S+ \S+ \S+ w=([\d.]+)u", cdl, re.M)}
+    out = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(MN|MP)\d* \S+ X \S+ \S+ \S+ w=([\d.]+)u", cdl, re.M)}
     if set(out) != {"MN", "MP"}:
         raise SystemExit(f"{CELL}.cdl: sense inverter MN/MP not found")
     return out
 
 
 def main():
+    global CELL, OUT
     ap = argparse.ArgumentParser()
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--mc", type=int, default=200)
     ap.add_argument("--quick", action="store_true", help="levels only (no hold, MC or timing)")
     ap.add_argument("--cond", action="append", help="with --quick: conditions, e.g. ss_0C (default tt/ss/ff nominal)")
+    ap.add_argument("--cell", default=CELL, help="cc_majn_1, or an adder with its carry from it")
+    ap.add_argument("--levels-only", action="store_true", help="every condition, levels only (no hold, MC or timing)")
     args = ap.parse_args()
+    CELL = args.cell
+    if CELL != "cc_majn_1":
+        OUT = OUT / CELL
     t0 = time.time()
     OUT.mkdir(parents=True, exist_ok=True)
     cell, cx = extracted_netlist()
@@ -73,6 +91,7 @@ def main():
     levels = study.study_levels(str(cell), OUT / "levels", args.jobs, conds)
     inv = inverter_sizes()
     sw = {c["name"]: study.vsw(c, wn=inv["MN"], wp=inv["MP"], work=OUT / "vsw") for c in conds}
+    args.quick |= args.levels_only
     hold = None if args.quick else study.study_hold(str(cell), OUT / "hold", args.jobs, conds)
     mc = None if args.quick else study.study_mc(str(cell), OUT / "mc", args.jobs, n=args.mc, budget=3600)
     timing = None if args.quick else study.study_timing(
@@ -91,12 +110,17 @@ def min_reset(ws):
 
 
 def write_report(levels, sw, hold, mc, timing, cx, seconds, args):
-    L = ["# MAJ-not (cc_majn_1) on its extracted netlist", "",
+    title = "MAJ-not (cc_majn_1)" if CELL == "cc_majn_1" else \
+        f"The MAJ-not carry of {CELL} (X and its inverter's output COb as Y; C is CI)"
+    L = [f"# {title} on its extracted netlist", "",
          "Written by `char/majnot/extracted.py` (`make majn`) from this run: Magic extraction of the cell "
          "between taps, summing node X probed at the reset device's drain; inputs and R through kit "
          "sg13g2_buf_1, Y into sg13g2_buf_1. Protocol: R high while A=B=C=0, then R low, then one Euler walk "
          "over the 8 input states (all 56 transitions, 2 ns each). Circuit choice and schematic sweeps: "
-         "char/majnot/ (study.py), with the schematic in cc_majn_1_sch.spice.", "",
+         "char/majnot/ (study.py), with the schematic in cc_majn_1_sch.spice." +
+         ("" if CELL == "cc_majn_1" else
+          f" Here the cell is {CELL}: Y is its inner node COb (the output of the inverter on X), loaded by the "
+          "cell's own CO inverter besides the bench's buffer; S and CO are left to their parasitics."), "",
          "## Capacitor sizing rule", "",
          f"Rule: the inverter switching point must sit at least {MARGIN_MIN * 1000:.0f} mV above the highest "
          "1-high level and below the lowest 2-high level of X, at every corner and temperature, after "
@@ -164,7 +188,7 @@ def write_report(levels, sw, hold, mc, timing, cx, seconds, args):
           "assumed, to balance the slow-cold and fast-hot margins. Sizes: cells/cc_majn_1/cc_majn_1.cdl.", "",
           f"Run wall time {seconds:.0f} s with {args.jobs} jobs.", "",
           f"Verdict: sizing rule {'met at every condition run' if ok_all else 'NOT met at some condition (see table)'}."]
-    out = ROOT / "build" / "reports" / "majn.md"
+    out = ROOT / "build" / "reports" / ("majn.md" if CELL == "cc_majn_1" else f"majn_{CELL}.md")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     print(f"report: {out}")

@@ -4,10 +4,20 @@ A standard-cell library of low-power full adders for IHP SG13G2 (130 nm, 1.2 V `
 `sg13_lv_pmos`), drawn by our own C++17 generator on Boost.Polygon and checked with the kit's own DRC and
 LVS decks. This release holds the geometry core, the row template ([docs/template.md](docs/template.md)),
 inverters and buffers (drives 1, 2, 4), tie-high, tie-low, a well tap, fill (1, 2, 4, 8 sites), XOR2,
-XNOR2, MAJ3, the capacitive MAJ-not, and two full adders: the 28-transistor mirror adder
-`cc_fa_mirror_1` and `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
+XNOR2, MAJ3, the capacitive MAJ-not, and three full adders: the 28-transistor mirror adder
+`cc_fa_mirror_1`; `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
 (001_c1877daf150411a0.txt: H = A xor B, S and CO muxed on H) built with transmission gates and
-restoring output inverters (24 transistors) ([docs/reports/adders.md](docs/reports/adders.md)).
+restoring output inverters (24 transistors); and `cc_fa_mxc_1`, Design2 of 000_92d08f844684cc1e.txt:
+an XOR/XNOR pair of A, B (H = A ? ~B : B, a transmission gate and an inverter of B supplied from A and
+~A, both full swing, and Hn), a transmission-gate mux Sb = H ? CI : ~CI and an output inverter for S,
+and the carry from the MAJ-not of A, B, CI drawn as `cc_majn_1` (three MOS capacitors in a guard ring,
+the reset NMOS on pin R, its sense inverter) followed by an inverter for CO (21 transistors and 3 MOS
+capacitors; pins A B CI R CO S; CO follows the MAJ-not's reset protocol: R high while A = B = CI = 0
+arms it, R high forces CO = 0, S ignores R) ([docs/reports/adders.md](docs/reports/adders.md)).
+Its carry is right in every transition at tt and ss (1.08 V, 125 C), but like the MAJ-not it is
+marginal when slow silicon is cold: at ss 1.08 V 25 C / 0 C the project's logic bench saw 3 / 12
+wrong CO transitions, and its summing node levels are in
+[docs/reports/majn_cc_fa_mxc_1.md](docs/reports/majn_cc_fa_mxc_1.md).
 
 Drawn but not in the library, because they fail simulation (`make drafts` measures them:
 [docs/reports/drafts.md](docs/reports/drafts.md)): the bare 10T adder (`cells/cc_fa_pt10_1`: its pass
@@ -16,8 +26,7 @@ the CPL adder (`cells/cc_fa_cpl_1`: right at tt; at ss a pass-transistor high, a
 VDD, barely flips the output inverter that starts its feeble-PMOS feedback. Output inverters skewed to
 switch low (NMOS 0.64 um against PMOS 0.50 um) left few wrong transitions at ss (see the report);
 stronger skews found no route in the cell, and a stronger feedback PMOS (0.5 um) held outputs low in
-many more transitions). See src/cells/src/library.cpp. The XOR/XNOR+TG adder with MAJ-not carry
-and the 16T majority adder are not drawn yet.
+many more transitions). See src/cells/src/library.cpp. The 16T majority adder is not drawn yet.
 
 ## Two commands
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and `../shared` beside the repo:
@@ -49,7 +58,9 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   MAJ-not with one input capacitor removed (LVS and simulation), two inputs of an asymmetric cell
   (the MAJ-not's A and R) swapped (LVS and simulation), two inputs of the mirror adder (A and CI, which
   drive different devices) and of the restoring 10T adder (A and B) swapped (LVS), the restoring 10T
-  adder's XOR node H cut (LVS and simulation), and the mirror adder's inner node COb cut (LVS and simulation;
+  adder's XOR node H cut (LVS and simulation), the MAJ-not-carry adder's XOR node H cut (LVS and simulation),
+  its A and B swapped (LVS) and one of its input capacitors removed (LVS and simulation), and the mirror
+  adder's inner node COb cut (LVS and simulation;
   the generator writes each net's Via1 centres to build/cells/nets/ so the harness can cut a named node).
 - Simulation after extraction (group `sim`, typical tt 1.20 V 25 C and slow ss 1.08 V 125 C; `make sim-ff`
   adds fast ff 1.32 V -40 C): every cell between taps is extracted with Magic, and one ngspice session
@@ -80,7 +91,8 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
 - Full adders: a committed table (docs/reports/adders.md) of transistor count, sites and area per adder,
   against the kit-cell full adder that Yosys/ABC maps from `tests/cases/full_adder.v`.
 `make drc`, `make lvs`, `make xor`, `make sim`, `make views`, `make damage`, `make unit` run one group;
-`make majn` (outside CI, about 4 minutes on 8 cores) writes the MAJ-not report; `make drafts` (outside CI) measures the adders kept out of the library (DRC, LVS, every transition at tt and
+`make majn` (outside CI, about 4 minutes on 8 cores) writes the MAJ-not report and the summing-node
+levels of the MAJ-not carry inside `cc_fa_mxc_1` (`char/majnot/extracted.py --cell`); `make drafts` (outside CI) measures the adders kept out of the library (DRC, LVS, every transition at tt and
 ss, measured swing, the wrong transitions). `make datasheet` runs every
 adder and our XOR2/XNOR2/INV/BUF beside the kit's cells (and the kit-cell full adder Yosys/ABC maps) in one
 bench per corner: worst delay, average power, PDP, area ([docs/reports/datasheet.md](docs/reports/datasheet.md)).
@@ -99,7 +111,9 @@ per state is a DC operating point. The walk's outputs are compared with the Veri
 Arcs with more than one sensitising side state carry `when`. `cc_majn_1` has its load index scaled by 0.2
 (max_capacitance 0.0216 pF): its inverter sits on a divider node that never reaches the rails and does not
 settle larger loads in the bench period; its R pin has capacitance but no arc (reset timing:
-docs/reports/majn.md), and its leakage is taken with R high. The LEF (written by the generator) gives each pin its net's Metal1 and the Metal2 reached through the
+docs/reports/majn.md), and its leakage is taken with R high. The same holds for an adder with a reset
+(`cc_fa_mxc_1`): what R high does to each output is read from the Verilog model, so its CO function is
+`(!R)*(...)` and its S keeps its function. The LEF (written by the generator) gives each pin its net's Metal1 and the Metal2 reached through the
 pin's own Via1 cuts; all other metal and every Via1 cut are OBS, so a router lands beside them legally.
 `make views` skips the run when a hash of
 its inputs is unchanged; `make views-update` copies regenerated views over the committed ones after a
@@ -112,6 +126,8 @@ runs at one corner (build/reports/char_speed.md; run it on a quiet machine).
 - `src/`: the C++ core, one folder per part with `include/`, `src/`, `test/`: `geom` (points, boxes,
   transforms, regions as sets), `tech` (the technology file), `io` (GDSII writer and reader, LEF writer),
   `cells` (template, drawing helpers, cell descriptions, abutment array), `gen` (`cinder-gen`).
+  The MAJ-not's capacitor array with its guard ring is `cells/src/cap_array.{h,cpp}`, shared by
+  `cc_majn_1` (majn.cpp) and the adder with the MAJ-not carry (adders_majn.cpp, its logic a column plan).
   Larger cells are described as column plans (`cells/src/plan.h`: the NMOS and PMOS bands as strings of
   diffusion and gate nets) and wired by the in-cell router (`cells/include/router.h`: shortest paths on
   Metal1/Metal2 over device columns, site lines and half tracks, every spacing checked as the kit deck
