@@ -8,7 +8,7 @@ netlist it writes with the cells' functions (every a, b) before writing, so a wr
 
 Structure (p = a * b, two's complement, 8 bits):
 - input buffers: a[2:0] cc_buf_1, b[2:0] cc_buf_2, a[3] and b[3] cc_buf_4 (each drives four partial
-  products, the sign bits also three MAJ-not capacitors), rst cc_buf_4 (six MAJ-not reset gates);
+  products, the sign bits also three MAJ-not capacitors), rst cc_buf_4 (six MAJ-not reset gates and the R of cc_fa_mxc_1);
 - partial products a_i.b_j (i, j < 3, and a3.b3) as AND = MAJ3(a, b, 0): cc_maj3_1 with C from cc_tielo;
 - the six Baugh-Wooley sign terms ~(a3.b_j), ~(a_i.b3) as NAND = MAJ-not(a, b, 0): cc_majn_1, reset by rst
   (the MAJ-not protocol: rst high while a = b = 0, then released; a and b may then change freely);
@@ -16,7 +16,8 @@ Structure (p = a * b, two's complement, 8 bits):
   first XOR becomes an XNOR (x xnor y = x ^ y ^ 1), or, when the column holds one bit (it does at N = 4,
   only the carry from column 6), a cc_inv_1;
 - column compression, low column first: three bits make a full adder, two make a half adder; full adders
-  rotate through cc_fa_mirror_1, cc_fa_pt10r_1 and a split adder (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)), half
+  rotate through cc_fa_mxc_1 (skipped where its three bits are not all zero during the reset),
+  cc_fa_mirror_1, cc_fa_pt10r_1 and a split adder (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)), half
   adders between S = XOR2 and S = INV(XNOR2), carry MAJ3(x, y, 0); the top column keeps sums only;
 - output drivers: each p[k] through cc_inv_2 then cc_inv_4.
 """

@@ -80,7 +80,7 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   its shape, a Liberty delay halved (caught by the re-simulation and by the equality), a Liberty missing
   a cell (OpenSTA).
 - Block (group `block`, `flow/`, see flow/README.md): a signed 4 x 4 Baugh-Wooley multiplier written in
-  our cells only (68 cells, every library cell used, netlist generated and checked against a*b by
+  our cells only (66 cells, every library cell used, netlist generated and checked against a*b by
   `flow/block/gen_mult.py`), placed and routed by plain OpenROAD on `cc_site` with our taps in columns
   and our fill, Metal1 rails plus Metal4 straps; merged with our generated GDS; kit DRC (`--no_density`)
   zero; kit KLayout LVS (deep mode) against a reference built from the routed Verilog and our
