@@ -23,15 +23,28 @@ Dev gate_of(const std::string& tok, int w) {
 
 }  // namespace
 
+int plan_right(const Tech& t, const Template& tp, const Plan& p, int x0) {
+  const size_t n = std::max(tokens(p.lower).size(), tokens(p.upper).size());
+  return x0 + int(n - 1) * tp.gd + tp.diff_w / 2 + (t.rule("Act.b") + 1) / 2;
+}
+
 Cell make_planned(const Tech& t, const Template& tp, const std::string& name, const Plan& p) {
+  const int x0 = tp.diff_w / 2 + (t.rule("Act.b") + 1) / 2 + 15;  // Act.b/2 from the edge
+  Builder b(t, tp, name, (plan_right(t, tp, p, x0) + tp.site - 1) / tp.site);
+  route_cell(b, p.nets, draw_plan(b, p, x0));
+  return b.finish();
+}
+
+std::vector<int> draw_plan(Builder& b, const Plan& p, int x0) {
+  const Tech& t = b.tech();
+  const Template& tp = b.tp();
+  const std::string& name = b.name();
   auto lo = tokens(p.lower), up = tokens(p.upper);
   const size_t n = std::max(lo.size(), up.size());
   lo.resize(n, "."); up.resize(n, ".");
   if (n % 2 == 0) throw CellError(name + ": a plan row must start and end with a diffusion");
-  const int g = tp.gd, x0 = tp.diff_w / 2 + (t.rule("Act.b") + 1) / 2 + 15;  // Act.b/2 from the edge
+  const int g = tp.gd;
   auto X = [&](size_t i) { return x0 + int(i) * g; };
-  const int right = X(n - 1) + tp.diff_w / 2 + (t.rule("Act.b") + 1) / 2;
-  Builder b(t, tp, name, (right + tp.site - 1) / tp.site);
   std::vector<Dev> dn(n), dp(n);
   for (size_t i = 1; i < n; i += 2) {
     dn[i] = gate_of(lo[i], p.wn);
@@ -78,8 +91,7 @@ Cell make_planned(const Tech& t, const Template& tp, const std::string& name, co
       b.gate_pad({x, y}, gp, false);
     }
   }
-  route_cell(b, p.nets, xs);
-  return b.finish();
+  return xs;
 }
 
 }  // namespace cc

@@ -21,5 +21,10 @@ struct Plan {
 };
 
 Cell make_planned(const Tech& t, const Template& tp, const std::string& name, const Plan& p);
+// For a cell composed of a plan and other parts: the plan's right edge (Act.b/2 past its last
+// diffusion) when its first column sits at x0, and the drawing of its devices and gate pads into
+// b (returns the device columns' x for route_cell).
+int plan_right(const Tech& t, const Template& tp, const Plan& p, int x0);
+std::vector<int> draw_plan(Builder& b, const Plan& p, int x0);
 
 }  // namespace cc
