@@ -34,6 +34,7 @@ Cell make_fa_mirror(const Tech& t, const Template& tp, const std::string& name, 
 Cell make_fa_cpl(const Tech& t, const Template& tp, const std::string& name, Size s, int feeble, Size out);
 Cell make_fa_pt10(const Tech& t, const Template& tp, const std::string& name, Size s);
 Cell make_fa_pt10r(const Tech& t, const Template& tp, const std::string& name, Size s);
+Cell make_fa_maj16(const Tech& t, const Template& tp, const std::string& name, const MajnSize& z, Size s);
 Cell make_tie(const Tech& t, const Template& tp, const std::string& name, bool high, Size s);
 Cell make_tap(const Tech& t, const Template& tp, const std::string& name);
 Cell make_fill(const Tech& t, const Template& tp, const std::string& name, int sites);

@@ -25,6 +25,7 @@ const std::vector<std::pair<std::string, Maker>>& makers() {
       {"cc_majn_1", [](auto& t, auto& p, auto& n) { return make_majn(t, p, n, {850, 1600, 600, 500, 300}); }},
       {"cc_fa_mirror_1", [](auto& t, auto& p, auto& n) { return make_fa_mirror(t, p, n, {640, 960}); }},
       {"cc_fa_pt10r_1", [](auto& t, auto& p, auto& n) { return make_fa_pt10r(t, p, n, {640, 960}); }},
+      {"cc_fa_maj16_1", [](auto& t, auto& p, auto& n) { return make_fa_maj16(t, p, n, {850, 1600, 600, 500, 300}, {640, 960}); }},
       {"cc_tiehi", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, true, {500, 500}); }},
       {"cc_tielo", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, false, {500, 500}); }},
       {"cc_tap", [](auto& t, auto& p, auto& n) { return make_tap(t, p, n); }},

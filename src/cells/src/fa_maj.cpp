@@ -1,0 +1,42 @@
+// The 16T majority-based full adder of 002_be90bced294e1247.txt, re-sized for 1.2 V lv devices:
+// CO from the capacitive majority (the MAJ-not's capacitor block and reset NMOS, its sense inverter
+// giving COb, one more inverter for CO); S through a 2:1 mux between CO and COb whose select is
+// the OR and NAND of the inputs ANDed, as the paper describes:
+//   sel = OR(A, B, CI) . NAND(A, B, CI)   (1 when one or two inputs are high)
+//   S   = sel ? COb : CO
+// The paper draws OR and NAND as capacitive majorities with threshold-shifted inverters; our X
+// levels (docs/reports/majn.md: 0 and 0.40 V for 0 and 1 high at ss) leave no room for an
+// inverter switching between them, so OR and NAND are static CMOS gates on the inputs. The mux is
+// two transmission gates forming Sb (= ~S) from CO and COb, and an inverter restores S.
+#include "cells.h"
+#include "plan.h"
+
+namespace cc {
+
+Cell make_fa_maj16(const Tech& t, const Template& tp, const std::string& name, const MajnSize& z, Size s) {
+  const MajnCaps g = majn_caps(t, tp, z);
+  const std::string rn = "R:" + std::to_string(z.rst_w), xn = "X:" + std::to_string(z.inv_wn),
+                    xp = "X:" + std::to_string(z.inv_wp);
+  Plan p;
+  // reset, sense inverter | CO inverter | NOR3 -> N, inverter -> O (= OR) | NAND3 -> D,
+  // NAND2(D, O) -> Z (= ~sel) | inverter -> L (= sel) | TG mux -> Sb | S inverter.
+  p.lower = "X " + rn + " VSS " + xn + " COb . CO COb VSS . N A VSS B N CI VSS N O . D A . B . CI VSS D . O Z"
+            " . L Z VSS . CO L Sb Z COb . S Sb VSS";
+  p.upper = ". . VDD " + xp + " COb . CO COb VDD . N A . B . CI VDD N O . D A VDD B D CI VDD D Z O VDD"
+            " . L Z VDD . COb L Sb Z CO . S Sb VDD";
+  p.wn = s.wn; p.wp = s.wp;
+  p.nets = {{"X"}, {"COb"}, {"Sb"}, {"N"}, {"D"}, {"O"}, {"Z"}, {"L"},
+            {"A", true}, {"B", true}, {"CI", true}, {"R", true}, {"CO", true, PinDir::Output},
+            {"S", true, PinDir::Output}};
+  // The plan starts right of the guard ring, as the MAJ-not's reset device does.
+  const int x0 = g.ring_x1 + tp.tie_h + t.rule("pSD.c1") + t.rule("pSD.d") + tp.diff_w / 2 + 20;
+  Builder b(t, tp, name, (plan_right(t, tp, p, x0) + tp.site - 1) / tp.site);
+  b.nwell_bottom(g.well_lo);
+  draw_edge_tie(b);
+  const std::string inputs[3] = {"A", "B", "CI"};
+  draw_majn_caps(b, g, 0, inputs, false);
+  route_cell(b, p.nets, draw_plan(b, p, x0));
+  return b.finish();
+}
+
+}  // namespace cc
