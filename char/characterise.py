@@ -51,6 +51,23 @@ def truth(cell, model, inputs, outputs, reset, work):
     return {o: [exp[i][o] for i in pick] for o in outputs}
 
 
+def reset_state(cell, model, inputs, outputs, work):
+    """{out: [value per input state]} from the Verilog model with R held high."""
+    states = [(1 << len(inputs)) | s for s in range(1 << len(inputs))]
+    exp = stimulus.verilog_expect(cell, model, inputs + [nldm.RESET_PIN], outputs, states, work)
+    return {o: [e[o] for e in exp] for o in outputs}
+
+
+def with_reset(f, held):
+    """The function of an output that is `held` while R is high and `f` while R is low."""
+    r = nldm.RESET_PIN
+    if held == "1":
+        return f"({r})+({f})"
+    if held == "0":
+        return f"(!{r})*({f})"
+    return f"({r}*({held}))+(!{r}*({f}))"
+
+
 def prepare(cell, cells_dir, work):
     cdl = ROOT / "cells" / cell / f"{cell}.cdl"
     model = ROOT / "cells" / cell / f"{cell}.v"
@@ -68,8 +85,9 @@ def prepare(cell, cells_dir, work):
     reset = nldm.RESET_PIN in pins
     tab = truth(cell, model, inputs, outputs, reset, Path(work) / "verilog" / cell)
     c["functions"] = {o: boolfn.sop(tab[o], inputs) for o in outputs}
-    if reset:  # R high forces the output high (the cell's reset state)
-        c["functions"] = {o: f"({nldm.RESET_PIN})+({f})" for o, f in c["functions"].items()}
+    if reset:  # with R high each output takes its reset state (the model's, for every input state)
+        hold = reset_state(cell, model, inputs, outputs, Path(work) / "verilog" / f"{cell}_r")
+        c["functions"] = {o: with_reset(f, boolfn.sop(hold[o], inputs)) for o, f in c["functions"].items()}
     c.update(netlist=netlist, ports=pins, inputs=inputs, outputs=outputs, reset=reset, model=model)
     return c
 

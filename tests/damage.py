@@ -66,6 +66,19 @@ KINDS = [
            lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_pt10r_1.txt", "H"), "sim"),
     Damage("two inputs of an asymmetric adder swapped, A and B of the 10T adder (LVS)", "cc_fa_pt10r_1",
            lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
+    # The majority adder: its select node Z (= ~sel) drives the S mux; its inputs' NOR3/NAND3
+    # chains are series in a fixed order (A at the output end), so an A/B swap changes the circuit;
+    # and a capacitor removed changes the carry.
+    Damage("select node Z of the majority adder cut (LVS)", "cc_fa_maj16_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_maj16_1.txt", "Z"), "lvs"),
+    Damage("select node Z of the majority adder cut (simulation)", "cc_fa_maj16_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_maj16_1.txt", "Z"), "sim"),
+    Damage("two inputs of an asymmetric adder swapped, A and B of the majority adder (LVS)", "cc_fa_maj16_1",
+           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
+    Damage("majority adder with one input capacitor removed (LVS)", "cc_fa_maj16_1",
+           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "lvs"),
+    Damage("majority adder with one input capacitor removed (simulation)", "cc_fa_maj16_1",
+           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "sim"),
     Damage("Verilog model with its function altered", "cc_buf_2",
            lambda text: text.replace("assign Y = A;", "assign Y = ~A;"), "sim", target="model"),
 ]

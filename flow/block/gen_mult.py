@@ -8,7 +8,7 @@ netlist it writes with the cells' functions (every a, b) before writing, so a wr
 
 Structure (p = a * b, two's complement, 8 bits):
 - input buffers: a[2:0] cc_buf_1, b[2:0] cc_buf_2, a[3] and b[3] cc_buf_4 (each drives four partial
-  products, the sign bits also three MAJ-not capacitors), rst cc_buf_4 (six MAJ-not reset gates);
+  products, the sign bits also three MAJ-not capacitors), rst cc_buf_4 (six MAJ-not reset gates and the majority adder's);
 - partial products a_i.b_j (i, j < 3, and a3.b3) as AND = MAJ3(a, b, 0): cc_maj3_1 with C from cc_tielo;
 - the six Baugh-Wooley sign terms ~(a3.b_j), ~(a_i.b3) as NAND = MAJ-not(a, b, 0): cc_majn_1, reset by rst
   (the MAJ-not protocol: rst high while a = b = 0, then released; a and b may then change freely);
@@ -16,7 +16,9 @@ Structure (p = a * b, two's complement, 8 bits):
   first XOR becomes an XNOR (x xnor y = x ^ y ^ 1), or, when the column holds one bit (it does at N = 4,
   only the carry from column 6), a cc_inv_1;
 - column compression, low column first: three bits make a full adder, two make a half adder; full adders
-  rotate through cc_fa_mirror_1, cc_fa_pt10r_1 and a split adder (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)), half
+  rotate through cc_fa_maj16_1 (reset by rst, so only where its three inputs are 0 during the reset:
+  the check refuses any other place; elsewhere its turn passes), cc_fa_mirror_1, cc_fa_pt10r_1 and a
+  split adder (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)), half
   adders between S = XOR2 and S = INV(XNOR2), carry MAJ3(x, y, 0); the top column keeps sums only;
 - output drivers: each p[k] through cc_inv_2 then cc_inv_4.
 """
@@ -52,7 +54,9 @@ class Net:
 
 
 # The full-adder cells of the library (each gets used as the columns are compressed).
-FULL_ADDERS = ("cc_fa_mirror_1", "cc_fa_pt10r_1")
+FULL_ADDERS = ("cc_fa_mirror_1", "cc_fa_pt10r_1", "cc_fa_maj16_1")
+# Full adders with a reset pin R (wired to rst): they add only if their inputs are all 0 when rst falls.
+RESET_ADDERS = ("cc_fa_maj16_1",)
 
 
 def build():
@@ -75,7 +79,7 @@ def build():
             cols[i + j].append(y)
     cols[N].append(hi)                       # Baugh-Wooley + 2^N
     top_const = True                         # Baugh-Wooley + 2^(2N-1), folded into an XNOR
-    fa_kind = itertools.cycle(["cc_fa_mirror_1", "cc_fa_pt10r_1", "split"])
+    fa_kind = itertools.cycle(["cc_fa_maj16_1", "cc_fa_mirror_1", "cc_fa_pt10r_1", "split"])
     ha_kind = itertools.cycle(["xor", "xnor_inv"])
     p = []
     for c in range(2 * N):
@@ -93,10 +97,14 @@ def build():
             elif len(bits) >= 3:
                 x, y, z = bits.pop(0), bits.pop(0), bits.pop(0)
                 kind = next(fa_kind)
+                if kind in RESET_ADDERS and any(reset_values(g)[n] for n in (x, y, z)):
+                    kind = next(fa_kind)             # not here: an input is high during the reset
                 if kind in FULL_ADDERS:
                     s, co = g.wire(f"s{c}"), g.wire(f"c{c}")
-                    g.cells.append((kind, f"u_{len(g.cells):03d}_{kind[3:]}",
-                                    {"A": x, "B": y, "CI": z, "S": s, "CO": co}))
+                    pins = {"A": x, "B": y, "CI": z, "S": s, "CO": co}
+                    if kind in RESET_ADDERS:
+                        pins["R"] = r
+                    g.cells.append((kind, f"u_{len(g.cells):03d}_{kind[3:]}", pins))
                 else:
                     t = g.cell("cc_xnor2_1", {"A": x, "B": y}, f"t{c}", "Y")
                     s = g.cell("cc_xnor2_1", {"A": t, "B": z}, f"s{c}", "Y")
@@ -130,15 +138,18 @@ FUNCS = {
     "cc_majn_1": lambda v: {"Y": 1 if v["R"] else int(v["A"] + v["B"] + v["C"] < 2)},
     **{fa: lambda v: {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": int(v["A"] + v["B"] + v["CI"] >= 2)}
        for fa in FULL_ADDERS},
+    # While R is high: CO = 0 and S = the mux with CO = 0, that is OR.NAND of the inputs.
+    "cc_fa_maj16_1": lambda v: ({"CO": 0, "S": int(0 < v["A"] + v["B"] + v["CI"] < 3)} if v["R"] else
+                                {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": int(v["A"] + v["B"] + v["CI"] >= 2)}),
     "cc_tiehi": lambda v: {"H": 1}, "cc_tielo": lambda v: {"L": 0},
 }
 OUTPUTS = {"Y", "S", "CO", "H", "L"}
 
 
-def evaluate(g, a, b):
+def evaluate(g, a, b, rst=0, nets=False):
     val = {f"a[{i}]": (a >> i) & 1 for i in range(N)}
     val.update({f"b[{i}]": (b >> i) & 1 for i in range(N)})
-    val["rst"] = 0
+    val["rst"] = rst
     pending = list(g.cells)
     while pending:
         rest = []
@@ -151,10 +162,21 @@ def evaluate(g, a, b):
                 rest.append((m, _, pins))
         assert len(rest) < len(pending), "combinational loop or undriven net"
         pending = rest
+    if nets:
+        return val
     return sum(val[f"p[{k}]"] << k for k in range(2 * N))
 
 
+def reset_values(g):
+    """Every net's value during the reset (rst high, a = b = 0)."""
+    return evaluate(g, 0, 0, rst=1, nets=True)
+
+
 def check(g):
+    rv = reset_values(g)
+    for m, name, pins in g.cells:
+        if m in RESET_ADDERS and any(rv[pins[p]] for p in ("A", "B", "CI")):
+            raise SystemExit(f"netlist wrong: {name} has an input high during the reset")
     for a in range(1 << N):
         for b in range(1 << N):
             sa = a - (1 << N) if a >> (N - 1) else a
@@ -168,7 +190,7 @@ def check(g):
 def verilog(g):
     lines = ["// cc_mult4s: signed 4 x 4 Baugh-Wooley multiplier, p = a * b, in cinder-carry cells only.",
              "// Written by flow/block/gen_mult.py (see there for the structure); do not edit by hand.",
-             "// rst: the MAJ-not reset; hold it high with a = b = 0, release it, then apply a and b.",
+             "// rst: the MAJ-not and majority-adder reset; hold it high with a = b = 0, release it, then apply a and b.",
              "module cc_mult4s (a, b, rst, p);",
              "  input [3:0] a;", "  input [3:0] b;", "  input rst;", "  output [7:0] p;"]
     for w in g.wires:
