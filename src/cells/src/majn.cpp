@@ -95,7 +95,8 @@ void draw_edge_tie(Builder& b) {
   const int half = b.tp().tie_h / 2, psd_c1 = t.rule("pSD.c1"), w = b.width();
   const int a = t.rule("Cnt.a"), cc = t.rule("Cnt.c");
   b.activ(Box(0, -half, w, half));  // the full width, merging with facing taps and rings
-  b.layer("pSD", Box(0, -half - psd_c1, w, half + psd_c1));  // as a tap's: neighbours' pSD merges
+  // pSD.c1 past the cell's sides too: a neighbour without an edge tie leaves the tie's end enclosed.
+  b.layer("pSD", Box(-psd_c1, -half - psd_c1, w + psd_c1, half + psd_c1));
   b.edge_contacts(cc + a / 2, w - cc - a / 2, 0);
 }
 
