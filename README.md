@@ -4,10 +4,28 @@ A standard-cell library of low-power full adders for IHP SG13G2 (130 nm, 1.2 V `
 `sg13_lv_pmos`), drawn by our own C++17 generator on Boost.Polygon and checked with the kit's own DRC and
 LVS decks. This release holds the geometry core, the row template ([docs/template.md](docs/template.md)),
 inverters and buffers (drives 1, 2, 4), tie-high, tie-low, a well tap, fill (1, 2, 4, 8 sites), XOR2,
-XNOR2, MAJ3, the capacitive MAJ-not, and two full adders: the 28-transistor mirror adder
-`cc_fa_mirror_1` and `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
+XNOR2, MAJ3, the capacitive MAJ-not, and three full adders: the 28-transistor mirror adder
+`cc_fa_mirror_1`; `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
 (001_c1877daf150411a0.txt: H = A xor B, S and CO muxed on H) built with transmission gates and
-restoring output inverters (24 transistors) ([docs/reports/adders.md](docs/reports/adders.md)).
+restoring output inverters (24 transistors); and `cc_fa_maj16_1`, the majority-based adder of
+002_be90bced294e1247.txt ([docs/reports/adders.md](docs/reports/adders.md)).
+
+`cc_fa_maj16_1` (pins A B CI R CO S): CO from the capacitive majority, drawn with the MAJ-not's own
+capacitor block (three `sg13_lv_pmos` MOS capacitors onto X in their NWell islands and P+ guard ring,
+the reset NMOS on R, the sense inverter, same sizes as `cc_majn_1`) giving COb, and an inverter for CO;
+S from a 2:1 mux between CO and COb whose select is OR(A,B,CI) AND NAND(A,B,CI) as the paper
+describes (Sb = sel ? CO : COb through two transmission gates, then an inverter: S and CO are both
+restoring). The paper forms OR and NAND as capacitive majorities with threshold-shifted inverters; our
+measured X levels (docs/reports/majn.md: 0 V and 0.40 V for no and one input high at ss) leave no
+room for a 1.2 V lv inverter switching between them, so OR and NAND are static CMOS gates (NOR3 plus
+inverter, NAND3, NAND2, inverter). That makes 31 transistors and the 3 capacitors (34 devices in the
+CDL), not 16. It keeps cc_majn_1's reset protocol (R high while A = B = CI = 0 arms it; its Verilog
+model says so) and X's hold time (docs/reports/majn.md). Whether S needs its own restoring stage was
+measured: probing X and COb on the extracted cell in the logic bench (all 56 transitions after a
+reset), X settles at -0.03/0.48/0.69/0.88 V (tt) and -0.02/0.41/0.61/0.80 V (ss 1.08 V 125 C) for
+0/1/2/3 inputs high, and COb, the sense inverter's output on that divider, reaches only 0.901 V high
+(0.105 V low) at ss. A mux passing COb straight to S would leave S 17% below VDD, outside the bench's
+10% rule, so the mux forms Sb and an inverter restores S (CO is already an inverter's output).
 
 Drawn but not in the library, because they fail simulation (`make drafts` measures them:
 [docs/reports/drafts.md](docs/reports/drafts.md)): the bare 10T adder (`cells/cc_fa_pt10_1`: its pass
@@ -17,7 +35,7 @@ VDD, barely flips the output inverter that starts its feeble-PMOS feedback. Outp
 switch low (NMOS 0.64 um against PMOS 0.50 um) left few wrong transitions at ss (see the report);
 stronger skews found no route in the cell, and a stronger feedback PMOS (0.5 um) held outputs low in
 many more transitions). See src/cells/src/library.cpp. The XOR/XNOR+TG adder with MAJ-not carry
-and the 16T majority adder are not drawn yet.
+is not drawn yet.
 
 ## Two commands
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and `../shared` beside the repo:
@@ -49,7 +67,9 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   MAJ-not with one input capacitor removed (LVS and simulation), two inputs of an asymmetric cell
   (the MAJ-not's A and R) swapped (LVS and simulation), two inputs of the mirror adder (A and CI, which
   drive different devices) and of the restoring 10T adder (A and B) swapped (LVS), the restoring 10T
-  adder's XOR node H cut (LVS and simulation), and the mirror adder's inner node COb cut (LVS and simulation;
+  adder's XOR node H cut (LVS and simulation), the majority adder's select node Z cut (LVS and
+  simulation), its A and B swapped (LVS: its NOR3/NAND3 chains are series in a fixed order) and one of
+  its input capacitors removed (LVS and simulation), and the mirror adder's inner node COb cut (LVS and simulation;
   the generator writes each net's Via1 centres to build/cells/nets/ so the harness can cut a named node).
 - Simulation after extraction (group `sim`, typical tt 1.20 V 25 C and slow ss 1.08 V 125 C; `make sim-ff`
   adds fast ff 1.32 V -40 C): every cell between taps is extracted with Magic, and one ngspice session
@@ -69,7 +89,7 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   its shape, a Liberty delay halved (caught by the re-simulation and by the equality), a Liberty missing
   a cell (OpenSTA).
 - Block (group `block`, `flow/`, see flow/README.md): a signed 4 x 4 Baugh-Wooley multiplier written in
-  our cells only (68 cells, every library cell used, netlist generated and checked against a*b by
+  our cells only (66 cells, every library cell used, netlist generated and checked against a*b by
   `flow/block/gen_mult.py`), placed and routed by plain OpenROAD on `cc_site` with our taps in columns
   and our fill, Metal1 rails plus Metal4 straps; merged with our generated GDS; kit DRC (`--no_density`)
   zero; kit KLayout LVS (deep mode) against a reference built from the routed Verilog and our
@@ -99,7 +119,9 @@ per state is a DC operating point. The walk's outputs are compared with the Veri
 Arcs with more than one sensitising side state carry `when`. `cc_majn_1` has its load index scaled by 0.2
 (max_capacitance 0.0216 pF): its inverter sits on a divider node that never reaches the rails and does not
 settle larger loads in the bench period; its R pin has capacitance but no arc (reset timing:
-docs/reports/majn.md), and its leakage is taken with R high. The LEF (written by the generator) gives each pin its net's Metal1 and the Metal2 reached through the
+docs/reports/majn.md), and its leakage is taken with R high. `cc_fa_maj16_1` is handled the same way for R
+(no load scaling: its outputs are restoring); each output's function under R high comes from the model
+(CO = 0, S = OR.NAND of the inputs). The LEF (written by the generator) gives each pin its net's Metal1 and the Metal2 reached through the
 pin's own Via1 cuts; all other metal and every Via1 cut are OBS, so a router lands beside them legally.
 `make views` skips the run when a hash of
 its inputs is unchanged; `make views-update` copies regenerated views over the committed ones after a
