@@ -52,7 +52,7 @@ def write_sim(summary, names, tech, corners, out):
              "taps, kit buffers driving the inputs and loading the outputs, every input-to-input transition, "
              "outputs sampled after each state and compared with the cell's Verilog model (Icarus). "
              "Worst levels are at the cell output; 'after load' is the load buffer's output. A cell with a reset "
-             "input (cc_majn_1) counts its reset release as one more transition (57 = 1 + 56).", "",
+             "input (cc_majn_1, cc_fa_maj16_1) counts its reset release as one more transition (57 = 1 + 56).", "",
              "| cell | corner | VDD | result | transitions | worst high / low at output (V) | after load (V) | swing |",
              "|---|---|---|---|---|---|---|---|"]
     for n in names:

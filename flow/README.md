@@ -9,7 +9,7 @@ one PASS/FAIL line per check; `run(work_dir)` returns `[(check, ok, detail)]`. O
 | `block/gen_mult.py` | writes `block/cc_mult4s.v` (committed) and checks it against a*b for every a, b |
 | `block/cc_mult4s.v` | the block: signed 4 x 4 Baugh-Wooley multiplier, 66 cells, every library cell used |
 | `block/cc_mult4s_ref.v` | behavioural reference, `p = $signed(a) * $signed(b)` |
-| `block/tb_cc_mult4s.v` | Icarus testbench: 256 vectors, MAJ-not reset (rst high with a = b = 0) before each |
+| `block/tb_cc_mult4s.v` | Icarus testbench: 256 vectors, MAJ-not and majority-adder reset (rst high with a = b = 0) before each |
 | `precheck.py` | every netlist cell in the LEF, every Liberty in views/ and the GDS; tap and fill in LEF and GDS |
 | `block.tcl` | plain OpenROAD: floorplan on `cc_site`, tap columns, PDN, place, route, fill, write DEF/V/ODB/CDL |
 | `sg13g2_def.map` | DEF layer -> GDS layer/datatype (kit numbers) for the merge |
