@@ -8,6 +8,8 @@
 // levels (docs/reports/majn.md: 0 and 0.40 V for 0 and 1 high at ss) leave no room for an
 // inverter switching between them, so OR and NAND are static CMOS gates on the inputs. The mux is
 // two transmission gates forming Sb (= ~S) from CO and COb, and an inverter restores S.
+#include <algorithm>
+
 #include "cells.h"
 #include "plan.h"
 
@@ -26,7 +28,7 @@ Cell make_fa_maj16(const Tech& t, const Template& tp, const std::string& name, c
             " . L Z VDD . COb L Sb Z CO . S Sb VDD";
   p.wn = s.wn; p.wp = s.wp;
   p.nets = {{"X"}, {"COb"}, {"Sb"}, {"N"}, {"D"}, {"O"}, {"Z"}, {"L"},
-            {"A", true}, {"B", true}, {"CI", true}, {"R", true}, {"CO", true, PinDir::Output},
+            {"A", true}, {"B", true}, {"CI", true}, {"R"}, {"CO", true, PinDir::Output},
             {"S", true, PinDir::Output}};
   // The plan starts right of the guard ring, as the MAJ-not's reset device does.
   const int x0 = g.ring_x1 + tp.tie_h + t.rule("pSD.c1") + t.rule("pSD.d") + tp.diff_w / 2 + 20;
@@ -35,7 +37,20 @@ Cell make_fa_maj16(const Tech& t, const Template& tp, const std::string& name, c
   draw_edge_tie(b);
   const std::string inputs[3] = {"A", "B", "CI"};
   draw_majn_caps(b, g, 0, inputs, false);
-  route_cell(b, p.nets, draw_plan(b, p, x0));
+  const std::vector<int> xs = draw_plan(b, p, x0);
+  // R's pin on the lane beside its gate pad, with its own Via1 and Metal2 drawn before routing so
+  // that no other net's Metal2 runs over it (a block router must reach it from above).
+  // One Metal1 rectangle over the gate pad and the Via1's landing, so that the router's grid,
+  // which takes shape centres, stays on the manufacturing grid.
+  const int gR = x0 + tp.gd, v = t.rule("V1.a");
+  const Point rp{gR / tp.site * tp.site, tp.lane_y};
+  const int ex = std::max(v / 2 + t.rule("V1.c"), tp.pad_w / 2), ey = v / 2 + t.rule("V1.c1");
+  const int rx0 = std::min(rp.x - ex, gR - t.rule("Cnt.a") / 2);
+  const int rx1 = std::max(rp.x + ex, gR + t.rule("Cnt.a") / 2), even = 2 * tp.grid;
+  b.m1("R", Box(rx0, rp.y - ey, rx0 + (rx1 - rx0 + even - 1) / even * even, rp.y + ey));
+  b.via1("R", rp);
+  b.pin("R", PinDir::Input, box_at(rp, tp.pad_w, tp.pad_w));
+  route_cell(b, p.nets, xs);
   return b.finish();
 }
 
