@@ -52,15 +52,16 @@ def truth(cell, model, inputs, outputs, reset, work, held=False):
     return {o: [exp[i][o] for i in pick] for o in outputs}
 
 
-def reset_function(o, f, held):
-    """The Liberty function of output o (f after the reset) with the reset pin: R high forces it
-    to a constant (the MAJ-not and the carry it gives) or leaves it alone (an adder's sum)."""
-    if set(held) == {1}:
-        return f"({nldm.RESET_PIN})+({f})"
-    if set(held) == {0}:
-        return f"(!{nldm.RESET_PIN})*({f})"
-    raise RuntimeError(f"output {o}: with the reset high the model gives neither a constant nor a function "
-                       f"of the other inputs alone ({held})")
+def reset_function(f, held):
+    """The Liberty function of an output that is `held` (a function string) while R is high and
+    `f` while R is low: R high forces the MAJ-not and a carry to a constant, the majority adder's
+    sum to its select."""
+    r = nldm.RESET_PIN
+    if held == "1":
+        return f"({r})+({f})"
+    if held == "0":
+        return f"(!{r})*({f})"
+    return f"({r}*({held}))+(!{r}*({f}))"
 
 
 def prepare(cell, cells_dir, work):
@@ -80,9 +81,9 @@ def prepare(cell, cells_dir, work):
     reset = nldm.RESET_PIN in pins
     tab = truth(cell, model, inputs, outputs, reset, Path(work) / "verilog" / cell)
     c["functions"] = {o: boolfn.sop(tab[o], inputs) for o in outputs}
-    if reset:  # R high forces an output to its reset level, or leaves it a function of the inputs
+    if reset:  # R high forces an output to its reset state, or leaves it a function of the inputs
         held = truth(cell, model, inputs, outputs, reset, Path(work) / "verilog" / f"{cell}_held", held=True)
-        c["functions"] = {o: f if held[o] == tab[o] else reset_function(o, f, held[o])
+        c["functions"] = {o: f if held[o] == tab[o] else reset_function(f, boolfn.sop(held[o], inputs))
                           for o, f in c["functions"].items()}
     c.update(netlist=netlist, ports=pins, inputs=inputs, outputs=outputs, reset=reset, model=model)
     return c

@@ -8,7 +8,7 @@ netlist it writes with the cells' functions (every a, b) before writing, so a wr
 
 Structure (p = a * b, two's complement, 8 bits):
 - input buffers: a[2:0] cc_buf_1, b[2:0] cc_buf_2, a[3] and b[3] cc_buf_4 (each drives four partial
-  products, the sign bits also three MAJ-not capacitors), rst cc_buf_4 (six MAJ-not reset gates and the R of cc_fa_mxc_1);
+  products, the sign bits also three MAJ-not capacitors), rst cc_buf_4 (six MAJ-not reset gates and the R of the reset adders);
 - partial products a_i.b_j (i, j < 3, and a3.b3) as AND = MAJ3(a, b, 0): cc_maj3_1 with C from cc_tielo;
 - the six Baugh-Wooley sign terms ~(a3.b_j), ~(a_i.b3) as NAND = MAJ-not(a, b, 0): cc_majn_1, reset by rst
   (the MAJ-not protocol: rst high while a = b = 0, then released; a and b may then change freely);
@@ -16,8 +16,9 @@ Structure (p = a * b, two's complement, 8 bits):
   first XOR becomes an XNOR (x xnor y = x ^ y ^ 1), or, when the column holds one bit (it does at N = 4,
   only the carry from column 6), a cc_inv_1;
 - column compression, low column first: three bits make a full adder, two make a half adder; full adders
-  rotate through cc_fa_mxc_1 (skipped where its three bits are not all zero during the reset),
-  cc_fa_mirror_1, cc_fa_pt10r_1, cc_fa_cpl_1 and a split adder (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)), half
+  rotate through cc_fa_mxc_1, cc_fa_mirror_1, cc_fa_maj16_1, cc_fa_pt10r_1, cc_fa_cpl_1 and a split adder
+  (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)); the two with a reset (cc_fa_mxc_1, cc_fa_maj16_1, R on
+  rst) only where their three bits are zero during the reset (elsewhere their turn passes), half
   adders between S = XOR2 and S = INV(XNOR2), carry MAJ3(x, y, 0); the top column keeps sums only;
 - output drivers: each p[k] through cc_inv_2 then cc_inv_4.
 """
@@ -53,11 +54,18 @@ class Net:
 
 
 # The full-adder cells of the library (each gets used as the columns are compressed).
-FULL_ADDERS = ("cc_fa_mirror_1", "cc_fa_pt10r_1", "cc_fa_cpl_1", "cc_fa_mxc_1")
+FULL_ADDERS = ("cc_fa_mirror_1", "cc_fa_pt10r_1", "cc_fa_cpl_1", "cc_fa_mxc_1", "cc_fa_maj16_1")
 # Full adders with the MAJ-not reset (pin R on rst): each must see A = B = CI = 0 while rst is high
 # with a = b = 0, so one is used only where its three bits are zero then (partial products and what
 # is made of them alone); check() verifies it on the netlist.
-RESET_ADDERS = ("cc_fa_mxc_1",)
+RESET_ADDERS = ("cc_fa_mxc_1", "cc_fa_maj16_1")
+
+
+def full_adder(g, kind, x, y, z, r, c):
+    s, co = g.wire(f"s{c}"), g.wire(f"c{c}")
+    pins = {"A": x, "B": y, "CI": z, "S": s, "CO": co}
+    g.cells.append((kind, f"u_{len(g.cells):03d}_{kind[3:]}", dict(pins, R=r) if kind in RESET_ADDERS else pins))
+    return s, co
 
 
 def build():
@@ -82,8 +90,10 @@ def build():
             cols[i + j].append(y)
     cols[N].append(hi)                       # Baugh-Wooley + 2^N
     top_const = True                         # Baugh-Wooley + 2^(2N-1), folded into an XNOR
-    fa_kind = itertools.cycle(["cc_fa_mxc_1", "cc_fa_mirror_1", "cc_fa_pt10r_1", "cc_fa_cpl_1", "split"])
+    fa_kind = itertools.cycle(["cc_fa_mxc_1", "cc_fa_mirror_1", "cc_fa_maj16_1", "cc_fa_pt10r_1", "cc_fa_cpl_1",
+                               "split"])
     ha_kind = itertools.cycle(["xor", "xnor_inv"])
+    unused = set(RESET_ADDERS)
     p = []
     for c in range(2 * N):
         bits = cols[c]
@@ -103,16 +113,23 @@ def build():
                 while kind in RESET_ADDERS and not {x, y, z} <= zero:
                     kind = next(fa_kind)
                 if kind in FULL_ADDERS:
-                    s, co = g.wire(f"s{c}"), g.wire(f"c{c}")
-                    pins = {"A": x, "B": y, "CI": z, "S": s, "CO": co}
-                    g.cells.append((kind, f"u_{len(g.cells):03d}_{kind[3:]}",
-                                    dict(pins, R=r) if kind in RESET_ADDERS else pins))
+                    s, co = full_adder(g, kind, x, y, z, r, c)
+                    unused.discard(kind)
                 else:
                     t = g.cell("cc_xnor2_1", {"A": x, "B": y}, f"t{c}", "Y")
                     s = g.cell("cc_xnor2_1", {"A": t, "B": z}, f"s{c}", "Y")
                     co = g.cell("cc_maj3_1", {"A": x, "B": y, "C": z}, f"c{c}", "Y")
                 if {x, y, z} <= zero:
                     zero |= {s, co}
+                bits.append(s)
+                cols[c + 1].append(co)
+            elif {bits[0], bits[1]} <= zero and unused:
+                # A half adder whose bits are zero during the reset: a reset adder not placed yet
+                # (their full-adder places with three zero bits are too few), CI from a tie.
+                x, y = bits.pop(0), bits.pop(0)
+                s, co = full_adder(g, min(unused), x, y, lo[c % 3], r, c)
+                unused.discard(min(unused))
+                zero |= {s, co}
                 bits.append(s)
                 cols[c + 1].append(co)
             else:
@@ -144,8 +161,10 @@ FUNCS = {
     "cc_majn_1": lambda v: {"Y": 1 if v["R"] else int(v["A"] + v["B"] + v["C"] < 2)},
     **{fa: lambda v: {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": int(v["A"] + v["B"] + v["CI"] >= 2)}
        for fa in FULL_ADDERS},
-    **{fa: lambda v: {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": 0 if v["R"] else int(v["A"] + v["B"] + v["CI"] >= 2)}
-       for fa in RESET_ADDERS},
+    "cc_fa_mxc_1": lambda v: {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": 0 if v["R"] else int(v["A"] + v["B"] + v["CI"] >= 2)},
+    # While R is high: CO = 0 and S = the mux with CO = 0, that is OR.NAND of the inputs.
+    "cc_fa_maj16_1": lambda v: ({"CO": 0, "S": int(0 < v["A"] + v["B"] + v["CI"] < 3)} if v["R"] else
+                                {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": int(v["A"] + v["B"] + v["CI"] >= 2)}),
     "cc_tiehi": lambda v: {"H": 1}, "cc_tielo": lambda v: {"L": 0},
 }
 OUTPUTS = {"Y", "S", "CO", "H", "L"}
@@ -170,8 +189,13 @@ def evaluate(g, a, b, rst=0, nets=False):
     return val if nets else sum(val[f"p[{k}]"] << k for k in range(2 * N))
 
 
+def reset_values(g):
+    """Every net's value during the reset (rst high, a = b = 0)."""
+    return evaluate(g, 0, 0, rst=1, nets=True)
+
+
 def check(g):
-    val = evaluate(g, 0, 0, rst=1, nets=True)  # the reset state: every reset adder armed
+    val = reset_values(g)  # every reset adder must be armed
     for m, name, pins in g.cells:
         if m in RESET_ADDERS and any(val[pins[p]] for p in ("A", "B", "CI")):
             raise SystemExit(f"netlist wrong: {name} ({m}) has an input high during the reset")
@@ -188,7 +212,7 @@ def check(g):
 def verilog(g):
     lines = ["// cc_mult4s: signed 4 x 4 Baugh-Wooley multiplier, p = a * b, in cinder-carry cells only.",
              "// Written by flow/block/gen_mult.py (see there for the structure); do not edit by hand.",
-             "// rst: the MAJ-not reset; hold it high with a = b = 0, release it, then apply a and b.",
+             "// rst: the MAJ-not and majority-adder reset; hold it high with a = b = 0, release it, then apply a and b.",
              "module cc_mult4s (a, b, rst, p);",
              "  input [3:0] a;", "  input [3:0] b;", "  input rst;", "  output [7:0] p;"]
     for w in g.wires:

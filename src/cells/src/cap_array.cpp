@@ -47,7 +47,8 @@ CapArray cap_array(const Tech& t, const Template& tp, const std::string& name, c
   return g;
 }
 
-void draw_cap_array(Builder& b, const CapArray& g, const MajnSize& z, const std::array<std::string, 3>& inputs) {
+void draw_cap_array(Builder& b, const CapArray& g, const MajnSize& z, const std::array<std::string, 3>& inputs,
+                    bool pins) {
   const Tech& t = b.tech();
   const Template& tp = b.tp();
   const int a = t.rule("Cnt.a"), cc = t.rule("Cnt.c"), psd_c1 = t.rule("pSD.c1"), psd_c = t.rule("pSD.c");
@@ -85,10 +86,15 @@ void draw_cap_array(Builder& b, const CapArray& g, const MajnSize& z, const std:
       b.m1v(in, xi + x, g.cap_y0 + cc - t.rule("M1.c1") + a / 2, g.cap_y1 - cc + t.rule("M1.c1") - a / 2);
     }
     b.m1(in, Box(xi + g.s_x - a / 2, bar_y - tp.pad_w / 2, xi + (g.tie_x0 + g.tie_x1) / 2 + a / 2, bar_y + tp.pad_w / 2));
+    if (!pins) continue;
     Point spot{(xi + g.g_x) / tp.site * tp.site, bar_y};
     b.pin(in, PinDir::Input, box_at(spot, tp.pad_w, tp.pad_w));
   }
-  // X: bar over the pads, up over the ring's top side on its right.
+  // X: bar over the pads, then (standalone) up over the ring's top side on its right.
+  if (!pins) {
+    b.m1h("X", g.pad_y, g.isl0 + g.g_x, g.isl0 + 2 * g.pitch + g.g_x);
+    return;
+  }
   b.m1h("X", g.pad_y, g.isl0 + g.g_x, g.xv);
   b.m1v("X", g.xv, g.pad_y, g.xy);
 }

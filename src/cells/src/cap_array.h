@@ -22,8 +22,11 @@ struct CapArray {
 
 // Geometry only (throws CellError when the islands leave no NWell for a PMOS of width max_wp).
 CapArray cap_array(const Tech& t, const Template& tp, const std::string& name, const MajnSize& z, int max_wp);
-// Draws the ring (its bottom side spans the whole cell), the islands with the inputs' Metal1 bars
-// and pins, and X (bar over the gate pads and riser). Raises the cell's NWell band to g.well_lo.
-void draw_cap_array(Builder& b, const CapArray& g, const MajnSize& z, const std::array<std::string, 3>& inputs);
+// Draws the ring (its bottom side spans the whole cell), the islands with the inputs' Metal1 bars,
+// and X's bar over the gate pads. Raises the cell's NWell band to g.well_lo. With `pins`, also
+// the inputs' pins and X's riser over the ring (a cell whose router joins X and the inputs itself,
+// as the majority adder's, passes false).
+void draw_cap_array(Builder& b, const CapArray& g, const MajnSize& z, const std::array<std::string, 3>& inputs,
+                    bool pins = true);
 
 }  // namespace cc

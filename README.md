@@ -11,7 +11,7 @@ restoring output inverters, with A and CI buffered so that every input drives ga
 transistors); `cc_fa_cpl_1`, the CPL adder with restoring
 inverters (000_92d08f844684cc1e.txt) in dual rail: NMOS pass pairs give X = A xor B and XN, Sb and St,
 COb and COt, each pair restored to VDD by a cross-coupled 0.3 um PMOS pair, and inverters give S and
-CO (28 transistors); and `cc_fa_mxc_1`, Design2 of 000_92d08f844684cc1e.txt:
+CO (28 transistors); `cc_fa_mxc_1`, Design2 of 000_92d08f844684cc1e.txt:
 an XOR/XNOR pair of A, B (H = A ? ~B : B, a transmission gate and an inverter of B supplied from A and
 ~A, both full swing, and Hn), a transmission-gate mux Sb = H ? CI : ~CI and an output inverter for S,
 and the carry from the MAJ-not of A, B, CI drawn as `cc_majn_1` (three MOS capacitors in a guard ring,
@@ -22,6 +22,24 @@ Its carry is right in every transition at tt and ss (1.08 V, 125 C), but like th
 marginal when slow silicon is cold: at ss 1.08 V 25 C / 0 C the project's logic bench saw 3 / 12
 wrong CO transitions, and its summing node levels are in
 [docs/reports/majn_cc_fa_mxc_1.md](docs/reports/majn_cc_fa_mxc_1.md).
+And `cc_fa_maj16_1`, the majority-based adder of 002_be90bced294e1247.txt.
+
+`cc_fa_maj16_1` (pins A B CI R CO S): CO from the capacitive majority, drawn with the MAJ-not's own
+capacitor block (three `sg13_lv_pmos` MOS capacitors onto X in their NWell islands and P+ guard ring,
+the reset NMOS on R, the sense inverter, same sizes as `cc_majn_1`) giving COb, and an inverter for CO;
+S from a 2:1 mux between CO and COb whose select is OR(A,B,CI) AND NAND(A,B,CI) as the paper
+describes (Sb = sel ? CO : COb through two transmission gates, then an inverter: S and CO are both
+restoring). The paper forms OR and NAND as capacitive majorities with threshold-shifted inverters; our
+measured X levels (docs/reports/majn.md: 0 V and 0.40 V for no and one input high at ss) leave no
+room for a 1.2 V lv inverter switching between them, so OR and NAND are static CMOS gates (NOR3 plus
+inverter, NAND3, NAND2, inverter). That makes 31 transistors and the 3 capacitors (34 devices in the
+CDL), not 16. It keeps cc_majn_1's reset protocol (R high while A = B = CI = 0 arms it; its Verilog
+model says so) and X's hold time (docs/reports/majn.md). Whether S needs its own restoring stage was
+measured: probing X and COb on the extracted cell in the logic bench (all 56 transitions after a
+reset), X settles at -0.03/0.48/0.69/0.88 V (tt) and -0.02/0.41/0.61/0.80 V (ss 1.08 V 125 C) for
+0/1/2/3 inputs high, and COb, the sense inverter's output on that divider, reaches only 0.901 V high
+(0.105 V low) at ss. A mux passing COb straight to S would leave S 17% below VDD, outside the bench's
+10% rule, so the mux forms Sb and an inverter restores S (CO is already an inverter's output).
 
 Drawn but not in the library, because it fails simulation (`make drafts` measures it:
 [docs/reports/drafts.md](docs/reports/drafts.md)): the bare 10T adder (`cells/cc_fa_pt10_1`: its pass
@@ -62,7 +80,9 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   drive different devices) and of the restoring 10T adder (A and B) swapped (LVS), the restoring 10T
   adder's XOR node H cut (LVS and simulation), the CPL adder's XOR node X cut (LVS and simulation) and
   its A and B swapped (LVS), the MAJ-not-carry adder's XOR node H cut (LVS and simulation),
-  its A and B swapped (LVS) and one of its input capacitors removed (LVS and simulation), and the mirror
+  its A and B swapped (LVS) and one of its input capacitors removed (LVS and simulation), the majority adder's select node Z cut (LVS and
+  simulation), its A and B swapped (LVS: its NOR3/NAND3 chains are series in a fixed order) and one of
+  its input capacitors removed (LVS and simulation), and the mirror
   adder's inner node COb cut (LVS and simulation;
   the generator writes each net's Via1 centres to build/cells/nets/ so the harness can cut a named node).
 - Simulation after extraction (group `sim`, typical tt 1.20 V 25 C and slow ss 1.08 V 125 C; `make sim-ff`
@@ -127,8 +147,8 @@ Arcs with more than one sensitising side state carry `when`. `cc_majn_1` has its
 (max_capacitance 0.0216 pF): its inverter sits on a divider node that never reaches the rails and does not
 settle larger loads in the bench period; its R pin has capacitance but no arc (reset timing:
 docs/reports/majn.md), and its leakage is taken with R high. The same holds for an adder with a reset
-(`cc_fa_mxc_1`): what R high does to each output is read from the Verilog model, so its CO function is
-`(!R)*(...)` and its S keeps its function. The LEF (written by the generator) gives each pin its net's Metal1 and the Metal2 reached through the
+(`cc_fa_mxc_1`, `cc_fa_maj16_1`): what R high does to each output is read from the Verilog model, so a CO function is
+`(!R)*(...)`, `cc_fa_mxc_1`'s S keeps its function and `cc_fa_maj16_1`'s S under R high is the OR.NAND of the inputs. The LEF (written by the generator) gives each pin its net's Metal1 and the Metal2 reached through the
 pin's own Via1 cuts; all other metal and every Via1 cut are OBS, so a router lands beside them legally.
 `make views` skips the run when a hash of
 its inputs is unchanged; `make views-update` copies regenerated views over the committed ones after a
