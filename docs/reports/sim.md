@@ -1,6 +1,6 @@
 # Simulation report (extracted netlists)
 
-Written by `tests/run_tests.py` (make test) from this run: Magic extraction of each cell between taps, kit buffers driving the inputs and loading the outputs, every input-to-input transition, outputs sampled after each state and compared with the cell's Verilog model (Icarus). Worst levels are at the cell output; 'after load' is the load buffer's output. A cell with a reset input (cc_majn_1) counts its reset release as one more transition (57 = 1 + 56).
+Written by `tests/run_tests.py` (make test) from this run: Magic extraction of each cell between taps, kit buffers driving the inputs and loading the outputs, every input-to-input transition, outputs sampled after each state and compared with the cell's Verilog model (Icarus). Worst levels are at the cell output; 'after load' is the load buffer's output. A cell with a reset input (cc_majn_1, cc_fa_maj16_1) counts its reset release as one more transition (57 = 1 + 56).
 
 | cell | corner | VDD | result | transitions | worst high / low at output (V) | after load (V) | swing |
 |---|---|---|---|---|---|---|---|
@@ -28,6 +28,8 @@ Written by `tests/run_tests.py` (make test) from this run: Magic extraction of e
 | cc_fa_mirror_1 | ss | 1.08 | pass | 56 | CO 1.080 / 0.000, S 1.080 / 0.000 | CO 1.080 / 0.000, S 1.080 / 0.000 | full (within 10% of rails) |
 | cc_fa_pt10r_1 | tt | 1.2 | pass | 56 | CO 1.200 / 0.000, S 1.200 / 0.000 | CO 1.200 / 0.000, S 1.200 / 0.000 | full (within 10% of rails) |
 | cc_fa_pt10r_1 | ss | 1.08 | pass | 56 | CO 1.080 / 0.000, S 1.080 / 0.000 | CO 1.080 / 0.000, S 1.080 / 0.000 | full (within 10% of rails) |
+| cc_fa_maj16_1 | tt | 1.2 | pass | 57 | CO 1.200 / 0.000, S 1.200 / 0.000 | CO 1.200 / 0.000, S 1.200 / 0.000 | full (within 10% of rails) |
+| cc_fa_maj16_1 | ss | 1.08 | pass | 57 | CO 1.051 / 0.001, S 1.080 / 0.001 | CO 1.080 / 0.000, S 1.080 / 0.000 | full (within 10% of rails) |
 | cc_tiehi | tt | 1.2 | pass | DC | level 1.163 with 10 uA drawn against it | - | - |
 | cc_tiehi | ss | 1.08 | pass | DC | level 1.023 with 10 uA drawn against it | - | - |
 | cc_tielo | tt | 1.2 | pass | DC | level 0.015 with 10 uA drawn against it | - | - |
