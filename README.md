@@ -22,10 +22,11 @@ inverter, NAND3, NAND2, inverter). That makes 31 transistors and the 3 capacitor
 CDL), not 16. It keeps cc_majn_1's reset protocol (R high while A = B = CI = 0 arms it; its Verilog
 model says so) and X's hold time (docs/reports/majn.md). Whether S needs its own restoring stage was
 measured: probing X and COb on the extracted cell in the logic bench (all 56 transitions after a
-reset), X settles at -0.03/0.48/0.69/0.88 V (tt) and -0.02/0.41/0.61/0.80 V (ss 1.08 V 125 C) for
-0/1/2/3 inputs high, and COb, the sense inverter's output on that divider, reaches only 0.901 V high
-(0.105 V low) at ss. A mux passing COb straight to S would leave S 17% below VDD, outside the bench's
-10% rule, so the mux forms Sb and an inverter restores S (CO is already an inverter's output).
+reset), X settles at -0.03/0.47/0.67/0.85 V (tt) and -0.02/0.41/0.59/0.77 V (ss 1.08 V 125 C) for
+0/1/2/3 inputs high, and COb, the sense inverter's output on that divider, swings 0.025..1.166 V at tt
+but only 0.166..1.028 V at ss (its low 15% of VDD off the rail, a 2-high X at 0.59 V leaving the
+inverter's PMOS on). A mux passing COb straight to S would fail the bench's 10%-of-rail rule at ss,
+so the mux forms Sb and an inverter restores S (CO is already an inverter's output).
 
 Drawn but not in the library, because they fail simulation (`make drafts` measures them:
 [docs/reports/drafts.md](docs/reports/drafts.md)): the bare 10T adder (`cells/cc_fa_pt10_1`: its pass
