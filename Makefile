@@ -6,7 +6,7 @@ JOBS    ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all cells views views-update tools test unit bad drc lvs xor sim sim-ff majn datasheet drafts damage report png clean install
+.PHONY: all cells views views-update tools test unit bad drc lvs xor sim sim-ff die-quick majn datasheet drafts damage report png clean install
 
 all: cells views
 
@@ -35,6 +35,11 @@ test: cells views
 
 unit bad drc lvs xor sim damage: cells views
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS) --only $@
+
+# The fast part of the test die (group die: netlist, pre-check, gate-level simulation, bad inputs);
+# it reads the committed views/ Liberty, so it needs only the cells.
+die-quick: cells
+	$(PYTHON_EXE) tests/run_tests.py --jobs 1 --only die
 
 # The fast corner too (outside CI): extraction and every transition at tt, ss and ff.
 sim-ff: cells

@@ -1,4 +1,4 @@
-# Merge a routed DEF with our cells' GDS (KLayout batch):
+# Merge a routed DEF with our cells' GDS (or several GDS files, space-separated) (KLayout batch):
 #   klayout -zz -r flow/merge.py -rd def=IN.def -rd top=TOP -rd lefs="tech.lef cc_cells.lef" \
 #           -rd gds=cc_cells.gds -rd map=flow/sg13g2_def.map -rd out=OUT.gds
 # The DEF's routing, vias and pins come from the DEF (through the layer map); every placed cell is
@@ -37,15 +37,19 @@ for name in macros:
     layout.cell(name).clear()
 
 # Our GDS: cells of the same name receive its geometry.
-gds_layout = pya.Layout()
-gds_layout.read(gds)
-gds_names = {c.name for c in gds_layout.each_cell() if not c.is_empty()}
+gds_files = gds.split()          # one GDS, or several separated by spaces (the die: ours, kit, pads)
+gds_names = set()
+for g in gds_files:
+    gds_layout = pya.Layout()
+    gds_layout.read(g)
+    gds_names |= {c.name for c in gds_layout.each_cell() if not c.is_empty()}
 missing = [n for n in macros if n not in gds_names]
 if missing:
     for n in missing:
         print(f"[ERROR] cell {n} is placed in the DEF but has no (or an empty) cell in {gds}")
     sys.exit(1)
-layout.read(gds)
+for g in gds_files:
+    layout.read(g)
 
 out_layout = pya.Layout()
 out_layout.dbu = layout.dbu

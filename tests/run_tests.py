@@ -201,9 +201,22 @@ def run_block(res):
         res.add("block", name, ok, detail)
 
 
+def run_die(res):
+    """Issue 8, the fast part of the test die: generated netlist current, every cell in its views,
+    Icarus gate-level simulation of the generated netlist (scan, counter, ring dividers) and two
+    damaged netlists it must fail, missing cells in LEF/Liberty/GDS stopping the flow
+    (flow/die/die.py quick; the die's OpenROAD, DRC and LVS run under make die*)."""
+    sys.path.insert(0, str(ROOT / "flow" / "die"))
+    import die
+    checks, times = die.quick()
+    die.save_results("quick", checks, times)
+    for name, ok, detail in checks:
+        res.add("die", name, ok, detail)
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--only", default="unit,bad,drc,lvs,xor,sim,views,block,damage")
+    ap.add_argument("--only", default="unit,bad,drc,lvs,xor,sim,views,block,die,damage")
     ap.add_argument("--corners", default=",".join(SIM_CORNERS))
     ap.add_argument("--jobs", type=int, default=CPUS)
     args = ap.parse_args()
@@ -236,6 +249,8 @@ def main():
             views.run_checks(res, names, tech, BUILD / "views", CELLS, BUILD / "char" / "pex", WORK / "views", pool)
         if "block" in only:
             run_block(res)
+        if "die" in only:
+            run_die(res)
         if "damage" in only:
             damage.run_all(res, pool, tech, CELLS, WORK / "damage", drc_one, lvs_one, sim_one)
             views.run_damages(res, tech, CELLS, BUILD / "char" / "pex", WORK / "damage" / "views")

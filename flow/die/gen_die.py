@@ -172,9 +172,9 @@ def testbench():
     for a in FULL_ADDERS:
         s = short(a)
         L += ["`ifdef FLAT",
-              f"`define RING_{s.upper()}_LAST dut.\\u_ro_{s}/u_inv{STAGES - 1} ",
+              f"`define RING_{s.upper()}_LAST dut.\\u_ro_{s}/u_inv{STAGES - 1} .Y",
               "`else",
-              f"`define RING_{s.upper()}_LAST dut.u_ro_{s}.u_inv{STAGES - 1}",
+              f"`define RING_{s.upper()}_LAST dut.u_ro_{s}.u_inv{STAGES - 1}.Y",
               "`endif"]
     L += ["module tb_cc_die;",
          "  reg clk = 0, rst_n = 0, se = 0, si = 0;"]
@@ -284,9 +284,9 @@ def testbench():
               f"    ro_{s}_edges = 0; #200;",
               f"    if (ro_{s}_edges != 0) begin $display(\"TB FAIL ring {s}: pad moved while disabled\"); errors = errors + 1; end",
               f"    // enabled, ring output forced to a 2 ns clock",
-              f"    en_{s} = 1; forcing = 1; force `RING_{s.upper()}_LAST.Y = ring_clk;",
+              f"    en_{s} = 1; forcing = 1; force `RING_{s.upper()}_LAST = ring_clk;",
               f"    #({4 * 2 ** DIV_BITS * 2} + 1);",
-              f"    en_{s} = 0; #1 forcing = 0; release `RING_{s.upper()}_LAST.Y; #20;",
+              f"    en_{s} = 0; #1 forcing = 0; release `RING_{s.upper()}_LAST; #20;",
               f"    if (ro_{s}_edges < 3 || (ro_{s}_t1 - ro_{s}_t0) / (ro_{s}_edges - 1) != {2 ** DIV_BITS}.0) begin",
               f"      $display(\"TB FAIL ring {s}: %0d pad edges, %0.1f ns apart, expected {2 ** DIV_BITS} ns\", ro_{s}_edges,",
               f"               (ro_{s}_t1 - ro_{s}_t0) / (ro_{s}_edges > 1 ? ro_{s}_edges - 1 : 1)); errors = errors + 1;",

@@ -10,14 +10,14 @@
 // -DFLAT in the netlist OpenROAD writes (hierarchy flattened into escaped names).
 `timescale 1ns/1ps
 `ifdef FLAT
-`define RING_FA_MIRROR_1_LAST dut.\u_ro_fa_mirror_1/u_inv10 
+`define RING_FA_MIRROR_1_LAST dut.\u_ro_fa_mirror_1/u_inv10 .Y
 `else
-`define RING_FA_MIRROR_1_LAST dut.u_ro_fa_mirror_1.u_inv10
+`define RING_FA_MIRROR_1_LAST dut.u_ro_fa_mirror_1.u_inv10.Y
 `endif
 `ifdef FLAT
-`define RING_FA_PT10R_1_LAST dut.\u_ro_fa_pt10r_1/u_inv10 
+`define RING_FA_PT10R_1_LAST dut.\u_ro_fa_pt10r_1/u_inv10 .Y
 `else
-`define RING_FA_PT10R_1_LAST dut.u_ro_fa_pt10r_1.u_inv10
+`define RING_FA_PT10R_1_LAST dut.u_ro_fa_pt10r_1.u_inv10.Y
 `endif
 module tb_cc_die;
   reg clk = 0, rst_n = 0, se = 0, si = 0;
@@ -122,9 +122,9 @@ module tb_cc_die;
     ro_fa_mirror_1_edges = 0; #200;
     if (ro_fa_mirror_1_edges != 0) begin $display("TB FAIL ring fa_mirror_1: pad moved while disabled"); errors = errors + 1; end
     // enabled, ring output forced to a 2 ns clock
-    en_fa_mirror_1 = 1; forcing = 1; force `RING_FA_MIRROR_1_LAST.Y = ring_clk;
+    en_fa_mirror_1 = 1; forcing = 1; force `RING_FA_MIRROR_1_LAST = ring_clk;
     #(2048 + 1);
-    en_fa_mirror_1 = 0; #1 forcing = 0; release `RING_FA_MIRROR_1_LAST.Y; #20;
+    en_fa_mirror_1 = 0; #1 forcing = 0; release `RING_FA_MIRROR_1_LAST; #20;
     if (ro_fa_mirror_1_edges < 3 || (ro_fa_mirror_1_t1 - ro_fa_mirror_1_t0) / (ro_fa_mirror_1_edges - 1) != 256.0) begin
       $display("TB FAIL ring fa_mirror_1: %0d pad edges, %0.1f ns apart, expected 256 ns", ro_fa_mirror_1_edges,
                (ro_fa_mirror_1_t1 - ro_fa_mirror_1_t0) / (ro_fa_mirror_1_edges > 1 ? ro_fa_mirror_1_edges - 1 : 1)); errors = errors + 1;
@@ -137,9 +137,9 @@ module tb_cc_die;
     ro_fa_pt10r_1_edges = 0; #200;
     if (ro_fa_pt10r_1_edges != 0) begin $display("TB FAIL ring fa_pt10r_1: pad moved while disabled"); errors = errors + 1; end
     // enabled, ring output forced to a 2 ns clock
-    en_fa_pt10r_1 = 1; forcing = 1; force `RING_FA_PT10R_1_LAST.Y = ring_clk;
+    en_fa_pt10r_1 = 1; forcing = 1; force `RING_FA_PT10R_1_LAST = ring_clk;
     #(2048 + 1);
-    en_fa_pt10r_1 = 0; #1 forcing = 0; release `RING_FA_PT10R_1_LAST.Y; #20;
+    en_fa_pt10r_1 = 0; #1 forcing = 0; release `RING_FA_PT10R_1_LAST; #20;
     if (ro_fa_pt10r_1_edges < 3 || (ro_fa_pt10r_1_t1 - ro_fa_pt10r_1_t0) / (ro_fa_pt10r_1_edges - 1) != 256.0) begin
       $display("TB FAIL ring fa_pt10r_1: %0d pad edges, %0.1f ns apart, expected 256 ns", ro_fa_pt10r_1_edges,
                (ro_fa_pt10r_1_t1 - ro_fa_pt10r_1_t0) / (ro_fa_pt10r_1_edges > 1 ? ro_fa_pt10r_1_edges - 1 : 1)); errors = errors + 1;
