@@ -36,3 +36,67 @@ one PASS/FAIL line per check; `run(work_dir)` returns `[(check, ok, detail)]`. O
   (`Y,p[0]`) and the strict top-port check fails; in deep mode the tapless cells carry their well and
   substrate as extra pins, so cell-by-cell matching cannot work, and the flat reference lets KLayout's
   align step flatten the layout cells. A damaged reference (one driver moved) must mismatch.
+
+# flow/die/: the test die (issue 8)
+
+Make targets (in `flow/Makefile.inc`), each writing its part of `build/reports/die.md` (all figures from
+the run; `build/flow/die/results.json` keeps the last result of each step):
+
+| target | what | wall time (measured, shared machine) |
+|---|---|---|
+| `make die` | pre-check, OpenROAD (`die.tcl`), merge, seal ring, fill, PNG (`build/flow/die/cc_die.png`), gate-level simulation of the routed netlist and a damaged copy, bad-input cases | about 4 min |
+| `make die-drc` | kit `run_drc.py --no_density` (main tables and the maximal deck, the kit runner's default) on `build/flow/die/par/cc_die.gds`; counts per rule from the lyrdb | about 20 min |
+| `make die-density` | kit `run_drc.py --density_only` | see the report |
+| `make die-lvs` | kit `run_lvs.py --run_mode=deep` against a reference not extracted from the layout | see the report |
+| `make die-quick` | tests group `die` (also in `make test`): generator current, pre-check, simulation of the generated netlist, two damaged netlists, bad inputs | under a minute |
+
+| file | what |
+|---|---|
+| `gen_die.py` | writes `cc_die.v`, `cc_die_pads.tcl`, `tb_cc_die.v` (committed); `--check` compares |
+| `cc_die.v` | the die: pads, rings (modules from `flow/ring/gen_ring.py`), dividers, scan chain, adder array |
+| `cc_die_pads.tcl` | pad order per side (ICeWall rows) |
+| `tb_cc_die.v` | Icarus testbench (scan, counter mode, rings) for the generated (hierarchical) and the routed (flat, `-DFLAT`) netlist |
+| `die.tcl` | plain OpenROAD: floorplan, rows, pads, taps, PDN, place, route, fill, write DEF/V/CDL/ODB and stats |
+| `die.py` | the driver of every step above |
+| `die_def.map` | `flow/sg13g2_def.map` plus TopVia1/TopMetal1/TopVia2/TopMetal2 |
+| `assemble.py` | puts the seal ring under the die's top cell |
+| `lvs_summary.py` | per-circuit match status from the lvsdb |
+
+## The circuit (gen_die.py)
+- One 11-stage ring per library full adder (`FULL_ADDERS` in `flow/block/gen_mult.py`, the list the ring
+  generator uses), enable `en_<adder>` from its own input pad; `OUT` through `cc_buf_1` into 8 kit
+  `sg13g2_dfrbp_1` toggle flops (D = Q_N, each clocked by the previous Q): the pad `ro_<adder>` gives
+  OUT / 256. The rings' period is measured by the ring-oscillator work (flow/ring), not here.
+- Scan chain of kit `sg13g2_dfrbp_1`, each D through `sg13g2_mux2_1` (S = `se`): `si -> c -> b -> a ->
+  cap[0..7] -> so`. With `se = 0` the flops c, b, a count (c' = ~c, b' = b ^ c, a' = a ^ (b & c)): at a 5 ns
+  clock c has a 10 ns, b a 20 ns and a a 40 ns period, the exhaustive pattern of the reference
+  (001_c1877daf150411a0.txt); edges are the kit flop's output edges. The capture flops take S and CO
+  of 4 adders (2 of each library adder) on (a, b, c). Protocol: shift a state in, one clock with
+  `se = 0` (capture + count), shift out.
+- Pads: 6 `sg13g2_IOPadIn`, 3 `sg13g2_IOPadOut4mA`, 3 `sg13g2_IOPadVdd`, 2 `sg13g2_IOPadVss`, one
+  `IOPadIOVdd` and one `IOPadIOVss` (4 per side), corners, `sg13g2_Filler*`, ORFS's `bondpad_70x70`.
+
+## Floorplan and choices (die.tcl)
+- Die 1000 x 1000 um: pads 180 um deep placed 140 um in from the edge (bond pad 70 + seal-ring band 70,
+  the ORFS platform's numbers), `make_io_sites` / `place_pads` / `place_corners` / `place_io_fill` /
+  `connect_by_abutment` / `place_bondpad` as the platform's `pad.tcl`. Supply nets are made before
+  `connect_by_abutment` so that the pad ring joins VDD/VSS/IOVDD/IOVSS.
+- Rows, built with odb (`initialize_floorplan` with one site, rows destroyed and re-made): 12 kit rows
+  (CoreSite, R0/MX, even count so the block ends on VSS), an empty band one kit row high, then 6 of our
+  rows (cc_site, R0 first), 434 sites wide, centred. Our row and the kit's cannot share a band of rows:
+  our cell has VSS at 0 and VDD at 7.56, the kit pair VSS at 0, VDD at 3.78 and VSS at 7.56. The first die
+  put our first row straight on the kit block's top VSS rail: 14 Cnt.b (our tap's tie contacts 0.08 um from
+  the kit cells' tie contacts on the same rail) and 3 M1.e (our 0.48 rail 0.20 um from kit Metal1); the
+  empty band removed them.
+- Taps `cc_tap` only in our rows, in columns every 72 sites as in the block; DPL puts kit cells on kit
+  rows and ours on ours (no improve_placement).
+- PDN: Metal1 followpins 0.44 um (the kit's rail width, inside our 0.48 rails), Metal4 straps on the tap
+  columns, a core ring on Metal5/TopMetal1 with `-connect_to_pads`.
+- No CTS, no repair: the netlist is placed as written (11 scan flops on one clock net from the pad).
+- Seal ring: kit `sealring.py` at the die size, placed under the top cell; fill: kit `filler.py`
+  (Activ/GatPoly, Metal1-5, TopMetal1-2) on the sealed die.
+- LVS reference: `write_cdl` of the routed die; our cells are flattened into their hand-written
+  `cells/<cell>/<cell>.cdl` transistors (tapless, as in the block); kit cells and pads stay subcircuit
+  calls, with the kit's `sg13g2_stdcell.cdl` and `sg13g2_io.cdl` appended. The io CDL's resistors name
+  their model `$[res_rppd]`, which the kit LVS reader does not know (its resistor list has `rppd`): the
+  flow writes a copy with that one name changed (`build/flow/die/par/sg13g2_io_lvs.cdl`).
