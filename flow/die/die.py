@@ -67,7 +67,7 @@ VIEWS = {
 TECH_LEF = REF / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 # cells the flow inserts itself (not in the netlist), by family
 PHYSICAL = {"ours": ["cc_tap", "cc_fill_1", "cc_fill_2", "cc_fill_4", "cc_fill_8"],
-            "kit": ["sg13g2_fill_1", "sg13g2_fill_2"],
+            "kit": ["sg13g2_decap_8", "sg13g2_decap_4", "sg13g2_fill_1", "sg13g2_fill_2"],
             "io": ["sg13g2_Corner", "sg13g2_Filler200", "sg13g2_Filler400", "sg13g2_Filler1000",
                    "sg13g2_Filler2000", "sg13g2_Filler4000", "sg13g2_Filler10000"],
             "bondpad": ["bondpad_70x70"]}
@@ -573,11 +573,14 @@ def density():
         for rule, n in sorted(lyrdb_counts(db).items()):
             rows.append(("violation", rule, n))
     n = sum(k for _, _, k in rows)
-    # densities the deck prints, e.g. "Activ density: 0.352"
-    for m in re.finditer(r"([A-Za-z0-9_]+)[ _]density(?: is|:|=)\s*([0-9.]+)", text):
-        rows.append(("density", m.group(1), m.group(2)))
+    # the deck's density report, e.g. "GatPoly    Density % = 15.64%  [Min = 15.00%]"
+    logs = "".join(p.read_text(errors="replace") for p in run_dir.glob("*density*.log"))
+    for m in re.finditer(r"(\w+)\s+Density % =\s*([0-9.]+)%\s*\[([^\]]*)\]", logs):
+        rows.append((m.group(1), "density", f"{m.group(2)} % ({m.group(3)})"))
+    dens = ", ".join(f"{a} {c.split(' %')[0]} %" for a, b, c in rows if b == "density")
     checks = [("density rules (run_drc.py --density_only) 0 errors", bool(dbs) and n == 0,
-               f"{n} errors" if dbs else f"no lyrdb; see {log}")]
+               (f"{n} errors" + ("" if n == 0 else ": " + ", ".join(f"{b} {c}" for a, b, c in rows if a == "violation")) +
+                (f"; {dens}" if dens else "")) if dbs else f"no lyrdb; see {log}")]
     return finish("density", checks, {"density": time.time() - t}, {"density": rows})
 
 

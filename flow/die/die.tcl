@@ -22,8 +22,12 @@ set die        [env_or FLOW_DIE 1000]
 set io_offset  140
 # rows: kit rows (CoreSite, 3.78) at the bottom, our rows (cc_site, 7.56) above; the width is
 # $tap_spans spans of $tap_pitch sites plus one tap, as in flow/block.tcl
-set kit_rows   [env_or FLOW_KIT_ROWS 12]
-set our_rows   [env_or FLOW_OUR_ROWS 6]
+set kit_rows   [env_or FLOW_KIT_ROWS 60]
+set our_rows   [env_or FLOW_OUR_ROWS 4]
+# the kit rows are wider than ours (which end on a tap column) and fill most of the core: their spare
+# room gets kit decap cells (35 % GatPoly) instead of the seal-to-pad fill's 23 %: with 12 kit rows as
+# wide as ours the die measured 14.76 % GatPoly against GFil.g's 15 % minimum
+set kit_w      [env_or FLOW_KIT_WIDTH 300]
 # an empty band of $gap_rows kit-row heights between the two blocks: where a kit row's VSS rail and
 # our first row's VSS rail coincided, the kit cells' substrate-tie contacts and our taps' tie contacts
 # sat on one line 0.08 um apart (Cnt.b), and our 0.48 um rail came within 0.20 um of kit Metal1 (M1.e,
@@ -50,7 +54,9 @@ set site_w  0.48
 set kit_h   3.78
 set our_h   7.56
 if {$kit_rows % 2} { error "FLOW_KIT_ROWS must be even: the kit block must end on a VSS rail under our first row" }
-set core_w  [expr {($tap_spans * $tap_pitch + 2) * $site_w}]
+set our_w   [expr {($tap_spans * $tap_pitch + 2) * $site_w}]
+set kit_sites [expr {int($kit_w / $site_w)}]
+set core_w  [expr {max($our_w, $kit_sites * $site_w)}]
 set core_h  [expr {($kit_rows + $gap_rows) * $kit_h + $our_rows * $our_h}]
 # lower left on the site grid (x) and on whole 7.56 um periods (y) from the die origin, so that every
 # row and the Metal1/Metal2 tracks fall on the cells' pin landings
@@ -67,7 +73,7 @@ foreach lib [[ord::get_db] getLibs] {
   if {[$lib findSite CoreSite] ne "NULL"} { set kit_site [$lib findSite CoreSite] }
   if {[$lib findSite cc_site] ne "NULL"} { set our_site [$lib findSite cc_site] }
 }
-set nsites [expr {round($core_w / $site_w)}]
+set nsites [expr {round($our_w / $site_w)}]
 set sw [expr {round($site_w * $dbu)}]
 set X0 [expr {round($x0 * $dbu)}]
 set Y0 [expr {round($y0 * $dbu)}]
@@ -75,7 +81,7 @@ set y $Y0
 # kit rows: R0 (VSS below), MX (VDD below), ...: an even count ends on VSS
 for {set r 0} {$r < $kit_rows} {incr r} {
   set orient [expr {$r % 2 ? "MX" : "R0"}]
-  odb::dbRow_create $block "KROW_$r" $kit_site $X0 $y $orient HORIZONTAL $nsites $sw
+  odb::dbRow_create $block "KROW_$r" $kit_site $X0 $y $orient HORIZONTAL $kit_sites $sw
   incr y [expr {round($kit_h * $dbu)}]
 }
 # our rows: R0 (VSS below) first, above the gap
@@ -85,7 +91,7 @@ for {set r 0} {$r < $our_rows} {incr r} {
   odb::dbRow_create $block "CROW_$r" $our_site $X0 $y $orient HORIZONTAL $nsites $sw
   incr y [expr {round($our_h * $dbu)}]
 }
-puts "FLOW-INFO rows: $kit_rows kit rows, a gap of $gap_rows, $our_rows cc rows of $nsites sites at ($x0, $y0), [expr {$core_w}] x [expr {$core_h}] um"
+puts "FLOW-INFO rows: $kit_rows kit rows, a gap of $gap_rows, $our_rows cc rows; kit rows $kit_sites sites, ours $nsites sites, at ($x0, $y0), [expr {$core_w}] x [expr {$core_h}] um"
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 }
@@ -164,7 +170,7 @@ step droute
 detailed_route -output_drc $out/droute_drc.rpt -droute_end_iter [env_or FLOW_DROUTE_ITERS 64] -verbose 1
 
 step fill
-filler_placement {cc_fill_8 cc_fill_4 cc_fill_2 cc_fill_1 sg13g2_fill_2 sg13g2_fill_1}
+filler_placement {cc_fill_8 cc_fill_4 cc_fill_2 cc_fill_1 sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1}
 global_connect
 check_placement -verbose
 
@@ -192,6 +198,19 @@ foreach inst [$block getInsts] {
     if {$n eq "NULL"} { continue }
     set bb [$it getBBox]
     puts $fh "PIN [$inst getName] [[$it getMTerm] getName] [$n getName] [$bb xMin] [$bb yMin] [$bb xMax] [$bb yMax]"
+  }
+}
+# one Metal4 strap of each core supply, where the driver labels VDD and VSS for the core LVS
+foreach name {VDD VSS} {
+  set net [$block findNet $name]
+  set done 0
+  foreach sw [$net getSWires] {
+    foreach w [$sw getWires] {
+      if {!$done && ![$w isVia] && [[$w getTechLayer] getName] eq "Metal4"} {
+        puts $fh "SUPPLY $name Metal4 [$w xMin] [$w yMin] [$w xMax] [$w yMax]"
+        set done 1
+      }
+    }
   }
 }
 close $fh
