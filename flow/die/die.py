@@ -282,6 +282,8 @@ def read_stats(out):
             insts.append((f[1], int(f[2]), int(f[3]), f[4]))
         elif f[0] == "PIN":
             pins.append((f[1], f[2], f[3], *map(int, f[4:8])))
+        elif f[0] == "SUPPLY":
+            pins.append(("SUPPLY", f[2], f[1], *map(int, f[3:7])))
         elif f[0] == "CORE":
             core = [int(v) / int(f[5]) for v in f[1:5]]
         elif f[0] == "DIE":
@@ -607,21 +609,25 @@ def parse_cdl(text):
     return subs
 
 
-def reference(die_cdl, out_cdl, extra_cdls):
+def reference(die_cdl, out_cdl, extra_cdls, name=TOP, drop=(), ports=None):
     """The LVS reference from OpenROAD's write_cdl of the routed die: our cells flattened into their
     hand-written CDL transistors (tapless: in deep mode they cannot match cell by cell, see
-    flow/README.md), kit cells and pads kept as subcircuit calls with the kit's CDLs appended."""
+    flow/README.md), kit cells and pads kept as subcircuit calls with the kit's CDLs appended.
+    `drop`: cell families left out (the core LVS drops the pad library), `ports`: the subcircuit's
+    ports instead of the die's."""
     top = parse_cdl(Path(die_cdl).read_text())[TOP]
-    ports, body = top
+    die_ports, body = top
     ours = {}
     for t in body:
         m = t[-1]
         if family(m) == "ours" and m not in ours:
             ours.update(parse_cdl(block.cell_cdl(m).read_text()))
-    L = [f"* {TOP}: reference from write_cdl ({Path(die_cdl).name}), our cells flattened from cells/<cell>/<cell>.cdl",
-         f".SUBCKT {TOP} " + " ".join(ports)]
+    L = [f"* {name}: reference from write_cdl ({Path(die_cdl).name}), our cells flattened from cells/<cell>/<cell>.cdl",
+         f".SUBCKT {name} " + " ".join(ports if ports is not None else die_ports)]
     for t in body:
         inst, nets, m = t[0], t[1:-1], t[-1]
+        if family(m) in drop:
+            continue
         if family(m) != "ours":
             L.append(" ".join(t))
             continue
@@ -638,30 +644,97 @@ def reference(die_cdl, out_cdl, extra_cdls):
     Path(out_cdl).write_text(text)
 
 
-def lvs():
-    t0 = time.time()
-    out = WORK / "par"
-    gds = final_gds()
-    ref = WORK / "lvs_ref.cdl"
-    reference(out / f"{TOP}.cdl", ref, [VIEWS["kit"]["cdl"], out / "sg13g2_io_lvs.cdl", out / "bondpad.cdl"])
-    run_dir = WORK / "lvs"
+def run_lvs(gds, cdl, top, run_dir):
+    """Kit run_lvs.py in deep mode; (verdict, detail, per-circuit summary)."""
+    run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     log = run_dir / "run.log"
     with open(log, "w") as f:
-        subprocess.run([kit.python_exe(), str(kit.RUN_LVS), f"--layout={gds}", f"--netlist={ref}",
-                        f"--topcell={TOP}", f"--run_dir={run_dir}", "--run_mode=deep"],
+        subprocess.run([kit.python_exe(), str(kit.RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
+                        f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"],
                        stdout=f, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     match = "Congratulations! Netlists match." in text
     mismatch = "Netlists don't match" in text
-    checks = [("LVS match (kit run_lvs.py, deep)", match and not mismatch,
-               "match" if match else ("mismatch" if mismatch else f"no verdict; see {log}"))]
-    extra = {}
-    summary = lvs_summary(run_dir)
-    if summary:
-        checks.append(("LVS circuits", True, summary))
-    return finish("lvs", checks, {"LVS": time.time() - t0}, extra)
+    detail = "match" if match and not mismatch else ("mismatch" if mismatch else f"no verdict; see {log}")
+    return match and not mismatch, detail, lvs_summary(run_dir)
+
+
+def lvs():
+    t0 = time.time()
+    times, checks = {}, []
+    out = WORK / "par"
+    gds = final_gds()
+    kit_cdls = [VIEWS["kit"]["cdl"], out / "sg13g2_io_lvs.cdl", out / "bondpad.cdl"]
+
+    # 1. the whole die
+    t = time.time()
+    ref = WORK / "lvs_ref.cdl"
+    reference(out / f"{TOP}.cdl", ref, kit_cdls)
+    ok, detail, summary = run_lvs(gds, ref, TOP, WORK / "lvs")
+    bad = [l for l in summary.split("; ") if l and not l.endswith(" Match")]
+    checks.append(("LVS of the whole die (kit run_lvs.py, deep)", ok,
+                   detail + ("" if ok else "; circuits not matched: " + "; ".join(c.replace("CIRCUIT ", "") for c in bad))))
+    times["LVS whole die"] = time.time() - t
+
+    # 2. the kit's input pad cell alone against the kit's CDL: does the kit LVS match the pad library?
+    t = time.time()
+    pad = "sg13g2_IOPadIn"
+    pad_gds = WORK / "lvs_pad" / f"{pad}.gds"
+    pad_gds.parent.mkdir(parents=True, exist_ok=True)
+    klayout(["-zz", "-r", str(HERE / "extract_cell.py"), "-rd", f"src={VIEWS['io']['gds']}", "-rd", f"cell={pad}",
+             "-rd", f"out={pad_gds}"])
+    ok_pad, detail_pad, _ = run_lvs(pad_gds, out / "sg13g2_io_lvs.cdl", pad, WORK / "lvs_pad" / "run")
+    checks.append((f"kit pad cell {pad} alone against the kit's sg13g2_io.cdl (information)", True,
+                   f"{detail_pad}" + ("" if ok_pad else ": the kit LVS does not match the kit's own pad cell, "
+                                      "so the whole-die LVS cannot match; the core LVS below checks everything else")))
+    times["LVS pad cell"] = time.time() - t
+
+    # 3. the core: the die without the pad library, labelled where the routing meets the pads' core pins
+    t = time.time()
+    insts, pins, core, die = read_stats(out)
+    labels = WORK / "lvs_core_labels.txt"
+    lines, ports = [], []
+    for inst, pin, net, *box in pins:
+        if pin in ("p2c", "c2p"):
+            lines.append(f"{net} 10/0,30/0 {' '.join(map(str, box))}")
+            ports.append(net)
+        elif inst == "SUPPLY":
+            lines.append(f"{net} 50/0 {' '.join(map(str, box))}")
+            ports.append(net)
+    labels.write_text("\n".join(lines) + "\n")
+    core_gds = WORK / f"{TOP}_core.gds"
+    r = klayout(["-zz", "-r", str(HERE / "core_gds.py"), "-rd", f"src={gds}", "-rd", f"top={TOP}",
+                 "-rd", f"labels={labels}", "-rd", f"out={core_gds}"], log=WORK / "core_gds.log")
+    if r.returncode:
+        checks.append(("LVS of the core (die without the pad library)", False,
+                       (r.stdout + r.stderr).strip().splitlines()[-1] if (r.stdout + r.stderr).strip() else "core_gds.py failed"))
+    else:
+        ref_core = WORK / "lvs_core_ref.cdl"
+        reference(out / f"{TOP}.cdl", ref_core, kit_cdls[:1], name=f"{TOP}_core", drop=("io", "bondpad"), ports=ports)
+        ok, detail, summary = run_lvs(core_gds, ref_core, f"{TOP}_core", WORK / "lvs_core")
+        bad = [l for l in summary.split("; ") if l and not l.endswith(" Match")]
+        checks.append(("LVS of the core (die without the pad library; kit run_lvs.py, deep)", ok,
+                       detail + f" ({len(ports)} ports: pad core pins and VDD/VSS)" +
+                       ("" if ok else "; not matched: " + "; ".join(bad))))
+        # a damaged reference must not match: the first scan mux's select moved to the clock net
+        text = ref_core.read_text()
+        dmg = WORK / "lvs_core_damaged.cdl"
+        m = re.search(r"^(X\S*u_mux_c\S*)(.*)$", text, re.M)
+        if m:
+            parts = m.group(0).split()
+            # pins of sg13g2_mux2_1 in the kit CDL order: swap its two data inputs
+            sub = parse_cdl(Path(VIEWS["kit"]["cdl"]).read_text())["sg13g2_mux2_1"][0]
+            a0, a1 = sub.index("A0") + 1, sub.index("A1") + 1
+            parts[a0], parts[a1] = parts[a1], parts[a0]
+            dmg.write_text(text.replace(m.group(0), " ".join(parts), 1))
+            ok_d, detail_d, _ = run_lvs(core_gds, dmg, f"{TOP}_core", WORK / "lvs_core_damaged")
+            checks.append(("core LVS catches a damaged reference", not ok_d,
+                           f"u_mux_c with A0 and A1 swapped: {detail_d}"))
+    times["LVS core"] = time.time() - t
+    times["total"] = time.time() - t0
+    return finish("lvs", checks, times)
 
 
 def lvs_summary(run_dir):

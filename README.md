@@ -76,6 +76,11 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   hand-written CDLs matches, and a rewired reference must mismatch; Icarus gate-level simulation of the
   routed netlist equals the behavioural reference on all 256 vectors; a PNG is written; a cell missing
   from the LEF, a Liberty or the GDS stops the flow naming it. Report: [docs/reports/block.md](docs/reports/block.md).
+- Test die (group `die`, fast part only): `flow/die/cc_die.v` equals `flow/die/gen_die.py`'s output; every
+  cell (ours, kit, pads, bond pad, taps, fill) is in its LEF, Liberty and GDS; the Icarus testbench on the
+  generated netlist passes (scan of all 8 vectors, counter periods, ring dividers) and fails on two damaged
+  netlists (an adder's S and CO swapped, the scan chain cut short); a cell dropped from a LEF, a Liberty or a
+  GDS stops the flow naming it (7 cases).
 - docs/template.md's table equals what the generator derives.
 - Full adders: a committed table (docs/reports/adders.md) of transistor count, sites and area per adder,
   against the kit-cell full adder that Yosys/ABC maps from `tests/cases/full_adder.v`.
@@ -86,6 +91,18 @@ adder and our XOR2/XNOR2/INV/BUF beside the kit's cells (and the kit-cell full a
 bench per corner: worst delay, average power, PDP, area ([docs/reports/datasheet.md](docs/reports/datasheet.md)).
 `make report` copies the reports of the last runs to [docs/reports/](docs/reports/). `make png` renders
 each cell.
+
+## The test die (issue 8, `flow/die/`, see flow/README.md)
+A 1 x 1 mm die in `sg13g2_io` pads with a seal ring and fill: one 11-stage ring oscillator per library
+full adder (each enabled from a pad, divided by 256 in kit flip-flops to an output pad) and a scan chain of
+kit flip-flops whose 3-bit counter mode drives an array of our adders with the exhaustive a/b/c pattern
+(40/20/10 ns at a 5 ns clock) and captures their sums and carries. Report: [docs/reports/die.md](docs/reports/die.md).
+- `make die`: OpenROAD (pads, mixed kit/our rows, PDN, place, route), merge, seal ring, fill, PNG, Icarus
+  simulation of the routed netlist (about 5 minutes).
+- `make die-drc` (kit DRC, main and maximal sets, about 20 minutes), `make die-density`, `make die-lvs`
+  (kit LVS of the whole die and of its core, about 20 minutes): outside CI.
+- `make die-quick` (also group `die` of `make test`): netlist current, every cell in its views, simulation
+  of the generated netlist and two damaged ones, missing cells stopping the flow.
 
 ## Characterisation (Liberty)
 `make views` runs `char/characterise.py`: every library cell is extracted (Magic, between taps), then per
