@@ -201,7 +201,9 @@ def write_report(res):
               f"- die {b['die'][0]:.1f} x {b['die'][1]:.1f} um, core rows {b['core'][0]:.2f} x {b['core'][1]:.2f} um "
               f"({b['kit_rows']} kit rows of 3.78 um, a gap of {b.get('gap_rows', 1)} kit row, {b['our_rows']} rows of 7.56 um above)",
               f"- pads: {b['pads']}",
-              f"- logic cells: {b['logic']} (ours {b['ours']}, kit {b['kit']}); taps {b['taps']}, fill cells {b['fills']}",
+              f"- logic cells: {b['logic']} (ours {b['ours']}, kit {b['kit']}); taps {b['taps']}, fill cells "
+              f"(cc_fill_*, sg13g2_fill_*) {b['fills']}, kit decap cells "
+              f"{sum(n for m, n in b['masters'].items() if 'decap' in m)}",
               "- cells by master: " + ", ".join(f"{m} {n}" for m, n in sorted(b["masters"].items())), ""]
     for step, title in (("build", "Build (make die)"), ("drc", "DRC (make die-drc)"),
                         ("density", "Density (make die-density)"), ("lvs", "LVS (make die-lvs)"),
@@ -732,7 +734,7 @@ def lvs():
             ok_d, detail_d, _ = run_lvs(core_gds, dmg, f"{TOP}_core", WORK / "lvs_core_damaged")
             checks.append(("core LVS catches a damaged reference", not ok_d,
                            f"u_mux_c with A0 and A1 swapped: {detail_d}"))
-    times["LVS core"] = time.time() - t
+    times["LVS core (and the damaged reference)"] = time.time() - t
     times["total"] = time.time() - t0
     return finish("lvs", checks, times)
 

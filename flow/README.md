@@ -44,10 +44,10 @@ the run; `build/flow/die/results.json` keeps the last result of each step):
 
 | target | what | wall time (measured, shared machine) |
 |---|---|---|
-| `make die` | pre-check, OpenROAD (`die.tcl`), merge, seal ring, fill, PNG (`build/flow/die/cc_die.png`), gate-level simulation of the routed netlist and a damaged copy, bad-input cases | about 4 min |
-| `make die-drc` | kit `run_drc.py --no_density` (main tables and the maximal deck, the kit runner's default) on `build/flow/die/par/cc_die.gds`; counts per rule from the lyrdb | about 20 min |
-| `make die-density` | kit `run_drc.py --density_only` | see the report |
-| `make die-lvs` | kit `run_lvs.py --run_mode=deep` against a reference not extracted from the layout | see the report |
+| `make die` | pre-check, OpenROAD (`die.tcl`), merge, seal ring, fill, PNG (`build/flow/die/cc_die.png`), gate-level simulation of the routed netlist and a damaged copy, bad-input cases | 5 min |
+| `make die-drc` | kit `run_drc.py --no_density --mp=3` (main tables and the maximal deck, the kit runner's default) on `build/flow/die/par/cc_die.gds`; counts per rule from the lyrdb, split into sets by the deck's rule tables | 11 min |
+| `make die-density` | kit `run_drc.py --density_only`; density per layer from its log | 16 s |
+| `make die-lvs` | kit `run_lvs.py --run_mode=deep`: the whole die, the kit's input pad alone, the core, the core against a damaged reference | about 35 min |
 | `make die-quick` | tests group `die` (also in `make test`): generator current, pre-check, simulation of the generated netlist, two damaged netlists, bad inputs | under a minute |
 
 | file | what |
@@ -95,8 +95,27 @@ the run; `build/flow/die/results.json` keeps the last result of each step):
 - No CTS, no repair: the netlist is placed as written (11 scan flops on one clock net from the pad).
 - Seal ring: kit `sealring.py` at the die size, placed under the top cell; fill: kit `filler.py`
   (Activ/GatPoly, Metal1-5, TopMetal1-2) on the sealed die.
+- Fill and density: the kit's `filler.py` fills between cells; our fill cells and the pad ring carry no
+  GatPoly, and with 12 kit rows as wide as ours the die measured GatPoly 14.76 % (GFil.g: 15 % minimum).
+  The kit rows are now 300 um wide and 60 high, their spare room filled with kit `sg13g2_decap_8/4`
+  (35 % GatPoly against the filler's 23 %): 15.64 %.
 - LVS reference: `write_cdl` of the routed die; our cells are flattened into their hand-written
   `cells/<cell>/<cell>.cdl` transistors (tapless, as in the block); kit cells and pads stay subcircuit
   calls, with the kit's `sg13g2_stdcell.cdl` and `sg13g2_io.cdl` appended. The io CDL's resistors name
   their model `$[res_rppd]`, which the kit LVS reader does not know (its resistor list has `rppd`): the
   flow writes a copy with that one name changed (`build/flow/die/par/sg13g2_io_lvs.cdl`).
+- Three LVS runs (`make die-lvs`): (1) the whole die against the full reference; (2) the kit's
+  `sg13g2_IOPadIn` alone (from the kit GDS) against the kit's `sg13g2_io.cdl`; (3) the core: the die
+  without the pad library, bond pads and seal ring (`core_gds.py`), with labels where the routing meets each
+  removed pad's core pin (`p2c`/`c2p`, from the pin boxes `die.tcl` writes) and on one VDD and one VSS
+  strap, against the reference without the pad-library calls, whose ports are those nets; and (4) the
+  core against a reference with the first scan mux's A0 and A1 swapped, which must mismatch.
+  Measured: (2) mismatches: the kit deck does not extract the pad's rppd resistor (SecondaryProtection:
+  core and pad merged) and its diodes/ptap1 differ from the CDL, so (1) cannot match either (every kit
+  logic cell matches; the pad circuits do not). (3) matches: every kit cell, our flattened cells and the
+  routing between them and the pads' core pins.
+- Recommended rules: the pad ring shows Pad.kR (TopVia2 under the passivation opening of the bond pad:
+  the ORFS `bondpad_70x70` and the kit's own `bondpad.py` both draw TopVia2 there), Pad.d1R (the pad
+  cell's Activ 8 um from the bond pad's opening, 11.2 recommended) and Pad.fR_* (metal exit length
+  from the opening under 7 um: the markers lie in the pad cells' metal 3 to 7 um inside their outer edge). They come from the kit pad and the bond pad
+  abutting it as the ORFS platform places it; not waived, listed in the report; not fixed.
