@@ -27,7 +27,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "ring"))
 sys.path.insert(0, str(HERE.parent / "block"))
 import gen_ring  # noqa: E402
-from gen_mult import FULL_ADDERS  # noqa: E402
+from gen_ring import RING_ADDERS as FULL_ADDERS  # noqa: E402  (adders without a reset pin, see gen_ring)
 
 TOP = "cc_die"
 NETLIST = HERE / "cc_die.v"

@@ -19,7 +19,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "block"))
-from gen_mult import FULL_ADDERS  # noqa: E402  (the library's full adders: one list for block and rings)
+from gen_mult import FULL_ADDERS, RESET_ADDERS  # noqa: E402  (the library's full adders: one list)
+
+# The adders with a MAJ-not reset (pin R) are not rung yet: arming needs A = B = CI = 0 while R is
+# high, but R forces CO = 0, so the stage inverter holds every CI at 1 during the reset.
+RING_ADDERS = tuple(a for a in FULL_ADDERS if a not in RESET_ADDERS)
 
 DEFAULT_STAGES = 11
 
@@ -51,13 +55,13 @@ def ring_verilog(adder, stages, allow_even=False):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--adder", required=True, help=f"one of {', '.join(FULL_ADDERS)}")
+    ap.add_argument("--adder", required=True, help=f"one of {', '.join(RING_ADDERS)}")
     ap.add_argument("--stages", type=int, default=DEFAULT_STAGES)
     ap.add_argument("--allow-even", action="store_true", help="for the damage check only")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
-    if a.adder not in FULL_ADDERS:
-        sys.exit(f"gen_ring.py: {a.adder} is not a library full adder ({', '.join(FULL_ADDERS)})")
+    if a.adder not in RING_ADDERS:
+        sys.exit(f"gen_ring.py: {a.adder} is not a library full adder without reset ({', '.join(RING_ADDERS)})")
     try:
         text = ring_verilog(a.adder, a.stages, a.allow_even)
     except ValueError as e:

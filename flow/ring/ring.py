@@ -51,7 +51,7 @@ from tech import Tech  # noqa: E402
 from char import bench, pex, raw  # noqa: E402
 from char.nldm import SLEW_HI, SLEW_LO  # noqa: E402  (20-80%, as the Liberty)
 
-FULL_ADDERS = gen_ring.FULL_ADDERS
+FULL_ADDERS = gen_ring.RING_ADDERS  # the library's adders without a reset pin (see gen_ring)
 STAGES = gen_ring.DEFAULT_STAGES
 EVEN_STAGES = STAGES - 1          # the damaged ring
 INVERTER = "cc_inv_1"
