@@ -106,7 +106,7 @@ def characterise_cell(c, cname, corner, work):
         return dict(c, leak=nldm.leakage(spec, corner, w)[0])
     if c["kind"] != "logic":
         return c
-    spec = spec_of(c, work)
+    spec = spec_of(c, Path(work) / cname)  # per corner: the corners of one cell run at once
     t0 = time.time()
     period = nldm.ramp(nldm.SLEWS_NS[-1]) + nldm.SETTLE_NS[cname]
     m = nldm.measure(spec, corner, period, w)
@@ -132,18 +132,24 @@ def run(cells, corners, jobs, out, cells_dir=BUILD / "cells", work=BUILD / "char
         t0 = time.time()
         preps = list(pool.map(lambda n: prepare(n, cells_dir, work), cells))
         times["extract"] = time.time() - t0
+        # Every (cell, corner) run goes to the pool at once, the cells with most inputs first (the
+        # adders' walks are the long ones), so a corner's slowest cell does not hold the others back.
+        corner_of = {cname: dict(tech.corners[cname], name=cname) for cname in corners}
+        order = sorted(((c, cname) for cname in corners for c in preps), key=lambda x: -len(x[0].get("inputs", [])))
+        t0 = time.time()
+        futures = {(c["cell"], cname): pool.submit(characterise_cell, c, cname, corner_of[cname], work)
+                   for c, cname in order}
         written = []
         for cname in corners:
-            corner = dict(tech.corners[cname], name=cname)
-            t0 = time.time()
-            done = list(pool.map(lambda c: characterise_cell(c, cname, corner, work), preps))
+            corner = corner_of[cname]
+            done = [futures[(c["cell"], cname)].result() for c in preps]
             name = liberty.lib_name(cname, corner)
             text = liberty.header(name, corner) + "".join(liberty.cell(dict(c, area=areas[c["cell"]])) for c in done) + "}\n"
             path = out / f"{name}.lib"
             tmp = path.with_suffix(".lib.partial")
             tmp.write_text(text)
             tmp.replace(path)
-            times[cname] = time.time() - t0
+            times[cname] = time.time() - t0   # from the start of the corner runs until this corner's last
             times[cname + "_cells"] = {c["cell"]: round(c["seconds"], 1) for c in done if "seconds" in c}
             written.append(path)
     return written, times
