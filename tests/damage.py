@@ -74,13 +74,13 @@ KINDS = [
            lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_cpl_1.txt", "X"), "sim"),
     Damage("two inputs of an asymmetric adder swapped, A and B of the CPL adder (LVS)", "cc_fa_cpl_1",
            lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
-    # The XOR/XNOR + TG mux adder with MAJ-not carry: its XOR node H feeds the sum mux; A and B
-    # drive different devices (A supplies the inverter of B, B is passed), so a swap changes the
-    # circuit; its carry's capacitors as the MAJ-not's.
-    Damage("XOR node H of the MAJ-not-carry adder cut (LVS)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "H"), "lvs"),
-    Damage("XOR node H of the MAJ-not-carry adder cut (simulation)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "H"), "sim"),
+    # The XOR/XNOR + TG mux adder with MAJ-not carry: its XNOR node Hn selects the sum mux (H is
+    # routed without Via1); A and B drive different devices (An/Ar select the XOR mux, Bn/Br are
+    # passed), so a swap changes the circuit; its carry's capacitors as the MAJ-not's.
+    Damage("XNOR node Hn of the MAJ-not-carry adder cut (LVS)", "cc_fa_mxc_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "Hn"), "lvs"),
+    Damage("XNOR node Hn of the MAJ-not-carry adder cut (simulation)", "cc_fa_mxc_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "Hn"), "sim"),
     Damage("two inputs of an asymmetric adder swapped, A and B of the MAJ-not-carry adder (LVS)", "cc_fa_mxc_1",
            lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
     Damage("MAJ-not-carry adder with one input capacitor removed (LVS)", "cc_fa_mxc_1",
