@@ -1,21 +1,24 @@
 #!/usr/bin/env python3
 """Ring oscillators of issue 8: one per library full adder (flow/block/gen_mult.py FULL_ADDERS), each
-stage the adder's carry path CI->CO made inverting by a cc_inv_1 (flow/ring/gen_ring.py), through the
+stage the adder's carry path CI->CO made inverting by a cc_inv_1, or for an adder with the MAJ-not
+reset (RESET_ADDERS) by a cc_xnor2_1 with B = the ring reset R (flow/ring/gen_ring.py), through the
 block's own flow: OpenROAD on cc_site with our LEF, tap columns and PDN (flow/block.tcl through
 flow/block.py's place_and_route, a smaller floorplan), merged with our cell GDS (flow/merge.py, every
 routed net labelled), extracted flat by Magic with the kit magicrc (char/pex.py: coupling caps,
-cthresh 0), simulated in ngspice at tt with EN rising after a rest.
+cthresh 0), simulated in ngspice at tt with EN rising after a rest (reset rings: R high with EN low,
+R falling, then EN rising).
 
     python3 flow/ring/ring.py [--work DIR] [--jobs 3]     # PASS/FAIL lines; exit 1 on any FAIL
 
 Per ring:
-- static loop check on the routed netlist: the constant nets (ties, EN = 1) propagated through the
+- static loop check on the routed netlist: the constant nets (ties, EN = 1, R = 0) propagated through the
   Liberty functions, the loop through OUT followed cell by cell, its inversions counted; an even count
   (or a loop that does not close) is not an oscillator;
 - simulation: OUT's rising VDD/2 crossings after SETTLE_CYCLES cycles, the mean period over
   MEASURE_CYCLES cycles, the swing over those cycles; an oscillator swings within 10% of both rails;
 - prediction from views/cc_cells_typ_1p20V_25C.lib: per stage the adder's CI->CO arc under the ring's
-  side state (A = 1, B = 0: `when "A&!B"`) and the inverter's A->Y arc, rise and fall, NLDM-interpolated
+  side state (A = 1, B = 0: `when "A&!B"`) and the stage cell's A->Y arc (cc_inv_1; cc_xnor2_1 with
+  `when "!B"`), rise and fall, NLDM-interpolated
   at the stage's input slew (iterated round the ring until it repeats) and its load: the fanout pin's
   Liberty capacitance (rise or fall, as the edge) plus the net's wire capacitance from the ring's
   extraction (the net's total extracted capacitance, coupling counted to a quiet neighbour, less the
@@ -51,16 +54,24 @@ from tech import Tech  # noqa: E402
 from char import bench, pex, raw  # noqa: E402
 from char.nldm import SLEW_HI, SLEW_LO  # noqa: E402  (20-80%, as the Liberty)
 
-FULL_ADDERS = gen_ring.RING_ADDERS  # the library's adders without a reset pin (see gen_ring)
+FULL_ADDERS = gen_ring.ALL_RING_ADDERS  # every library adder (the die keeps gen_ring.RING_ADDERS)
+RESET_ADDERS = gen_ring.RESET_ADDERS
 STAGES = gen_ring.DEFAULT_STAGES
 EVEN_STAGES = STAGES - 1          # the damaged ring
-INVERTER = "cc_inv_1"
+INVERTER = gen_ring.INVERTER
+XNOR = gen_ring.XNOR
+STAGE_SIDE = {INVERTER: {}, XNOR: {"B": 0}}   # the stage cell's side state while the ring runs (R = 0)
 CORNER = "tt"
 TYP_LIB = block.TYP_LIB
 # Floorplan for a ring (flow/block.tcl knobs): 3 rows of 2 tap spans (146 sites a row, 3 tap
 # columns) hold an 11-stage ring of either adder at about 60% utilisation.
 SETTINGS = {"FLOW_CORE_ROWS": 3, "FLOW_TAP_SPANS": 2, "FLOW_THREADS": 1}
-REST_NS = 1.0           # EN low this long (the DC operating point is the rest state), then rises
+# A reset ring (MAJ-not adders, their capacitors make them about 3 times the mirror adder's area, plus
+# the xnor stages): 5 rows of 3 tap spans.
+RESET_SETTINGS = {"FLOW_CORE_ROWS": 5, "FLOW_TAP_SPANS": 3, "FLOW_THREADS": 1}
+REST_NS = 1.0           # EN low this long (the DC operating point is the rest state), then rises;
+                        # a reset ring: R high this long (with EN low), then falls, and EN rises one
+                        # predicted period later (the ring settles to alternate levels from stage 0)
 EN_EDGE_PS = 50
 SETTLE_CYCLES = 3       # rising crossings of OUT skipped after EN rises (one edge starts the ring)
 MEASURE_CYCLES = 6      # cycles averaged for the period
@@ -142,9 +153,9 @@ def parse_netlist(path):
     return insts, aliases
 
 
-def loop_check(netlist, cells, start="OUT", enable="EN"):
-    """Static check of a routed ring: the loop through `start` with `enable` = 1 and every tie at its
-    value. Returns (oscillator?, detail, loop) where loop lists (instance, master, input pin, output
+def loop_check(netlist, cells, start="OUT", enable="EN", consts=None):
+    """Static check of a routed ring: the loop through `start` with `enable` = 1 (and the other ports in
+    `consts`, e.g. {"R": 0}, at their values) and every tie at its value. Returns (oscillator?, detail, loop) where loop lists (instance, master, input pin, output
     pin, inverting) from the first stage after `start` round to the cell driving `start`."""
     insts, aliases = parse_netlist(netlist)
     parent = {}
@@ -156,6 +167,8 @@ def loop_check(netlist, cells, start="OUT", enable="EN"):
     for a, b in aliases:
         parent[find(a)] = find(b)
     const = {find(enable): 1}
+    for port, value in (consts or {}).items():
+        const[find(port)] = value
     logic = []
     for master, name, conns in insts:
         if master in block.PHYSICAL:
@@ -263,9 +276,10 @@ def cell_pin_caps(cell, work):
 def predict(adder, stages, cells, wire_ff):
     """Ring period (ns) from the Liberty. wire_ff(net) -> wire capacitance in fF of a ring net (the
     names gen_ring.py gives: co[i], n[i]). Returns (period ns, per-stage rows, detail)."""
-    fa, inv = cells[adder], cells[INVERTER]
+    stage = gen_ring.stage_cell(adder)
+    fa, inv = cells[adder], cells[stage]
     fa_arc, fa_when = arc(fa, "CO", "CI", {"A": 1, "B": 0})
-    inv_arc, inv_when = arc(inv, "Y", "A", {})
+    inv_arc, inv_when = arc(inv, "Y", "A", STAGE_SIDE[stage])
     tab = lambda t, kind: t.find(kind)[0]  # noqa: E731
 
     def hop(t, rising_out, slew, load):
@@ -288,40 +302,46 @@ def predict(adder, stages, cells, wire_ff):
         history.append(delays)
     period = sum(d[2] + d[4] for lap in history[-2:] for d in lap)
     first = sum(d[2] + d[4] for lap in history[2:4] for d in lap)
-    detail = (f"{adder} CI->CO when \"{fa_when}\", {INVERTER} A->Y {inv_when}; slews iterated 8 laps "
+    detail = (f"{adder} CI->CO when \"{fa_when}\", {stage} A->Y " +
+              (f"when \"{inv_when}\"" if inv_when != "(no when)" else inv_when) + "; slews iterated 8 laps "
               f"(period of laps 3-4 {first:.4f} ns, laps 7-8 {period:.4f} ns)")
     return period, history[-2] + history[-1], detail
 
 
 # ---------------------------------------------------------------- simulation
-def simulate(netlist, top, ports, predicted_ns, work, corner, stage_nets=()):
-    """EN low REST_NS, then rising; OUT's rising VDD/2 crossings. Returns a dict: crossings, period,
-    periods (each of the measured cycles), vmin, vmax, oscillates."""
+def simulate(netlist, top, ports, predicted_ns, work, corner, stage_nets=(), reset=False):
+    """EN low REST_NS, then rising; OUT's rising VDD/2 crossings. A reset ring (reset=True): R high and
+    EN low for REST_NS, R falls, EN rises one predicted period later. Returns a dict: crossings, period,
+    periods (each of the measured cycles), vmin, vmax, oscillates, t_en_ns."""
     vdd = corner["vdd"]
     n_cross = SETTLE_CYCLES + MEASURE_CYCLES + 1
-    tstop = REST_NS + (n_cross + 1.5) * predicted_ns * SIM_MARGIN
-    node = {"EN": "en", "OUT": "out", "VDD": "vdd", "VSS": "0"}
-    missing = [p for p in ("EN", "OUT", "VDD", "VSS") if p not in ports]
+    en_ns = REST_NS + (predicted_ns if reset else 0.0)
+    tstop = en_ns + (n_cross + 1.5) * predicted_ns * SIM_MARGIN
+    node = {"EN": "en", "OUT": "out", "VDD": "vdd", "VSS": "0", "R": "r"}
+    need = ("EN", "OUT", "VDD", "VSS") + (("R",) if reset else ())
+    missing = [p for p in need if p not in ports]
     if missing:
         raise RingError(f"{top}: extracted netlist {netlist} lacks ports {missing}")
     conns = " ".join(node.get(p, f"nc_{p}") for p in ports)
-    t_en = REST_NS * 1e-9
+    t_en = en_ns * 1e-9
+    t_r = REST_NS * 1e-9
+    r_src = (f"Vr r 0 PWL(0 {vdd} {t_r:.4g} {vdd} {t_r + EN_EDGE_PS * 1e-12:.4g} 0)\n" if reset else "")
     meas = [f"meas tran r{k} WHEN v(out)={vdd / 2:.4g} RISE={k} TD={t_en:.4g}" for k in range(1, n_cross + 1)]
     # the swing over the measured window (from the first measured crossing to the end)
-    t_from = REST_NS + SETTLE_CYCLES * predicted_ns
+    t_from = en_ns + SETTLE_CYCLES * predicted_ns
     meas += [f"meas tran vmax MAX v(out) FROM={t_from:.4g}n TO={tstop:.4g}n",
              f"meas tran vmin MIN v(out) FROM={t_from:.4g}n TO={tstop:.4g}n",
              f"meas tran vend FIND v(out) AT={tstop - 0.05:.4g}n"]
     stage_nodes = " ".join(f"v(x1.{n})" for n in stage_nets if n != "OUT")
     deck = (bench._header(dict(corner, name=CORNER), [netlist]) + ".option klu\n" +
-            f"Ven en 0 PWL(0 0 {t_en:.4g} 0 {t_en + EN_EDGE_PS * 1e-12:.4g} {vdd})\n"
+            f"Ven en 0 PWL(0 0 {t_en:.4g} 0 {t_en + EN_EDGE_PS * 1e-12:.4g} {vdd})\n" + r_src +
             f"X1 {conns} {top}\n"
             f".control\nset noaskquit\nset filetype=binary\nsave v(out) v(en) {stage_nodes}\n"
             f"tran {TSTEP_PS}p {tstop:.4g}n\nwrite waves.raw\n" + "\n".join(meas) + "\n.endc\n.end\n")
     vals = bench._run(deck, work, timeout=900)
     cross = [vals[f"r{k}"] for k in range(1, n_cross + 1) if f"r{k}" in vals]
     res = {"crossings": len(cross), "vmin": vals.get("vmin"), "vmax": vals.get("vmax"),
-           "vend": vals.get("vend"), "tstop_ns": tstop, "period": None, "periods": []}
+           "vend": vals.get("vend"), "tstop_ns": tstop, "t_en_ns": en_ns, "period": None, "periods": []}
     if len(cross) == n_cross:
         w = cross[SETTLE_CYCLES:]
         res["periods"] = [(b - a) * 1e9 for a, b in zip(w, w[1:])]
@@ -403,6 +423,37 @@ def stage_bench(adder, cell_nets, cells, corner, work):
             "fall": (sf, a["df"] * 1e9, b["df"] * 1e9, L.lookup(t.find("cell_fall")[0], sf, load))}
 
 
+def reset_stage_bench(adder, cell_nets, cells, corner, work):
+    """stage_bench for a reset adder: the same three numbers, with the ring's protocol (R high while A = 0
+    and every CI = 0, R falls at 1 ns, A rises at 1.2 ns) and the ring's stage cell, an extracted
+    cc_xnor2_1 with B = R, as driver and load. CI edges at 4 and 7 ns, measured
+    after 3.5 ns (the chain has settled from the reset by then)."""
+    vdd = corner["vdd"]
+    stage = gen_ring.stage_cell(adder)
+    load = pin_cap(cells[stage], "A", True)
+    head = (bench._header(dict(corner, name=CORNER), [cell_nets[adder], cell_nets[stage]]) +
+            f".option klu\nVr r 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)\nVa a 0 PWL(0 0 1.2n 0 1.25n {vdd})\n")
+    chain = (f"Vin in 0 PWL(0 0 4n 0 4.05n {vdd} 7n {vdd} 7.05n 0)\n"
+             f"Xx0 in r n0 vdd 0 {stage}\nXf1 a 0 n0 r c1 s1 vdd 0 {adder}\nXx1 c1 r n1 vdd 0 {stage}\n"
+             f"Xf2 a 0 n1 r c2 s2 vdd 0 {adder}\nXx2 c2 r n2 vdd 0 {stage}\nXf3 a 0 n2 r c3 s3 vdd 0 {adder}\n")
+    m = lambda what, a, b, d: (f"meas tran {what} TRIG v({a}) VAL={vdd / 2} {d}=1 TD=3.5n "  # noqa: E731
+                               f"TARG v({b}) VAL={vdd / 2} {d}=1 TD=3.5n")
+    ctl = lambda ms: ".control\nset noaskquit\ntran 1p 10n\n" + "\n".join(ms) + "\n.endc\n.end\n"  # noqa: E731
+    hi, lo = vdd * SLEW_HI, vdd * SLEW_LO
+    ms = [m("dr", "n1", "c2", "RISE"), m("df", "n1", "c2", "FALL"),
+          f"meas tran sr TRIG v(n1) VAL={lo} RISE=1 TD=3.5n TARG v(n1) VAL={hi} RISE=1 TD=3.5n",
+          f"meas tran sf TRIG v(n1) VAL={hi} FALL=1 TD=3.5n TARG v(n1) VAL={lo} FALL=1 TD=3.5n"]
+    a = bench._run(head + chain + ctl(ms), Path(work) / "driven")
+    sr, sf = a["sr"] * 1e9, a["sf"] * 1e9
+    rr, rf = sr / (SLEW_HI - SLEW_LO), sf / (SLEW_HI - SLEW_LO)
+    ramp = (f"Vq q 0 PWL(0 0 4n 0 {4 + rr:.5g}n {vdd} 7n {vdd} {7 + rf:.5g}n 0)\n"
+            f"Xf a 0 q r c s vdd 0 {adder}\nCl c 0 {load}p\nCs s 0 {load}p\n")
+    b = bench._run(head + ramp + ctl([m("dr", "q", "c", "RISE"), m("df", "q", "c", "FALL")]), Path(work) / "ramp")
+    t, _ = arc(cells[adder], "CO", "CI", {"A": 1, "B": 0})
+    return {"rise": (sr, a["dr"] * 1e9, b["dr"] * 1e9, L.lookup(t.find("cell_rise")[0], sr, load)),
+            "fall": (sf, a["df"] * 1e9, b["df"] * 1e9, L.lookup(t.find("cell_fall")[0], sf, load))}
+
+
 # ---------------------------------------------------------------- one ring
 def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, lef=block.LEF, gds=block.GDS):
     """Everything for one ring; returns a dict of results (never raises for a flow failure: the
@@ -417,8 +468,10 @@ def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, l
         netlist = work / f"{top}.v"
         netlist.write_text(gen_ring.ring_verilog(adder, stages, allow_even=allow_even))
         t = time.time()
-        rc, text, _ = block.place_and_route(work / "or", netlist=netlist, lef=lef, gds=gds, top=top,
-                                            settings=SETTINGS)
+        # the typ Liberty only: the ring is timed and simulated at tt (the slow and fast views may not
+        # hold every adder yet: views/ has no corner Liberty of the reset adders)
+        rc, text, _ = block.place_and_route(work / "or", netlist=netlist, lef=lef, libs=[TYP_LIB], gds=gds,
+                                            top=top, settings=RESET_SETTINGS if adder in RESET_ADDERS else SETTINGS)
         routed, detail = block.route_verdict(text, work / "or")
         r["times"]["OpenROAD"] = time.time() - t
         r["route"] = detail
@@ -428,7 +481,9 @@ def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, l
         r["die"] = ((die[2] - die[0]) / dbu, (die[3] - die[1]) / dbu)
         r["core"] = ((core[2] - core[0]) / dbu, (core[3] - core[1]) / dbu)
         r["cells"] = sum(1 for m, _, _ in insts if m not in block.PHYSICAL)
-        r["loop_ok"], r["loop"], loop = loop_check(work / "or" / f"{top}.v", cells)
+        reset = adder in RESET_ADDERS
+        r["loop_ok"], r["loop"], loop = loop_check(work / "or" / f"{top}.v", cells,
+                                                   consts={"R": 0} if reset else None)
         r["loop_stages"] = sum(1 for s in loop if s[1] == adder)
         t = time.time()
         ok, merged, detail = block.merge(work / "or", lef=lef, gds=gds, top=top, net_labels=True)
@@ -445,8 +500,9 @@ def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, l
             if name not in caps:
                 raise RingError(f"{top}: net {net} not named in the extraction {spice}")
             kind, i = net[:-1].split("[")
-            own = (pin_caps[adder]["CO"] + pin_caps[INVERTER]["A"] if kind == "co"
-                   else pin_caps[INVERTER]["Y"] + pin_caps[adder]["CI"])
+            stage = gen_ring.stage_cell(adder)
+            own = (pin_caps[adder]["CO"] + pin_caps[stage]["A"] if kind == "co"
+                   else pin_caps[stage]["Y"] + pin_caps[adder]["CI"])
             return caps[name] - own
         r["predicted"], r["stage_rows"], r["predict_detail"] = predict(adder, stages, cells, wire_ff)
         r["wire_ff"] = {n: wire_ff(n) for i in range(stages) for n in (f"co[{i}]", f"n[{i}]")}
@@ -454,7 +510,7 @@ def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, l
         # the stage nets in ring order as the extraction names them (the last stage's output is OUT)
         nets = ["OUT"] + [x for i in range(stages) for x in (f"co_{i}", f"n_{i}" if i < stages - 1 else "OUT")]
         r["sim"] = simulate(spice, top, ports, r["predicted"], work / "sim", corner,
-                            stage_nets=nets if stages % 2 else ())
+                            stage_nets=nets if stages % 2 else (), reset=reset)
         r["times"]["ngspice"] = time.time() - t
     except (RingError, block.InputError, RuntimeError, ValueError) as e:
         r["error"] = str(e).replace(f"{ROOT}/", "")
@@ -515,10 +571,10 @@ def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS):
             if not Path(f).is_file():
                 raise RingError(f"ring flow: input missing: {f} (run make cells)")
         cells = lib_cells()
-        for c in list(FULL_ADDERS) + [INVERTER]:
+        for c in list(FULL_ADDERS) + [INVERTER, XNOR]:
             if c not in cells:
                 raise RingError(f"ring flow: cell {c} is not in {TYP_LIB}")
-        pin_caps = {c: cell_pin_caps(c, work / "cells") for c in list(adders) + [INVERTER]}
+        pin_caps = {c: cell_pin_caps(c, work / "cells") for c in list(adders) + [INVERTER, XNOR]}
     except (RingError, RuntimeError) as e:
         add("ring flow inputs and tools", False, str(e))
         write_report([], results, time.time() - t_all)
@@ -529,11 +585,12 @@ def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS):
         futs = [pool.submit(build_ring, a, n, work, cells, pin_caps, corner, even) for a, n, even in jobs_list]
         bad = bad_input_cases(work / "bad")
         rings = [f.result() for f in futs]
-    cell_nets = {c: work / "cells" / f"{c}.spice" for c in list(adders) + [INVERTER]}
+    cell_nets = {c: work / "cells" / f"{c}.spice" for c in list(adders) + [INVERTER, XNOR]}
     for r in rings:
         if not r["error"] and r["stages"] % 2:
             try:
-                r["stage_bench"] = stage_bench(r["adder"], cell_nets, cells, corner, work / "stage" / r["adder"])
+                sb = reset_stage_bench if r["adder"] in RESET_ADDERS else stage_bench
+                r["stage_bench"] = sb(r["adder"], cell_nets, cells, corner, work / "stage" / r["adder"])
             except RuntimeError as e:
                 r["stage_bench_error"] = str(e)
     for r in rings:
@@ -560,7 +617,7 @@ def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS):
             s = r["sim"]
             add(f"{r['top']} (even, damaged): static loop check refuses it", not r["loop_ok"], r["loop"])
             add(f"{r['top']} (even, damaged): simulation shows no oscillation", not s["oscillates"],
-                f"{s['crossings']} rising VDD/2 crossings of OUT after EN in {s['tstop_ns'] - REST_NS:.1f} ns, "
+                f"{s['crossings']} rising VDD/2 crossings of OUT after EN in {s['tstop_ns'] - s['t_en_ns']:.1f} ns, "
                 f"OUT {volts(s['vmin'])}..{volts(s['vmax'])} V after {SETTLE_CYCLES} predicted periods, "
                 f"{volts(s['vend'])} V at the end: " + ("called an oscillator" if s["oscillates"] else "not an oscillator"))
     for what, ok, detail in bad:
@@ -576,11 +633,13 @@ def volts(v):
 def write_report(rings, results, wall):
     lines = ["# Ring oscillators (issue 8)", "",
              "Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, each stage the "
-             "adder's carry path CI->CO (A = 1, B = tie-low; stage 0's A = EN) and a `cc_inv_1`; placed and routed by OpenROAD "
+             "adder's carry path CI->CO (A = 1, B = tie-low; stage 0's A = EN) and a `cc_inv_1` (a reset adder: a "
+             "`cc_xnor2_1` with B = R, the other stages' A = ~R; R high with EN low, then R low, then EN high); "
+             "placed and routed by OpenROAD "
              "(`flow/block.tcl`), merged with our cell GDS, extracted flat by Magic (coupling caps, cthresh 0), "
              f"simulated in ngspice at tt 1.20 V 25 C, EN rising after {REST_NS:g} ns. Period: mean over "
              f"{MEASURE_CYCLES} cycles of OUT after {SETTLE_CYCLES}. Predicted: Liberty "
-             "`views/cc_cells_typ_1p20V_25C.lib`, adder CI->CO (when A&!B) and inverter A->Y, rise and fall, at "
+             "`views/cc_cells_typ_1p20V_25C.lib`, adder CI->CO (when A&!B) and inverter A->Y (xnor A->Y when !B), rise and fall, at "
              "each stage's iterated input slew and its load (fanout pin capacitance + extracted wire "
              "capacitance).", "",
              "## Checks", "", "| check | result | detail |", "|---|---|---|"]
@@ -644,11 +703,13 @@ def write_report(rings, results, wall):
                       f"{tot[3]:.4f} ns ({(tot[3] / tot[2] - 1) * 100:+.1f}%)."]
         sb = r.get("stage_bench")
         if sb:
+            drv = gen_ring.stage_cell(r["adder"])
             lines += ["", f"{r['adder']} CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no "
-                      "wires (`stage_bench`): driven by an extracted cc_inv_1 and loaded by one; the same slew as "
-                      "an ideal ramp into the inverter's Liberty capacitance (the characterisation's condition); "
+                      f"wires (`stage_bench`{', after a reset' if r['adder'] in RESET_ADDERS else ''}): driven by an "
+                      f"extracted {drv} and loaded by one; the same slew as "
+                      "an ideal ramp into its Liberty input capacitance (the characterisation's condition); "
                       "the Liberty table there:", "",
-                      "| CI edge | slew ns | inverter-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |",
+                      "| CI edge | slew ns | cell-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |",
                       "|---|---|---|---|---|---|---|"]
             for e, (sl, a, b, c) in sb.items():
                 lines.append(f"| {e} | {sl:.4f} | {a:.4f} | {b:.4f} | {c:.4f} | {a / b:.3f} | {b / c:.3f} |")

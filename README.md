@@ -112,16 +112,19 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   routed netlist equals the behavioural reference on all 256 vectors; a PNG is written; a cell missing
   from the LEF, a Liberty or the GDS stops the flow naming it. Report: [docs/reports/block.md](docs/reports/block.md).
 - Rings (group `ring`, `flow/ring/`, see flow/README.md): one ring oscillator per library full adder
-  (11 stages of the adder's carry path CI->CO and a `cc_inv_1`), placed and routed by the block's
-  OpenROAD script, merged with our GDS, extracted flat by Magic (coupling caps), simulated in ngspice at
-  tt with EN rising after a rest; it must oscillate rail to rail with a period within 10% of the one
-  predicted from the typ Liberty (CI->CO under `when "A&!B"` and the inverter's A->Y, at each stage's
+  (11 stages of the adder's carry path CI->CO and a `cc_inv_1`; for the two adders with the MAJ-not
+  reset R a `cc_xnor2_1` with B = the ring reset R, so that every CI is 0 during the reset), placed and
+  routed by the block's OpenROAD script, merged with our GDS, extracted flat by Magic (coupling caps),
+  simulated in ngspice at tt with EN rising after a rest (reset rings: R high, R low, then EN high); it
+  must oscillate rail to rail with a period within 10% of the one predicted from the typ Liberty
+  (CI->CO under `when "A&!B"` and the inverter's A->Y or the xnor's A->Y under `when "!B"`, at each stage's
   iterated slew and its load: Liberty pin capacitance plus extracted wire capacitance). Damage: a
   10-stage ring through the same flow must be refused by a static loop-parity check on the routed
   netlist and show no oscillation. Bad input (a cell missing from the LEF or the GDS, ngspice missing)
-  stops the flow naming it. Report: [docs/reports/rings.md](docs/reports/rings.md). Known failure: the
-  restoring 10T adder's ring runs 11% slower than its Liberty predicts (its CI feeds a transmission gate,
-  which an ideal-ramp NLDM table does not model; measured in the report).
+  stops the flow naming it. Report: [docs/reports/rings.md](docs/reports/rings.md). Known failures: the
+  `cc_fa_mxc_1` ring runs 11.6% slower than its Liberty predicts (its CI drives the MAJ-not capacitor,
+  slower from a real driver than from the ideal ramp of the NLDM characterisation; measured in the
+  report), and the `cc_fa_cpl_1` ring does not route (no access point for the CPL adder's pin B).
 - Test die (group `die`, fast part only): `flow/die/cc_die.v` equals `flow/die/gen_die.py`'s output; every
   cell (ours, kit, pads, bond pad, taps, fill) is in its LEF, Liberty and GDS; the Icarus testbench on the
   generated netlist passes (scan of all 8 vectors, counter periods, ring dividers) and fails on two damaged

@@ -1,13 +1,16 @@
 # Ring oscillators (issue 8)
 
-Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, each stage the adder's carry path CI->CO (A = 1, B = tie-low; stage 0's A = EN) and a `cc_inv_1`; placed and routed by OpenROAD (`flow/block.tcl`), merged with our cell GDS, extracted flat by Magic (coupling caps, cthresh 0), simulated in ngspice at tt 1.20 V 25 C, EN rising after 1 ns. Period: mean over 6 cycles of OUT after 3. Predicted: Liberty `views/cc_cells_typ_1p20V_25C.lib`, adder CI->CO (when A&!B) and inverter A->Y, rise and fall, at each stage's iterated input slew and its load (fanout pin capacitance + extracted wire capacitance).
+Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, each stage the adder's carry path CI->CO (A = 1, B = tie-low; stage 0's A = EN) and a `cc_inv_1` (a reset adder: a `cc_xnor2_1` with B = R, the other stages' A = ~R; R high with EN low, then R low, then EN high); placed and routed by OpenROAD (`flow/block.tcl`), merged with our cell GDS, extracted flat by Magic (coupling caps, cthresh 0), simulated in ngspice at tt 1.20 V 25 C, EN rising after 1 ns. Period: mean over 6 cycles of OUT after 3. Predicted: Liberty `views/cc_cells_typ_1p20V_25C.lib`, adder CI->CO (when A&!B) and inverter A->Y (xnor A->Y when !B), rise and fall, at each stage's iterated input slew and its load (fanout pin capacitance + extracted wire capacitance).
 
 ## Checks
 
 | check | result | detail |
 |---|---|---|
 | cc_ro_fa_mirror_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 6.2949 ns, predicted 5.8781 ns, ratio 1.071, OUT -0.023..1.233 V |
-| cc_ro_fa_pt10r_1_11: oscillates, period within 10% of the Liberty prediction | FAIL | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 6.2090 ns, predicted 5.5842 ns, ratio 1.112, OUT -0.020..1.227 V |
+| cc_ro_fa_pt10r_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 5.6458 ns, predicted 5.3610 ns, ratio 1.053, OUT -0.023..1.234 V |
+| cc_ro_fa_cpl_1_11: oscillates, period within 10% of the Liberty prediction | FAIL | cc_ro_fa_cpl_1_11: place and route failed: TritonRoute found no access point for cc_fa_cpl_1/B (e.g. u_fa0/B); the flow stopped before routing (build/flow/ring/cc_ro_fa_cpl_1_11/or/openroad.log) |
+| cc_ro_fa_mxc_1_11: oscillates, period within 10% of the Liberty prediction | FAIL | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 14.7394 ns, predicted 13.2016 ns, ratio 1.116, OUT -0.007..1.216 V |
+| cc_ro_fa_maj16_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 20.4801 ns, predicted 18.6774 ns, ratio 1.097, OUT -0.005..1.213 V |
 | cc_ro_fa_mirror_1_10 (even, damaged): static loop check refuses it | PASS | loop of 20 cells through OUT, 10 inverting: even, a latch, not an oscillator |
 | cc_ro_fa_mirror_1_10 (even, damaged): simulation shows no oscillation | PASS | 0 rising VDD/2 crossings of OUT after EN in 81.2 ns, OUT -0.000..-0.000 V after 3 predicted periods, -0.000 V at the end: not an oscillator |
 | bad input stops the ring flow: cell missing from the LEF | PASS | cell cc_inv_1 (instances: u_inv0, u_inv1, u_inv2 ...) is not a MACRO in the LEF build/flow/ring/bad/no_inv.lef |
@@ -18,9 +21,12 @@ Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, 
 
 | ring | stages (static loop) | predicted ns | simulated ns | ratio | OUT min..max V | die um | wall s (OpenROAD / merge / pex / ngspice / total) |
 |---|---|---|---|---|---|---|---|
-| cc_ro_fa_mirror_1_11 | 11 (11 adders in the loop, odd) | 5.8781 | 6.2949 | 1.071 | -0.023..1.233 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 43.3 / 9.5 / 1.2 / 195.1 / 249.1 |
-| cc_ro_fa_pt10r_1_11 | 11 (11 adders in the loop, odd) | 5.5842 | 6.2090 | 1.112 | -0.020..1.227 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 50.2 / 9.4 / 1.1 / 189.5 / 250.2 |
-| cc_ro_fa_mirror_1_10 | 10 (10 adders in the loop, NOT an oscillator) | 5.4286 | none | - | -0.000..-0.000 | 79.68 x 37.80 (core 70.08 x 22.68, 22 cells) | 22.3 / 7.3 / 0.8 / 97.9 / 128.3 |
+| cc_ro_fa_mirror_1_11 | 11 (11 adders in the loop, odd) | 5.8781 | 6.2949 | 1.071 | -0.023..1.233 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 26.2 / 3.3 / 0.9 / 73.1 / 103.6 |
+| cc_ro_fa_pt10r_1_11 | 11 (11 adders in the loop, odd) | 5.3610 | 5.6458 | 1.053 | -0.023..1.234 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 30.0 / 2.9 / 0.9 / 82.2 / 116.0 |
+| cc_ro_fa_cpl_1_11 | 11 | - | - | - | - | - | stopped: cc_ro_fa_cpl_1_11: place and route failed: TritonRoute found no access point for cc_fa_cpl_1/B (e.g. u_fa0/B); the flow  |
+| cc_ro_fa_mxc_1_11 | 11 (11 adders in the loop, odd) | 13.2016 | 14.7394 | 1.116 | -0.007..1.216 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 53.2 / 3.9 / 1.1 / 134.8 / 193.0 |
+| cc_ro_fa_maj16_1_11 | 11 (11 adders in the loop, odd) | 18.6774 | 20.4801 | 1.097 | -0.005..1.213 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 91.9 / 3.4 / 1.2 / 177.6 / 274.1 |
+| cc_ro_fa_mirror_1_10 | 10 (10 adders in the loop, NOT an oscillator) | 5.4286 | none | - | -0.000..-0.000 | 79.68 x 37.80 (core 70.08 x 22.68, 22 cells) | 17.4 / 3.6 / 0.8 / 30.3 / 52.1 |
 
 ### cc_ro_fa_mirror_1_11: prediction per stage (last period)
 
@@ -84,80 +90,218 @@ Per stage in the ring (one period after cycle 8), predicted / simulated, ns (edg
 
 Sums over the ring: adders predicted 4.2172 ns, simulated 4.5402 ns (+7.7%); inverters predicted 1.6609 ns, simulated 1.7545 ns (+5.6%).
 
-cc_fa_mirror_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no wires (`stage_bench`): driven by an extracted cc_inv_1 and loaded by one; the same slew as an ideal ramp into the inverter's Liberty capacitance (the characterisation's condition); the Liberty table there:
+cc_fa_mirror_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no wires (`stage_bench`): driven by an extracted cc_inv_1 and loaded by one; the same slew as an ideal ramp into its Liberty input capacitance (the characterisation's condition); the Liberty table there:
 
-| CI edge | slew ns | inverter-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |
+| CI edge | slew ns | cell-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |
 |---|---|---|---|---|---|---|
 | rise | 0.0726 | 0.1853 | 0.1762 | 0.1726 | 1.051 | 1.021 |
 | fall | 0.0565 | 0.2059 | 0.2038 | 0.1983 | 1.010 | 1.028 |
 
 ### cc_ro_fa_pt10r_1_11: prediction per stage (last period)
 
-cc_fa_pt10r_1 CI->CO when "A&!B", cc_inv_1 A->Y (no when); slews iterated 8 laps (period of laps 3-4 5.5842 ns, laps 7-8 5.5842 ns).
+cc_fa_pt10r_1 CI->CO when "A&!B", cc_inv_1 A->Y (no when); slews iterated 8 laps (period of laps 3-4 5.3610 ns, laps 7-8 5.3610 ns).
 
 | stage | edge at CO | adder CI->CO ns | load co pF | inverter ns | load n pF | slew out ns |
 |---|---|---|---|---|---|---|
-| 0 | rise | 0.1720 | 0.00536 | 0.0732 | 0.01596 | 0.0659 |
-| 1 | fall | 0.1844 | 0.00560 | 0.0780 | 0.01417 | 0.0795 |
-| 2 | rise | 0.1673 | 0.00516 | 0.0680 | 0.01420 | 0.0602 |
-| 3 | fall | 0.1799 | 0.00497 | 0.0804 | 0.01510 | 0.0834 |
-| 4 | rise | 0.1657 | 0.00429 | 0.0749 | 0.01724 | 0.0697 |
-| 5 | fall | 0.1842 | 0.00513 | 0.0843 | 0.01617 | 0.0880 |
-| 6 | rise | 0.1732 | 0.00575 | 0.0711 | 0.01494 | 0.0628 |
-| 7 | fall | 0.1825 | 0.00540 | 0.0801 | 0.01485 | 0.0824 |
-| 8 | rise | 0.1652 | 0.00426 | 0.0743 | 0.01706 | 0.0691 |
-| 9 | fall | 0.1880 | 0.00623 | 0.0821 | 0.01511 | 0.0837 |
-| 10 | rise | 0.1733 | 0.00625 | 0.0756 | 0.01625 | 0.0671 |
-| 0 | fall | 0.1841 | 0.00537 | 0.0838 | 0.01596 | 0.0872 |
-| 1 | rise | 0.1723 | 0.00559 | 0.0686 | 0.01417 | 0.0603 |
-| 2 | fall | 0.1806 | 0.00516 | 0.0776 | 0.01420 | 0.0795 |
-| 3 | rise | 0.1666 | 0.00497 | 0.0702 | 0.01510 | 0.0630 |
-| 4 | fall | 0.1785 | 0.00430 | 0.0868 | 0.01724 | 0.0925 |
-| 5 | rise | 0.1728 | 0.00513 | 0.0734 | 0.01617 | 0.0665 |
-| 6 | fall | 0.1852 | 0.00575 | 0.0808 | 0.01494 | 0.0828 |
-| 7 | rise | 0.1697 | 0.00540 | 0.0702 | 0.01485 | 0.0624 |
-| 8 | fall | 0.1781 | 0.00426 | 0.0862 | 0.01705 | 0.0917 |
-| 9 | rise | 0.1766 | 0.00623 | 0.0724 | 0.01512 | 0.0635 |
-| 10 | fall | 0.1858 | 0.00625 | 0.0860 | 0.01625 | 0.0887 |
+| 0 | rise | 0.1786 | 0.00539 | 0.0506 | 0.00733 | 0.0389 |
+| 1 | fall | 0.1921 | 0.00634 | 0.0562 | 0.00669 | 0.0488 |
+| 2 | rise | 0.1709 | 0.00513 | 0.0503 | 0.00736 | 0.0389 |
+| 3 | fall | 0.2026 | 0.00885 | 0.0582 | 0.00641 | 0.0491 |
+| 4 | rise | 0.1817 | 0.00777 | 0.0590 | 0.00896 | 0.0455 |
+| 5 | fall | 0.1979 | 0.00706 | 0.0587 | 0.00719 | 0.0513 |
+| 6 | rise | 0.1772 | 0.00641 | 0.0535 | 0.00777 | 0.0410 |
+| 7 | fall | 0.1958 | 0.00701 | 0.0619 | 0.00811 | 0.0551 |
+| 8 | rise | 0.1898 | 0.00912 | 0.0552 | 0.00691 | 0.0401 |
+| 9 | fall | 0.1899 | 0.00570 | 0.0591 | 0.00776 | 0.0530 |
+| 10 | rise | 0.1709 | 0.00466 | 0.0581 | 0.01040 | 0.0483 |
+| 0 | fall | 0.1921 | 0.00540 | 0.0572 | 0.00732 | 0.0509 |
+| 1 | rise | 0.1767 | 0.00634 | 0.0503 | 0.00670 | 0.0376 |
+| 2 | fall | 0.1865 | 0.00513 | 0.0570 | 0.00736 | 0.0509 |
+| 3 | rise | 0.1869 | 0.00885 | 0.0533 | 0.00642 | 0.0384 |
+| 4 | fall | 0.1979 | 0.00777 | 0.0658 | 0.00895 | 0.0591 |
+| 5 | rise | 0.1832 | 0.00706 | 0.0528 | 0.00719 | 0.0396 |
+| 6 | fall | 0.1927 | 0.00641 | 0.0600 | 0.00777 | 0.0534 |
+| 7 | rise | 0.1805 | 0.00701 | 0.0554 | 0.00811 | 0.0424 |
+| 8 | fall | 0.2052 | 0.00912 | 0.0602 | 0.00690 | 0.0513 |
+| 9 | rise | 0.1743 | 0.00569 | 0.0523 | 0.00776 | 0.0405 |
+| 10 | fall | 0.1858 | 0.00467 | 0.0670 | 0.01040 | 0.0637 |
 
-Wire capacitance (extracted, less the cells' own pin parasitics), fF: co[0] 1.22, n[0] 2.30, co[1] 1.45, n[1] 0.51, co[2] 1.01, n[2] 0.54, co[3] 0.83, n[3] 1.44, co[4] 0.15, n[4] 3.58, co[5] 0.98, n[5] 2.51, co[6] 1.60, n[6] 1.28, co[7] 1.26, n[7] 1.19, co[8] 0.12, n[8] 3.39, co[9] 2.08, n[9] 1.45, co[10] 2.10, n[10] 2.59.
+Wire capacitance (extracted, less the cells' own pin parasitics), fF: co[0] 1.25, n[0] 2.01, co[1] 2.19, n[1] 1.38, co[2] 0.98, n[2] 2.04, co[3] 4.71, n[3] 1.10, co[4] 3.63, n[4] 3.64, co[5] 2.91, n[5] 1.88, co[6] 2.27, n[6] 2.46, co[7] 2.86, n[7] 2.79, co[8] 4.98, n[8] 1.59, co[9] 1.55, n[9] 2.45, co[10] 0.52, n[10] 5.08.
 
-Simulated cycles (ns): 6.2087, 6.2092, 6.2088, 6.2092, 6.2088, 6.2091.
+Simulated cycles (ns): 5.6462, 5.6457, 5.6455, 5.6464, 5.6459, 5.6454.
 
 Per stage in the ring (one period after cycle 8), predicted / simulated, ns (edge = the adder's CI and CO edge):
 
 | stage | edge | CI slew | adder CI->CO | inverter A->Y |
 |---|---|---|---|---|
-| 0 | rise | 0.0887 / 0.0983 | 0.1720 / 0.2042 | 0.0732 / 0.0723 |
-| 0 | fall | 0.0671 / 0.0697 | 0.1841 / 0.2099 | 0.0838 / 0.0812 |
-| 1 | rise | 0.0872 / 0.0977 | 0.1723 / 0.2045 | 0.0686 / 0.0682 |
-| 1 | fall | 0.0659 / 0.0687 | 0.1844 / 0.2103 | 0.0780 / 0.0755 |
-| 2 | rise | 0.0795 / 0.0861 | 0.1673 / 0.1976 | 0.0680 / 0.0667 |
-| 2 | fall | 0.0603 / 0.0615 | 0.1806 / 0.2042 | 0.0776 / 0.0748 |
-| 3 | rise | 0.0795 / 0.0869 | 0.1666 / 0.2015 | 0.0702 / 0.0695 |
-| 3 | fall | 0.0602 / 0.0638 | 0.1799 / 0.2087 | 0.0804 / 0.0776 |
-| 4 | rise | 0.0834 / 0.0909 | 0.1657 / 0.2015 | 0.0749 / 0.0740 |
-| 4 | fall | 0.0630 / 0.0666 | 0.1785 / 0.2078 | 0.0868 / 0.0840 |
-| 5 | rise | 0.0925 / 0.1032 | 0.1728 / 0.2037 | 0.0734 / 0.0722 |
-| 5 | fall | 0.0697 / 0.0727 | 0.1842 / 0.2092 | 0.0843 / 0.0811 |
-| 6 | rise | 0.0880 / 0.0973 | 0.1732 / 0.2055 | 0.0711 / 0.0697 |
-| 6 | fall | 0.0665 / 0.0684 | 0.1852 / 0.2116 | 0.0808 / 0.0777 |
-| 7 | rise | 0.0828 / 0.0904 | 0.1697 / 0.2043 | 0.0702 / 0.0694 |
-| 7 | fall | 0.0628 / 0.0652 | 0.1825 / 0.2113 | 0.0801 / 0.0776 |
-| 8 | rise | 0.0824 / 0.0910 | 0.1652 / 0.2021 | 0.0743 / 0.0734 |
-| 8 | fall | 0.0624 / 0.0640 | 0.1781 / 0.2085 | 0.0862 / 0.0835 |
-| 9 | rise | 0.0917 / 0.1018 | 0.1766 / 0.2088 | 0.0724 / 0.0720 |
-| 9 | fall | 0.0691 / 0.0732 | 0.1880 / 0.2141 | 0.0821 / 0.0792 |
-| 10 | rise | 0.0837 / 0.0911 | 0.1733 / 0.2077 | 0.0756 / 0.0751 |
-| 10 | fall | 0.0635 / 0.0666 | 0.1858 / 0.2137 | 0.0860 / 0.0834 |
+| 0 | rise | 0.0637 / 0.0597 | 0.1786 / 0.1910 | 0.0506 / 0.0539 |
+| 0 | fall | 0.0483 / 0.0498 | 0.1921 / 0.2018 | 0.0572 / 0.0586 |
+| 1 | rise | 0.0509 / 0.0494 | 0.1767 / 0.1884 | 0.0503 / 0.0539 |
+| 1 | fall | 0.0389 / 0.0420 | 0.1921 / 0.2019 | 0.0562 / 0.0586 |
+| 2 | rise | 0.0488 / 0.0476 | 0.1709 / 0.1803 | 0.0503 / 0.0530 |
+| 2 | fall | 0.0376 / 0.0396 | 0.1865 / 0.1938 | 0.0570 / 0.0582 |
+| 3 | rise | 0.0509 / 0.0484 | 0.1869 / 0.1955 | 0.0533 / 0.0569 |
+| 3 | fall | 0.0389 / 0.0413 | 0.2026 / 0.2097 | 0.0582 / 0.0603 |
+| 4 | rise | 0.0491 / 0.0478 | 0.1817 / 0.1920 | 0.0590 / 0.0634 |
+| 4 | fall | 0.0384 / 0.0429 | 0.1979 / 0.2072 | 0.0658 / 0.0682 |
+| 5 | rise | 0.0591 / 0.0577 | 0.1832 / 0.1934 | 0.0528 / 0.0562 |
+| 5 | fall | 0.0455 / 0.0485 | 0.1979 / 0.2059 | 0.0587 / 0.0608 |
+| 6 | rise | 0.0513 / 0.0502 | 0.1772 / 0.1873 | 0.0535 / 0.0592 |
+| 6 | fall | 0.0396 / 0.0431 | 0.1927 / 0.2013 | 0.0600 / 0.0642 |
+| 7 | rise | 0.0534 / 0.0525 | 0.1805 / 0.1907 | 0.0554 / 0.0645 |
+| 7 | fall | 0.0410 / 0.0440 | 0.1958 / 0.2042 | 0.0619 / 0.0695 |
+| 8 | rise | 0.0551 / 0.0550 | 0.1898 / 0.2005 | 0.0552 / 0.0588 |
+| 8 | fall | 0.0424 / 0.0464 | 0.2052 / 0.2147 | 0.0602 / 0.0627 |
+| 9 | rise | 0.0513 / 0.0504 | 0.1743 / 0.1842 | 0.0523 / 0.0563 |
+| 9 | fall | 0.0401 / 0.0431 | 0.1899 / 0.1986 | 0.0591 / 0.0614 |
+| 10 | rise | 0.0530 / 0.0516 | 0.1709 / 0.1817 | 0.0581 / 0.0611 |
+| 10 | fall | 0.0405 / 0.0436 | 0.1858 / 0.1943 | 0.0670 / 0.0680 |
 
-Sums over the ring: adders predicted 3.8862 ns, simulated 4.5509 ns (+17.1%); inverters predicted 1.6980 ns, simulated 1.6580 ns (-2.4%).
+Sums over the ring: adders predicted 4.1091 ns, simulated 4.3183 ns (+5.1%); inverters predicted 1.2519 ns, simulated 1.3277 ns (+6.0%).
 
-cc_fa_pt10r_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no wires (`stage_bench`): driven by an extracted cc_inv_1 and loaded by one; the same slew as an ideal ramp into the inverter's Liberty capacitance (the characterisation's condition); the Liberty table there:
+cc_fa_pt10r_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no wires (`stage_bench`): driven by an extracted cc_inv_1 and loaded by one; the same slew as an ideal ramp into its Liberty input capacitance (the characterisation's condition); the Liberty table there:
 
-| CI edge | slew ns | inverter-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |
+| CI edge | slew ns | cell-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |
 |---|---|---|---|---|---|---|
-| rise | 0.0819 | 0.1910 | 0.1681 | 0.1645 | 1.136 | 1.022 |
-| fall | 0.0571 | 0.1974 | 0.1802 | 0.1756 | 1.095 | 1.026 |
+| rise | 0.0364 | 0.1700 | 0.1656 | 0.1615 | 1.027 | 1.025 |
+| fall | 0.0300 | 0.1841 | 0.1850 | 0.1792 | 0.995 | 1.033 |
 
-Wall time of the whole ring run: 284.0 s.
+### cc_ro_fa_mxc_1_11: prediction per stage (last period)
+
+cc_fa_mxc_1 CI->CO when "A&!B", cc_xnor2_1 A->Y when "!B"; slews iterated 8 laps (period of laps 3-4 13.2016 ns, laps 7-8 13.2016 ns).
+
+| stage | edge at CO | adder CI->CO ns | load co pF | inverter ns | load n pF | slew out ns |
+|---|---|---|---|---|---|---|
+| 0 | rise | 0.3768 | 0.00877 | 0.1729 | 0.02105 | 0.1427 |
+| 1 | fall | 0.4117 | 0.01144 | 0.2269 | 0.01915 | 0.2178 |
+| 2 | rise | 0.3719 | 0.00931 | 0.1700 | 0.02029 | 0.1385 |
+| 3 | fall | 0.4010 | 0.00971 | 0.2388 | 0.02124 | 0.2346 |
+| 4 | rise | 0.3930 | 0.01174 | 0.1770 | 0.02103 | 0.1428 |
+| 5 | fall | 0.4018 | 0.00975 | 0.2374 | 0.02102 | 0.2329 |
+| 6 | rise | 0.3791 | 0.00935 | 0.1779 | 0.02194 | 0.1476 |
+| 7 | fall | 0.3964 | 0.00874 | 0.2424 | 0.02196 | 0.2404 |
+| 8 | rise | 0.3914 | 0.01095 | 0.1742 | 0.02069 | 0.1409 |
+| 9 | fall | 0.4166 | 0.01232 | 0.2340 | 0.02003 | 0.2250 |
+| 10 | rise | 0.3861 | 0.01129 | 0.1771 | 0.02119 | 0.1436 |
+| 0 | fall | 0.3957 | 0.00869 | 0.2366 | 0.02111 | 0.2335 |
+| 1 | rise | 0.3913 | 0.01152 | 0.1675 | 0.01909 | 0.1322 |
+| 2 | fall | 0.3974 | 0.00922 | 0.2321 | 0.02035 | 0.2273 |
+| 3 | rise | 0.3790 | 0.00980 | 0.1749 | 0.02118 | 0.1435 |
+| 4 | fall | 0.4130 | 0.01165 | 0.2404 | 0.02109 | 0.2336 |
+| 5 | rise | 0.3821 | 0.00984 | 0.1739 | 0.02096 | 0.1423 |
+| 6 | fall | 0.3989 | 0.00927 | 0.2434 | 0.02200 | 0.2408 |
+| 7 | rise | 0.3799 | 0.00882 | 0.1769 | 0.02189 | 0.1473 |
+| 8 | fall | 0.4089 | 0.01086 | 0.2370 | 0.02075 | 0.2307 |
+| 9 | rise | 0.3949 | 0.01241 | 0.1728 | 0.01996 | 0.1371 |
+| 10 | fall | 0.4096 | 0.01121 | 0.2408 | 0.02125 | 0.2348 |
+
+Wire capacitance (extracted, less the cells' own pin parasitics), fF: co[0] 1.62, n[0] 2.82, co[1] 4.37, n[1] 0.86, co[2] 2.15, n[2] 2.06, co[3] 2.65, n[3] 2.95, co[4] 4.59, n[4] 2.80, co[5] 2.68, n[5] 2.73, co[6] 2.20, n[6] 3.71, co[7] 1.67, n[7] 3.67, co[8] 3.80, n[8] 2.46, co[9] 5.26, n[9] 1.74, co[10] 4.14, n[10] 2.96.
+
+Simulated cycles (ns): 14.7395, 14.7394, 14.7393, 14.7394, 14.7393, 14.7393.
+
+Per stage in the ring (one period after cycle 8), predicted / simulated, ns (edge = the adder's CI and CO edge):
+
+| stage | edge | CI slew | adder CI->CO | inverter A->Y |
+|---|---|---|---|---|
+| 0 | rise | 0.2348 / 0.2924 | 0.3768 / 0.5004 | 0.1729 / 0.1813 |
+| 0 | fall | 0.1436 / 0.1735 | 0.3957 / 0.4307 | 0.2366 / 0.2331 |
+| 1 | rise | 0.2335 / 0.2896 | 0.3913 / 0.4903 | 0.1675 / 0.1770 |
+| 1 | fall | 0.1427 / 0.1710 | 0.4117 / 0.4284 | 0.2269 / 0.2224 |
+| 2 | rise | 0.2178 / 0.2739 | 0.3719 / 0.5493 | 0.1700 / 0.1848 |
+| 2 | fall | 0.1322 / 0.1605 | 0.3974 / 0.3711 | 0.2321 / 0.2214 |
+| 3 | rise | 0.2273 / 0.2831 | 0.3790 / 0.5437 | 0.1749 / 0.1928 |
+| 3 | fall | 0.1385 / 0.1687 | 0.4010 / 0.3638 | 0.2388 / 0.2338 |
+| 4 | rise | 0.2346 / 0.2897 | 0.3930 / 0.5057 | 0.1770 / 0.1900 |
+| 4 | fall | 0.1435 / 0.1742 | 0.4130 / 0.4384 | 0.2404 / 0.2417 |
+| 5 | rise | 0.2336 / 0.2911 | 0.3821 / 0.5297 | 0.1739 / 0.1849 |
+| 5 | fall | 0.1428 / 0.1734 | 0.4018 / 0.3962 | 0.2374 / 0.2296 |
+| 6 | rise | 0.2329 / 0.2895 | 0.3791 / 0.4811 | 0.1779 / 0.1841 |
+| 6 | fall | 0.1423 / 0.1720 | 0.3989 / 0.4226 | 0.2434 / 0.2387 |
+| 7 | rise | 0.2408 / 0.2978 | 0.3799 / 0.4886 | 0.1769 / 0.1855 |
+| 7 | fall | 0.1476 / 0.1767 | 0.3964 / 0.4225 | 0.2424 / 0.2383 |
+| 8 | rise | 0.2404 / 0.2977 | 0.3914 / 0.4919 | 0.1742 / 0.1807 |
+| 8 | fall | 0.1473 / 0.1770 | 0.4089 / 0.4393 | 0.2370 / 0.2328 |
+| 9 | rise | 0.2307 / 0.2865 | 0.3949 / 0.4947 | 0.1728 / 0.1802 |
+| 9 | fall | 0.1409 / 0.1693 | 0.4166 / 0.4396 | 0.2340 / 0.2302 |
+| 10 | rise | 0.2250 / 0.2815 | 0.3861 / 0.4909 | 0.1771 / 0.1853 |
+| 10 | fall | 0.1371 / 0.1656 | 0.4096 / 0.4348 | 0.2408 / 0.2371 |
+
+Sums over the ring: adders predicted 8.6767 ns, simulated 10.1536 ns (+17.0%); inverters predicted 4.5249 ns, simulated 4.5857 ns (+1.3%).
+
+cc_fa_mxc_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no wires (`stage_bench`, after a reset): driven by an extracted cc_xnor2_1 and loaded by one; the same slew as an ideal ramp into its Liberty input capacitance (the characterisation's condition); the Liberty table there:
+
+| CI edge | slew ns | cell-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |
+|---|---|---|---|---|---|---|
+| rise | 0.2643 | 0.4651 | 0.3932 | 0.3817 | 1.183 | 1.030 |
+| fall | 0.1545 | 0.4213 | 0.4012 | 0.3880 | 1.050 | 1.034 |
+
+### cc_ro_fa_maj16_1_11: prediction per stage (last period)
+
+cc_fa_maj16_1 CI->CO when "A&!B", cc_xnor2_1 A->Y when "!B"; slews iterated 8 laps (period of laps 3-4 18.6774 ns, laps 7-8 18.6774 ns).
+
+| stage | edge at CO | adder CI->CO ns | load co pF | inverter ns | load n pF | slew out ns |
+|---|---|---|---|---|---|---|
+| 0 | rise | 0.6174 | 0.00868 | 0.1923 | 0.01780 | 0.1325 |
+| 1 | fall | 0.6029 | 0.00841 | 0.2527 | 0.01942 | 0.2264 |
+| 2 | rise | 0.6415 | 0.01256 | 0.2154 | 0.02111 | 0.1512 |
+| 3 | fall | 0.6228 | 0.01192 | 0.2392 | 0.01705 | 0.2092 |
+| 4 | rise | 0.6404 | 0.01370 | 0.2014 | 0.01831 | 0.1372 |
+| 5 | fall | 0.6056 | 0.00886 | 0.2377 | 0.01728 | 0.2099 |
+| 6 | rise | 0.6211 | 0.01030 | 0.2200 | 0.02251 | 0.1576 |
+| 7 | fall | 0.6111 | 0.00974 | 0.2477 | 0.01852 | 0.2199 |
+| 8 | rise | 0.6280 | 0.01073 | 0.2104 | 0.02064 | 0.1481 |
+| 9 | fall | 0.6101 | 0.00962 | 0.2354 | 0.01685 | 0.2069 |
+| 10 | rise | 0.6367 | 0.01324 | 0.2027 | 0.01866 | 0.1388 |
+| 0 | fall | 0.6042 | 0.00860 | 0.2418 | 0.01789 | 0.2145 |
+| 1 | rise | 0.6127 | 0.00850 | 0.2003 | 0.01933 | 0.1404 |
+| 2 | fall | 0.6255 | 0.01248 | 0.2702 | 0.02119 | 0.2414 |
+| 3 | rise | 0.6450 | 0.01201 | 0.1918 | 0.01696 | 0.1295 |
+| 4 | fall | 0.6314 | 0.01361 | 0.2509 | 0.01840 | 0.2202 |
+| 5 | rise | 0.6178 | 0.00895 | 0.1893 | 0.01719 | 0.1295 |
+| 6 | fall | 0.6127 | 0.01022 | 0.2778 | 0.02259 | 0.2516 |
+| 7 | rise | 0.6369 | 0.00983 | 0.1972 | 0.01844 | 0.1363 |
+| 8 | fall | 0.6153 | 0.01065 | 0.2647 | 0.02073 | 0.2373 |
+| 9 | rise | 0.6298 | 0.00970 | 0.1879 | 0.01676 | 0.1276 |
+| 10 | fall | 0.6288 | 0.01315 | 0.2529 | 0.01874 | 0.2227 |
+
+Wire capacitance (extracted, less the cells' own pin parasitics), fF: co[0] 1.53, n[0] 2.18, co[1] 1.34, n[1] 3.71, co[2] 5.41, n[2] 5.49, co[3] 4.86, n[3] 1.35, co[4] 6.54, n[4] 2.69, co[5] 1.79, n[5] 1.57, co[6] 3.15, n[6] 6.89, co[7] 2.68, n[7] 2.82, co[8] 3.58, n[8] 5.02, co[9] 2.55, n[9] 1.15, co[10] 6.09, n[10] 3.04.
+
+Simulated cycles (ns): 20.4802, 20.4803, 20.4802, 20.4801, 20.4801, 20.4800.
+
+Per stage in the ring (one period after cycle 8), predicted / simulated, ns (edge = the adder's CI and CO edge):
+
+| stage | edge | CI slew | adder CI->CO | inverter A->Y |
+|---|---|---|---|---|
+| 0 | rise | 0.2227 / 0.2194 | 0.6174 / 0.7056 | 0.1923 / 0.2092 |
+| 0 | fall | 0.1388 / 0.1414 | 0.6042 / 0.6351 | 0.2418 / 0.2458 |
+| 1 | rise | 0.2145 / 0.2094 | 0.6127 / 0.6638 | 0.2003 / 0.2105 |
+| 1 | fall | 0.1325 / 0.1358 | 0.6029 / 0.6154 | 0.2527 / 0.2511 |
+| 2 | rise | 0.2264 / 0.2214 | 0.6415 / 0.7436 | 0.2154 / 0.2345 |
+| 2 | fall | 0.1404 / 0.1429 | 0.6255 / 0.7068 | 0.2702 / 0.2809 |
+| 3 | rise | 0.2414 / 0.2381 | 0.6450 / 0.7405 | 0.1918 / 0.2075 |
+| 3 | fall | 0.1512 / 0.1560 | 0.6228 / 0.6894 | 0.2392 / 0.2441 |
+| 4 | rise | 0.2092 / 0.2059 | 0.6404 / 0.7004 | 0.2014 / 0.2145 |
+| 4 | fall | 0.1295 / 0.1331 | 0.6314 / 0.6449 | 0.2509 / 0.2517 |
+| 5 | rise | 0.2202 / 0.2155 | 0.6178 / 0.7304 | 0.1893 / 0.2070 |
+| 5 | fall | 0.1372 / 0.1403 | 0.6056 / 0.6826 | 0.2377 / 0.2446 |
+| 6 | rise | 0.2099 / 0.2069 | 0.6211 / 0.7327 | 0.2200 / 0.2360 |
+| 6 | fall | 0.1295 / 0.1331 | 0.6127 / 0.7043 | 0.2778 / 0.2842 |
+| 7 | rise | 0.2516 / 0.2487 | 0.6369 / 0.7337 | 0.1972 / 0.2122 |
+| 7 | fall | 0.1576 / 0.1616 | 0.6111 / 0.6670 | 0.2477 / 0.2514 |
+| 8 | rise | 0.2199 / 0.2163 | 0.6280 / 0.7238 | 0.2104 / 0.2257 |
+| 8 | fall | 0.1363 / 0.1393 | 0.6153 / 0.6866 | 0.2647 / 0.2704 |
+| 9 | rise | 0.2373 / 0.2342 | 0.6298 / 0.7178 | 0.1879 / 0.2021 |
+| 9 | fall | 0.1481 / 0.1522 | 0.6101 / 0.6751 | 0.2354 / 0.2397 |
+| 10 | rise | 0.2069 / 0.2023 | 0.6367 / 0.7111 | 0.2027 / 0.2168 |
+| 10 | fall | 0.1276 / 0.1303 | 0.6288 / 0.6738 | 0.2529 / 0.2556 |
+
+Sums over the ring: adders predicted 13.6977 ns, simulated 15.2844 ns (+11.6%); inverters predicted 4.9796 ns, simulated 5.1957 ns (+4.3%).
+
+cc_fa_maj16_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no wires (`stage_bench`, after a reset): driven by an extracted cc_xnor2_1 and loaded by one; the same slew as an ideal ramp into its Liberty input capacitance (the characterisation's condition); the Liberty table there:
+
+| CI edge | slew ns | cell-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |
+|---|---|---|---|---|---|---|
+| rise | 0.1899 | 0.6453 | 0.6004 | 0.5940 | 1.075 | 1.011 |
+| fall | 0.1210 | 0.6025 | 0.6025 | 0.5956 | 1.000 | 1.011 |
+
+Wall time of the whole ring run: 445.4 s.
