@@ -470,7 +470,7 @@ def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, l
         t = time.time()
         # the typ Liberty only: the ring is timed and simulated at tt (the slow and fast views may not
         # hold every adder yet: views/ has no corner Liberty of the reset adders)
-        rc, text, _ = block.place_and_route(work / "or", netlist=netlist, lef=lef, libs=[TYP_LIB], gds=gds,
+        rc, text, _ = block.place_and_route(work / "or", netlist=netlist, lef=lef, gds=gds,
                                             top=top, settings=RESET_SETTINGS if adder in RESET_ADDERS else SETTINGS)
         routed, detail = block.route_verdict(text, work / "or")
         r["times"]["OpenROAD"] = time.time() - t
