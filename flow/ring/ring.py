@@ -468,8 +468,6 @@ def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, l
         netlist = work / f"{top}.v"
         netlist.write_text(gen_ring.ring_verilog(adder, stages, allow_even=allow_even))
         t = time.time()
-        # the typ Liberty only: the ring is timed and simulated at tt (the slow and fast views may not
-        # hold every adder yet: views/ has no corner Liberty of the reset adders)
         rc, text, _ = block.place_and_route(work / "or", netlist=netlist, lef=lef, gds=gds,
                                             top=top, settings=RESET_SETTINGS if adder in RESET_ADDERS else SETTINGS)
         routed, detail = block.route_verdict(text, work / "or")
