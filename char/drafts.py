@@ -18,8 +18,11 @@ from lib import cdl, kit  # noqa: E402
 from lib.tech import Tech  # noqa: E402
 
 BUILD = ROOT / "build"
-DRAFTS = ("cc_fa_pt10_1",)
+DRAFTS = ("cc_fa_pt10_1", "cc_fa_cpl_1")
 WHY = {
+    "cc_fa_cpl_1": "the dual-rail CPL adder of 000_92d08f844684cc1e.txt: DRC, LVS and every transition right, but "
+                   "OpenROAD finds no access point on its pin B (another net's Metal2 runs over the pin's spot), "
+                   "so it cannot be placed in a block yet",
     "cc_fa_pt10_1": "the bare 10T adder of 001_c1877daf150411a0.txt: no output is restored; the library holds "
                     "its restoring variant cc_fa_pt10r_1",
 }

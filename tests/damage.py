@@ -66,14 +66,6 @@ KINDS = [
            lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_pt10r_1.txt", "H"), "sim"),
     Damage("two inputs of an asymmetric adder swapped, A and B of the 10T adder (LVS)", "cc_fa_pt10r_1",
            lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
-    # The CPL adder: its XOR node X (A xor B) feeds the sum muxes and selects the carry muxes; A and B
-    # drive different devices (A is passed, B selects), so a swap changes the circuit.
-    Damage("XOR node X of the CPL adder cut (LVS)", "cc_fa_cpl_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_cpl_1.txt", "X"), "lvs"),
-    Damage("XOR node X of the CPL adder cut (simulation)", "cc_fa_cpl_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_cpl_1.txt", "X"), "sim"),
-    Damage("two inputs of an asymmetric adder swapped, A and B of the CPL adder (LVS)", "cc_fa_cpl_1",
-           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
     # The XOR/XNOR + TG mux adder with MAJ-not carry: its XOR node H feeds the sum mux; A and B
     # drive different devices (A supplies the inverter of B, B is passed), so a swap changes the
     # circuit; its carry's capacitors as the MAJ-not's.
