@@ -18,8 +18,11 @@ from lib import cdl, kit  # noqa: E402
 from lib.tech import Tech  # noqa: E402
 
 BUILD = ROOT / "build"
-DRAFTS = ("cc_fa_pt10_1", "cc_fa_cpl_1")
+DRAFTS = ("cc_fa_pt10_1", "cc_fa_cpl_1", "cc_fa_mxc_1")
 WHY = {
+    "cc_fa_mxc_1": "Design2 of 000_92d08f844684cc1e.txt (XOR/XNOR + TG mux, MAJ-not carry with reset): DRC, LVS and "
+                   "every transition right at tt and ss, but its CI pin drives a MAJ-not capacitor: in a ring, driven by "
+                   "a real cell, CI->CO is 17% slower than its ideal-ramp Liberty arc (buffering CI is the fix)",
     "cc_fa_cpl_1": "the dual-rail CPL adder of 000_92d08f844684cc1e.txt: DRC, LVS and every transition right, but "
                    "OpenROAD finds no access point on its pin B (another net's Metal2 runs over the pin's spot), "
                    "so it cannot be placed in a block yet",

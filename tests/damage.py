@@ -66,19 +66,6 @@ KINDS = [
            lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_pt10r_1.txt", "H"), "sim"),
     Damage("two inputs of an asymmetric adder swapped, A and B of the 10T adder (LVS)", "cc_fa_pt10r_1",
            lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
-    # The XOR/XNOR + TG mux adder with MAJ-not carry: its XOR node H feeds the sum mux; A and B
-    # drive different devices (A supplies the inverter of B, B is passed), so a swap changes the
-    # circuit; its carry's capacitors as the MAJ-not's.
-    Damage("XOR node H of the MAJ-not-carry adder cut (LVS)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "H"), "lvs"),
-    Damage("XOR node H of the MAJ-not-carry adder cut (simulation)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "H"), "sim"),
-    Damage("two inputs of an asymmetric adder swapped, A and B of the MAJ-not-carry adder (LVS)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
-    Damage("MAJ-not-carry adder with one input capacitor removed (LVS)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "lvs"),
-    Damage("MAJ-not-carry adder with one input capacitor removed (simulation)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "sim"),
     # The majority adder: its select node Z (= ~sel) drives the S mux; its inputs' NOR3/NAND3
     # chains are series in a fixed order (A at the output end), so an A/B swap changes the circuit;
     # and a capacitor removed changes the carry.

@@ -25,7 +25,6 @@ const std::vector<std::pair<std::string, Maker>>& makers() {
       {"cc_majn_1", [](auto& t, auto& p, auto& n) { return make_majn(t, p, n, {850, 1600, 600, 500, 300}); }},
       {"cc_fa_mirror_1", [](auto& t, auto& p, auto& n) { return make_fa_mirror(t, p, n, {640, 960}); }},
       {"cc_fa_pt10r_1", [](auto& t, auto& p, auto& n) { return make_fa_pt10r(t, p, n, {640, 960}); }},
-      {"cc_fa_mxc_1", [](auto& t, auto& p, auto& n) { return make_fa_mxc(t, p, n, {850, 1600, 600, 500, 300}, {640, 960}); }},
       {"cc_fa_maj16_1", [](auto& t, auto& p, auto& n) { return make_fa_maj16(t, p, n, {850, 1600, 600, 500, 300}, {640, 960}); }},
       {"cc_tiehi", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, true, {500, 500}); }},
       {"cc_tielo", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, false, {500, 500}); }},
@@ -45,6 +44,9 @@ const std::vector<std::pair<std::string, Maker>>& drafts() {
       {"cc_fa_pt10_1", [](auto& t, auto& p, auto& n) { return make_fa_pt10(t, p, n, {640, 960}); }},
       // Cell checks clean, but OpenROAD finds no access point on pin B (another net's Metal2 over its spot).
       {"cc_fa_cpl_1", [](auto& t, auto& p, auto& n) { return make_fa_cpl(t, p, n, {500, 800}, 300); }},
+      // Cell checks clean, but CI drives a MAJ-not capacitor directly: in a ring, driven by a real cell,
+      // its CI->CO is 17% slower than its ideal-ramp Liberty arc (docs/reports/rings.md).
+      {"cc_fa_mxc_1", [](auto& t, auto& p, auto& n) { return make_fa_mxc(t, p, n, {850, 1600, 600, 500, 300}, {640, 960}); }},
   };
   return m;
 }
