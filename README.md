@@ -8,21 +8,8 @@ XNOR2, MAJ3, the capacitive MAJ-not, and three full adders: the 28-transistor mi
 `cc_fa_mirror_1`; `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
 (001_c1877daf150411a0.txt: H = A xor B, S and CO muxed on H) built with transmission gates and
 restoring output inverters, with A and CI buffered so that every input drives gates only (28
-transistors); `cc_fa_cpl_1`, the CPL adder with restoring
-inverters (000_92d08f844684cc1e.txt) in dual rail: NMOS pass pairs give X = A xor B and XN, Sb and St,
-COb and COt, each pair restored to VDD by a cross-coupled 0.3 um PMOS pair, and inverters give S and
-CO (28 transistors); `cc_fa_mxc_1`, Design2 of 000_92d08f844684cc1e.txt:
-an XOR/XNOR pair of A, B (H = A ? ~B : B, a transmission gate and an inverter of B supplied from A and
-~A, both full swing, and Hn), a transmission-gate mux Sb = H ? CI : ~CI and an output inverter for S,
-and the carry from the MAJ-not of A, B, CI drawn as `cc_majn_1` (three MOS capacitors in a guard ring,
-the reset NMOS on pin R, its sense inverter) followed by an inverter for CO (21 transistors and 3 MOS
-capacitors; pins A B CI R CO S; CO follows the MAJ-not's reset protocol: R high while A = B = CI = 0
-arms it, R high forces CO = 0, S ignores R) ([docs/reports/adders.md](docs/reports/adders.md)).
-Its carry is right in every transition at tt and ss (1.08 V, 125 C), but like the MAJ-not it is
-marginal when slow silicon is cold: at ss 1.08 V 25 C / 0 C the project's logic bench saw 3 / 12
-wrong CO transitions, and its summing node levels are in
-[docs/reports/majn_cc_fa_mxc_1.md](docs/reports/majn_cc_fa_mxc_1.md).
-And `cc_fa_maj16_1`, the majority-based adder of 002_be90bced294e1247.txt.
+transistors); and `cc_fa_maj16_1`, the majority-based adder of 002_be90bced294e1247.txt
+([docs/reports/adders.md](docs/reports/adders.md)).
 
 `cc_fa_maj16_1` (pins A B CI R CO S): CO from the capacitive majority, drawn with the MAJ-not's own
 capacitor block (three `sg13_lv_pmos` MOS capacitors onto X in their NWell islands and P+ guard ring,
@@ -42,12 +29,25 @@ but only 0.166..1.028 V at ss (its low 15% of VDD off the rail, a 2-high X at 0.
 inverter's PMOS on). A mux passing COb straight to S would fail the bench's 10%-of-rail rule at ss,
 so the mux forms Sb and an inverter restores S (CO is already an inverter's output).
 
-Drawn but not in the library, because it fails simulation (`make drafts` measures it:
-[docs/reports/drafts.md](docs/reports/drafts.md)): the bare 10T adder (`cells/cc_fa_pt10_1`: its pass
-devices leave H and the outputs a threshold off the rails, and some transitions are wrong at tt). An
-earlier single-rail CPL draft (Sb and COb with feeble PMOS from the outputs) was 55/56 at ss: COb's
-pass-transistor high barely flipped the output inverter; the dual-rail cell replaced it. See
-src/cells/src/library.cpp.
+Drawn but not in the library (`make drafts` measures each: DRC, LVS, every transition at tt and ss:
+[docs/reports/drafts.md](docs/reports/drafts.md); see src/cells/src/library.cpp `drafts()`):
+- `cc_fa_pt10_1`, the bare 10T adder: its pass devices leave H and the outputs a threshold off the
+  rails, and some transitions are wrong at tt.
+- `cc_fa_cpl_1`, the CPL adder with restoring inverters (000_92d08f844684cc1e.txt) in dual rail: NMOS
+  pass pairs give X = A xor B and XN, Sb and St, COb and COt, each pair restored to VDD by a
+  cross-coupled 0.3 um PMOS pair, and inverters give S and CO (28 transistors). DRC 0, LVS match and
+  every transition right at tt and ss, but OpenROAD finds no access point on its pin B (another net's
+  Metal2 runs over the pin's Via1 spot), so the block and its ring stop before routing. An earlier
+  single-rail draft (feeble PMOS from the outputs) was 55/56 at ss.
+- `cc_fa_mxc_1`, Design2 of 000_92d08f844684cc1e.txt: a full-swing XOR/XNOR of A, B (a transmission
+  gate and an inverter of B supplied from A and ~A), a transmission-gate mux Sb = H ? CI : ~CI and an
+  output inverter for S, and CO from the MAJ-not of A, B, CI drawn as `cc_majn_1` plus an inverter
+  (21 transistors and 3 MOS capacitors; pins A B CI R CO S, the MAJ-not's reset protocol). DRC 0, LVS
+  match, every transition right at tt and ss (1.08 V, 125 C; 3 / 12 wrong CO transitions at ss 25 C /
+  0 C, levels in [docs/reports/majn_cc_fa_mxc_1.md](docs/reports/majn_cc_fa_mxc_1.md)), but its CI pin
+  drives a MAJ-not capacitor directly: in its ring, driven by a real cell, CI->CO was 17% slower than
+  the ideal-ramp Liberty arc (ring 11.6% over the prediction, docs/reports/rings.md). The fix, CI
+  through two inverters as in `cc_fa_pt10r_1`, is not done yet.
 
 ## Two commands
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and `../shared` beside the repo:
@@ -104,7 +104,7 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   its shape, a Liberty delay halved (caught by the re-simulation and by the equality), a Liberty missing
   a cell (OpenSTA).
 - Block (group `block`, `flow/`, see flow/README.md): a signed 4 x 4 Baugh-Wooley multiplier written in
-  our cells only (66 cells, every library cell used, netlist generated and checked against a*b by
+  our cells only (65 cells, every library cell used, netlist generated and checked against a*b by
   `flow/block/gen_mult.py`), placed and routed by plain OpenROAD on `cc_site` with our taps in columns
   and our fill, Metal1 rails plus Metal4 straps; merged with our generated GDS; kit DRC (`--no_density`)
   zero; kit KLayout LVS (deep mode) against a reference built from the routed Verilog and our
@@ -112,8 +112,8 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   routed netlist equals the behavioural reference on all 256 vectors; a PNG is written; a cell missing
   from the LEF, a Liberty or the GDS stops the flow naming it. Report: [docs/reports/block.md](docs/reports/block.md).
 - Rings (group `ring`, `flow/ring/`, see flow/README.md): one ring oscillator per library full adder
-  (11 stages of the adder's carry path CI->CO and a `cc_inv_1`; for the two adders with the MAJ-not
-  reset R a `cc_xnor2_1` with B = the ring reset R, so that every CI is 0 during the reset), placed and
+  (11 stages of the adder's carry path CI->CO and a `cc_inv_1`; for an adder with the MAJ-not
+  reset R, `cc_fa_maj16_1`, a `cc_xnor2_1` with B = the ring reset R, so that every CI is 0 during the reset), placed and
   routed by the block's OpenROAD script, merged with our GDS, extracted flat by Magic (coupling caps),
   simulated in ngspice at tt with EN rising after a rest (reset rings: R high, R low, then EN high); it
   must oscillate rail to rail with a period within 10% of the one predicted from the typ Liberty
@@ -121,10 +121,11 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   iterated slew and its load: Liberty pin capacitance plus extracted wire capacitance). Damage: a
   10-stage ring through the same flow must be refused by a static loop-parity check on the routed
   netlist and show no oscillation. Bad input (a cell missing from the LEF or the GDS, ngspice missing)
-  stops the flow naming it. Report: [docs/reports/rings.md](docs/reports/rings.md). Known failures: the
-  `cc_fa_mxc_1` ring runs 11.6% slower than its Liberty predicts (its CI drives the MAJ-not capacitor,
-  slower from a real driver than from the ideal ramp of the NLDM characterisation; measured in the
-  report), and the `cc_fa_cpl_1` ring does not route (no access point for the CPL adder's pin B).
+  stops the flow naming it. Report: [docs/reports/rings.md](docs/reports/rings.md). The rings moved two adders
+  to the drafts: the `cc_fa_mxc_1` ring ran 11.6% slower than its Liberty predicts (its CI drives the
+  MAJ-not capacitor, slower from a real driver than from the ideal ramp of the NLDM characterisation),
+  and the `cc_fa_cpl_1` ring did not route (no access point for its pin B); the `cc_fa_pt10r_1` ring ran
+  11.2% slow while its CI fed a transmission gate, which A and CI buffers fixed.
 - Test die (group `die`, fast part only): `flow/die/cc_die.v` equals `flow/die/gen_die.py`'s output; every
   cell (ours, kit, pads, bond pad, taps, fill) is in its LEF, Liberty and GDS; the Icarus testbench on the
   generated netlist passes (scan of all 8 vectors, counter periods, ring dividers) and fails on two damaged
