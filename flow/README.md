@@ -61,15 +61,14 @@ caps, cthresh 0, the same commands as the cells') names the ring's nets; ngspice
 rising; the period is the mean of 6 cycles of OUT (rising VDD/2 crossings) after 3; an oscillator swings
 within 10% of both rails.
 
-- Reset adders (`cc_fa_mxc_1`, `cc_fa_maj16_1`): the MAJ-not carry adds right only after R was high
+- Reset adders (`RESET_ADDERS` in gen_mult.py: `cc_fa_maj16_1`): the MAJ-not carry adds right only after R was high
   while A = B = CI = 0, and R forces CO = 0, so a `cc_inv_1` stage would hold every CI at 1 during the
   reset. Their stage is a `cc_xnor2_1` (A = CO, B = R): R high gives CO = 0 on every CI, R low gives ~CO.
   Stage 0's A = EN, the others' A = ~R, so only stage 0 starts the ring. Bench: R high and EN low for
   1 ns (DC operating point in the reset), R falls (the ring settles to alternate levels from stage 0,
   held by EN = 0), EN rises one predicted period later. Static check with R = 0 and EN = 1 (the xnor is
   then an inverter); prediction with the xnor's A->Y `when "!B"`. These rings are larger: 5 rows of 3 tap
-  spans (`RESET_SETTINGS`). OpenROAD's pre-check gets the typ Liberty only (the ring is timed at tt;
-  the slow and fast views do not hold the reset adders yet). The stage bench runs with the same reset
+  spans (`RESET_SETTINGS`). The stage bench runs with the same reset
   protocol, driven and loaded by the xnor. Tried and dropped: a `cc_xor2_1` with B = ~R (CI released
   only after the adders' R has fallen): the mxc ring ratio was 1.124 against 1.116 with the xnor (single-ring runs), so the release race
   is not what slows the ring.
@@ -96,19 +95,20 @@ within 10% of both rails.
 - Damage: the 10-stage mirror ring (`--allow-even`) through the whole flow: the static check must call
   it even and the simulation must see no oscillation (it rests at a level: 0 crossings).
 
-Results (tt, `docs/reports/rings.md`, typ Liberty from the current cells), simulated against predicted:
-`cc_fa_mirror_1` 6.295 / 5.878 ns (1.071, PASS); `cc_fa_pt10r_1` 5.646 / 5.361 ns (1.053, PASS);
-`cc_fa_maj16_1` 20.480 / 18.677 ns (1.097, PASS); `cc_fa_mxc_1` 14.739 / 13.202 ns (1.116, FAIL);
-`cc_fa_cpl_1`: no ring (OpenROAD stops: TritonRoute finds no access point for the CPL adder's pin B).
+Results: `docs/reports/rings.md` (written by the run). Before the adders now in the drafts left the
+library, runs gave (simulated / predicted at tt): `cc_fa_mxc_1` 14.739 / 13.202 ns (1.116, FAIL) and
+`cc_fa_cpl_1` no ring (OpenROAD stops: TritonRoute finds no access point for the CPL adder's pin B);
+both are drafts now (README).
 The even ring is refused by both checks. In the mxc ring the xnor stages land within 1.3% of their
 arcs and the adders are 17% slower than theirs (maj16: 4.3% and 11.6%). The stage bench (after a reset,
 driven by a real `cc_xnor2_1`) shows why: with an ideal ramp the mxc CI->CO is within 3.4% of its table,
 driven by the xnor it is 18% (CI rising) and 5% (falling) slower than with the ramp (maj16: 7.5% and
 0%). The MAJ-not adders' CI drives a MOS capacitor onto the floating summing node (and the sum gates),
 whose charge a real driver supplies more slowly than an ideal ramp; the NLDM table, made with an ideal
-ramp, cannot hold that (as the earlier pt10r result, whose CI feeds a transmission gate). Not fixed: the
-honest fixes are a characterisation that drives inputs through a real cell, or a buffered CI; the
-tolerance stays at 10% and the mxc check fails.
+ramp, cannot hold that (as the earlier pt10r result, whose CI feeds a transmission gate). The fix is
+a buffered CI (as in `cc_fa_pt10r_1`, whose ring went from 1.112 to 1.053 with A and CI buffered) or a
+characterisation that drives inputs through a real cell; the tolerance stays at 10%, and the mxc
+adder waits in the drafts.
 
 # flow/die/: the test die (issue 8)
 
