@@ -46,8 +46,9 @@ Drawn but not in the library (`make drafts` measures each: DRC, LVS, every trans
   match, every transition right at tt and ss (1.08 V, 125 C; 3 / 12 wrong CO transitions at ss 25 C /
   0 C, levels in [docs/reports/majn_cc_fa_mxc_1.md](docs/reports/majn_cc_fa_mxc_1.md)), but its CI pin
   drives a MAJ-not capacitor directly: in its ring, driven by a real cell, CI->CO was 17% slower than
-  the ideal-ramp Liberty arc (ring 11.6% over the prediction, docs/reports/rings.md). The fix, CI
-  through two inverters as in `cc_fa_pt10r_1`, is not done yet.
+  the ideal-ramp Liberty arc (ring 11.6% over the prediction). A, B and CI now go through two
+  inverters each (32 devices, 57 sites; DRC 0, LVS match, 57/57 at tt and ss after extraction); its
+  characterisation and ring are not re-run yet, so it stays a draft.
 
 ## Two commands
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and `../shared` beside the repo:
