@@ -5,7 +5,7 @@ Written by `tests/run_tests.py` (make test): transistors counted in each hand-wr
 | cell | transistors | sites | width um | area um2 | vs kit-cell adder | DRC | LVS |
 |---|---|---|---|---|---|---|---|
 | cc_fa_mirror_1 | 28 | 18 | 8.64 | 65.32 | 1.29x | 0 | match |
-| cc_fa_pt10r_1 | 24 | 20 | 9.60 | 72.58 | 1.43x | 0 | match |
-| cc_fa_maj16_1 | 34 | 57 | 27.36 | 206.84 | 4.07x | 0 | match |
+| cc_fa_pt10r_1 | 28 | 22 | 10.56 | 79.83 | 1.57x | 0 | match |
+| cc_fa_maj16_1 | 31 + 3 MOS capacitors | 57 | 27.36 | 206.84 | 4.07x | 0 | match |
 
 Kit-cell full adder (Yosys/ABC, typ 1.20 V Liberty): 50.80 um2 (1x sg13g2_a21o_1, 1x sg13g2_and2_1, 2x sg13g2_xor2_1).

@@ -15,8 +15,8 @@ Written by `tests/run_tests.py` (make test) from this run's DRC, LVS and XOR res
 | cc_maj3_1 | 8 | 3.84 | 29.0304 | 0 | match | 11.818 (sg13g2_fill_1) | none in the kit | - | - |
 | cc_majn_1 | 37 | 17.76 | 134.2656 | 0 | match | 29.331 (sg13g2_fill_1) | none in the kit | - | - |
 | cc_fa_mirror_1 | 18 | 8.64 | 65.3184 | 0 | match | 26.156 (sg13g2_fill_1) | none in the kit | - | - |
-| cc_fa_pt10r_1 | 20 | 9.60 | 72.5760 | 0 | match | 24.532 (sg13g2_fill_1) | none in the kit | - | - |
-| cc_fa_mxc_1 | 51 | 24.48 | 185.0688 | 0 | match | 49.617 (sg13g2_fill_1) | none in the kit | - | - |
+| cc_fa_pt10r_1 | 22 | 10.56 | 79.8336 | 0 | match | 28.181 (sg13g2_fill_1) | none in the kit | - | - |
+| cc_fa_maj16_1 | 57 | 27.36 | 206.8416 | 0 | match | 59.896 (sg13g2_fill_1) | none in the kit | - | - |
 | cc_tiehi | 3 | 1.44 | 10.8864 | 0 | match | 2.059 (sg13g2_fill_1) | sg13g2_tiehi | 7.2576 | 1.50 |
 | cc_tielo | 3 | 1.44 | 10.8864 | 0 | match | 2.155 (sg13g2_fill_1) | sg13g2_tielo | 7.2576 | 1.50 |
 | cc_tap | 2 | 0.96 | 7.2576 | 0 | match | 0.672 (sg13g2_fill_1) | none in the kit | - | - |
@@ -26,4 +26,4 @@ Written by `tests/run_tests.py` (make test) from this run's DRC, LVS and XOR res
 | cc_fill_8 | 8 | 3.84 | 29.0304 | 0 | match | 0.672 (sg13g2_fill_1) | sg13g2_fill_8 | 14.5152 | 2.00 |
 
 Abutment array (every cell beside every other, alternate rows mirrored, some rows flipped left-right): 0 DRC errors.
-Check run wall time: 236 s.
+Check run wall time: 1024 s.

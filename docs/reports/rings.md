@@ -8,8 +8,6 @@ Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, 
 |---|---|---|
 | cc_ro_fa_mirror_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 6.2949 ns, predicted 5.8781 ns, ratio 1.071, OUT -0.023..1.233 V |
 | cc_ro_fa_pt10r_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 5.6458 ns, predicted 5.3610 ns, ratio 1.053, OUT -0.023..1.234 V |
-| cc_ro_fa_cpl_1_11: oscillates, period within 10% of the Liberty prediction | FAIL | cc_ro_fa_cpl_1_11: place and route failed: TritonRoute found no access point for cc_fa_cpl_1/B (e.g. u_fa0/B); the flow stopped before routing (build/flow/ring/cc_ro_fa_cpl_1_11/or/openroad.log) |
-| cc_ro_fa_mxc_1_11: oscillates, period within 10% of the Liberty prediction | FAIL | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 14.7394 ns, predicted 13.2016 ns, ratio 1.116, OUT -0.007..1.216 V |
 | cc_ro_fa_maj16_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 20.4801 ns, predicted 18.6774 ns, ratio 1.097, OUT -0.005..1.213 V |
 | cc_ro_fa_mirror_1_10 (even, damaged): static loop check refuses it | PASS | loop of 20 cells through OUT, 10 inverting: even, a latch, not an oscillator |
 | cc_ro_fa_mirror_1_10 (even, damaged): simulation shows no oscillation | PASS | 0 rising VDD/2 crossings of OUT after EN in 81.2 ns, OUT -0.000..-0.000 V after 3 predicted periods, -0.000 V at the end: not an oscillator |
@@ -21,12 +19,10 @@ Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, 
 
 | ring | stages (static loop) | predicted ns | simulated ns | ratio | OUT min..max V | die um | wall s (OpenROAD / merge / pex / ngspice / total) |
 |---|---|---|---|---|---|---|---|
-| cc_ro_fa_mirror_1_11 | 11 (11 adders in the loop, odd) | 5.8781 | 6.2949 | 1.071 | -0.023..1.233 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 26.2 / 3.3 / 0.9 / 73.1 / 103.6 |
-| cc_ro_fa_pt10r_1_11 | 11 (11 adders in the loop, odd) | 5.3610 | 5.6458 | 1.053 | -0.023..1.234 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 30.0 / 2.9 / 0.9 / 82.2 / 116.0 |
-| cc_ro_fa_cpl_1_11 | 11 | - | - | - | - | - | stopped: cc_ro_fa_cpl_1_11: place and route failed: TritonRoute found no access point for cc_fa_cpl_1/B (e.g. u_fa0/B); the flow  |
-| cc_ro_fa_mxc_1_11 | 11 (11 adders in the loop, odd) | 13.2016 | 14.7394 | 1.116 | -0.007..1.216 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 53.2 / 3.9 / 1.1 / 134.8 / 193.0 |
-| cc_ro_fa_maj16_1_11 | 11 (11 adders in the loop, odd) | 18.6774 | 20.4801 | 1.097 | -0.005..1.213 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 91.9 / 3.4 / 1.2 / 177.6 / 274.1 |
-| cc_ro_fa_mirror_1_10 | 10 (10 adders in the loop, NOT an oscillator) | 5.4286 | none | - | -0.000..-0.000 | 79.68 x 37.80 (core 70.08 x 22.68, 22 cells) | 17.4 / 3.6 / 0.8 / 30.3 / 52.1 |
+| cc_ro_fa_mirror_1_11 | 11 (11 adders in the loop, odd) | 5.8781 | 6.2949 | 1.071 | -0.023..1.233 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 25.3 / 3.1 / 0.8 / 37.4 / 66.7 |
+| cc_ro_fa_pt10r_1_11 | 11 (11 adders in the loop, odd) | 5.3610 | 5.6458 | 1.053 | -0.023..1.234 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 28.5 / 3.3 / 1.0 / 40.4 / 73.2 |
+| cc_ro_fa_maj16_1_11 | 11 (11 adders in the loop, odd) | 18.6774 | 20.4801 | 1.097 | -0.005..1.213 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 83.2 / 3.2 / 1.1 / 175.8 / 263.3 |
+| cc_ro_fa_mirror_1_10 | 10 (10 adders in the loop, NOT an oscillator) | 5.4286 | none | - | -0.000..-0.000 | 79.68 x 37.80 (core 70.08 x 22.68, 22 cells) | 15.8 / 3.0 / 0.7 / 16.8 / 36.4 |
 
 ### cc_ro_fa_mirror_1_11: prediction per stage (last period)
 
@@ -166,75 +162,6 @@ cc_fa_pt10r_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells
 | rise | 0.0364 | 0.1700 | 0.1656 | 0.1615 | 1.027 | 1.025 |
 | fall | 0.0300 | 0.1841 | 0.1850 | 0.1792 | 0.995 | 1.033 |
 
-### cc_ro_fa_mxc_1_11: prediction per stage (last period)
-
-cc_fa_mxc_1 CI->CO when "A&!B", cc_xnor2_1 A->Y when "!B"; slews iterated 8 laps (period of laps 3-4 13.2016 ns, laps 7-8 13.2016 ns).
-
-| stage | edge at CO | adder CI->CO ns | load co pF | inverter ns | load n pF | slew out ns |
-|---|---|---|---|---|---|---|
-| 0 | rise | 0.3768 | 0.00877 | 0.1729 | 0.02105 | 0.1427 |
-| 1 | fall | 0.4117 | 0.01144 | 0.2269 | 0.01915 | 0.2178 |
-| 2 | rise | 0.3719 | 0.00931 | 0.1700 | 0.02029 | 0.1385 |
-| 3 | fall | 0.4010 | 0.00971 | 0.2388 | 0.02124 | 0.2346 |
-| 4 | rise | 0.3930 | 0.01174 | 0.1770 | 0.02103 | 0.1428 |
-| 5 | fall | 0.4018 | 0.00975 | 0.2374 | 0.02102 | 0.2329 |
-| 6 | rise | 0.3791 | 0.00935 | 0.1779 | 0.02194 | 0.1476 |
-| 7 | fall | 0.3964 | 0.00874 | 0.2424 | 0.02196 | 0.2404 |
-| 8 | rise | 0.3914 | 0.01095 | 0.1742 | 0.02069 | 0.1409 |
-| 9 | fall | 0.4166 | 0.01232 | 0.2340 | 0.02003 | 0.2250 |
-| 10 | rise | 0.3861 | 0.01129 | 0.1771 | 0.02119 | 0.1436 |
-| 0 | fall | 0.3957 | 0.00869 | 0.2366 | 0.02111 | 0.2335 |
-| 1 | rise | 0.3913 | 0.01152 | 0.1675 | 0.01909 | 0.1322 |
-| 2 | fall | 0.3974 | 0.00922 | 0.2321 | 0.02035 | 0.2273 |
-| 3 | rise | 0.3790 | 0.00980 | 0.1749 | 0.02118 | 0.1435 |
-| 4 | fall | 0.4130 | 0.01165 | 0.2404 | 0.02109 | 0.2336 |
-| 5 | rise | 0.3821 | 0.00984 | 0.1739 | 0.02096 | 0.1423 |
-| 6 | fall | 0.3989 | 0.00927 | 0.2434 | 0.02200 | 0.2408 |
-| 7 | rise | 0.3799 | 0.00882 | 0.1769 | 0.02189 | 0.1473 |
-| 8 | fall | 0.4089 | 0.01086 | 0.2370 | 0.02075 | 0.2307 |
-| 9 | rise | 0.3949 | 0.01241 | 0.1728 | 0.01996 | 0.1371 |
-| 10 | fall | 0.4096 | 0.01121 | 0.2408 | 0.02125 | 0.2348 |
-
-Wire capacitance (extracted, less the cells' own pin parasitics), fF: co[0] 1.62, n[0] 2.82, co[1] 4.37, n[1] 0.86, co[2] 2.15, n[2] 2.06, co[3] 2.65, n[3] 2.95, co[4] 4.59, n[4] 2.80, co[5] 2.68, n[5] 2.73, co[6] 2.20, n[6] 3.71, co[7] 1.67, n[7] 3.67, co[8] 3.80, n[8] 2.46, co[9] 5.26, n[9] 1.74, co[10] 4.14, n[10] 2.96.
-
-Simulated cycles (ns): 14.7395, 14.7394, 14.7393, 14.7394, 14.7393, 14.7393.
-
-Per stage in the ring (one period after cycle 8), predicted / simulated, ns (edge = the adder's CI and CO edge):
-
-| stage | edge | CI slew | adder CI->CO | inverter A->Y |
-|---|---|---|---|---|
-| 0 | rise | 0.2348 / 0.2924 | 0.3768 / 0.5004 | 0.1729 / 0.1813 |
-| 0 | fall | 0.1436 / 0.1735 | 0.3957 / 0.4307 | 0.2366 / 0.2331 |
-| 1 | rise | 0.2335 / 0.2896 | 0.3913 / 0.4903 | 0.1675 / 0.1770 |
-| 1 | fall | 0.1427 / 0.1710 | 0.4117 / 0.4284 | 0.2269 / 0.2224 |
-| 2 | rise | 0.2178 / 0.2739 | 0.3719 / 0.5493 | 0.1700 / 0.1848 |
-| 2 | fall | 0.1322 / 0.1605 | 0.3974 / 0.3711 | 0.2321 / 0.2214 |
-| 3 | rise | 0.2273 / 0.2831 | 0.3790 / 0.5437 | 0.1749 / 0.1928 |
-| 3 | fall | 0.1385 / 0.1687 | 0.4010 / 0.3638 | 0.2388 / 0.2338 |
-| 4 | rise | 0.2346 / 0.2897 | 0.3930 / 0.5057 | 0.1770 / 0.1900 |
-| 4 | fall | 0.1435 / 0.1742 | 0.4130 / 0.4384 | 0.2404 / 0.2417 |
-| 5 | rise | 0.2336 / 0.2911 | 0.3821 / 0.5297 | 0.1739 / 0.1849 |
-| 5 | fall | 0.1428 / 0.1734 | 0.4018 / 0.3962 | 0.2374 / 0.2296 |
-| 6 | rise | 0.2329 / 0.2895 | 0.3791 / 0.4811 | 0.1779 / 0.1841 |
-| 6 | fall | 0.1423 / 0.1720 | 0.3989 / 0.4226 | 0.2434 / 0.2387 |
-| 7 | rise | 0.2408 / 0.2978 | 0.3799 / 0.4886 | 0.1769 / 0.1855 |
-| 7 | fall | 0.1476 / 0.1767 | 0.3964 / 0.4225 | 0.2424 / 0.2383 |
-| 8 | rise | 0.2404 / 0.2977 | 0.3914 / 0.4919 | 0.1742 / 0.1807 |
-| 8 | fall | 0.1473 / 0.1770 | 0.4089 / 0.4393 | 0.2370 / 0.2328 |
-| 9 | rise | 0.2307 / 0.2865 | 0.3949 / 0.4947 | 0.1728 / 0.1802 |
-| 9 | fall | 0.1409 / 0.1693 | 0.4166 / 0.4396 | 0.2340 / 0.2302 |
-| 10 | rise | 0.2250 / 0.2815 | 0.3861 / 0.4909 | 0.1771 / 0.1853 |
-| 10 | fall | 0.1371 / 0.1656 | 0.4096 / 0.4348 | 0.2408 / 0.2371 |
-
-Sums over the ring: adders predicted 8.6767 ns, simulated 10.1536 ns (+17.0%); inverters predicted 4.5249 ns, simulated 4.5857 ns (+1.3%).
-
-cc_fa_mxc_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no wires (`stage_bench`, after a reset): driven by an extracted cc_xnor2_1 and loaded by one; the same slew as an ideal ramp into its Liberty input capacitance (the characterisation's condition); the Liberty table there:
-
-| CI edge | slew ns | cell-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |
-|---|---|---|---|---|---|---|
-| rise | 0.2643 | 0.4651 | 0.3932 | 0.3817 | 1.183 | 1.030 |
-| fall | 0.1545 | 0.4213 | 0.4012 | 0.3880 | 1.050 | 1.034 |
-
 ### cc_ro_fa_maj16_1_11: prediction per stage (last period)
 
 cc_fa_maj16_1 CI->CO when "A&!B", cc_xnor2_1 A->Y when "!B"; slews iterated 8 laps (period of laps 3-4 18.6774 ns, laps 7-8 18.6774 ns).
@@ -304,4 +231,4 @@ cc_fa_maj16_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells
 | rise | 0.1899 | 0.6453 | 0.6004 | 0.5940 | 1.075 | 1.011 |
 | fall | 0.1210 | 0.6025 | 0.6025 | 0.5956 | 1.000 | 1.011 |
 
-Wall time of the whole ring run: 445.4 s.
+Wall time of the whole ring run: 312.2 s.
