@@ -700,7 +700,7 @@ def lvs():
     lines, ports = [], []
     for inst, pin, net, *box in pins:
         if pin in ("p2c", "c2p"):
-            lines.append(f"{net} 10/0,30/0 {' '.join(map(str, box))}")
+            lines.append(f"{net} 10/0,30/0,50/0,67/0,8/0 {' '.join(map(str, box))}")  # any routing layer
             ports.append(net)
         elif inst == "SUPPLY":
             lines.append(f"{net} 50/0 {' '.join(map(str, box))}")
