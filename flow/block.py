@@ -142,31 +142,34 @@ def merge(out, lef=LEF, gds=GDS, top=TOP, net_labels=False):
     return ok, merged, (msg.splitlines()[-1] if msg else f"klayout exit {r.returncode}")
 
 
+def parse_cdl(text):
+    """{subckt: (pins, [device or call tokens])} from CDL text (continuation lines joined)."""
+    lines = []
+    for l in text.splitlines():
+        if l.startswith("+") and lines:
+            lines[-1] += " " + l[1:]
+        else:
+            lines.append(l)
+    subs, cur = {}, None
+    for l in lines:
+        t = l.split()
+        if not t or t[0].startswith("*"):
+            continue
+        if t[0].upper() == ".SUBCKT":
+            cur = t[1]
+            subs[cur] = (t[2:], [])
+        elif t[0].upper() == ".ENDS":
+            cur = None
+        elif cur:
+            subs[cur][1].append(t)
+    return subs
+
+
 def flat_reference(block_cdl, out_cdl):
     """Flattens the routed block's CDL (OpenROAD write_cdl: one subcircuit call per cell) with our
     hand-written cell CDLs into one transistor-level subcircuit. Inner nets become INST/NET."""
-    def parse(text):
-        lines = []
-        for l in text.splitlines():
-            if l.startswith("+") and lines:
-                lines[-1] += " " + l[1:]
-            else:
-                lines.append(l)
-        subs, cur = {}, None
-        for l in lines:
-            t = l.split()
-            if not t or t[0].startswith("*"):
-                continue
-            if t[0].upper() == ".SUBCKT":
-                cur = t[1]
-                subs[cur] = (t[2:], [])
-            elif t[0].upper() == ".ENDS":
-                cur = None
-            elif cur:
-                subs[cur][1].append(t)
-        return subs
 
-    block = parse(Path(block_cdl).read_text())
+    block = parse_cdl(Path(block_cdl).read_text())
     (name, (ports, body)), = block.items()
     cells = {}
     for master in sorted({t[-1] for t in body}):
@@ -174,7 +177,7 @@ def flat_reference(block_cdl, out_cdl):
             cdl = cell_cdl(master)
             if not cdl.exists():
                 raise InputError(f"cell {master} has no hand-written CDL {cdl}")
-            cells.update(parse(cdl.read_text()))
+            cells.update(parse_cdl(cdl.read_text()))
     lines = [f"* {name}: flattened from {Path(block_cdl).name} and cells/<cell>/<cell>.cdl by flow/block.py",
              f".SUBCKT {name} " + " ".join(ports)]
     for t in body:

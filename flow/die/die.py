@@ -589,26 +589,7 @@ def density():
 
 
 # ---------------------------------------------------------------- LVS
-def parse_cdl(text):
-    lines = []
-    for l in text.splitlines():
-        if l.startswith("+") and lines:
-            lines[-1] += " " + l[1:]
-        else:
-            lines.append(l)
-    subs, cur = {}, None
-    for l in lines:
-        t = l.split()
-        if not t or t[0].startswith("*"):
-            continue
-        if t[0].upper() == ".SUBCKT":
-            cur = t[1]
-            subs[cur] = (t[2:], [])
-        elif t[0].upper() == ".ENDS":
-            cur = None
-        elif cur:
-            subs[cur][1].append(t)
-    return subs
+parse_cdl = block.parse_cdl  # one CDL reader for the block and the die
 
 
 def reference(die_cdl, out_cdl, extra_cdls, name=TOP, drop=(), ports=None):
