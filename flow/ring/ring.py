@@ -390,6 +390,27 @@ def stage_arcs(wav, stage_nets, t0, vdd):
 
 
 # ---------------------------------------------------------------- where a difference comes from
+def _stage_numbers(adder, cells, head, chain, ramp, vdd, load, stop, td, work):
+    """The three numbers of a stage bench: (a) CI->CO of the middle adder in `chain` (its CI is n1, its
+    CO c2), (b) the same arc driven by ramp(rise ns, fall ns) -> (netlist, input node) with the slews
+    measured in (a), (c) the Liberty table at that slew and load. Measurements start after `td`."""
+    wait = f" TD={td}n" if td else ""
+    m = lambda what, a, b, d: (f"meas tran {what} TRIG v({a}) VAL={vdd / 2} {d}=1{wait} "  # noqa: E731
+                               f"TARG v({b}) VAL={vdd / 2} {d}=1{wait}")
+    ctl = lambda ms: f".control\nset noaskquit\ntran 1p {stop}n\n" + "\n".join(ms) + "\n.endc\n.end\n"  # noqa: E731
+    hi, lo = vdd * SLEW_HI, vdd * SLEW_LO
+    ms = [m("dr", "n1", "c2", "RISE"), m("df", "n1", "c2", "FALL"),
+          f"meas tran sr TRIG v(n1) VAL={lo} RISE=1{wait} TARG v(n1) VAL={hi} RISE=1{wait}",
+          f"meas tran sf TRIG v(n1) VAL={hi} FALL=1{wait} TARG v(n1) VAL={lo} FALL=1{wait}"]
+    a = bench._run(head + chain + ctl(ms), Path(work) / "driven")
+    sr, sf = a["sr"] * 1e9, a["sf"] * 1e9
+    net, node = ramp(sr / (SLEW_HI - SLEW_LO), sf / (SLEW_HI - SLEW_LO))
+    b = bench._run(head + net + ctl([m("dr", node, "c", "RISE"), m("df", node, "c", "FALL")]), Path(work) / "ramp")
+    t, _ = arc(cells[adder], "CO", "CI", {"A": 1, "B": 0})
+    return {"rise": (sr, a["dr"] * 1e9, b["dr"] * 1e9, L.lookup(t.find("cell_rise")[0], sr, load)),
+            "fall": (sf, a["df"] * 1e9, b["df"] * 1e9, L.lookup(t.find("cell_fall")[0], sf, load))}
+
+
 def stage_bench(adder, cell_nets, cells, corner, work):
     """The adder's CI->CO arc (A = 1, B = 0) outside the ring, on the standalone extracted cells: (a)
     driven by an extracted cc_inv_1 (itself driven by one) and loaded by one, as in the ring without
@@ -405,22 +426,9 @@ def stage_bench(adder, cell_nets, cells, corner, work):
              "Xi0 in n0 vdd 0 {inv}\nXf1 a b n0 c1 s1 vdd 0 {fa}\nXi1 c1 n1 vdd 0 {inv}\n"
              "Xf2 a b n1 c2 s2 vdd 0 {fa}\nXi2 c2 n2 vdd 0 {inv}\nXf3 a b n2 c3 s3 vdd 0 {fa}\n"
              ).format(v=vdd, inv=INVERTER, fa=adder)
-    m = lambda what, a, b, d: (f"meas tran {what} TRIG v({a}) VAL={vdd / 2} {d}=1 "  # noqa: E731
-                               f"TARG v({b}) VAL={vdd / 2} {d}=1")
-    ctl = lambda ms: ".control\nset noaskquit\ntran 1p 7n\n" + "\n".join(ms) + "\n.endc\n.end\n"  # noqa: E731
-    hi, lo = vdd * SLEW_HI, vdd * SLEW_LO
-    ms = [m("dr", "n1", "c2", "RISE"), m("df", "n1", "c2", "FALL"),
-          f"meas tran sr TRIG v(n1) VAL={lo} RISE=1 TARG v(n1) VAL={hi} RISE=1",
-          f"meas tran sf TRIG v(n1) VAL={hi} FALL=1 TARG v(n1) VAL={lo} FALL=1"]
-    a = bench._run(head + chain + ctl(ms), Path(work) / "driven")
-    sr, sf = a["sr"] * 1e9, a["sf"] * 1e9
-    rr, rf = sr / (SLEW_HI - SLEW_LO), sf / (SLEW_HI - SLEW_LO)
-    ramp = (f"Vr r 0 PWL(0 0 1n 0 {1 + rr:.5g}n {vdd} 4n {vdd} {4 + rf:.5g}n 0)\n"
-            f"Xf a b r c s vdd 0 {adder}\nCl c 0 {load}p\nCs s 0 {load}p\n")
-    b = bench._run(head + ramp + ctl([m("dr", "r", "c", "RISE"), m("df", "r", "c", "FALL")]), Path(work) / "ramp")
-    t, _ = arc(cells[adder], "CO", "CI", {"A": 1, "B": 0})
-    return {"rise": (sr, a["dr"] * 1e9, b["dr"] * 1e9, L.lookup(t.find("cell_rise")[0], sr, load)),
-            "fall": (sf, a["df"] * 1e9, b["df"] * 1e9, L.lookup(t.find("cell_fall")[0], sf, load))}
+    ramp = lambda rr, rf: (f"Vr r 0 PWL(0 0 1n 0 {1 + rr:.5g}n {vdd} 4n {vdd} {4 + rf:.5g}n 0)\n"  # noqa: E731
+                           f"Xf a b r c s vdd 0 {adder}\nCl c 0 {load}p\nCs s 0 {load}p\n", "r")
+    return _stage_numbers(adder, cells, head, chain, ramp, vdd, load, 7, None, work)
 
 
 def reset_stage_bench(adder, cell_nets, cells, corner, work):
@@ -436,22 +444,9 @@ def reset_stage_bench(adder, cell_nets, cells, corner, work):
     chain = (f"Vin in 0 PWL(0 0 4n 0 4.05n {vdd} 7n {vdd} 7.05n 0)\n"
              f"Xx0 in r n0 vdd 0 {stage}\nXf1 a 0 n0 r c1 s1 vdd 0 {adder}\nXx1 c1 r n1 vdd 0 {stage}\n"
              f"Xf2 a 0 n1 r c2 s2 vdd 0 {adder}\nXx2 c2 r n2 vdd 0 {stage}\nXf3 a 0 n2 r c3 s3 vdd 0 {adder}\n")
-    m = lambda what, a, b, d: (f"meas tran {what} TRIG v({a}) VAL={vdd / 2} {d}=1 TD=3.5n "  # noqa: E731
-                               f"TARG v({b}) VAL={vdd / 2} {d}=1 TD=3.5n")
-    ctl = lambda ms: ".control\nset noaskquit\ntran 1p 10n\n" + "\n".join(ms) + "\n.endc\n.end\n"  # noqa: E731
-    hi, lo = vdd * SLEW_HI, vdd * SLEW_LO
-    ms = [m("dr", "n1", "c2", "RISE"), m("df", "n1", "c2", "FALL"),
-          f"meas tran sr TRIG v(n1) VAL={lo} RISE=1 TD=3.5n TARG v(n1) VAL={hi} RISE=1 TD=3.5n",
-          f"meas tran sf TRIG v(n1) VAL={hi} FALL=1 TD=3.5n TARG v(n1) VAL={lo} FALL=1 TD=3.5n"]
-    a = bench._run(head + chain + ctl(ms), Path(work) / "driven")
-    sr, sf = a["sr"] * 1e9, a["sf"] * 1e9
-    rr, rf = sr / (SLEW_HI - SLEW_LO), sf / (SLEW_HI - SLEW_LO)
-    ramp = (f"Vq q 0 PWL(0 0 4n 0 {4 + rr:.5g}n {vdd} 7n {vdd} {7 + rf:.5g}n 0)\n"
-            f"Xf a 0 q r c s vdd 0 {adder}\nCl c 0 {load}p\nCs s 0 {load}p\n")
-    b = bench._run(head + ramp + ctl([m("dr", "q", "c", "RISE"), m("df", "q", "c", "FALL")]), Path(work) / "ramp")
-    t, _ = arc(cells[adder], "CO", "CI", {"A": 1, "B": 0})
-    return {"rise": (sr, a["dr"] * 1e9, b["dr"] * 1e9, L.lookup(t.find("cell_rise")[0], sr, load)),
-            "fall": (sf, a["df"] * 1e9, b["df"] * 1e9, L.lookup(t.find("cell_fall")[0], sf, load))}
+    ramp = lambda rr, rf: (f"Vq q 0 PWL(0 0 4n 0 {4 + rr:.5g}n {vdd} 7n {vdd} {7 + rf:.5g}n 0)\n"  # noqa: E731
+                           f"Xf a 0 q r c s vdd 0 {adder}\nCl c 0 {load}p\nCs s 0 {load}p\n", "q")
+    return _stage_numbers(adder, cells, head, chain, ramp, vdd, load, 10, 3.5, work)
 
 
 # ---------------------------------------------------------------- one ring
