@@ -25,13 +25,15 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     rows = []
     for j in a.jobs.split(","):
+        load0 = os.getloadavg()[0]
         t0 = time.time()
         r = subprocess.run(["taskset", "-c", ",".join(map(str, cpus)), sys.executable, "-m", "char.characterise",
                             "--corners", a.corner, "--jobs", j, "--out", str(ROOT / "build" / "bench_speed" / j)],
                            cwd=ROOT, capture_output=True, text=True)
         dt = time.time() - t0
         ok = r.returncode == 0
-        rows.append(f"| {a.corner} | {len(cpus)} | {j} | {dt:.0f} | {'ok' if ok else 'FAILED'} |")
+        rows.append(f"| {a.corner} | {len(cpus)} | {j} | {dt:.0f} | {load0:.1f} / {os.getloadavg()[0]:.1f} | "
+                    f"{'ok' if ok else 'FAILED'} |")
         print(rows[-1], flush=True)
         write(out, rows)
     print(out)
@@ -41,8 +43,11 @@ def write(out, rows):
     head = ["# Characterisation speed (benchmark, not a test)", "",
             "Written by `char/bench_speed.py`: every library cell characterised at one corner (extraction, "
             "5x5 NLDM grid per arc, leakage), the process pinned with taskset to the cores shown, with "
-            "1..N cells' ngspice runs at once. Other work on the machine during the run is not controlled.", "",
-            "| corner | cores | concurrent ngspice runs | wall time (s) | result |", "|---|---|---|---|---|"]
+            "1..N cells' ngspice runs at once. Other work on the machine during the run is not controlled: "
+            f"the machine's 1-minute load average at the start and end of each row says how busy it was "
+            f"({os.cpu_count()} CPUs).", "",
+            "| corner | cores | concurrent ngspice runs | wall time (s) | load at start / end | result |",
+            "|---|---|---|---|---|---|"]
     out.write_text("\n".join(head + rows) + "\n")
 
 
