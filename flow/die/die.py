@@ -661,17 +661,21 @@ def lvs():
                    detail + ("" if ok else "; circuits not matched: " + "; ".join(c.replace("CIRCUIT ", "") for c in bad))))
     times["LVS whole die"] = time.time() - t
 
-    # 2. the kit's input pad cell alone against the kit's CDL: does the kit LVS match the pad library?
+    # 2. the kit's input pad cell alone against the kit's CDL (as the die passes it): a real check, the
+    #    whole die cannot match unless this does; on a mismatch, the kit defects measured by pad_defects.py
     t = time.time()
     pad = "sg13g2_IOPadIn"
     pad_gds = WORK / "lvs_pad" / f"{pad}.gds"
     pad_gds.parent.mkdir(parents=True, exist_ok=True)
     klayout(["-zz", "-r", str(HERE / "extract_cell.py"), "-rd", f"src={VIEWS['io']['gds']}", "-rd", f"cell={pad}",
              "-rd", f"out={pad_gds}"])
-    ok_pad, detail_pad, _ = run_lvs(pad_gds, out / "sg13g2_io_lvs.cdl", pad, WORK / "lvs_pad" / "run")
-    checks.append((f"kit pad cell {pad} alone against the kit's sg13g2_io.cdl (information)", True,
-                   f"{detail_pad}" + ("" if ok_pad else ": the kit LVS does not match the kit's own pad cell, "
-                                      "so the whole-die LVS cannot match; the core LVS below checks everything else")))
+    ok_pad, detail_pad, summary_pad = run_lvs(pad_gds, out / "sg13g2_io_lvs.cdl", pad, WORK / "lvs_pad" / "run")
+    if not ok_pad:
+        bad_pad = [c.replace("CIRCUIT ", "") for c in summary_pad.split("; ") if c and not c.endswith(" Match")]
+        defects = pad_defects(pad_gds, pad, out / "sg13g2_io_lvs.cdl", WORK / "lvs_pad" / "run")
+        detail_pad += ("; circuits not matched: " + "; ".join(bad_pad) + "; kit defects found: "
+                       + " | ".join(defects or ["none found by pad_defects.py"]))
+    checks.append((f"kit pad cell {pad} alone against the kit's sg13g2_io.cdl", ok_pad, detail_pad))
     times["LVS pad cell"] = time.time() - t
 
     # 3. the core: the die without the pad library, labelled where the routing meets the pads' core pins
@@ -718,6 +722,16 @@ def lvs():
     times["LVS core (and the damaged reference)"] = time.time() - t
     times["total"] = time.time() - t0
     return finish("lvs", checks, times)
+
+
+def pad_defects(gds, cell, cdl, run_dir):
+    """The kit defects behind a pad-cell mismatch (flow/die/pad_defects.py), one string each."""
+    dbs = list(Path(run_dir).glob("*.lvsdb"))
+    if not dbs:
+        return [f"no lvsdb in {run_dir}"]
+    r = klayout(["-b", "-r", str(HERE / "pad_defects.py"), "-rd", f"gds={gds}", "-rd", f"cell={cell}",
+                 "-rd", f"cdl={cdl}", "-rd", f"lvsdb={dbs[0]}"], log=Path(run_dir) / "defects.txt")
+    return [l[len("DEFECT "):] for l in r.stdout.splitlines() if l.startswith("DEFECT ")]
 
 
 def lvs_summary(run_dir):
