@@ -150,12 +150,13 @@ A 1 x 1 mm die in `sg13g2_io` pads with a seal ring and fill: one 11-stage ring 
 full adder (each enabled from a pad, divided by 256 in kit flip-flops to an output pad) and a scan chain of
 kit flip-flops whose 3-bit counter mode drives an array of our adders with the exhaustive a/b/c pattern
 (40/20/10 ns at a 5 ns clock) and captures their sums and carries. Each run writes build/reports/die.md; it
-is copied to docs/reports/ only once every check passes, and the whole-die LVS does not yet: the kit's LVS deck
-does not match the kit's own pad cells (the core LVS, the die without the pad library, matches).
+is copied to docs/reports/ after a run. The whole-die LVS does not match: the kit's pad cells do not match the
+kit's own CDL in the kit's LVS (kit defects in the pad GDS and CDL, listed in flow/README.md and measured by
+the single-pad check); the core LVS, the die without the pad library, matches.
 - `make die`: OpenROAD (pads, mixed kit/our rows, PDN, place, route), merge, seal ring, fill, PNG, Icarus
   simulation of the routed netlist (about 5 minutes).
 - `make die-drc` (kit DRC, main and maximal sets, about 20 minutes), `make die-density`, `make die-lvs`
-  (kit LVS of the whole die and of its core, about 20 minutes): outside CI.
+  (kit LVS of the whole die, of one pad cell and of the core, 14 to 35 minutes measured): outside CI.
 - `make die-quick` (also group `die` of `make test`): netlist current, every cell in its views, simulation
   of the generated netlist and two damaged ones, missing cells stopping the flow.
 

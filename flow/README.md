@@ -120,7 +120,7 @@ the run; `build/flow/die/results.json` keeps the last result of each step):
 | `make die` | pre-check, OpenROAD (`die.tcl`), merge, seal ring, fill, PNG (`build/flow/die/cc_die.png`), gate-level simulation of the routed netlist and a damaged copy, bad-input cases | 5 min |
 | `make die-drc` | kit `run_drc.py --no_density --mp=3` (main tables and the maximal deck, the kit runner's default) on `build/flow/die/par/cc_die.gds`; counts per rule from the lyrdb, split into sets by the deck's rule tables | 11 min |
 | `make die-density` | kit `run_drc.py --density_only`; density per layer from its log | 16 s |
-| `make die-lvs` | kit `run_lvs.py --run_mode=deep`: the whole die, the kit's input pad alone, the core, the core against a damaged reference | about 35 min |
+| `make die-lvs` | kit `run_lvs.py --run_mode=deep`: the whole die, the kit's input pad alone, the core, the core against a damaged reference | 14 min (2026-12-16, 15:04), 34 min in an earlier run |
 | `make die-quick` | tests group `die` (also in `make test`): generator current, pre-check, simulation of the generated netlist, two damaged netlists, bad inputs | under a minute |
 
 | file | what |
@@ -183,10 +183,36 @@ the run; `build/flow/die/results.json` keeps the last result of each step):
   removed pad's core pin (`p2c`/`c2p`, from the pin boxes `die.tcl` writes) and on one VDD and one VSS
   strap, against the reference without the pad-library calls, whose ports are those nets; and (4) the
   core against a reference with the first scan mux's A0 and A1 swapped, which must mismatch.
-  Measured: (2) mismatches: the kit deck does not extract the pad's rppd resistor (SecondaryProtection:
-  core and pad merged) and its diodes/ptap1 differ from the CDL, so (1) cannot match either (every kit
-  logic cell matches; the pad circuits do not). (3) matches: every kit cell, our flattened cells and the
-  routing between them and the pads' core pins.
+  (2) is a real check (PASS only on a match). Measured: it mismatches, and no deck option or
+  legitimate way of passing the CDL makes it match (measured in deep and flat mode, each with
+  `--no_simplify`, with `--combine_devices --purge --purge_nets --top_lvl_pins`, with
+  `--implicit_nets=*` and with `--ignore_top_ports_mismatch`: all mismatch; these options act on the
+  extracted netlists and cannot make the missing resistor). The kit defects, found by
+  `pad_defects.py` from the pad GDS, the CDL and the lvsdb and written into the report:
+  * GDS: `sg13g2_SecondaryProtection`'s rppd body (GatPoly, SalBlock, pSD, EXTBlock, 1 x 2 um) has no
+    PolyRes 128/0 over it. The deck makes an rppd only under PolyRes (`res_derivations.lvs`:
+    `polyres_mk = polyres_drw.and(extblock_drw)...`; the kit's own rppd pcell, `rppd_code.py`, draws
+    PolyRes on the body), so no resistor is extracted and the GatPoly joins `pad` and `core`. No CDL
+    can match that without hiding the resistor: this one is in the layout. The same holds for the
+    26 rppd bodies of `sg13g2_RCClampResistor` (in `sg13g2_IOPadVdd` and `sg13g2_IOPadIOVdd`): the kit
+    GDS has PolyRes only in `sg13g2_Clamp_N20N0D` and `sg13g2_Clamp_P20N0D`.
+  * CDL: every substrate tie is a subcircuit call `XR0 a sub! / ptap1 r=.. A=.. Perim=..` (64 of them);
+    the deck's reader makes devices only of element lines (`R0 a sub! ptap1 A= P=`, the form of the
+    kit's xschem ptap1 symbol), so the calls of the undefined `ptap1` are flattened away while the
+    layout has the ties. Their A/Perim describe a square of the tie's area (Perim = 4 sqrt(A)), not the
+    drawn tie (e.g. `sg13g2_DCNDiode`: CDL Perim 47.54 um, extracted 221.76 um), and the deck compares
+    A and P. `*.GLOBAL sub!` is a comment to the reader. The rppd's `ps=180n` (stripe spacing) is
+    extracted as 0 for a single stripe and compared.
+    Alone (deep), `sg13g2_Clamp_N2N2D`, `sg13g2_RCClampInverter` and `sg13g2_LevelUpInv` differ from
+    the CDL only in their one ptap1 (layout-only device, its substrate net unmatched).
+  * Leaf cells: `sg13g2_DCNDiode` labels `cathode`, `sg13g2_DCPDiode` labels `anode` on two pieces
+    joined only in the parent, and neither has a label for its `guard` pin: in deep mode the leaves
+    cannot match cell by cell (IHP-Open-PDK issue 1130 reports the same).
+  A diagnostic run (build/ only, never used by the flow) with PolyRes drawn on that body, the ties as R
+  lines with the extracted A/P and ps=0 matched `sg13g2_SecondaryProtection` alone, which confirms the
+  list for that cell. So (1) cannot match either (every kit logic cell matches; the pad circuits do
+  not). (3) matches (run of 2026-12-16 15:04): every kit cell, our flattened cells and the routing
+  between them and the pads' core pins; (4) mismatches, as it must.
 - Recommended rules: the pad ring shows Pad.kR (TopVia2 under the passivation opening of the bond pad:
   the ORFS `bondpad_70x70` and the kit's own `bondpad.py` both draw TopVia2 there), Pad.d1R (the pad
   cell's Activ 8 um from the bond pad's opening, 11.2 recommended) and Pad.fR_* (metal exit length

@@ -11,7 +11,7 @@ Written by `flow/die/die.py` (`make die`, `make die-drc`, `make die-density`, `m
 
 ## Build (make die)
 
-Run 2026-12-16 12:43:53.
+Run 2026-12-16 14:47:11.
 
 | check | result | detail |
 |---|---|---|
@@ -35,24 +35,24 @@ Run 2026-12-16 12:43:53.
 | step | seconds |
 |---|---|
 | pre-check | 0.0 |
-| OpenROAD | 44.8 |
+| OpenROAD | 39.3 |
 |   OpenROAD read | 0.2 |
 |   OpenROAD floorplan | 0.0 |
 |   OpenROAD pads | 0.0 |
 |   OpenROAD taps | 0.0 |
 |   OpenROAD pdn | 0.0 |
-|   OpenROAD place | 1.4 |
+|   OpenROAD place | 0.9 |
 |   OpenROAD groute | 0.1 |
-|   OpenROAD droute | 41.3 |
-|   OpenROAD fill | 0.2 |
-|   OpenROAD write | 0.2 |
-| merge | 4.4 |
-| seal ring | 8.4 |
-| fill (filler.py) | 241.8 |
-| PNG | 5.8 |
-| simulation | 0.8 |
-| bad-input cases | 9.4 |
-| total | 315.5 |
+|   OpenROAD droute | 36.2 |
+|   OpenROAD fill | 0.1 |
+|   OpenROAD write | 0.1 |
+| merge | 2.2 |
+| seal ring | 4.1 |
+| fill (filler.py) | 133.0 |
+| PNG | 2.8 |
+| simulation | 0.3 |
+| bad-input cases | 6.0 |
+| total | 187.8 |
 
 ## DRC (make die-drc)
 
@@ -111,20 +111,21 @@ Density by layer:
 
 ## LVS (make die-lvs)
 
-Run 2026-12-16 13:49:59.
+Run 2026-12-16 15:04:32.
 
 | check | result | detail |
 |---|---|---|
 | LVS of the whole die (kit run_lvs.py, deep) | FAIL | mismatch; circuits not matched: cc_die CC_DIE Skipped; sg13g2_Clamp_N2N2D SG13G2_CLAMP_N2N2D NoMatch; sg13g2_Clamp_N43N43D4R SG13G2_CLAMP_N43N43D4R NoMatch; sg13g2_Corner - Mismatch; sg13g2_DCNDiode SG13G2_DCNDIODE NoMatch; sg13g2_DCPDiode SG13G2_DCPDIODE NoMatch; sg13g2_Filler1000 - Mismatch; sg13g2_Filler200 - Mismatch; sg13g2_Filler400 - Mismatch; sg13g2_GateLevelUpInv SG13G2_GATELEVELUPINV Skipped; sg13g2_IOPadIOVdd SG13G2_IOPADIOVDD Skipped; sg13g2_IOPadIOVss SG13G2_IOPADIOVSS Skipped; sg13g2_IOPadIn SG13G2_IOPADIN Skipped; sg13g2_IOPadOut4mA SG13G2_IOPADOUT4MA Skipped; sg13g2_IOPadVdd SG13G2_IOPADVDD Skipped; sg13g2_IOPadVss SG13G2_IOPADVSS Skipped; sg13g2_LevelDown SG13G2_LEVELDOWN Skipped; sg13g2_LevelUpInv SG13G2_LEVELUPINV NoMatch; sg13g2_RCClampInverter SG13G2_RCCLAMPINVERTER NoMatch; sg13g2_SecondaryProtection SG13G2_SECONDARYPROTECTION NoMatch |
-| kit pad cell sg13g2_IOPadIn alone against the kit's sg13g2_io.cdl (information) | PASS | mismatch: the kit LVS does not match the kit's own pad cell, so the whole-die LVS cannot match; the core LVS below checks everything else |
-| LVS of the core (die without the pad library) | FAIL | [ERROR] no routing to label: ro_fa_mirror_1_q[7] on 10/0,30/0 in (542145,680000;545855,693000) |
+| kit pad cell sg13g2_IOPadIn alone against the kit's sg13g2_io.cdl | FAIL | mismatch; circuits not matched: sg13g2_DCNDiode SG13G2_DCNDIODE NoMatch; sg13g2_DCPDiode SG13G2_DCPDIODE NoMatch; sg13g2_IOPadIn SG13G2_IOPADIN Skipped; sg13g2_LevelDown SG13G2_LEVELDOWN Skipped; sg13g2_SecondaryProtection SG13G2_SECONDARYPROTECTION NoMatch; kit defects found: rppd: sg13g2_SecondaryProtection: 1 rppd body (1.00 x 2.00 um at 0.94,1.37) without PolyRes 128/0: not extracted, its two ends shorted / global: the CDL declares its substrate net only as the comment `*.GLOBAL sub!`: each subcircuit's sub! is a local net to the deck's reader / ptap1: sg13g2_DCNDiode: CDL XR0 is a subcircuit call (dropped by the reader), A=141.253p Perim=47.54u (a square of that area); the layout's tie: A=141.3p P=221.8u / split: sg13g2_DCNDiode: label(s) cathode on nets not connected inside the cell (pins $2, anode, cathode, cathode; CDL pins anode cathode guard) / split: sg13g2_DCNDiode: CDL pin(s) guard have no label in the layout cell / ptap1: sg13g2_DCPDiode: CDL XR0 is a subcircuit call (dropped by the reader), A=33.524p Perim=23.16u (a square of that area); the layout's tie: none / split: sg13g2_DCPDiode: label(s) anode on nets not connected inside the cell (pins cathode, anode, anode; CDL pins anode cathode guard) / split: sg13g2_DCPDiode: CDL pin(s) guard have no label in the layout cell / ptap1: sg13g2_IOPadIn: CDL XR1 is a subcircuit call (dropped by the reader), A=21.252p Perim=18.44u (a square of that area); the layout's tie: A=5416p P=746.3u; A=24p P=160.6u / ptap1: sg13g2_IOPadIn: CDL XR2 is a subcircuit call (dropped by the reader), A=5.35n Perim=292.58u (a square of that area); the layout's tie: A=5416p P=746.3u; A=24p P=160.6u / split: sg13g2_IOPadIn: label(s) iovss on nets not connected inside the cell (pins pad, iovss, iovss, iovdd, vdd, vss, p2c; CDL pins iovdd iovss p2c pad vdd vss) / ptap1: sg13g2_LevelDown: CDL XR0 is a subcircuit call (dropped by the reader), A=2.016p Perim=5.68u (a square of that area); the layout's tie: none / ptap1: sg13g2_SecondaryProtection: CDL XR1 is a subcircuit call (dropped by the reader), A=9.03p Perim=12.02u (a square of that area); the layout's tie: none |
+| LVS of the core (die without the pad library; kit run_lvs.py, deep) | PASS | match (11 ports: pad core pins and VDD/VSS) |
+| core LVS catches a damaged reference | PASS | u_mux_c with A0 and A1 swapped: mismatch |
 
 | step | seconds |
 |---|---|
-| LVS whole die | 1915.0 |
-| LVS pad cell | 17.8 |
-| LVS core (and the damaged reference) | 4.2 |
-| total | 1937.0 |
+| LVS whole die | 350.2 |
+| LVS pad cell | 14.0 |
+| LVS core (and the damaged reference) | 452.2 |
+| total | 816.5 |
 
 ## Quick checks (tests group die)
 
