@@ -13,3 +13,4 @@ Outputs go to `build/majnot/<study>/`.
     python3 char/majnot/study.py mc     [--cell FILE] --n 200 --budget 900
     python3 char/majnot/study.py timing [--cell FILE] --cond ss_125C --cond ss_0C --cond tt_25C
     python3 char/majnot/study.py vsw    --inv 0.5/0.6
+    python3 char/majnot/invsweep.py [--jobs 4] [--only NAME] [--out FILE]   # sense-inverter variants on the extracted cell (issue 3)
