@@ -28,8 +28,13 @@ class Builder {
 
   // NMOS channel under gate centre xg, width w, bottom-aligned at n_lo; PMOS top-aligned at p_hi.
   // Draws Activ over the gate and both contacted diffusions, and the gate's poly over that Activ.
-  void nfet(int xg, int w, const std::string& gate);
-  void pfet(int xg, int w, const std::string& gate);
+  // l: gate length (nm), 0 for the technology's minimum (Gat.a). A column whose longest gate is
+  // longer than Gat.a has its diffusions pitch(l) from the gate centre (Cnt.f kept); the caller
+  // places them there, and both devices of the column get Activ out to them.
+  void nfet(int xg, int w, const std::string& gate, int l = 0);
+  void pfet(int xg, int w, const std::string& gate, int l = 0);
+  // Contacted pitch (diffusion contact centre to gate centre) for a gate of length l (0: Gat.a).
+  int pitch(int l) const;
   // One poly line through both rows: the NMOS and PMOS at xg share the gate.
   void gate_line(int xg, const std::string& net);
   // Contact stack on an NMOS/PMOS diffusion column at x spanning device width w. A rail net
@@ -71,7 +76,8 @@ class Builder {
  private:
   void stack(int x, int y0, int y1);  // a contact column in the Activ span [y0, y1]
   void draw_channels();
-  struct Channel { int xg, y0, y1; };  // a transistor: gate centre and Activ span
+  struct Channel { int xg, y0, y1, l; };  // a transistor: gate centre, Activ span, gate length
+  int length(int l) const;  // l, or Gat.a for 0; refuses lengths below Gat.a or off the grid
   std::vector<Channel> channels_;
   const Tech& t_;
   Template tp_;

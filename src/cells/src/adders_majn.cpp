@@ -19,8 +19,10 @@ namespace cc {
 Cell make_fa_mxc(const Tech& t, const Template& tp, const std::string& name, const MajnSize& z, Size s) {
   const CapArray g = cap_array(t, tp, name, z, std::max(s.wp, z.inv_wp));
   Plan p;
-  const std::string rn = ":" + std::to_string(z.rst_w), xn = ":" + std::to_string(z.inv_wn),
-                    xp = ":" + std::to_string(z.inv_wp);
+  // The sense inverter keeps cc_majn_1's widths and gate lengths (plan token NET:W[:L]).
+  auto len = [](int l) { return l ? ":" + std::to_string(l) : std::string(); };
+  const std::string rn = ":" + std::to_string(z.rst_w), xn = ":" + std::to_string(z.inv_wn) + len(z.inv_ln),
+                    xp = ":" + std::to_string(z.inv_wp) + len(z.inv_lp);
   //          reset, X inv | CO inv | An, Ar inv | Bn, Br inv | Cn, Cr inv, H inv | XOR mux | Sum mux | S inv
   p.lower = "X R" + rn + " VSS X" + xn + " COb . CO COb VSS A An . Ar An VSS B Bn . Br Bn VSS CI Cn"
             " . Cr Cn VSS H Hn . Bn Ar H An Br . Cr H Sb Hn Cn . S Sb VSS";

@@ -40,17 +40,27 @@ void Builder::stack(int x, int y0, int y1) {
   contacts(span, true);
 }
 
-void Builder::nfet(int xg, int w, const std::string& gate) {
-  channels_.push_back({xg, tp_.n_lo, tp_.n_lo + w});
+int Builder::length(int l) const {
+  const int gl = t_.rule("Gat.a");
+  if (l == 0) return gl;
+  if (l < gl || (l - gl) % (2 * t_.grid()) != 0)
+    throw CellError(c_.name + ": gate length " + std::to_string(l) + " nm below Gat.a or off the grid");
+  return l;
+}
+
+int Builder::pitch(int l) const { return tp_.gd + (length(l) - t_.rule("Gat.a")) / 2; }
+
+void Builder::nfet(int xg, int w, const std::string& gate, int l) {
+  const int gl = length(l), cap = t_.rule("Gat.c");
+  channels_.push_back({xg, tp_.n_lo, tp_.n_lo + w, gl});
   if (tp_.n_lo + w > tp_.n_hi) throw CellError(c_.name + ": NMOS at x=" + std::to_string(xg) + " wider than the template allows");
-  int gl = t_.rule("Gat.a"), cap = t_.rule("Gat.c");
   poly(gate, Box(xg - gl / 2, tp_.n_lo - cap, xg - gl / 2 + gl, tp_.n_lo + w + cap));
 }
 
-void Builder::pfet(int xg, int w, const std::string& gate) {
-  channels_.push_back({xg, tp_.p_hi - w, tp_.p_hi});
+void Builder::pfet(int xg, int w, const std::string& gate, int l) {
+  const int gl = length(l), cap = t_.rule("Gat.c");
+  channels_.push_back({xg, tp_.p_hi - w, tp_.p_hi, gl});
   if (tp_.p_hi - w < tp_.p_lo) throw CellError(c_.name + ": PMOS at x=" + std::to_string(xg) + " wider than the template allows");
-  int gl = t_.rule("Gat.a"), cap = t_.rule("Gat.c");
   poly(gate, Box(xg - gl / 2, tp_.p_hi - w - cap, xg - gl / 2 + gl, tp_.p_hi + cap));
 }
 
@@ -133,16 +143,24 @@ void Builder::pin(const std::string& net, PinDir dir, const Box& shape) {
   c_.pins.push_back({net, dir, PinUse::Signal, "Metal1", {}, shape});
 }
 
-// Activ of each channel spans its gate and both contacted diffusions. Where a wider device shares
-// a diffusion with a narrower one, the wider one's extra Activ keeps Gat.d from the narrow gate.
+// Activ of each channel spans its gate and both contacted diffusions (pitch() of the column's
+// longest gate from its centre). Where a wider device shares a diffusion with a narrower one, the
+// wider one's extra Activ keeps Gat.d from the narrow gate.
 void Builder::draw_channels() {
-  int ext = tp_.gd + tp_.diff_w / 2, keep = t_.rule("Gat.a") / 2 + t_.rule("Gat.d");
+  auto half = [&](const Channel& c) {
+    int l = c.l;
+    for (const Channel& o : channels_)
+      if (o.xg == c.xg) l = std::max(l, o.l);
+    return pitch(l);
+  };
   for (const Channel& c : channels_) {
+    const int hc = half(c), ext = hc + tp_.diff_w / 2;
     Region act(Box(c.xg - ext, c.y0, c.xg + ext, c.y1));
     for (const Channel& o : channels_) {
-      if (std::abs(o.xg - c.xg) != 2 * tp_.gd) continue;
+      if (std::abs(o.xg - c.xg) != hc + half(o)) continue;
       bool same_side = (o.y0 == c.y0) || (o.y1 == c.y1);
       if (!same_side) continue;
+      const int keep = o.l / 2 + t_.rule("Gat.d");
       // y span where c is wider than o (empty when it is not)
       int ey0 = o.y0 == c.y0 ? o.y1 : c.y0, ey1 = o.y0 == c.y0 ? c.y1 : o.y0;
       if (ey1 <= ey0) continue;

@@ -10,8 +10,9 @@
 namespace cc {
 
 struct Size { int wn, wp; };
-// MAJ-not sizes (nm): capacitor gate W x L, sense inverter, reset NMOS.
-struct MajnSize { int cap_w, cap_l, inv_wn, inv_wp, rst_w; };
+// MAJ-not sizes (nm): capacitor gate W x L, sense inverter widths, reset NMOS width, and the sense
+// inverter's gate lengths (0: the technology's minimum, Gat.a).
+struct MajnSize { int cap_w, cap_l, inv_wn, inv_wp, rst_w, inv_ln = 0, inv_lp = 0; };
 // The MAJ-not's capacitor block (three capacitor islands in a P+ guard ring, the X bar over their
 // gate pads), positions relative to the block's left edge; derived by majn_caps (majn.cpp).
 struct MajnCaps {

@@ -18,8 +18,10 @@ namespace cc {
 
 Cell make_fa_maj16(const Tech& t, const Template& tp, const std::string& name, const MajnSize& z, Size s) {
   const CapArray g = cap_array(t, tp, name, z, std::max(z.inv_wp, s.wp));
-  const std::string rn = "R:" + std::to_string(z.rst_w), xn = "X:" + std::to_string(z.inv_wn),
-                    xp = "X:" + std::to_string(z.inv_wp);
+  // The sense inverter keeps cc_majn_1's widths and gate lengths (plan token NET:W[:L]).
+  auto len = [](int l) { return l ? ":" + std::to_string(l) : std::string(); };
+  const std::string rn = "R:" + std::to_string(z.rst_w), xn = "X:" + std::to_string(z.inv_wn) + len(z.inv_ln),
+                    xp = "X:" + std::to_string(z.inv_wp) + len(z.inv_lp);
   Plan p;
   // reset, sense inverter | CO inverter | NOR3 -> N, inverter -> O (= OR) | NAND3 -> D,
   // NAND2(D, O) -> Z (= ~sel) | inverter -> L (= sel) | TG mux -> Sb | S inverter.

@@ -13,17 +13,21 @@ Cell make_majn(const Tech& t, const Template& tp, const std::string& name, const
   const CapArray g = cap_array(t, tp, name, z, z.inv_wp);
   // Sense inverter and reset device right of the ring: d0 = X (reset drain), gR, d1 = VSS, gX, d2 = Y.
   const int d0 = g.d0;
-  const int gR = d0 + tp.gd, d1 = gR + tp.gd, gX = d1 + tp.gd, d2 = gX + tp.gd;
+  // The inverter's column is as wide as its longer gate needs (Builder::pitch, Cnt.f kept).
+  const int lx = std::max(t.rule("Gat.a"), std::max(z.inv_ln, z.inv_lp));
+  const int px = tp.gd + (lx - t.rule("Gat.a")) / 2;
+  const int gR = d0 + tp.gd, d1 = gR + tp.gd, gX = d1 + px, d2 = gX + px;
   const int right = d2 + tp.diff_w / 2 + act_b / 2;
   const int sites = (right + tp.site - 1) / tp.site + 1;
   Builder b(t, tp, name, sites);
+  if (b.pitch(lx) != px) throw CellError(name + ": sense inverter column off Builder::pitch");
   draw_cap_array(b, g, z, {"A", "B", "C"});
   const int xy = g.xy;
   b.m1h("X", xy, g.xv, gX);
   // Reset NMOS and inverter.
   b.nfet(gR, z.rst_w, "R");
-  b.nfet(gX, z.inv_wn, "X");
-  b.pfet(gX, z.inv_wp, "X");
+  b.nfet(gX, z.inv_wn, "X", z.inv_ln);
+  b.pfet(gX, z.inv_wp, "X", z.inv_lp);
   b.ndiff(d0, z.rst_w, "X");
   b.ndiff(d1, std::min(z.rst_w, z.inv_wn), "VSS");
   b.ndiff(d2, z.inv_wn, "Y");

@@ -1,5 +1,6 @@
 #include "plan.h"
 
+#include <algorithm>
 #include <sstream>
 
 namespace cc {
@@ -12,20 +13,38 @@ std::vector<std::string> tokens(const std::string& s) {
   return v;
 }
 
-struct Dev { std::string gate; int w = 0; };
+struct Dev { std::string gate; int w = 0, l = 0; };  // l = 0: minimum length
 
 Dev gate_of(const std::string& tok, int w) {
   if (tok == ".") return {};
   auto c = tok.find(':');
   if (c == std::string::npos) return {tok, w};
-  return {tok.substr(0, c), std::stoi(tok.substr(c + 1))};
+  auto c2 = tok.find(':', c + 1);
+  if (c2 == std::string::npos) return {tok.substr(0, c), std::stoi(tok.substr(c + 1))};
+  return {tok.substr(0, c), std::stoi(tok.substr(c + 1, c2 - c - 1)), std::stoi(tok.substr(c2 + 1))};
 }
 
 }  // namespace
 
+std::vector<int> plan_columns(const Tech& t, const Template& tp, const Plan& p, int x0) {
+  auto lo = tokens(p.lower), up = tokens(p.upper);
+  const size_t n = std::max(lo.size(), up.size());
+  lo.resize(n, "."); up.resize(n, ".");
+  const int gl = t.rule("Gat.a");
+  std::vector<int> xs;
+  int x = x0;
+  for (size_t i = 0; i < n; ++i) {
+    if (i % 2 == 0) { xs.push_back(x); continue; }
+    const int l = std::max({gl, gate_of(lo[i], 0).l, gate_of(up[i], 0).l});
+    const int g = tp.gd + (l - gl) / 2;
+    xs.push_back(x + g);
+    x += 2 * g;
+  }
+  return xs;
+}
+
 int plan_right(const Tech& t, const Template& tp, const Plan& p, int x0) {
-  const size_t n = std::max(tokens(p.lower).size(), tokens(p.upper).size());
-  return x0 + int(n - 1) * tp.gd + tp.diff_w / 2 + (t.rule("Act.b") + 1) / 2;
+  return plan_columns(t, tp, p, x0).back() + tp.diff_w / 2 + (t.rule("Act.b") + 1) / 2;
 }
 
 Cell make_planned(const Tech& t, const Template& tp, const std::string& name, const Plan& p) {
@@ -43,14 +62,14 @@ std::vector<int> draw_plan(Builder& b, const Plan& p, int x0) {
   const size_t n = std::max(lo.size(), up.size());
   lo.resize(n, "."); up.resize(n, ".");
   if (n % 2 == 0) throw CellError(name + ": a plan row must start and end with a diffusion");
-  const int g = tp.gd;
-  auto X = [&](size_t i) { return x0 + int(i) * g; };
+  const std::vector<int> xs = plan_columns(t, tp, p, x0);
+  auto X = [&](size_t i) { return xs[i]; };
   std::vector<Dev> dn(n), dp(n);
   for (size_t i = 1; i < n; i += 2) {
     dn[i] = gate_of(lo[i], p.wn);
     dp[i] = gate_of(up[i], p.wp);
-    if (!dn[i].gate.empty()) b.nfet(X(i), dn[i].w, dn[i].gate);
-    if (!dp[i].gate.empty()) b.pfet(X(i), dp[i].w, dp[i].gate);
+    if (!dn[i].gate.empty()) b.nfet(X(i), dn[i].w, dn[i].gate, dn[i].l);
+    if (!dp[i].gate.empty()) b.pfet(X(i), dp[i].w, dp[i].gate, dp[i].l);
   }
   // Diffusion contacts span the narrower neighbour.
   for (size_t i = 0; i < n; i += 2) {
@@ -69,8 +88,6 @@ std::vector<int> draw_plan(Builder& b, const Plan& p, int x0) {
   // far enough from the lane that the two pads keep Gat.b.
   const int gl = t.rule("Gat.a"), pad = t.rule("Cnt.a") + 2 * t.rule("Cnt.d");
   const int split = (pad + t.rule("Gat.b") + 1) / 2 + tp.grid;
-  std::vector<int> xs;
-  for (size_t i = 0; i < n; ++i) xs.push_back(X(i));
   for (size_t i = 1; i < n; i += 2) {
     const int x = X(i);
     const std::string &gn = dn[i].gate, &gp = dp[i].gate;

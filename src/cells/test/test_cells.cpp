@@ -52,6 +52,29 @@ TEST(builder_refuses_nets_too_close) {
   CHECK_THROWS(b.finish(), "bad_cell: Metal1 of nets A and B");
 }
 
+TEST(builder_gate_length) {
+  Tech t = Tech::load(CC_TECH_FILE);
+  Template p = Template::from(t);
+  const int gl = t.rule("Gat.a");
+  Builder b(t, p, "long_gate", 8);
+  CHECK(b.pitch(0) == p.gd);
+  CHECK(b.pitch(gl + 170) == p.gd + 85);
+  const int xg = 4 * p.site;
+  b.nfet(xg, 600, "G", gl + 170);  // the NMOS longer, the PMOS at minimum length
+  b.pfet(xg, 800, "G");
+  Cell c = b.finish();
+  // Poly over the NMOS is gl + 170 wide, over the PMOS gl; both devices' Activ reaches the
+  // diffusion columns pitch(gl + 170) either side.
+  const Region* poly = c.find("GatPoly");
+  const Region* act = c.find("Activ");
+  CHECK(poly && act);
+  CHECK(poly->bbox().x1 - poly->bbox().x0 == gl + 170);
+  const int ext = b.pitch(gl + 170) + p.diff_w / 2;
+  CHECK(act->bbox().x0 == xg - ext && act->bbox().x1 == xg + ext);
+  Builder bad(t, p, "short_gate", 4);
+  CHECK_THROWS(bad.nfet(p.site, 600, "G", gl - 10), "short_gate: gate length");
+}
+
 TEST(router_joins_a_net_and_keeps_spacing) {
   Tech t = Tech::load(CC_TECH_FILE);
   Template p = Template::from(t);
