@@ -10,8 +10,8 @@ MCA A X A A sg13_lv_pmos w=0.85u l=1.60u
 MCB B X B B sg13_lv_pmos w=0.85u l=1.60u
 MCC CI X CI CI sg13_lv_pmos w=0.85u l=1.60u
 MR X R VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-MN1 COb X VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-MP1 COb X VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+MN1 COb X VSS VSS sg13_lv_nmos w=0.60u l=0.30u
+MP1 COb X VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 MN2 CO COb VSS VSS sg13_lv_nmos w=0.64u l=0.13u
 MP2 CO COb VDD VDD sg13_lv_pmos w=0.96u l=0.13u
 * N = NOR3(A, B, CI)

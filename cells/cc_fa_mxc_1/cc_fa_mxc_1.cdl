@@ -42,8 +42,8 @@ MCA Ar X Ar Ar sg13_lv_pmos w=0.85u l=1.60u
 MCB Br X Br Br sg13_lv_pmos w=0.85u l=1.60u
 MCC Cr X Cr Cr sg13_lv_pmos w=0.85u l=1.60u
 MR X R VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-MN9 COb X VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-MP9 COb X VDD VDD sg13_lv_pmos w=0.50u l=0.13u
+MN9 COb X VSS VSS sg13_lv_nmos w=0.60u l=0.30u
+MP9 COb X VDD VDD sg13_lv_pmos w=0.80u l=0.13u
 MN10 CO COb VSS VSS sg13_lv_nmos w=0.64u l=0.13u
 MP10 CO COb VDD VDD sg13_lv_pmos w=0.96u l=0.13u
 .ENDS

@@ -34,8 +34,9 @@ Cell make_fa_mxc(const Tech& t, const Template& tp, const std::string& name, con
             {"A", true}, {"B", true}, {"CI", true},
             {"R", true}, {"S", true, PinDir::Output}, {"CO", true, PinDir::Output}};
   // Wires join strips and pads only with their whole end square (no corner-to-corner M1 jog
-  // below M1.a); with this and the order above the cell routes clean.
+  // below M1.a); with this, the order above and a larger rip-up budget the cell routes clean.
   p.route.aligned = true;
+  p.route.effort = 160;  // with the longer sense-inverter gate the default budget found no path for Bn
   Builder b(t, tp, name, (plan_right(t, tp, p, g.d0) + tp.site - 1) / tp.site);
   // The capacitors hang on the buffered Ar, Br, Cr (no pins there); X rises over the ring's right
   // side as in cc_majn_1.
