@@ -33,6 +33,9 @@ Cell make_fa_maj16(const Tech& t, const Template& tp, const std::string& name, c
   p.nets = {{"X"}, {"COb"}, {"Sb"}, {"N"}, {"D"}, {"O"}, {"Z"}, {"L"},
             {"A", true}, {"B", true}, {"CI", true}, {"R"}, {"CO", true, PinDir::Output},
             {"S", true, PinDir::Output}};
+  // Wires join strips and pads only with their whole end square (no corner-to-corner Metal1 jog
+  // below M1.a: with the longer sense-inverter gate the default routing made one).
+  p.route.aligned = true;
   // The plan starts right of the guard ring, as the MAJ-not's reset device does.
   const int x0 = g.d0;
   Builder b(t, tp, name, (plan_right(t, tp, p, x0) + tp.site - 1) / tp.site);
