@@ -23,6 +23,9 @@ struct RouteOptions {
   int bend = 0;          // cost of a turn, in nm of wire (0: none; a staircase then costs as an L)
   bool aligned = false;  // a wire joins a strip or pad only where its end square lies inside it
   int effort = 40;       // rip-up budget per net and attempt
+  // Pins whose spot keeps a Via1's room (cut, Metal1 and Metal2 landings) clear of every other net, so
+  // that a block router can drop a via there (no other net's Metal2 over the spot).
+  std::vector<std::string> free_spots;
 };
 
 // Routes `nets` in `b`; `xs` are extra grid x positions (the device columns). Throws CellError

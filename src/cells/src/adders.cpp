@@ -66,6 +66,9 @@ Cell make_fa_cpl(const Tech& t, const Template& tp, const std::string& name, Siz
   p.route.bend = 600;
   p.route.aligned = true;
   p.route.effort = 160;
+  // Pin spots keep room for a block router's Via1: pin B's spot lay under another net's Metal2, and
+  // OpenROAD found no access point on it.
+  p.route.free_spots = {"B"};
   return make_planned(t, tp, name, p);
 }
 

@@ -42,7 +42,8 @@ const std::vector<std::pair<std::string, Maker>>& makers() {
 const std::vector<std::pair<std::string, Maker>>& drafts() {
   static const std::vector<std::pair<std::string, Maker>> m = {
       {"cc_fa_pt10_1", [](auto& t, auto& p, auto& n) { return make_fa_pt10(t, p, n, {640, 960}); }},
-      // Cell checks clean, but OpenROAD finds no access point on pin B (another net's Metal2 over its spot).
+      // Cell checks clean; pin B's spot now kept clear of other nets' Metal2 (OpenROAD reaches every pin in
+      // a ring and a 4-bit adder); not yet characterised.
       {"cc_fa_cpl_1", [](auto& t, auto& p, auto& n) { return make_fa_cpl(t, p, n, {500, 800}, 300); }},
       // Cell checks clean. While CI drove a MAJ-not capacitor directly its ring ran 17% slower than its
       // ideal-ramp Liberty arc; A, B and CI are now buffered, the ring not yet re-measured.

@@ -42,7 +42,7 @@ std::vector<std::vector<Box>> pieces(const std::vector<Box>& boxes) {
 class Router {
  public:
   Router(Builder& b, const std::vector<int>& extra_xs, const RouteOptions& o)
-      : b_(b), t_(b.tech()), tp_(b.tp()), bend_(o.bend), aligned_(o.aligned), effort_(o.effort) {
+      : b_(b), t_(b.tech()), tp_(b.tp()), bend_(o.bend), aligned_(o.aligned), effort_(o.effort), free_spots_(o.free_spots.begin(), o.free_spots.end()) {
     w_[M1] = t_.rule("M1.a"); w_[M2] = t_.rule("M2.a");
     s_[M1] = t_.rule("M1.b"); s_[M2] = t_.rule("M2.b");
     v_ = t_.rule("V1.a"); vs_ = t_.rule("V1.b");
@@ -93,7 +93,8 @@ class Router {
 
  private:
   struct State { std::vector<Shape> m[2], via; };
-  struct Step { int net; int layer; Box b; bool via; Point at; };
+  // reserve: a via's room kept clear at a pin spot (free_spots); held in the routing state, never drawn.
+  struct Step { int net; int layer; Box b; bool via; Point at; bool reserve = false; };
 
   // Routes the nets in order. A net that finds no path is routed alone (only the pieces of other
   // nets in its way); the routed nets its path would touch are ripped up and queued again.
@@ -370,7 +371,7 @@ class Router {
       auto spot_ok = [&](int u) {
         Point p = at(u);
         return lay(u) == M1 && p.x % tp_.site == 0 && p.y % tp_.track == 0 &&
-               legal(net, M1, box_at(p, tp_.pad_w, tp_.pad_w));
+               legal(net, M1, box_at(p, tp_.pad_w, tp_.pad_w)) && (!free_spots_.count(rn.name) || via_ok(net, p));
       };
       std::vector<int> from;
       for (int u = 0; u < total; ++u) if (tree[u]) from.push_back(u);
@@ -378,6 +379,7 @@ class Router {
       if (!search(net, from, spot_ok, &reached)) return false;
       Box spot = box_at(at(reached), tp_.pad_w, tp_.pad_w);
       add({net, M1, spot, false, {}});
+      if (free_spots_.count(rn.name)) add({net, 0, {}, true, at(reached), true});
       spots_[rn.name] = {spot, rn.dir};
     }
     return true;
@@ -389,7 +391,15 @@ class Router {
     for (int l : {M1, M2}) {
       const double need = t_.rule_area(l == M1 ? "M1.d" : "M2.d") / (t_.dbu() * t_.dbu());
       std::map<int, std::vector<Box>> per;
-      for (const Shape& s : st_.m[l]) per[s.net].push_back(s.b);
+      // Reserved landings (free_spots) are room kept clear, not metal to lengthen: one shape each.
+      std::map<std::pair<int, std::pair<int, int>>, int> held;
+      for (const Step& s : paths_)
+        if (s.reserve) ++held[{s.net, {s.at.x, s.at.y}}];
+      for (const Shape& s : st_.m[l]) {
+        auto h = held.find({s.net, {s.b.center().x, s.b.center().y}});
+        if (h != held.end() && h->second > 0 && s.b == landing(l, s.b.center())) { --h->second; continue; }
+        per[s.net].push_back(s.b);
+      }
       for (auto& [net, boxes] : per) {
         if (net < 0 || names_[net] == "VDD" || names_[net] == "VSS") continue;
         for (auto& part : pieces(boxes)) {
@@ -424,6 +434,7 @@ class Router {
   void commit() {
     for (const Step& s : paths_) {
       const std::string& n = names_[s.net];
+      if (s.reserve) continue;
       if (s.via) { b_.via1(n, s.at); b_.m1(n, landing(M1, s.at)); }
       else if (s.layer == M1) b_.m1(n, s.b);
       else b_.m2(n, s.b);
@@ -437,6 +448,7 @@ class Router {
   int bend_ = 0;
   bool aligned_ = false;
   int effort_ = 40;
+  std::set<std::string> free_spots_;
   int w_[2], s_[2], v_, vs_;
   std::pair<int, int> land_[2];
   std::map<std::string, int> ids_;

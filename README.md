@@ -36,8 +36,10 @@ Drawn but not in the library (`make drafts` measures each: DRC, LVS, every trans
 - `cc_fa_cpl_1`, the CPL adder with restoring inverters (000_92d08f844684cc1e.txt) in dual rail: NMOS
   pass pairs give X = A xor B and XN, Sb and St, COb and COt, each pair restored to VDD by a
   cross-coupled 0.3 um PMOS pair, and inverters give S and CO (28 transistors). DRC 0, LVS match and
-  every transition right at tt and ss, but OpenROAD finds no access point on its pin B (another net's
-  Metal2 runs over the pin's Via1 spot), so the block and its ring stop before routing. An earlier
+  every transition right at tt and ss. OpenROAD found no access point on its pin B (another net's
+  Metal2 ran over the pin's Via1 spot); the router now keeps that spot clear for this cell only
+  (`RouteOptions::free_spots`), and OpenROAD reaches every pin (a ring and a 4-bit adder route with 0
+  violations); it waits for characterisation and its ring. An earlier
   single-rail draft (feeble PMOS from the outputs) was 55/56 at ss.
 - `cc_fa_mxc_1`, Design2 of 000_92d08f844684cc1e.txt: a full-swing XOR/XNOR of A, B (a transmission
   gate and an inverter of B supplied from A and ~A), a transmission-gate mux Sb = H ? CI : ~CI and an
