@@ -25,6 +25,7 @@ const std::vector<std::pair<std::string, Maker>>& makers() {
       {"cc_majn_1", [](auto& t, auto& p, auto& n) { return make_majn(t, p, n, {850, 1600, 600, 500, 300}); }},
       {"cc_fa_mirror_1", [](auto& t, auto& p, auto& n) { return make_fa_mirror(t, p, n, {640, 960}); }},
       {"cc_fa_pt10r_1", [](auto& t, auto& p, auto& n) { return make_fa_pt10r(t, p, n, {640, 960}); }},
+      {"cc_fa_cpl_1", [](auto& t, auto& p, auto& n) { return make_fa_cpl(t, p, n, {500, 800}, 300); }},
       {"cc_fa_maj16_1", [](auto& t, auto& p, auto& n) { return make_fa_maj16(t, p, n, {850, 1600, 600, 500, 300}, {640, 960}); }},
       {"cc_tiehi", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, true, {500, 500}); }},
       {"cc_tielo", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, false, {500, 500}); }},
@@ -42,9 +43,6 @@ const std::vector<std::pair<std::string, Maker>>& makers() {
 const std::vector<std::pair<std::string, Maker>>& drafts() {
   static const std::vector<std::pair<std::string, Maker>> m = {
       {"cc_fa_pt10_1", [](auto& t, auto& p, auto& n) { return make_fa_pt10(t, p, n, {640, 960}); }},
-      // Cell checks clean; pin B's spot now kept clear of other nets' Metal2 (OpenROAD reaches every pin in
-      // a ring and a 4-bit adder); not yet characterised.
-      {"cc_fa_cpl_1", [](auto& t, auto& p, auto& n) { return make_fa_cpl(t, p, n, {500, 800}, 300); }},
       // Cell checks clean. While CI drove a MAJ-not capacitor directly its ring ran 17% slower than its
       // ideal-ramp Liberty arc; A, B and CI are now buffered, the ring not yet re-measured.
       {"cc_fa_mxc_1", [](auto& t, auto& p, auto& n) { return make_fa_mxc(t, p, n, {850, 1600, 600, 500, 300}, {640, 960}); }},
