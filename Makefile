@@ -57,7 +57,7 @@ majn: cells
 datasheet: cells
 	python3 -m char.datasheet
 
-# Adders drawn but kept out of the library (bare 10T, CPL): DRC, LVS, every transition at tt and
+# Adders drawn but kept out of the library (bare 10T, Design2 mxc): DRC, LVS, every transition at tt and
 # ss with measured swing and the wrong transitions (outside CI; build/reports/drafts.md).
 drafts: tools
 	python3 -m char.drafts
