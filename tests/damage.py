@@ -66,6 +66,14 @@ KINDS = [
            lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_pt10r_1.txt", "H"), "sim"),
     Damage("two inputs of an asymmetric adder swapped, A and B of the 10T adder (LVS)", "cc_fa_pt10r_1",
            lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
+    # The CPL adder: its XOR node X (A xor B) feeds the sum muxes and selects the carry muxes; A and B
+    # drive different devices (A is passed, B selects), so a swap changes the circuit.
+    Damage("XOR node X of the CPL adder cut (LVS)", "cc_fa_cpl_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_cpl_1.txt", "X"), "lvs"),
+    Damage("XOR node X of the CPL adder cut (simulation)", "cc_fa_cpl_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_cpl_1.txt", "X"), "sim"),
+    Damage("two inputs of an asymmetric adder swapped, A and B of the CPL adder (LVS)", "cc_fa_cpl_1",
+           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
     # The majority adder: its select node Z (= ~sel) drives the S mux; its inputs' NOR3/NAND3
     # chains are series in a fixed order (A at the output end), so an A/B swap changes the circuit;
     # and a capacitor removed changes the carry.
