@@ -19,23 +19,29 @@
 `else
 `define RING_FA_PT10R_1_LAST dut.u_ro_fa_pt10r_1.u_inv10.Y
 `endif
+`ifdef FLAT
+`define RING_FA_CPL_1_LAST dut.\u_ro_fa_cpl_1/u_inv10 .Y
+`else
+`define RING_FA_CPL_1_LAST dut.u_ro_fa_cpl_1.u_inv10.Y
+`endif
 module tb_cc_die;
   reg clk = 0, rst_n = 0, se = 0, si = 0;
   reg en_fa_mirror_1 = 0;
   reg en_fa_pt10r_1 = 0;
-  wire so, ro_fa_mirror_1, ro_fa_pt10r_1;
-  cc_die dut (.clk(clk), .rst_n(rst_n), .se(se), .si(si), .en_fa_mirror_1(en_fa_mirror_1), .en_fa_pt10r_1(en_fa_pt10r_1), .so(so), .ro_fa_mirror_1(ro_fa_mirror_1), .ro_fa_pt10r_1(ro_fa_pt10r_1));
+  reg en_fa_cpl_1 = 0;
+  wire so, ro_fa_mirror_1, ro_fa_pt10r_1, ro_fa_cpl_1;
+  cc_die dut (.clk(clk), .rst_n(rst_n), .se(se), .si(si), .en_fa_mirror_1(en_fa_mirror_1), .en_fa_pt10r_1(en_fa_pt10r_1), .en_fa_cpl_1(en_fa_cpl_1), .so(so), .ro_fa_mirror_1(ro_fa_mirror_1), .ro_fa_pt10r_1(ro_fa_pt10r_1), .ro_fa_cpl_1(ro_fa_cpl_1));
   integer errors = 0, v, i, k, n;
-  reg [10:0] out;
+  reg [14:0] out;
   always #2.5 clk = ~clk;   // 5 ns clock
 
   // the chain in shift order: out[0] is the bit that left first (the last flop, cap[last])
   task shift(input [2:0] abc);
     begin
       se = 1;
-      for (i = 0; i < 11; i = i + 1) begin
+      for (i = 0; i < 15; i = i + 1) begin
         // after the last shift, c holds the bit sent first: send a, b, c last (c first of them)
-        si = (i == 8) ? abc[2] : (i == 9) ? abc[1] : (i == 10) ? abc[0] : 1'b0;
+        si = (i == 12) ? abc[2] : (i == 13) ? abc[1] : (i == 14) ? abc[0] : 1'b0;
         out[i] = so;
         @(posedge clk); #1;
       end
@@ -47,15 +53,15 @@ module tb_cc_die;
     begin
       s = abc[2] ^ abc[1] ^ abc[0];
       co = (abc[2] & abc[1]) | (abc[0] & (abc[2] | abc[1]));
-      for (k = 0; k < 4; k = k + 1) begin
+      for (k = 0; k < 6; k = k + 1) begin
         // cap[2k] = S, cap[2k+1] = CO; cap[j] leaves after (last - j) shifts
-        if (out[7 - 2*k] !== s || out[7 - (2*k+1)] !== co) begin
+        if (out[11 - 2*k] !== s || out[11 - (2*k+1)] !== co) begin
           $display("TB FAIL %0s: a b c = %b: adder %0d S %b CO %b, expected %b %b", what, abc, k,
-                   out[7 - 2*k], out[7 - (2*k+1)], s, co);
+                   out[11 - 2*k], out[11 - (2*k+1)], s, co);
           errors = errors + 1;
         end
       end
-      cnt = {out[8], out[9], out[10]};   // a, b, c
+      cnt = {out[12], out[13], out[14]};   // a, b, c
       if (cnt !== next) begin
         $display("TB FAIL %0s: counter after %b is %b, expected %b", what, abc, cnt, next);
         errors = errors + 1;
@@ -89,6 +95,8 @@ module tb_cc_die;
   always @(ro_fa_mirror_1) begin if (ro_fa_mirror_1_edges == 0) ro_fa_mirror_1_t0 = $realtime; ro_fa_mirror_1_t1 = $realtime; ro_fa_mirror_1_edges = ro_fa_mirror_1_edges + 1; end
   integer ro_fa_pt10r_1_edges = 0; real ro_fa_pt10r_1_t0 = 0, ro_fa_pt10r_1_t1 = 0;
   always @(ro_fa_pt10r_1) begin if (ro_fa_pt10r_1_edges == 0) ro_fa_pt10r_1_t0 = $realtime; ro_fa_pt10r_1_t1 = $realtime; ro_fa_pt10r_1_edges = ro_fa_pt10r_1_edges + 1; end
+  integer ro_fa_cpl_1_edges = 0; real ro_fa_cpl_1_t0 = 0, ro_fa_cpl_1_t1 = 0;
+  always @(ro_fa_cpl_1) begin if (ro_fa_cpl_1_edges == 0) ro_fa_cpl_1_t0 = $realtime; ro_fa_cpl_1_t1 = $realtime; ro_fa_cpl_1_edges = ro_fa_cpl_1_edges + 1; end
 
   initial begin
     #12 rst_n = 1; #3;
@@ -145,6 +153,21 @@ module tb_cc_die;
                (ro_fa_pt10r_1_t1 - ro_fa_pt10r_1_t0) / (ro_fa_pt10r_1_edges > 1 ? ro_fa_pt10r_1_edges - 1 : 1)); errors = errors + 1;
     end else $display("TB INFO ring fa_pt10r_1: pad toggles every %0.1f ns (input 2 ns period: / 2^8)",
                       (ro_fa_pt10r_1_t1 - ro_fa_pt10r_1_t0) / (ro_fa_pt10r_1_edges - 1));
+    // cc_fa_cpl_1: at rest
+    en_fa_cpl_1 = 0; #20;
+    if (dut.u_ro_fa_cpl_1_buf.A !== 1'b1) begin
+      $display("TB FAIL ring fa_cpl_1: disabled ring output %b, expected 1", dut.u_ro_fa_cpl_1_buf.A); errors = errors + 1; end
+    ro_fa_cpl_1_edges = 0; #200;
+    if (ro_fa_cpl_1_edges != 0) begin $display("TB FAIL ring fa_cpl_1: pad moved while disabled"); errors = errors + 1; end
+    // enabled, ring output forced to a 2 ns clock
+    en_fa_cpl_1 = 1; forcing = 1; force `RING_FA_CPL_1_LAST = ring_clk;
+    #(2048 + 1);
+    en_fa_cpl_1 = 0; #1 forcing = 0; release `RING_FA_CPL_1_LAST; #20;
+    if (ro_fa_cpl_1_edges < 3 || (ro_fa_cpl_1_t1 - ro_fa_cpl_1_t0) / (ro_fa_cpl_1_edges - 1) != 256.0) begin
+      $display("TB FAIL ring fa_cpl_1: %0d pad edges, %0.1f ns apart, expected 256 ns", ro_fa_cpl_1_edges,
+               (ro_fa_cpl_1_t1 - ro_fa_cpl_1_t0) / (ro_fa_cpl_1_edges > 1 ? ro_fa_cpl_1_edges - 1 : 1)); errors = errors + 1;
+    end else $display("TB INFO ring fa_cpl_1: pad toggles every %0.1f ns (input 2 ns period: / 2^8)",
+                      (ro_fa_cpl_1_t1 - ro_fa_cpl_1_t0) / (ro_fa_cpl_1_edges - 1));
     if (errors == 0) $display("TB PASS scan 8 vectors, counter 40/20/10 ns, rings / 2^%0d", 8);
     else $display("TB FAIL %0d errors", errors);
     $finish;
