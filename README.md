@@ -4,11 +4,14 @@ A standard-cell library of low-power full adders for IHP SG13G2 (130 nm, 1.2 V `
 `sg13_lv_pmos`), drawn by our own C++17 generator on Boost.Polygon and checked with the kit's own DRC and
 LVS decks. This release holds the geometry core, the row template ([docs/template.md](docs/template.md)),
 inverters and buffers (drives 1, 2, 4), tie-high, tie-low, a well tap, fill (1, 2, 4, 8 sites), XOR2,
-XNOR2, MAJ3, the capacitive MAJ-not, and three full adders: the 28-transistor mirror adder
+XNOR2, MAJ3, the capacitive MAJ-not, and four full adders: the 28-transistor mirror adder
 `cc_fa_mirror_1`; `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
 (001_c1877daf150411a0.txt: H = A xor B, S and CO muxed on H) built with transmission gates and
 restoring output inverters, with A and CI buffered so that every input drives gates only (28
-transistors); and `cc_fa_maj16_1`, the majority-based adder of 002_be90bced294e1247.txt
+transistors); `cc_fa_cpl_1`, the CPL adder with restoring inverters (000_92d08f844684cc1e.txt) in dual
+rail: NMOS pass pairs give X = A xor B and XN, Sb and St, COb and COt, each pair restored to VDD by a
+cross-coupled 0.3 um PMOS pair, and inverters give S and CO (28 transistors); and `cc_fa_maj16_1`, the
+majority-based adder of 002_be90bced294e1247.txt
 ([docs/reports/adders.md](docs/reports/adders.md)).
 
 `cc_fa_maj16_1` (pins A B CI R CO S): CO from the capacitive majority, drawn with the MAJ-not's own
@@ -29,18 +32,20 @@ but only 0.166..1.028 V at ss (its low 15% of VDD off the rail, a 2-high X at 0.
 inverter's PMOS on). A mux passing COb straight to S would fail the bench's 10%-of-rail rule at ss,
 so the mux forms Sb and an inverter restores S (CO is already an inverter's output).
 
+`cc_fa_cpl_1` (pins A B CI CO S): measured in the runs of this branch, DRC 0, LVS match, every
+transition right at tt and ss (56/56, outputs rail to rail after extraction), its ring 7.672 ns simulated
+against 7.134 ns predicted from the typ Liberty (ratio 1.075), and in the 4-bit multiplier block (2
+instances) DRC 0, LVS match and 256/256 vectors. An earlier single-rail draft (feeble PMOS from the
+outputs) was 55/56 at ss. OpenROAD first found no access point on its pin B (another net's Metal2 ran
+over the pin's Via1 spot); the in-cell router keeps that spot clear for this cell only
+(`RouteOptions::free_spots`). Its router makes cell generation about 3.5 minutes slower (`make cells`
+took 3 min 36 s in this run). The committed views/ (LEF, Liberty) do not hold it yet: they are
+regenerated after the branches merge (until then the `views` group and the die pre-check fail on it).
+
 Drawn but not in the library (`make drafts` measures each: DRC, LVS, every transition at tt and ss:
 [docs/reports/drafts.md](docs/reports/drafts.md); see src/cells/src/library.cpp `drafts()`):
 - `cc_fa_pt10_1`, the bare 10T adder: its pass devices leave H and the outputs a threshold off the
   rails, and some transitions are wrong at tt.
-- `cc_fa_cpl_1`, the CPL adder with restoring inverters (000_92d08f844684cc1e.txt) in dual rail: NMOS
-  pass pairs give X = A xor B and XN, Sb and St, COb and COt, each pair restored to VDD by a
-  cross-coupled 0.3 um PMOS pair, and inverters give S and CO (28 transistors). DRC 0, LVS match and
-  every transition right at tt and ss. OpenROAD found no access point on its pin B (another net's
-  Metal2 ran over the pin's Via1 spot); the router now keeps that spot clear for this cell only
-  (`RouteOptions::free_spots`), and OpenROAD reaches every pin (a ring and a 4-bit adder route with 0
-  violations); it waits for characterisation and its ring. An earlier
-  single-rail draft (feeble PMOS from the outputs) was 55/56 at ss.
 - `cc_fa_mxc_1`, Design2 of 000_92d08f844684cc1e.txt: a full-swing XOR/XNOR of A, B (a transmission
   gate and an inverter of B supplied from A and ~A), a transmission-gate mux Sb = H ? CI : ~CI and an
   output inverter for S, and CO from the MAJ-not of A, B, CI drawn as `cc_majn_1` plus an inverter
@@ -127,7 +132,8 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   stops the flow naming it. Report: [docs/reports/rings.md](docs/reports/rings.md). The rings moved two adders
   to the drafts: the `cc_fa_mxc_1` ring ran 11.6% slower than its Liberty predicts (its CI drives the
   MAJ-not capacitor, slower from a real driver than from the ideal ramp of the NLDM characterisation),
-  and the `cc_fa_cpl_1` ring did not route (no access point for its pin B); the `cc_fa_pt10r_1` ring ran
+  and the `cc_fa_cpl_1` ring did not route (no access point for its pin B; with pin B's spot kept
+  clear it routes and runs 1.075 of its prediction, and the CPL adder is back in the library); the `cc_fa_pt10r_1` ring ran
   11.2% slow while its CI fed a transmission gate, which A and CI buffers fixed.
 - Test die (group `die`, fast part only): `flow/die/cc_die.v` equals `flow/die/gen_die.py`'s output; every
   cell (ours, kit, pads, bond pad, taps, fill) is in its LEF, Liberty and GDS; the Icarus testbench on the
