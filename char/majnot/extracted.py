@@ -61,9 +61,10 @@ def extracted_netlist():
 
 
 def inverter_sizes():
-    """Sense inverter widths (um) from the hand-written CDL (devices MN and MP)."""
+    """Sense inverter (W, L) in um from the hand-written CDL (devices MN and MP)."""
     cdl = (ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
-    out = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(MN|MP)\d* \S+ X \S+ \S+ \S+ w=([\d.]+)u", cdl, re.M)}
+    out = {m.group(1): (float(m.group(2)), float(m.group(3))) for m in
+           re.finditer(r"^(MN|MP)\d* \S+ X \S+ \S+ \S+ w=([\d.]+)u l=([\d.]+)u", cdl, re.M)}
     if set(out) != {"MN", "MP"}:
         raise SystemExit(f"{CELL}.cdl: sense inverter MN/MP not found")
     return out
@@ -90,7 +91,8 @@ def main():
         conds = [study.cond(n) for n in (args.cond or ("tt_25C", "ss_125C", "ff_-40C"))]
     levels = study.study_levels(str(cell), OUT / "levels", args.jobs, conds)
     inv = inverter_sizes()
-    sw = {c["name"]: study.vsw(c, wn=inv["MN"], wp=inv["MP"], work=OUT / "vsw") for c in conds}
+    sw = {c["name"]: study.vsw(c, wn=inv["MN"][0], wp=inv["MP"][0], ln=inv["MN"][1],
+                                lp=inv["MP"][1], work=OUT / "vsw") for c in conds}
     args.quick |= args.levels_only
     hold = None if args.quick else study.study_hold(str(cell), OUT / "hold", args.jobs, conds)
     mc = None if args.quick else study.study_mc(str(cell), OUT / "mc", args.jobs, n=args.mc, budget=3600)

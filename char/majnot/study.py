@@ -274,7 +274,7 @@ wrdata {{NAME}}.dat y
 .endc
 .end
 """
-    name = f"vsw_{corner['name']}_{wn}_{wp}"
+    name = f"vsw_{corner['name']}_{wn}x{ln}_{wp}x{lp}"
     env = write_deck(work, name, deck)
     subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, env=env, capture_output=True)
     rows = [ln.split() for ln in (work / f"{name}.dat").read_text().split("\n")[1:] if ln.strip()]
