@@ -13,7 +13,8 @@ transistors); and `cc_fa_maj16_1`, the majority-based adder of 002_be90bced294e1
 
 `cc_fa_maj16_1` (pins A B CI R CO S): CO from the capacitive majority, drawn with the MAJ-not's own
 capacitor block (three `sg13_lv_pmos` MOS capacitors onto X in their NWell islands and P+ guard ring,
-the reset NMOS on R, the sense inverter, same sizes as `cc_majn_1`) giving COb, and an inverter for CO;
+the reset NMOS on R, the sense inverter, same sizes as `cc_majn_1`: NMOS 0.6 x 0.30 um, PMOS
+0.8 x 0.13 um) giving COb, and an inverter for CO;
 S from a 2:1 mux between CO and COb whose select is OR(A,B,CI) AND NAND(A,B,CI) as the paper
 describes (Sb = sel ? CO : COb through two transmission gates, then an inverter: S and CO are both
 restoring). The paper forms OR and NAND as capacitive majorities with threshold-shifted inverters; our
@@ -22,7 +23,8 @@ room for a 1.2 V lv inverter switching between them, so OR and NAND are static C
 inverter, NAND3, NAND2, inverter). That makes 31 transistors and the 3 capacitors (34 devices in the
 CDL), not 16. It keeps cc_majn_1's reset protocol (R high while A = B = CI = 0 arms it; its Verilog
 model says so) and X's hold time (docs/reports/majn.md). Whether S needs its own restoring stage was
-measured: probing X and COb on the extracted cell in the logic bench (all 56 transitions after a
+measured (with the earlier 0.6 x 0.13 / 0.5 x 0.13 um sense inverter, not yet re-measured with the
+present one): probing X and COb on the extracted cell in the logic bench (all 56 transitions after a
 reset), X settles at -0.03/0.47/0.67/0.85 V (tt) and -0.02/0.41/0.59/0.77 V (ss 1.08 V 125 C) for
 0/1/2/3 inputs high, and COb, the sense inverter's output on that divider, swings 0.025..1.166 V at tt
 but only 0.166..1.028 V at ss (its low 15% of VDD off the rail, a 2-high X at 0.59 V leaving the
@@ -43,8 +45,9 @@ Drawn but not in the library (`make drafts` measures each: DRC, LVS, every trans
   gate and an inverter of B supplied from A and ~A), a transmission-gate mux Sb = H ? CI : ~CI and an
   output inverter for S, and CO from the MAJ-not of A, B, CI drawn as `cc_majn_1` plus an inverter
   (21 transistors and 3 MOS capacitors; pins A B CI R CO S, the MAJ-not's reset protocol). DRC 0, LVS
-  match, every transition right at tt and ss (1.08 V, 125 C; 3 / 12 wrong CO transitions at ss 25 C /
-  0 C, levels in [docs/reports/majn_cc_fa_mxc_1.md](docs/reports/majn_cc_fa_mxc_1.md)), but its CI pin
+  match, every transition right at tt and ss (levels of its MAJ-not carry in
+  [docs/reports/majn_cc_fa_mxc_1.md](docs/reports/majn_cc_fa_mxc_1.md): sizing rule met at all 10
+  conditions, 57/57 each, smallest margins 71 mV at ff -40 C and 54 mV at ss 0 C), but its CI pin
   drives a MAJ-not capacitor directly: in its ring, driven by a real cell, CI->CO was 17% slower than
   the ideal-ramp Liberty arc (ring 11.6% over the prediction). A, B and CI now go through two
   inverters each (32 devices, 57 sites; DRC 0, LVS match, 57/57 at tt and ss after extraction); its
@@ -137,7 +140,7 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   against the kit-cell full adder that Yosys/ABC maps from `tests/cases/full_adder.v`.
 `make drc`, `make lvs`, `make xor`, `make sim`, `make views`, `make damage`, `make unit`, `make ring` run one group;
 `make block` and `make rings` run the block flow and the ring flow alone (PASS/FAIL lines and their reports);
-`make majn` (outside CI, about 4 minutes on 8 cores) writes the MAJ-not report and the summing-node
+`make majn` (outside CI, about 8 minutes with 4 jobs) writes the MAJ-not report and the summing-node
 levels of the MAJ-not carry inside `cc_fa_mxc_1` (`char/majnot/extracted.py --cell`); `make drafts` (outside CI) measures the adders kept out of the library (DRC, LVS, every transition at tt and
 ss, measured swing, the wrong transitions). `make datasheet` runs every
 adder and our XOR2/XNOR2/INV/BUF beside the kit's cells (and the kit-cell full adder Yosys/ABC maps) in one
