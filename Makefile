@@ -50,6 +50,7 @@ sim-ff: cells
 # the levels of the MAJ-not carry inside cc_fa_mxc_1 (build/reports/majn_cc_fa_mxc_1.md).
 majn: cells
 	python3 char/majnot/extracted.py --jobs $(JOBS)
+	$(BUILD)/cinder-gen --tech $(TECH) --out $(BUILD)/drafts --cell cc_fa_mxc_1
 	python3 char/majnot/extracted.py --jobs $(JOBS) --cell cc_fa_mxc_1 --levels-only
 
 # Adders, XOR2/XNOR2/INV/BUF against the kit's cells in the same bench at every corner: delay,

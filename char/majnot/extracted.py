@@ -31,9 +31,11 @@ MARGIN_MIN = 0.050   # the sizing rule: switching point at least this far (V) fr
 def extracted_netlist():
     """Magic extraction of the cell between taps, with the summing node (the reset device's drain)
     named X so that the benches can probe it."""
-    tapped = ROOT / "build" / "cells" / "checks" / f"{CELL}_tapped.gds"
-    if not tapped.is_file():
-        raise SystemExit(f"{tapped} missing: run `make` first")
+    # A library cell is built by `make cells`, a draft (cc_fa_mxc_1) into build/drafts by the majn target.
+    found = [d / "checks" / f"{CELL}_tapped.gds" for d in (ROOT / "build" / "cells", ROOT / "build" / "drafts")]
+    tapped = next((f for f in found if f.is_file()), None)
+    if tapped is None:
+        raise SystemExit(f"{CELL}: none of {', '.join(map(str, found))} exists: run `make majn` (or `make`) first")
     path = pex.extract(CELL, tapped, ROOT / "cells" / CELL / f"{CELL}.cdl", OUT / "pex")
     lines = path.read_text().splitlines()
     x = None
