@@ -47,9 +47,10 @@ sim-ff: cells
 
 # MAJ-not on its extracted netlist: majority-node levels at tt/ss/ff x 0/25/125 C, sizing rule,
 # hold time after reset, 200-sample Monte Carlo, reset timing (outside CI; writes build/reports/majn.md);
-# the levels of the MAJ-not carry inside cc_fa_mxc_1 (build/reports/majn_cc_fa_mxc_1.md).
+# the levels of the MAJ-not carry inside cc_fa_maj16_1 and the draft cc_fa_mxc_1 (build/reports/majn_<cell>.md).
 majn: cells
 	python3 char/majnot/extracted.py --jobs $(JOBS)
+	python3 char/majnot/extracted.py --jobs $(JOBS) --cell cc_fa_maj16_1 --levels-only
 	$(BUILD)/cinder-gen --tech $(TECH) --out $(BUILD)/drafts --cell cc_fa_mxc_1
 	python3 char/majnot/extracted.py --jobs $(JOBS) --cell cc_fa_mxc_1 --levels-only
 
