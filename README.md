@@ -41,8 +41,9 @@ instances) DRC 0, LVS match and 256/256 vectors. An earlier single-rail draft (f
 outputs) was 55/56 at ss. OpenROAD first found no access point on its pin B (another net's Metal2 ran
 over the pin's Via1 spot); the in-cell router keeps that spot clear for this cell only
 (`RouteOptions::free_spots`). Its router makes cell generation about 3.5 minutes slower (`make cells`
-took 3 min 36 s in this run). The committed views/ (LEF, Liberty) do not hold it yet: they are
-regenerated after the branches merge (until then the `views` group and the die pre-check fail on it).
+took 3 min 36 s in this run). The committed views/ (LEF, Liberty) hold it; the die netlist has
+its ring and two array copies, but `make die`, `die-drc` and `die-lvs` were not re-run with it (the die
+report is from the die without the CPL).
 
 Drawn but not in the library (`make drafts` measures each: DRC, LVS, every transition at tt and ss:
 [docs/reports/drafts.md](docs/reports/drafts.md); see src/cells/src/library.cpp `drafts()`):
