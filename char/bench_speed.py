@@ -19,22 +19,27 @@ def main():
     ap.add_argument("--cores", type=int, default=2)
     ap.add_argument("--jobs", default="1,2,4")
     ap.add_argument("--corner", default="tt")
+    ap.add_argument("--append", action="store_true", help="keep the rows already in the report")
     a = ap.parse_args()
     cpus = sorted(os.sched_getaffinity(0))[:a.cores]
     out = ROOT / "build" / "reports" / "char_speed.md"
     out.parent.mkdir(parents=True, exist_ok=True)
-    rows = []
+    rows = [l for l in out.read_text().splitlines() if l.startswith("| ") and l[2:4] in ("tt", "ss", "ff")] \
+        if a.append and out.is_file() else []
     for j in a.jobs.split(","):
         load0 = os.getloadavg()[0]
         t0 = time.time()
         r = subprocess.run(["taskset", "-c", ",".join(map(str, cpus)), sys.executable, "-m", "char.characterise",
-                            "--corners", a.corner, "--jobs", j, "--out", str(ROOT / "build" / "bench_speed" / j)],
+                            "--corners", a.corner, "--jobs", j, "--out", str(ROOT / "build" / "bench_speed" / j),
+                            "--work", str(ROOT / "build" / "bench_speed" / j / "work")],
                            cwd=ROOT, capture_output=True, text=True)
         dt = time.time() - t0
         ok = r.returncode == 0
         rows.append(f"| {a.corner} | {len(cpus)} | {j} | {dt:.0f} | {load0:.1f} / {os.getloadavg()[0]:.1f} | "
                     f"{'ok' if ok else 'FAILED'} |")
         print(rows[-1], flush=True)
+        if not ok:
+            print(f"jobs {j}: characterise failed: {(r.stderr or r.stdout).strip()[-400:]}", flush=True)
         write(out, rows)
     print(out)
 

@@ -178,6 +178,7 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--out", default=str(BUILD / "views"))
     ap.add_argument("--cells", default="")
+    ap.add_argument("--work", default=str(BUILD / "char"), help="ngspice work folder (one per concurrent run)")
     ap.add_argument("--reuse", action="store_true", help="skip when the inputs' hash matches the last run")
     a = ap.parse_args()
     cells = a.cells.split(",") if a.cells else cell_list()
@@ -188,7 +189,7 @@ def main():
         return 0
     stamp.unlink(missing_ok=True)
     try:
-        written, times = run(cells, a.corners.split(","), a.jobs, a.out)
+        written, times = run(cells, a.corners.split(","), a.jobs, a.out, work=Path(a.work))
     except RuntimeError as e:
         print(f"characterise: {e}", file=sys.stderr)
         return 1
