@@ -16,8 +16,12 @@ $(BUILD)/Makefile: src/CMakeLists.txt
 tools: $(BUILD)/Makefile
 	$(MAKE) -C $(BUILD) --no-print-directory -j$(JOBS)
 
-# Every cell's GDS and LEF, the library GDS/LEF, and the check assemblies.
+# Every cell's GDS and LEF, the library GDS/LEF, and the check assemblies; rebuilt only when the
+# generator (which holds the cell descriptions) or the technology file changed.
 cells: tools
+	@$(MAKE) --no-print-directory $(BUILD)/cells/cc_cells.gds
+
+$(BUILD)/cells/cc_cells.gds: $(BUILD)/cinder-gen $(TECH)
 	$(BUILD)/cinder-gen --tech $(TECH) --out $(BUILD)/cells
 
 # Liberty at typ/slow/fast from the extracted cells (char/characterise.py). It skips the run when
@@ -47,11 +51,10 @@ sim-ff: cells
 
 # MAJ-not on its extracted netlist: majority-node levels at tt/ss/ff x 0/25/125 C, sizing rule,
 # hold time after reset, 200-sample Monte Carlo, reset timing (outside CI; writes build/reports/majn.md);
-# the levels of the MAJ-not carry inside cc_fa_maj16_1 and the draft cc_fa_mxc_1 (build/reports/majn_<cell>.md).
+# the levels of the MAJ-not carry inside cc_fa_maj16_1 and cc_fa_mxc_1 (build/reports/majn_<cell>.md).
 majn: cells
 	python3 char/majnot/extracted.py --jobs $(JOBS)
 	python3 char/majnot/extracted.py --jobs $(JOBS) --cell cc_fa_maj16_1 --levels-only
-	$(BUILD)/cinder-gen --tech $(TECH) --out $(BUILD)/drafts --cell cc_fa_mxc_1
 	python3 char/majnot/extracted.py --jobs $(JOBS) --cell cc_fa_mxc_1 --levels-only
 
 # Adders, XOR2/XNOR2/INV/BUF against the kit's cells in the same bench at every corner: delay,
@@ -59,7 +62,7 @@ majn: cells
 datasheet: cells
 	python3 -m char.datasheet
 
-# Adders drawn but kept out of the library (bare 10T, Design2 mxc): DRC, LVS, every transition at tt and
+# Adders drawn but kept out of the library (the bare 10T): DRC, LVS, every transition at tt and
 # ss with measured swing and the wrong transitions (outside CI; build/reports/drafts.md).
 drafts: tools
 	python3 -m char.drafts

@@ -18,12 +18,8 @@ from lib import cdl, kit  # noqa: E402
 from lib.tech import Tech  # noqa: E402
 
 BUILD = ROOT / "build"
-DRAFTS = ("cc_fa_pt10_1", "cc_fa_mxc_1")
+DRAFTS = ("cc_fa_pt10_1",)
 WHY = {
-    "cc_fa_mxc_1": "Design2 of 000_92d08f844684cc1e.txt (XOR/XNOR + TG mux, MAJ-not carry with reset): DRC, LVS and "
-                   "every transition right at tt and ss; while its CI drove a MAJ-not capacitor, its ring ran 17% slower "
-                   "than its ideal-ramp Liberty arc; A, B and CI now drive inverters only (32 devices), "
-                   "characterisation and ring not yet re-run",
     "cc_fa_pt10_1": "the bare 10T adder of 001_c1877daf150411a0.txt: no output is restored; the library holds "
                     "its restoring variant cc_fa_pt10r_1",
 }

@@ -58,6 +58,10 @@ KINDS = [
            lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mirror_1.txt", "COb"), "lvs"),
     Damage("inner node COb of the mirror adder cut (simulation)", "cc_fa_mirror_1",
            lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mirror_1.txt", "COb"), "sim"),
+    # The bare 10T adder (a draft: its outputs are not restored, docs/reports/drafts.md), still
+    # drawn and checked: its XOR node H selects both output muxes, cut it and LVS must see it.
+    Damage("XOR node H of the bare 10T adder cut (LVS)", "cc_fa_pt10_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_pt10_1.txt", "H"), "lvs"),
     # The restoring 10T adder: its XOR node H (A xor B) feeds every mux; and A and B drive
     # different devices (A is passed, B selects), so a swap changes the circuit.
     Damage("XOR node H of the 10T adder (restoring variant) cut (LVS)", "cc_fa_pt10r_1",
@@ -74,6 +78,19 @@ KINDS = [
            lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_cpl_1.txt", "X"), "sim"),
     Damage("two inputs of an asymmetric adder swapped, A and B of the CPL adder (LVS)", "cc_fa_cpl_1",
            lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
+    # The XOR/XNOR + TG mux adder with MAJ-not carry: its XOR node H feeds the sum mux; A and B
+    # drive different devices (A's buffer supplies the inverter of B, B's is passed), so a swap
+    # changes the circuit; its carry's capacitors as the MAJ-not's.
+    Damage("XOR node H of the MAJ-not-carry adder cut (LVS)", "cc_fa_mxc_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "H"), "lvs"),
+    Damage("XOR node H of the MAJ-not-carry adder cut (simulation)", "cc_fa_mxc_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "H"), "sim"),
+    Damage("two inputs of an asymmetric adder swapped, A and B of the MAJ-not-carry adder (LVS)", "cc_fa_mxc_1",
+           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
+    Damage("MAJ-not-carry adder with one input capacitor removed (LVS)", "cc_fa_mxc_1",
+           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "lvs"),
+    Damage("MAJ-not-carry adder with one input capacitor removed (simulation)", "cc_fa_mxc_1",
+           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "sim"),
     # The majority adder: its select node Z (= ~sel) drives the S mux; its inputs' NOR3/NAND3
     # chains are series in a fixed order (A at the output end), so an A/B swap changes the circuit;
     # and a capacitor removed changes the carry.

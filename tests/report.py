@@ -16,9 +16,16 @@ def nearest_kit(cell):
     return None  # the kit has no tap cell (its ties sit inside every cell) and no majority cell
 
 
-def write_cells(summary, names, cells_gds, out, seconds):
+def our_sizes(cells_gds):
+    """{cell: (w, h)} from our library LEF and, where the generator wrote it, the drafts' LEF."""
+    sizes = kit.lef_sizes(Path(cells_gds).with_suffix(".lef"))
+    drafts = Path(cells_gds).parent / "checks" / "cc_drafts.lef"
+    return {**sizes, **kit.lef_sizes(drafts)} if drafts.is_file() else sizes
+
+
+def write_cells(summary, names, cells_gds, out, seconds, drafts=()):
     site = Tech().params["site_width"]
-    ours = kit.lef_sizes(Path(cells_gds).with_suffix(".lef"))
+    ours = our_sizes(cells_gds)
     theirs = kit.lef_sizes()
     lines = ["# Cell report", "",
              "Written by `tests/run_tests.py` (make test) from this run's DRC, LVS and XOR results; "
@@ -32,12 +39,13 @@ def write_cells(summary, names, cells_gds, out, seconds):
         k = nearest_kit(n)
         ka = theirs[k][0] * theirs[k][1] if k in theirs else None
         xor = s.get("xor")
-        lines.append(f"| {n} | {round(w / site)} | {w:.2f} | {w * h:.4f} | {s.get('drc', '-')} | {s.get('lvs', '-')} | "
+        lines.append(f"| {n}{' (draft)' if n in drafts else ''} | {round(w / site)} | {w:.2f} | {w * h:.4f} | {s.get('drc', '-')} | {s.get('lvs', '-')} | "
                      f"{'-' if not xor else f'{xor[2]:.3f} ({xor[3]})'} | {k or 'none in the kit'} | "
                      f"{'-' if ka is None else f'{ka:.4f}'} | {'-' if ka is None else f'{w * h / ka:.2f}'} |")
     arr = summary.get("cc_abutment_array", {})
-    lines += ["", f"Abutment array (every cell beside every other, alternate rows mirrored, some rows "
-                  f"flipped left-right): {arr.get('drc', '-')} DRC errors.",
+    lines += ["", f"Abutment array (every cell beside every other, drafts included, alternate rows mirrored, "
+                  f"some rows flipped left-right): {arr.get('drc', '-')} DRC errors.",
+              "(draft): drawn and checked, but not in the library views (docs/reports/drafts.md says why).",
               f"Check run wall time: {seconds:.0f} s.", ""]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -94,11 +102,11 @@ def kit_full_adder():
     return float(m.group(1)), ", ".join(f"{n}x {c}" for n, c in cells)
 
 
-def write_adders(summary, names, cells_gds, cells_dir, out):
+def write_adders(summary, names, cells_gds, cells_dir, out, drafts=()):
     """Per adder: transistor count (hand CDL), width in sites, area; beside them the kit-cell full
     adder that Yosys/ABC maps, the reference a designer would otherwise use."""
     site = Tech().params["site_width"]
-    ours = kit.lef_sizes(Path(cells_gds).with_suffix(".lef"))
+    ours = our_sizes(cells_gds)
     ref_area, ref_cells = kit_full_adder()
     lines = ["# Full adder cells", "",
              "Written by `tests/run_tests.py` (make test): transistors counted in each hand-written CDL, "
@@ -115,9 +123,11 @@ def write_adders(summary, names, cells_gds, cells_dir, out):
         t = f"{t - caps} + {caps} MOS capacitors" if caps else t
         w, h = ours[n]
         s = summary.get(n, {})
-        lines.append(f"| {n} | {t} | {round(w / site)} | {w:.2f} | {w * h:.2f} | {w * h / ref_area:.2f}x | "
+        lines.append(f"| {n}{' (draft)' if n in drafts else ''} | {t} | {round(w / site)} | {w:.2f} | {w * h:.2f} | {w * h / ref_area:.2f}x | "
                      f"{s.get('drc', '-')} | {s.get('lvs', '-')} |")
-    lines += ["", f"Kit-cell full adder (Yosys/ABC, typ 1.20 V Liberty): {ref_area:.2f} um2 ({ref_cells}).", ""]
+    lines += ["", f"Kit-cell full adder (Yosys/ABC, typ 1.20 V Liberty): {ref_area:.2f} um2 ({ref_cells}).",
+              "(draft): drawn and checked (DRC, LVS, XOR, abutment), not in the library views; its measured "
+              "swing and wrong transitions: docs/reports/drafts.md.", ""]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))

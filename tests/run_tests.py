@@ -38,9 +38,12 @@ class Results:
         print(f"{'PASS' if ok else 'FAIL'} [{group}] {name}{': ' + detail if detail else ''}", flush=True)
 
 
-def cell_names():
-    out = subprocess.run([str(GEN), "--list"], capture_output=True, text=True, check=True)
+def cell_names(which="--list"):
+    out = subprocess.run([str(GEN), which], capture_output=True, text=True, check=True)
     return out.stdout.split()
+
+
+DRAFTS_GDS = CELLS / "checks" / "cc_drafts.gds"  # cells drawn but kept out of the library
 
 
 def run_unit(res):
@@ -177,6 +180,8 @@ def run_xor(res, names, summary, tech):
     from lib import layout
     kit_gds = kit.STDCELL / "gds" / "sg13g2_stdcell.gds"
     found = layout.compare_with_kit(CELLS / "cc_cells.gds", kit_gds, tech, set(names))
+    if DRAFTS_GDS.is_file():
+        found.update(layout.compare_with_kit(DRAFTS_GDS, kit_gds, tech, set(names)))
     for n in names:
         (same, same_kit), (core, core_kit) = found[n]
         equal = same == 0 or core == 0
@@ -237,6 +242,8 @@ def main():
     kit.require_kit()
     tech = Tech()
     names = cell_names()
+    drafts = cell_names("--list-drafts")  # physical checks too (DRC, LVS, XOR, abutment), no views
+    checked = names + drafts
     res, summary = Results(), {}
     t0 = time.time()
     WORK.mkdir(parents=True, exist_ok=True)
@@ -247,11 +254,11 @@ def main():
             run_bad_input(res)
             run_docs(res)
         if "drc" in only:
-            run_drc(res, names, pool, summary)
+            run_drc(res, checked, pool, summary)
         if "lvs" in only:
-            run_lvs(res, names, pool, summary)
+            run_lvs(res, checked, pool, summary)
         if "xor" in only:
-            run_xor(res, names, summary, tech)
+            run_xor(res, checked, summary, tech)
         if "sim" in only:
             run_sim(res, names, summary, tech, args.corners.split(","))
         if "views" in only:
@@ -266,10 +273,11 @@ def main():
             damage.run_all(res, pool, tech, CELLS, WORK / "damage", drc_one, lvs_one, sim_one)
             views.run_damages(res, tech, CELLS, BUILD / "char" / "pex", WORK / "damage" / "views")
     if {"drc", "lvs", "xor"} <= only:
-        path = report.write_cells(summary, names, CELLS / "cc_cells.gds", BUILD / "reports" / "cells.md",
-                                  time.time() - t0)
+        path = report.write_cells(summary, checked, CELLS / "cc_cells.gds", BUILD / "reports" / "cells.md",
+                                  time.time() - t0, drafts)
         print(f"report: {path}")
-        path = report.write_adders(summary, names, CELLS / "cc_cells.gds", ROOT / "cells", BUILD / "reports" / "adders.md")
+        path = report.write_adders(summary, checked, CELLS / "cc_cells.gds", ROOT / "cells", BUILD / "reports" / "adders.md",
+                                   drafts)
         print(f"report: {path}")
     if "sim" in only:
         path = report.write_sim(summary, names, tech, args.corners.split(","), BUILD / "reports" / "sim.md")

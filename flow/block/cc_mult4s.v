@@ -105,7 +105,7 @@ module cc_mult4s (a, b, rst, p);
   cc_fa_maj16_1 u_031_fa_maj16_1 (.A(pp01_0), .B(pp10_0), .CI(lo_1), .S(s1_0), .CO(c1_0), .R(rstb_0));
   cc_inv_2 u_032_inv_2 (.A(s1_0), .Y(pn1_0));
   cc_inv_4 u_033_inv_4 (.A(pn1_0), .Y(p[1]));
-  cc_fa_maj16_1 u_034_fa_maj16_1 (.A(pp02_0), .B(pp11_0), .CI(pp20_0), .S(s2_0), .CO(c2_0), .R(rstb_0));
+  cc_fa_mxc_1 u_034_fa_mxc_1 (.A(pp02_0), .B(pp11_0), .CI(pp20_0), .S(s2_0), .CO(c2_0), .R(rstb_0));
   cc_xor2_1 u_035_xor2_1 (.A(c1_0), .B(s2_0), .Y(s2_1));
   cc_maj3_1 u_036_maj3_1 (.A(c1_0), .B(s2_0), .C(lo_2), .Y(c2_1));
   cc_inv_2 u_037_inv_2 (.A(s2_1), .Y(pn2_0));

@@ -16,8 +16,8 @@ Structure (p = a * b, two's complement, 8 bits):
   first XOR becomes an XNOR (x xnor y = x ^ y ^ 1), or, when the column holds one bit (it does at N = 4,
   only the carry from column 6), a cc_inv_1;
 - column compression, low column first: three bits make a full adder, two make a half adder; full adders
-  rotate through cc_fa_maj16_1, cc_fa_mirror_1, cc_fa_pt10r_1, cc_fa_cpl_1 and a split adder
-  (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)); the one with a reset (cc_fa_maj16_1, R on
+  rotate through cc_fa_mxc_1, cc_fa_mirror_1, cc_fa_maj16_1, cc_fa_pt10r_1, cc_fa_cpl_1 and a split adder
+  (S = XNOR(XNOR(x, y), z), CO = MAJ3(x, y, z)); the two with a reset (cc_fa_mxc_1, cc_fa_maj16_1, R on
   rst) only where their three bits are zero during the reset (elsewhere their turn passes), half
   adders between S = XOR2 and S = INV(XNOR2), carry MAJ3(x, y, 0); the top column keeps sums only;
 - output drivers: each p[k] through cc_inv_2 then cc_inv_4.
@@ -54,11 +54,11 @@ class Net:
 
 
 # The full-adder cells of the library (each gets used as the columns are compressed).
-FULL_ADDERS = ("cc_fa_mirror_1", "cc_fa_pt10r_1", "cc_fa_cpl_1", "cc_fa_maj16_1")
+FULL_ADDERS = ("cc_fa_mirror_1", "cc_fa_pt10r_1", "cc_fa_cpl_1", "cc_fa_mxc_1", "cc_fa_maj16_1")
 # Full adders with the MAJ-not reset (pin R on rst): each must see A = B = CI = 0 while rst is high
 # with a = b = 0, so one is used only where its three bits are zero then (partial products and what
 # is made of them alone); check() verifies it on the netlist.
-RESET_ADDERS = ("cc_fa_maj16_1",)
+RESET_ADDERS = ("cc_fa_mxc_1", "cc_fa_maj16_1")
 
 
 def full_adder(g, kind, x, y, z, r, c):
@@ -90,7 +90,7 @@ def build():
             cols[i + j].append(y)
     cols[N].append(hi)                       # Baugh-Wooley + 2^N
     top_const = True                         # Baugh-Wooley + 2^(2N-1), folded into an XNOR
-    fa_kind = itertools.cycle(["cc_fa_maj16_1", "cc_fa_mirror_1", "cc_fa_pt10r_1", "cc_fa_cpl_1", "split"])
+    fa_kind = itertools.cycle(["cc_fa_mxc_1", "cc_fa_mirror_1", "cc_fa_maj16_1", "cc_fa_pt10r_1", "cc_fa_cpl_1", "split"])
     ha_kind = itertools.cycle(["xor", "xnor_inv"])
     unused = set(RESET_ADDERS)
     p = []
@@ -160,6 +160,7 @@ FUNCS = {
     "cc_majn_1": lambda v: {"Y": 1 if v["R"] else int(v["A"] + v["B"] + v["C"] < 2)},
     **{fa: lambda v: {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": int(v["A"] + v["B"] + v["CI"] >= 2)}
        for fa in FULL_ADDERS},
+    "cc_fa_mxc_1": lambda v: {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": 0 if v["R"] else int(v["A"] + v["B"] + v["CI"] >= 2)},
     # While R is high: CO = 0 and S = the mux with CO = 0, that is OR.NAND of the inputs.
     "cc_fa_maj16_1": lambda v: ({"CO": 0, "S": int(0 < v["A"] + v["B"] + v["CI"] < 3)} if v["R"] else
                                 {"S": v["A"] ^ v["B"] ^ v["CI"], "CO": int(v["A"] + v["B"] + v["CI"] >= 2)}),

@@ -11,6 +11,9 @@ namespace cc {
 
 // Names of all row cells, in library order.
 std::vector<std::string> cell_names();
+// Names of the cells drawn but kept out of the library (no LEF, Liberty or library GDS); they
+// still go through the physical checks (between taps, the abutment array, LVS, XOR).
+std::vector<std::string> draft_names();
 // Builds one cell; throws CellError("unknown cell ...") for a name not in the library.
 Cell build_cell(const std::string& name, const Tech& tech);
 // The abutment array: every cell beside every other cell, taps within the tap pitch,

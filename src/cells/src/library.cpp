@@ -26,6 +26,7 @@ const std::vector<std::pair<std::string, Maker>>& makers() {
       {"cc_fa_mirror_1", [](auto& t, auto& p, auto& n) { return make_fa_mirror(t, p, n, {640, 960}); }},
       {"cc_fa_pt10r_1", [](auto& t, auto& p, auto& n) { return make_fa_pt10r(t, p, n, {640, 960}); }},
       {"cc_fa_cpl_1", [](auto& t, auto& p, auto& n) { return make_fa_cpl(t, p, n, {500, 800}, 300); }},
+      {"cc_fa_mxc_1", [](auto& t, auto& p, auto& n) { return make_fa_mxc(t, p, n, {850, 1600, 600, 800, 300, 300}, {640, 960}); }},
       {"cc_fa_maj16_1", [](auto& t, auto& p, auto& n) { return make_fa_maj16(t, p, n, {850, 1600, 600, 800, 300, 300}, {640, 960}); }},
       {"cc_tiehi", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, true, {500, 500}); }},
       {"cc_tielo", [](auto& t, auto& p, auto& n) { return make_tie(t, p, n, false, {500, 500}); }},
@@ -43,9 +44,6 @@ const std::vector<std::pair<std::string, Maker>>& makers() {
 const std::vector<std::pair<std::string, Maker>>& drafts() {
   static const std::vector<std::pair<std::string, Maker>> m = {
       {"cc_fa_pt10_1", [](auto& t, auto& p, auto& n) { return make_fa_pt10(t, p, n, {640, 960}); }},
-      // Cell checks clean. While CI drove a MAJ-not capacitor directly its ring ran 17% slower than its
-      // ideal-ramp Liberty arc; A, B and CI are now buffered, the ring not yet re-measured.
-      {"cc_fa_mxc_1", [](auto& t, auto& p, auto& n) { return make_fa_mxc(t, p, n, {850, 1600, 600, 800, 300, 300}, {640, 960}); }},
   };
   return m;
 }
@@ -55,6 +53,12 @@ const std::vector<std::pair<std::string, Maker>>& drafts() {
 std::vector<std::string> cell_names() {
   std::vector<std::string> v;
   for (auto& [n, f] : makers()) v.push_back(n);
+  return v;
+}
+
+std::vector<std::string> draft_names() {
+  std::vector<std::string> v;
+  for (auto& [n, f] : drafts()) v.push_back(n);
   return v;
 }
 

@@ -1,11 +1,16 @@
 // cinder-gen: builds the row cells from their C++ descriptions and writes GDS and LEF.
-//   cinder-gen --tech tech/sg13g2.tech --out build/cells [--cell NAME ...] [--list]
+//   cinder-gen --tech tech/sg13g2.tech --out build/cells [--cell NAME ...] [--list | --list-drafts]
+// Without --cell it builds the library and, for the checks only, the drafts: each between taps,
+// in the abutment array and in checks/cc_drafts.gds, never in the library GDS or LEF.
 // Output goes to OUT.partial and replaces OUT only when everything was written, so a failure
 // never leaves a half-written library looking valid; on an error the old OUT is removed too.
+#include <atomic>
 #include <cstdio>
+#include <exception>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <thread>
 
 #include "gds.h"
 #include "lef.h"
@@ -14,6 +19,30 @@
 
 namespace fs = std::filesystem;
 using namespace cc;
+
+// Builds the named cells on every core (each cell is built from its own description and the shared,
+// read-only technology; the routed adders take minutes each). The first error is rethrown.
+static std::vector<Cell> build_all(const std::vector<std::string>& names, const Tech& tech) {
+  std::vector<Cell> cells(names.size());
+  std::vector<std::exception_ptr> errors(names.size());
+  std::atomic<size_t> next{0};
+  auto work = [&] {
+    for (size_t i; (i = next++) < names.size();) {
+      try {
+        cells[i] = build_cell(names[i], tech);
+      } catch (...) {
+        errors[i] = std::current_exception();
+      }
+    }
+  };
+  size_t n = std::max(1u, std::min<unsigned>(std::thread::hardware_concurrency(), names.size()));
+  std::vector<std::thread> pool;
+  for (size_t k = 0; k < n; ++k) pool.emplace_back(work);
+  for (auto& th : pool) th.join();
+  for (auto& e : errors)
+    if (e) std::rethrow_exception(e);
+  return cells;
+}
 
 static int usage() {
   std::cerr << "usage: cinder-gen --tech FILE --out DIR [--cell NAME ...] | --list | --tech FILE --template\n";
@@ -49,18 +78,19 @@ static void print_template(const Tech& t) {
 int main(int argc, char** argv) {
   std::string tech_path, out;
   std::vector<std::string> names;
-  bool list = false, tmpl = false;
+  bool list = false, list_drafts = false, tmpl = false;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     if (a == "--tech" && i + 1 < argc) tech_path = argv[++i];
     else if (a == "--out" && i + 1 < argc) out = argv[++i];
     else if (a == "--cell" && i + 1 < argc) names.push_back(argv[++i]);
     else if (a == "--list") list = true;
+    else if (a == "--list-drafts") list_drafts = true;
     else if (a == "--template") tmpl = true;
     else return usage();
   }
-  if (list) {
-    for (auto& n : cell_names()) std::cout << n << "\n";
+  if (list || list_drafts) {
+    for (auto& n : list ? cell_names() : draft_names()) std::cout << n << "\n";
     return 0;
   }
   if (tmpl && !tech_path.empty()) {
@@ -76,14 +106,23 @@ int main(int argc, char** argv) {
   fs::path part = out + ".partial";
   try {
     Tech tech = Tech::load(tech_path);
-    if (names.empty()) names = cell_names();
-    std::vector<Cell> cells;
-    for (auto& n : names) cells.push_back(build_cell(n, tech));
+    std::vector<std::string> draft_list;
+    if (names.empty()) {
+      names = cell_names();
+      draft_list = draft_names();
+    }
+    std::vector<std::string> all_names = names;
+    all_names.insert(all_names.end(), draft_list.begin(), draft_list.end());
+    std::vector<Cell> built = build_all(all_names, tech);
+    std::vector<Cell> cells(built.begin(), built.begin() + names.size());
+    std::vector<Cell> drafts(built.begin() + names.size(), built.end());
     fs::remove_all(part);
     fs::create_directories(part / "gds");
     fs::create_directories(part / "checks");
     fs::create_directories(part / "nets");
-    for (const Cell& c : cells) {  // Via1 centres per net (um), read by the damage harness
+    std::vector<Cell> checked = cells;  // everything that gets the physical checks
+    checked.insert(checked.end(), drafts.begin(), drafts.end());
+    for (const Cell& c : checked) {  // Via1 centres per net (um), read by the damage harness
       std::ofstream f(part / "nets" / (c.name + ".txt"));
       for (auto& [net, pts] : c.vias)
         for (const Point& p : pts) f << net << " " << p.x * tech.dbu() << " " << p.y * tech.dbu() << "\n";
@@ -93,13 +132,17 @@ int main(int argc, char** argv) {
     write_lef((part / "cc_cells.lef").string(), cells, tech);
     // Check assemblies: each tapless cell between two taps, and the abutment array.
     Cell tap = build_cell("cc_tap", tech), inv = build_cell("cc_inv_1", tech);
-    for (const Cell& c : cells) {
+    if (!drafts.empty()) {  // the drafts' own GDS (the XOR check) and LEF (their sizes in the reports)
+      write_gds((part / "checks" / "cc_drafts.gds").string(), drafts, tech);
+      write_lef((part / "checks" / "cc_drafts.lef").string(), drafts, tech);
+    }
+    for (const Cell& c : checked) {
       std::vector<Cell> lib = {tap, inv};
       if (c.name != tap.name && c.name != inv.name) lib.push_back(c);
       lib.push_back(between_taps(c, tap, inv));
       write_gds((part / "checks" / (c.name + "_tapped.gds")).string(), lib, tech);
     }
-    std::vector<Cell> all = cells;
+    std::vector<Cell> all = checked;
     bool has_tap = false;
     for (auto& c : cells) has_tap |= c.name == tap.name;
     if (!has_tap) all.push_back(tap);
