@@ -26,6 +26,9 @@ struct RouteOptions {
   // Pins whose spot keeps a Via1's room (cut, Metal1 and Metal2 landings) clear of every other net, so
   // that a block router can drop a via there (no other net's Metal2 over the spot).
   std::vector<std::string> free_spots;
+  // No horizontal Metal1 closer to a rail than M1.e (the rails are wider than 0.3 um, so a run
+  // beside one longer than 1 um needs that space); checked per step, so even short runs keep it.
+  bool rail_space = false;
 };
 
 // Routes `nets` in `b`; `xs` are extra grid x positions (the device columns). Throws CellError

@@ -37,6 +37,10 @@ Cell make_fa_mxc(const Tech& t, const Template& tp, const std::string& name, con
   // below M1.a); with this, the order above and a larger rip-up budget the cell routes clean.
   p.route.aligned = true;
   p.route.effort = 160;  // with the longer sense-inverter gate the default budget found no path for Bn
+  // Pin spots keep room for a block router's Via1 (OpenROAD found no access point on pin B while
+  // another net's Metal2 ran over its spot).
+  p.route.free_spots = {"A", "B", "CI", "R", "S", "CO"};
+  p.route.rail_space = true;  // with the spots kept free a wire ran 4 um beside the VSS rail (M1.e)
   Builder b(t, tp, name, (plan_right(t, tp, p, g.d0) + tp.site - 1) / tp.site);
   // The capacitors hang on the buffered Ar, Br, Cr (no pins there); X rises over the ring's right
   // side as in cc_majn_1.

@@ -42,7 +42,8 @@ std::vector<std::vector<Box>> pieces(const std::vector<Box>& boxes) {
 class Router {
  public:
   Router(Builder& b, const std::vector<int>& extra_xs, const RouteOptions& o)
-      : b_(b), t_(b.tech()), tp_(b.tp()), bend_(o.bend), aligned_(o.aligned), effort_(o.effort), free_spots_(o.free_spots.begin(), o.free_spots.end()) {
+      : b_(b), t_(b.tech()), tp_(b.tp()), bend_(o.bend), aligned_(o.aligned), effort_(o.effort), free_spots_(o.free_spots.begin(), o.free_spots.end()),
+        rail_space_(o.rail_space) {
     w_[M1] = t_.rule("M1.a"); w_[M2] = t_.rule("M2.a");
     s_[M1] = t_.rule("M1.b"); s_[M2] = t_.rule("M2.b");
     v_ = t_.rule("V1.a"); vs_ = t_.rule("V1.b");
@@ -253,6 +254,11 @@ class Router {
         if (x.contains(c)) return box_at(c, wide_w_, b.height());
     return b;
   }
+  // A horizontal Metal1 wire on row y is closer to a rail than M1.e.
+  bool beside_rail(int y) const {
+    const int h = w_[M1] / 2, r = tp_.rail_w / 2, e = t_.rule("M1.e");
+    return y - h - r < e || tp_.height - r - (y + h) < e;
+  }
   bool via_ok(int net, Point c) const {
     Box cut = box_at(c, v_, v_);
     int64_t s2 = int64_t(vs_) * vs_;
@@ -303,6 +309,7 @@ class Router {
         int v = node(jx, jy, l);
         Point r = at(v);
         if (!legal(net, l, wire(l, p, r))) continue;
+        if (l == M1 && dy == 0 && rail_space_ && beside_rail(p.y)) continue;
         // Horizontal Metal1 beside the gate-pad lane would fence the pads in: it costs more.
         int64_t c = cost * (std::abs(r.x - p.x) + std::abs(r.y - p.y));
         if (l == M1 && dy == 0 && std::abs(p.y - tp_.lane_y) <= tp_.track) c *= 4;
@@ -449,6 +456,7 @@ class Router {
   bool aligned_ = false;
   int effort_ = 40;
   std::set<std::string> free_spots_;
+  bool rail_space_ = false;
   int w_[2], s_[2], v_, vs_;
   std::pair<int, int> land_[2];
   std::map<std::string, int> ids_;

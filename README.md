@@ -4,15 +4,27 @@ A standard-cell library of low-power full adders for IHP SG13G2 (130 nm, 1.2 V `
 `sg13_lv_pmos`), drawn by our own C++17 generator on Boost.Polygon and checked with the kit's own DRC and
 LVS decks. This release holds the geometry core, the row template ([docs/template.md](docs/template.md)),
 inverters and buffers (drives 1, 2, 4), tie-high, tie-low, a well tap, fill (1, 2, 4, 8 sites), XOR2,
-XNOR2, MAJ3, the capacitive MAJ-not, and four full adders: the 28-transistor mirror adder
+XNOR2, MAJ3, the capacitive MAJ-not, and five full adders: the 28-transistor mirror adder
 `cc_fa_mirror_1`; `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
 (001_c1877daf150411a0.txt: H = A xor B, S and CO muxed on H) built with transmission gates and
 restoring output inverters, with A and CI buffered so that every input drives gates only (28
 transistors); `cc_fa_cpl_1`, the CPL adder with restoring inverters (000_92d08f844684cc1e.txt) in dual
 rail: NMOS pass pairs give X = A xor B and XN, Sb and St, COb and COt, each pair restored to VDD by a
-cross-coupled 0.3 um PMOS pair, and inverters give S and CO (28 transistors); and `cc_fa_maj16_1`, the
-majority-based adder of 002_be90bced294e1247.txt
-([docs/reports/adders.md](docs/reports/adders.md)).
+cross-coupled 0.3 um PMOS pair, and inverters give S and CO (28 transistors); `cc_fa_mxc_1`, Design2
+of 000_92d08f844684cc1e.txt (XOR/XNOR + transmission-gate mux, carry from the MAJ-not); and
+`cc_fa_maj16_1`, the majority-based adder of 002_be90bced294e1247.txt
+([docs/reports/adders.md](docs/reports/adders.md)). The bare 10T adder `cc_fa_pt10_1` is drawn and
+passes the physical checks, but stays out of the library views (below).
+
+`cc_fa_mxc_1` (pins A B CI R CO S): A, B and CI each go through two inverters (An/Ar, Bn/Br, Cn/Cr),
+so every input pin drives gates only; a full-swing XOR H = Ar ? Bn : Br through transmission gates
+and its inverter Hn; a transmission-gate mux Sb = H ? Cr : Cn and an inverter for S; CO from the
+MAJ-not of Ar, Br, Cr drawn as `cc_majn_1` (same capacitors, guard ring, reset NMOS and sense
+inverter) and an inverter (29 transistors and 3 MOS capacitors, 57 sites). It keeps the MAJ-not's
+reset protocol (R high while A = B = CI = 0 arms it; its Verilog model says so). Levels of its
+MAJ-not carry: [docs/reports/majn_cc_fa_mxc_1.md](docs/reports/majn_cc_fa_mxc_1.md). An earlier
+version drove the capacitors from the CI pin directly: in its ring, driven by a real cell, CI->CO
+was 17% slower than the ideal-ramp Liberty arc (ring 11.6% over its prediction), hence the buffers.
 
 `cc_fa_maj16_1` (pins A B CI R CO S): CO from the capacitive majority, drawn with the MAJ-not's own
 capacitor block (three `sg13_lv_pmos` MOS capacitors onto X in their NWell islands and P+ guard ring,
@@ -45,21 +57,13 @@ took 3 min 36 s in this run). The committed views/ (LEF, Liberty) hold it; the d
 its ring and two array copies, but `make die`, `die-drc` and `die-lvs` were not re-run with it (the die
 report is from the die without the CPL).
 
-Drawn but not in the library (`make drafts` measures each: DRC, LVS, every transition at tt and ss:
+Drawn but not in the library views (`make drafts` measures it: DRC, LVS, every transition at tt and ss:
 [docs/reports/drafts.md](docs/reports/drafts.md); see src/cells/src/library.cpp `drafts()`):
 - `cc_fa_pt10_1`, the bare 10T adder: its pass devices leave H and the outputs a threshold off the
-  rails, and some transitions are wrong at tt.
-- `cc_fa_mxc_1`, Design2 of 000_92d08f844684cc1e.txt: a full-swing XOR/XNOR of A, B (a transmission
-  gate and an inverter of B supplied from A and ~A), a transmission-gate mux Sb = H ? CI : ~CI and an
-  output inverter for S, and CO from the MAJ-not of A, B, CI drawn as `cc_majn_1` plus an inverter
-  (21 transistors and 3 MOS capacitors; pins A B CI R CO S, the MAJ-not's reset protocol). DRC 0, LVS
-  match, every transition right at tt and ss (levels of its MAJ-not carry in
-  [docs/reports/majn_cc_fa_mxc_1.md](docs/reports/majn_cc_fa_mxc_1.md): sizing rule met at all 10
-  conditions, 57/57 each, smallest margins 71 mV at ff -40 C and 54 mV at ss 0 C), but its CI pin
-  drives a MAJ-not capacitor directly: in its ring, driven by a real cell, CI->CO was 17% slower than
-  the ideal-ramp Liberty arc (ring 11.6% over the prediction). A, B and CI now go through two
-  inverters each (32 devices, 57 sites; DRC 0, LVS match, 57/57 at tt and ss after extraction); its
-  characterisation and ring are not re-run yet, so it stays a draft.
+  rails, and some transitions are wrong at tt, so it has no Liberty or LEF; the library holds its
+  restoring variant `cc_fa_pt10r_1`. `make cells` still builds it for the physical checks of
+  `make test`: kit DRC between taps and in the abutment array beside every cell, LVS against its
+  hand-written CDL, the XOR against kit cells, and its XOR node H cut caught by LVS.
 
 ## Two commands
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and `../shared` beside the repo:
@@ -125,7 +129,7 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   from the LEF, a Liberty or the GDS stops the flow naming it. Report: [docs/reports/block.md](docs/reports/block.md).
 - Rings (group `ring`, `flow/ring/`, see flow/README.md): one ring oscillator per library full adder
   (11 stages of the adder's carry path CI->CO and a `cc_inv_1`; for an adder with the MAJ-not
-  reset R, `cc_fa_maj16_1`, a `cc_xnor2_1` with B = the ring reset R, so that every CI is 0 during the reset), placed and
+  reset R, `cc_fa_mxc_1` and `cc_fa_maj16_1`, a `cc_xnor2_1` with B = the ring reset R, so that every CI is 0 during the reset), placed and
   routed by the block's OpenROAD script, merged with our GDS, extracted flat by Magic (coupling caps),
   simulated in ngspice at tt with EN rising after a rest (reset rings: R high, R low, then EN high); it
   must oscillate rail to rail with a period within 10% of the one predicted from the typ Liberty
@@ -133,12 +137,15 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   iterated slew and its load: Liberty pin capacitance plus extracted wire capacitance). Damage: a
   10-stage ring through the same flow must be refused by a static loop-parity check on the routed
   netlist and show no oscillation. Bad input (a cell missing from the LEF or the GDS, ngspice missing)
-  stops the flow naming it. Report: [docs/reports/rings.md](docs/reports/rings.md). The rings moved two adders
-  to the drafts: the `cc_fa_mxc_1` ring ran 11.6% slower than its Liberty predicts (its CI drives the
-  MAJ-not capacitor, slower from a real driver than from the ideal ramp of the NLDM characterisation),
-  and the `cc_fa_cpl_1` ring did not route (no access point for its pin B; with pin B's spot kept
-  clear it routes and runs 1.075 of its prediction, and the CPL adder is back in the library); the `cc_fa_pt10r_1` ring ran
-  11.2% slow while its CI fed a transmission gate, which A and CI buffers fixed.
+  stops the flow naming it. Report: [docs/reports/rings.md](docs/reports/rings.md). The rings once moved
+  two adders to the drafts and shaped three: the `cc_fa_mxc_1` ring ran 11.6% slower than its Liberty
+  predicts while its CI drove the MAJ-not capacitor (slower from a real driver than from the ideal
+  ramp of the NLDM characterisation; now every input is buffered); the `cc_fa_cpl_1` and `cc_fa_mxc_1`
+  rings did not route (OpenROAD found no access point on pin B, another net's Metal2 over the pin's
+  spot: the in-cell router now keeps the spots of those cells' pins clear, `RouteOptions::free_spots`,
+  and for `cc_fa_mxc_1` also keeps horizontal Metal1 M1.e away from the rails,
+  `RouteOptions::rail_space`, as a wire beside the VSS rail appeared once the spots were kept); the
+  `cc_fa_pt10r_1` ring ran 11.2% slow while its CI fed a transmission gate, which A and CI buffers fixed.
 - Test die (group `die`, fast part only): `flow/die/cc_die.v` equals `flow/die/gen_die.py`'s output; every
   cell (ours, kit, pads, bond pad, taps, fill) is in its LEF, Liberty and GDS; the Icarus testbench on the
   generated netlist passes (scan of all 8 vectors, counter periods, ring dividers) and fails on two damaged
@@ -150,7 +157,7 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
 `make drc`, `make lvs`, `make xor`, `make sim`, `make views`, `make damage`, `make unit`, `make ring` run one group;
 `make block` and `make rings` run the block flow and the ring flow alone (PASS/FAIL lines and their reports);
 `make majn` (outside CI, about 8 minutes with 4 jobs) writes the MAJ-not report and the summing-node
-levels of the MAJ-not carry inside `cc_fa_mxc_1` (`char/majnot/extracted.py --cell`); `make drafts` (outside CI) measures the adders kept out of the library (DRC, LVS, every transition at tt and
+levels of the MAJ-not carry inside `cc_fa_maj16_1` and `cc_fa_mxc_1` (`char/majnot/extracted.py --cell`); `make drafts` (outside CI) measures the adder kept out of the library (DRC, LVS, every transition at tt and
 ss, measured swing, the wrong transitions). `make datasheet` runs every
 adder and our XOR2/XNOR2/INV/BUF beside the kit's cells (and the kit-cell full adder Yosys/ABC maps) in one
 bench per corner: worst delay, average power, PDP, area ([docs/reports/datasheet.md](docs/reports/datasheet.md)).

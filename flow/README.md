@@ -61,7 +61,7 @@ caps, cthresh 0, the same commands as the cells') names the ring's nets; ngspice
 rising; the period is the mean of 6 cycles of OUT (rising VDD/2 crossings) after 3; an oscillator swings
 within 10% of both rails.
 
-- Reset adders (`RESET_ADDERS` in gen_mult.py: `cc_fa_maj16_1`): the MAJ-not carry adds right only after R was high
+- Reset adders (`RESET_ADDERS` in gen_mult.py: `cc_fa_mxc_1`, `cc_fa_maj16_1`): the MAJ-not carry adds right only after R was high
   while A = B = CI = 0, and R forces CO = 0, so a `cc_inv_1` stage would hold every CI at 1 during the
   reset. Their stage is a `cc_xnor2_1` (A = CO, B = R): R high gives CO = 0 on every CI, R low gives ~CO.
   Stage 0's A = EN, the others' A = ~R, so only stage 0 starts the ring. Bench: R high and EN low for
@@ -109,8 +109,12 @@ driven by the xnor it is 18% (CI rising) and 5% (falling) slower than with the r
 whose charge a real driver supplies more slowly than an ideal ramp; the NLDM table, made with an ideal
 ramp, cannot hold that (as the earlier pt10r result, whose CI feeds a transmission gate). The fix is
 a buffered CI (as in `cc_fa_pt10r_1`, whose ring went from 1.112 to 1.053 with A and CI buffered) or a
-characterisation that drives inputs through a real cell; the tolerance stays at 10%, and the mxc
-adder waits in the drafts.
+characterisation that drives inputs through a real cell; the tolerance stayed at 10%. `cc_fa_mxc_1` now
+buffers A, B and CI (two inverters each) and is back in the library; its ring first stopped in
+OpenROAD (no access point on pin B), so its pins' spots are kept clear like the CPL's
+(`free_spots`, with `rail_space` keeping horizontal Metal1 M1.e off the rails); its ring ratio is in
+`docs/reports/rings.md`. The die keeps `RING_ADDERS` (adders without a reset pin): the reset adders'
+rings and array copies need the reset protocol wired through pads, not done yet.
 
 # flow/die/: the test die (issue 8)
 

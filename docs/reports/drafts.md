@@ -5,13 +5,9 @@ Written by `char/drafts.py` (`make drafts`) from this run: kit DRC (`--no_densit
 | cell | corner | DRC | LVS | transitions right | output levels at the cell (lowest high / highest low, V) | full swing | worst delay (ps) |
 |---|---|---|---|---|---|---|---|
 | cc_fa_pt10_1 | tt | 0 | match | 45/56 | CO 0.414 / 0.637, S 0.346 / 0.641 | no | 8134 |
-| cc_fa_cpl_1 | tt | 0 | match | 56/56 | CO 1.200 / 0.000, S 1.200 / 0.000 | yes | 572 |
-| cc_fa_mxc_1 | tt | 0 | match | 57/57 | CO 1.200 / 0.000, S 1.200 / 0.000 | yes | 516 |
 | cc_fa_pt10_1 | ss | 0 | match | 45/56 | CO 0.363 / 0.571, S 0.259 / 0.635 | no | 8286 |
-| cc_fa_cpl_1 | ss | 0 | match | 56/56 | CO 1.080 / 0.000, S 1.080 / 0.000 | yes | 958 |
-| cc_fa_mxc_1 | ss | 0 | match | 57/57 | CO 1.080 / 0.000, S 1.080 / 0.000 | yes | 887 |
 
-Why each is drawn: `cc_fa_pt10_1`: the bare 10T adder of 001_c1877daf150411a0.txt: no output is restored; the library holds its restoring variant cc_fa_pt10r_1; `cc_fa_cpl_1`: the dual-rail CPL adder of 000_92d08f844684cc1e.txt: DRC, LVS and every transition right, but OpenROAD finds no access point on its pin B (another net's Metal2 runs over the pin's spot), so it cannot be placed in a block yet; `cc_fa_mxc_1`: Design2 of 000_92d08f844684cc1e.txt (XOR/XNOR + TG mux, MAJ-not carry with reset): DRC, LVS and every transition right at tt and ss; while its CI drove a MAJ-not capacitor, its ring ran 17% slower than its ideal-ramp Liberty arc; A, B and CI now drive inverters only (32 devices), characterisation and ring not yet re-run.
+Why each is drawn: `cc_fa_pt10_1`: the bare 10T adder of 001_c1877daf150411a0.txt: no output is restored; the library holds its restoring variant cc_fa_pt10r_1.
 
 ## Wrong transitions
 
