@@ -78,13 +78,13 @@ KINDS = [
            lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_cpl_1.txt", "X"), "sim"),
     Damage("two inputs of an asymmetric adder swapped, A and B of the CPL adder (LVS)", "cc_fa_cpl_1",
            lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
-    # The XOR/XNOR + TG mux adder with MAJ-not carry: its XOR node H feeds the sum mux; A and B
-    # drive different devices (A's buffer supplies the inverter of B, B's is passed), so a swap
-    # changes the circuit; its carry's capacitors as the MAJ-not's.
-    Damage("XOR node H of the MAJ-not-carry adder cut (LVS)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "H"), "lvs"),
-    Damage("XOR node H of the MAJ-not-carry adder cut (simulation)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "H"), "sim"),
+    # The XOR/XNOR + TG mux adder with MAJ-not carry: its sum-mux node Sb feeds the S inverter (its
+    # XOR node H is all Metal1, no Via1 to cut); A and B drive different devices (A's buffers select,
+    # B's are passed), so a swap changes the circuit; its carry's capacitors as the MAJ-not's.
+    Damage("sum-mux node Sb of the MAJ-not-carry adder cut (LVS)", "cc_fa_mxc_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "Sb"), "lvs"),
+    Damage("sum-mux node Sb of the MAJ-not-carry adder cut (simulation)", "cc_fa_mxc_1",
+           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "Sb"), "sim"),
     Damage("two inputs of an asymmetric adder swapped, A and B of the MAJ-not-carry adder (LVS)", "cc_fa_mxc_1",
            lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
     Damage("MAJ-not-carry adder with one input capacitor removed (LVS)", "cc_fa_mxc_1",
@@ -150,7 +150,11 @@ def run_all(res, pool, tech, cells_dir, work, drc_one, lvs_one, sim_one):
     shutil.rmtree(work, ignore_errors=True)
     jobs = []
     for i, kind in enumerate(KINDS):
-        gds, what = make_copy(cells_dir, kind, Path(work) / f"{i}", tech)
+        try:
+            gds, what = make_copy(cells_dir, kind, Path(work) / f"{i}", tech)
+        except RuntimeError as e:  # a damage that cannot be made is a failed check, not a stopped run
+            res.add("damage", f"{kind.name} ({kind.cell}) is caught", False, f"damage not applied: {e}")
+            continue
         jobs.append((kind, what, pool.submit(caught, kind, i, gds, f"{kind.cell}_tapped", drc_one, lvs_one, sim_one)))
     for kind, what, job in jobs:
         ok, detail = job.result()

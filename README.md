@@ -96,7 +96,7 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
   (the MAJ-not's A and R) swapped (LVS and simulation), two inputs of the mirror adder (A and CI, which
   drive different devices) and of the restoring 10T adder (A and B) swapped (LVS), the restoring 10T
   adder's XOR node H cut (LVS and simulation), the CPL adder's XOR node X cut (LVS and simulation) and
-  its A and B swapped (LVS), the MAJ-not-carry adder's XOR node H cut (LVS and simulation),
+  its A and B swapped (LVS), the MAJ-not-carry adder's sum-mux node Sb cut (LVS and simulation),
   its A and B swapped (LVS) and one of its input capacitors removed (LVS and simulation), the majority adder's select node Z cut (LVS and
   simulation), its A and B swapped (LVS: its NOR3/NAND3 chains are series in a fixed order) and one of
   its input capacitors removed (LVS and simulation), and the mirror

@@ -9,6 +9,7 @@ Written by `char/datasheet.py` (make datasheet) from this run. Bench: inputs thr
 | cc_fa_mirror_1 | 56/56 | 319.0 | 9.959 | 3.177 | 65.32 |
 | cc_fa_pt10r_1 | 56/56 | 447.5 | 24.244 | 10.848 | 79.83 |
 | cc_fa_cpl_1 | 56/56 | 587.0 | 17.926 | 10.522 | 87.09 |
+| cc_fa_mxc_1 | 57/57 | 539.9 | 36.986 | 19.967 | 206.84 |
 | cc_fa_maj16_1 | 57/57 | 559.7 | 21.294 | 11.918 | 206.84 |
 | cc_xor2_1 | 12/12 | 119.0 | 4.449 | 0.529 | 29.03 |
 | sg13g2_xor2_1_pex | 12/12 | 112.3 | 3.733 | 0.419 | 14.52 |
@@ -27,6 +28,7 @@ Written by `char/datasheet.py` (make datasheet) from this run. Bench: inputs thr
 | cc_fa_mirror_1 | 56/56 | 507.8 | 7.879 | 4.001 | 65.32 |
 | cc_fa_pt10r_1 | 56/56 | 721.5 | 19.364 | 13.971 | 79.83 |
 | cc_fa_cpl_1 | 56/56 | 982.1 | 14.315 | 14.059 | 87.09 |
+| cc_fa_mxc_1 | 57/57 | 925.8 | 26.969 | 24.967 | 206.84 |
 | cc_fa_maj16_1 | 57/57 | 980.5 | 14.591 | 14.306 | 206.84 |
 | cc_xor2_1 | 12/12 | 189.4 | 3.544 | 0.671 | 29.03 |
 | sg13g2_xor2_1_pex | 12/12 | 178.2 | 2.971 | 0.529 | 14.52 |
@@ -45,7 +47,8 @@ Written by `char/datasheet.py` (make datasheet) from this run. Bench: inputs thr
 | cc_fa_mirror_1 | 56/56 | 206.8 | 12.508 | 2.586 | 65.32 |
 | cc_fa_pt10r_1 | 56/56 | 287.5 | 30.126 | 8.662 | 79.83 |
 | cc_fa_cpl_1 | 56/56 | 370.3 | 22.297 | 8.256 | 87.09 |
-| cc_fa_maj16_1 | 57/57 | 388.3 | 36.029 | 13.989 | 206.84 |
+| cc_fa_mxc_1 | 57/57 | 305.7 | 55.705 | 17.026 | 206.84 |
+| cc_fa_maj16_1 | 57/57 | 388.5 | 36.031 | 13.996 | 206.84 |
 | cc_xor2_1 | 12/12 | 76.5 | 5.538 | 0.424 | 29.03 |
 | sg13g2_xor2_1_pex | 12/12 | 72.3 | 4.653 | 0.337 | 14.52 |
 | cc_xnor2_1 | 12/12 | 68.5 | 5.528 | 0.379 | 29.03 |
@@ -56,4 +59,4 @@ Written by `char/datasheet.py` (make datasheet) from this run. Bench: inputs thr
 | sg13g2_buf_1_pex | 2/2 | 43.1 | 5.625 | 0.243 | 7.26 |
 | kit_fa_yosys | 56/56 | 191.8 | 18.530 | 3.553 | 50.80 |
 
-Wall time: 563 s.
+Wall time: 388 s.
