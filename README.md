@@ -52,8 +52,8 @@ against 7.134 ns predicted from the typ Liberty (ratio 1.075), and in the 4-bit 
 instances) DRC 0, LVS match and 256/256 vectors. An earlier single-rail draft (feeble PMOS from the
 outputs) was 55/56 at ss. OpenROAD first found no access point on its pin B (another net's Metal2 ran
 over the pin's Via1 spot); the in-cell router keeps that spot clear for this cell only
-(`RouteOptions::free_spots`). Its router makes cell generation about 3.5 minutes slower (`make cells`
-took 3 min 36 s in this run). The committed views/ (LEF, Liberty) hold it; the die netlist has
+(`RouteOptions::free_spots`). Its route takes about 3.5 minutes, the longest of any cell:
+`cinder-gen` builds the cells on every core, so `make cells` takes about that long. The committed views/ (LEF, Liberty) hold it; the die netlist has
 its ring and two array copies, but `make die`, `die-drc` and `die-lvs` were not re-run with it (the die
 report is from the die without the CPL).
 
@@ -81,7 +81,8 @@ apt-get, and klayout/docopt/pyyaml into the kit tools' Python (`$PYTHON_EXE`, de
 - Bad input: unknown cell, a rule missing from the technology file, a missing technology file, kit or
   kit Python: each a clear error naming it, a non-zero exit and no output left behind.
 - Kit DRC (`run_drc.py --no_density`, main and maximal rule sets) on every cell between two taps and on
-  the abutment array (every cell beside every cell, alternate rows mirrored, some rows flipped); the
+  the abutment array (every cell beside every cell, alternate rows mirrored, some rows flipped; the
+  DRC, LVS and XOR groups take the bare 10T draft too, `cinder-gen --list-drafts`); the
   error count is read from the lyrdb.
 - Kit KLayout LVS of every cell (between taps) against its hand-written CDL in `cells/<cell>/`; the
   verdict is read from the log (the runner exits 0 on a mismatch). Cells without devices (tap, fill) are
