@@ -199,7 +199,12 @@ pin's own Via1 cuts; all other metal and every Via1 cut are OBS, so a router lan
 `make views` skips the run when a hash of
 its inputs is unchanged; `make views-update` copies regenerated views over the committed ones after a
 deliberate change. Speed: `python3 -m char.bench_speed` pins the run to 2 cores and times 1, 2 and 4 concurrent ngspice
-runs at one corner (build/reports/char_speed.md; run it on a quiet machine).
+runs at one corner (build/reports/char_speed.md; run it on a quiet machine). Measured
+([docs/reports/char_speed.md](docs/reports/char_speed.md), 22 cells at tt on 2 cores, every other
+process of the machine pinned to the other 6 cores, so only memory and cache were shared): 2 concurrent
+runs 2450 s (41 min), 4 concurrent runs 2615 s: running more ngspice processes than cores does not
+help. The 1-run row was stopped unfinished (it would have run past the session). Each characterisation
+run prints its seconds per cell and corner; the full adders' runs are the longest.
 
 ## Layout of the repository
 - `tech/sg13g2.tech`: every layer number, rule value (kit deck names) and template parameter; read by the
