@@ -8,7 +8,9 @@ Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, 
 |---|---|---|
 | cc_ro_fa_mirror_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 6.2949 ns, predicted 5.8781 ns, ratio 1.071, OUT -0.023..1.233 V |
 | cc_ro_fa_pt10r_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 5.6458 ns, predicted 5.3610 ns, ratio 1.053, OUT -0.023..1.234 V |
-| cc_ro_fa_maj16_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 20.4801 ns, predicted 18.6774 ns, ratio 1.097, OUT -0.005..1.213 V |
+| cc_ro_fa_cpl_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 7.6721 ns, predicted 7.1342 ns, ratio 1.075, OUT -0.017..1.229 V |
+| cc_ro_fa_mxc_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 13.4270 ns, predicted 12.6782 ns, ratio 1.059, OUT -0.025..1.238 V |
+| cc_ro_fa_maj16_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 14.2833 ns, predicted 13.9903 ns, ratio 1.021, OUT -0.008..1.220 V |
 | cc_ro_fa_mirror_1_10 (even, damaged): static loop check refuses it | PASS | loop of 20 cells through OUT, 10 inverting: even, a latch, not an oscillator |
 | cc_ro_fa_mirror_1_10 (even, damaged): simulation shows no oscillation | PASS | 0 rising VDD/2 crossings of OUT after EN in 81.2 ns, OUT -0.000..-0.000 V after 3 predicted periods, -0.000 V at the end: not an oscillator |
 | bad input stops the ring flow: cell missing from the LEF | PASS | cell cc_inv_1 (instances: u_inv0, u_inv1, u_inv2 ...) is not a MACRO in the LEF build/flow/ring/bad/no_inv.lef |
@@ -19,10 +21,12 @@ Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, 
 
 | ring | stages (static loop) | predicted ns | simulated ns | ratio | OUT min..max V | die um | wall s (OpenROAD / merge / pex / ngspice / total) |
 |---|---|---|---|---|---|---|---|
-| cc_ro_fa_mirror_1_11 | 11 (11 adders in the loop, odd) | 5.8781 | 6.2949 | 1.071 | -0.023..1.233 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 25.3 / 3.1 / 0.8 / 37.4 / 66.7 |
-| cc_ro_fa_pt10r_1_11 | 11 (11 adders in the loop, odd) | 5.3610 | 5.6458 | 1.053 | -0.023..1.234 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 28.5 / 3.3 / 1.0 / 40.4 / 73.2 |
-| cc_ro_fa_maj16_1_11 | 11 (11 adders in the loop, odd) | 18.6774 | 20.4801 | 1.097 | -0.005..1.213 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 83.2 / 3.2 / 1.1 / 175.8 / 263.3 |
-| cc_ro_fa_mirror_1_10 | 10 (10 adders in the loop, NOT an oscillator) | 5.4286 | none | - | -0.000..-0.000 | 79.68 x 37.80 (core 70.08 x 22.68, 22 cells) | 15.8 / 3.0 / 0.7 / 16.8 / 36.4 |
+| cc_ro_fa_mirror_1_11 | 11 (11 adders in the loop, odd) | 5.8781 | 6.2949 | 1.071 | -0.023..1.233 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 17.5 / 1.6 / 0.5 / 20.7 / 40.3 |
+| cc_ro_fa_pt10r_1_11 | 11 (11 adders in the loop, odd) | 5.3610 | 5.6458 | 1.053 | -0.023..1.234 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 18.0 / 1.6 / 0.5 / 23.7 / 43.8 |
+| cc_ro_fa_cpl_1_11 | 11 (11 adders in the loop, odd) | 7.1342 | 7.6721 | 1.075 | -0.017..1.229 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 23.3 / 1.6 / 0.5 / 26.4 / 51.9 |
+| cc_ro_fa_mxc_1_11 | 11 (11 adders in the loop, odd) | 12.6782 | 13.4270 | 1.059 | -0.025..1.238 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 38.4 / 1.7 / 0.6 / 56.7 / 97.3 |
+| cc_ro_fa_maj16_1_11 | 11 (11 adders in the loop, odd) | 13.9903 | 14.2833 | 1.021 | -0.008..1.220 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 76.4 / 1.6 / 0.5 / 67.6 / 146.1 |
+| cc_ro_fa_mirror_1_10 | 10 (10 adders in the loop, NOT an oscillator) | 5.4286 | none | - | -0.000..-0.000 | 79.68 x 37.80 (core 70.08 x 22.68, 22 cells) | 10.4 / 1.9 / 0.5 / 9.7 / 22.5 |
 
 ### cc_ro_fa_mirror_1_11: prediction per stage (last period)
 
@@ -162,73 +166,211 @@ cc_fa_pt10r_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells
 | rise | 0.0364 | 0.1700 | 0.1656 | 0.1615 | 1.027 | 1.025 |
 | fall | 0.0300 | 0.1841 | 0.1850 | 0.1792 | 0.995 | 1.033 |
 
-### cc_ro_fa_maj16_1_11: prediction per stage (last period)
+### cc_ro_fa_cpl_1_11: prediction per stage (last period)
 
-cc_fa_maj16_1 CI->CO when "A&!B", cc_xnor2_1 A->Y when "!B"; slews iterated 8 laps (period of laps 3-4 18.6774 ns, laps 7-8 18.6774 ns).
+cc_fa_cpl_1 CI->CO when "A&!B", cc_inv_1 A->Y (no when); slews iterated 8 laps (period of laps 3-4 7.1342 ns, laps 7-8 7.1342 ns).
 
 | stage | edge at CO | adder CI->CO ns | load co pF | inverter ns | load n pF | slew out ns |
 |---|---|---|---|---|---|---|
-| 0 | rise | 0.6174 | 0.00868 | 0.1923 | 0.01780 | 0.1325 |
-| 1 | fall | 0.6029 | 0.00841 | 0.2527 | 0.01942 | 0.2264 |
-| 2 | rise | 0.6415 | 0.01256 | 0.2154 | 0.02111 | 0.1512 |
-| 3 | fall | 0.6228 | 0.01192 | 0.2392 | 0.01705 | 0.2092 |
-| 4 | rise | 0.6404 | 0.01370 | 0.2014 | 0.01831 | 0.1372 |
-| 5 | fall | 0.6056 | 0.00886 | 0.2377 | 0.01728 | 0.2099 |
-| 6 | rise | 0.6211 | 0.01030 | 0.2200 | 0.02251 | 0.1576 |
-| 7 | fall | 0.6111 | 0.00974 | 0.2477 | 0.01852 | 0.2199 |
-| 8 | rise | 0.6280 | 0.01073 | 0.2104 | 0.02064 | 0.1481 |
-| 9 | fall | 0.6101 | 0.00962 | 0.2354 | 0.01685 | 0.2069 |
-| 10 | rise | 0.6367 | 0.01324 | 0.2027 | 0.01866 | 0.1388 |
-| 0 | fall | 0.6042 | 0.00860 | 0.2418 | 0.01789 | 0.2145 |
-| 1 | rise | 0.6127 | 0.00850 | 0.2003 | 0.01933 | 0.1404 |
-| 2 | fall | 0.6255 | 0.01248 | 0.2702 | 0.02119 | 0.2414 |
-| 3 | rise | 0.6450 | 0.01201 | 0.1918 | 0.01696 | 0.1295 |
-| 4 | fall | 0.6314 | 0.01361 | 0.2509 | 0.01840 | 0.2202 |
-| 5 | rise | 0.6178 | 0.00895 | 0.1893 | 0.01719 | 0.1295 |
-| 6 | fall | 0.6127 | 0.01022 | 0.2778 | 0.02259 | 0.2516 |
-| 7 | rise | 0.6369 | 0.00983 | 0.1972 | 0.01844 | 0.1363 |
-| 8 | fall | 0.6153 | 0.01065 | 0.2647 | 0.02073 | 0.2373 |
-| 9 | rise | 0.6298 | 0.00970 | 0.1879 | 0.01676 | 0.1276 |
-| 10 | fall | 0.6288 | 0.01315 | 0.2529 | 0.01874 | 0.2227 |
+| 0 | rise | 0.2798 | 0.00678 | 0.0784 | 0.01498 | 0.0644 |
+| 1 | fall | 0.2028 | 0.00578 | 0.0703 | 0.01006 | 0.0639 |
+| 2 | rise | 0.2636 | 0.00464 | 0.0671 | 0.01261 | 0.0560 |
+| 3 | fall | 0.1921 | 0.00433 | 0.0739 | 0.01172 | 0.0701 |
+| 4 | rise | 0.2745 | 0.00632 | 0.0786 | 0.01537 | 0.0654 |
+| 5 | fall | 0.2009 | 0.00530 | 0.0788 | 0.01268 | 0.0747 |
+| 6 | rise | 0.2859 | 0.00824 | 0.0828 | 0.01543 | 0.0663 |
+| 7 | fall | 0.2150 | 0.00811 | 0.0998 | 0.01728 | 0.0947 |
+| 8 | rise | 0.3255 | 0.01458 | 0.0931 | 0.01460 | 0.0676 |
+| 9 | fall | 0.2090 | 0.00676 | 0.0863 | 0.01413 | 0.0813 |
+| 10 | rise | 0.2721 | 0.00474 | 0.0762 | 0.01574 | 0.0659 |
+| 0 | fall | 0.2083 | 0.00678 | 0.0805 | 0.01249 | 0.0745 |
+| 1 | rise | 0.2740 | 0.00577 | 0.0692 | 0.01255 | 0.0565 |
+| 2 | fall | 0.1938 | 0.00465 | 0.0688 | 0.01012 | 0.0636 |
+| 3 | rise | 0.2619 | 0.00433 | 0.0710 | 0.01421 | 0.0609 |
+| 4 | fall | 0.2039 | 0.00632 | 0.0812 | 0.01288 | 0.0760 |
+| 5 | rise | 0.2723 | 0.00530 | 0.0758 | 0.01517 | 0.0643 |
+| 6 | fall | 0.2147 | 0.00824 | 0.0845 | 0.01294 | 0.0771 |
+| 7 | rise | 0.2863 | 0.00811 | 0.0954 | 0.01977 | 0.0792 |
+| 8 | fall | 0.2520 | 0.01458 | 0.0911 | 0.01211 | 0.0770 |
+| 9 | rise | 0.2798 | 0.00676 | 0.0832 | 0.01662 | 0.0693 |
+| 10 | fall | 0.1999 | 0.00474 | 0.0799 | 0.01325 | 0.0768 |
 
-Wire capacitance (extracted, less the cells' own pin parasitics), fF: co[0] 1.53, n[0] 2.18, co[1] 1.34, n[1] 3.71, co[2] 5.41, n[2] 5.49, co[3] 4.86, n[3] 1.35, co[4] 6.54, n[4] 2.69, co[5] 1.79, n[5] 1.57, co[6] 3.15, n[6] 6.89, co[7] 2.68, n[7] 2.82, co[8] 3.58, n[8] 5.02, co[9] 2.55, n[9] 1.15, co[10] 6.09, n[10] 3.04.
+Wire capacitance (extracted, less the cells' own pin parasitics), fF: co[0] 2.63, n[0] 3.26, co[1] 1.63, n[1] 0.83, co[2] 0.50, n[2] 0.89, co[3] 0.18, n[3] 2.49, co[4] 2.17, n[4] 3.65, co[5] 1.15, n[5] 3.46, co[6] 4.10, n[6] 3.71, co[7] 3.96, n[7] 8.06, co[8] 10.44, n[8] 2.88, co[9] 2.62, n[9] 4.91, co[10] 0.59, n[10] 4.02.
 
-Simulated cycles (ns): 20.4802, 20.4803, 20.4802, 20.4801, 20.4801, 20.4800.
+Simulated cycles (ns): 7.6723, 7.6719, 7.6718, 7.6724, 7.6717, 7.6723.
 
 Per stage in the ring (one period after cycle 8), predicted / simulated, ns (edge = the adder's CI and CO edge):
 
 | stage | edge | CI slew | adder CI->CO | inverter A->Y |
 |---|---|---|---|---|
-| 0 | rise | 0.2227 / 0.2194 | 0.6174 / 0.7056 | 0.1923 / 0.2092 |
-| 0 | fall | 0.1388 / 0.1414 | 0.6042 / 0.6351 | 0.2418 / 0.2458 |
-| 1 | rise | 0.2145 / 0.2094 | 0.6127 / 0.6638 | 0.2003 / 0.2105 |
-| 1 | fall | 0.1325 / 0.1358 | 0.6029 / 0.6154 | 0.2527 / 0.2511 |
-| 2 | rise | 0.2264 / 0.2214 | 0.6415 / 0.7436 | 0.2154 / 0.2345 |
-| 2 | fall | 0.1404 / 0.1429 | 0.6255 / 0.7068 | 0.2702 / 0.2809 |
-| 3 | rise | 0.2414 / 0.2381 | 0.6450 / 0.7405 | 0.1918 / 0.2075 |
-| 3 | fall | 0.1512 / 0.1560 | 0.6228 / 0.6894 | 0.2392 / 0.2441 |
-| 4 | rise | 0.2092 / 0.2059 | 0.6404 / 0.7004 | 0.2014 / 0.2145 |
-| 4 | fall | 0.1295 / 0.1331 | 0.6314 / 0.6449 | 0.2509 / 0.2517 |
-| 5 | rise | 0.2202 / 0.2155 | 0.6178 / 0.7304 | 0.1893 / 0.2070 |
-| 5 | fall | 0.1372 / 0.1403 | 0.6056 / 0.6826 | 0.2377 / 0.2446 |
-| 6 | rise | 0.2099 / 0.2069 | 0.6211 / 0.7327 | 0.2200 / 0.2360 |
-| 6 | fall | 0.1295 / 0.1331 | 0.6127 / 0.7043 | 0.2778 / 0.2842 |
-| 7 | rise | 0.2516 / 0.2487 | 0.6369 / 0.7337 | 0.1972 / 0.2122 |
-| 7 | fall | 0.1576 / 0.1616 | 0.6111 / 0.6670 | 0.2477 / 0.2514 |
-| 8 | rise | 0.2199 / 0.2163 | 0.6280 / 0.7238 | 0.2104 / 0.2257 |
-| 8 | fall | 0.1363 / 0.1393 | 0.6153 / 0.6866 | 0.2647 / 0.2704 |
-| 9 | rise | 0.2373 / 0.2342 | 0.6298 / 0.7178 | 0.1879 / 0.2021 |
-| 9 | fall | 0.1481 / 0.1522 | 0.6101 / 0.6751 | 0.2354 / 0.2397 |
-| 10 | rise | 0.2069 / 0.2023 | 0.6367 / 0.7111 | 0.2027 / 0.2168 |
-| 10 | fall | 0.1276 / 0.1303 | 0.6288 / 0.6738 | 0.2529 / 0.2556 |
+| 0 | rise | 0.0768 / 0.0815 | 0.2798 / 0.2909 | 0.0784 / 0.0733 |
+| 0 | fall | 0.0659 / 0.0649 | 0.2083 / 0.2403 | 0.0805 / 0.0886 |
+| 1 | rise | 0.0745 / 0.0776 | 0.2740 / 0.2868 | 0.0692 / 0.0650 |
+| 1 | fall | 0.0644 / 0.0652 | 0.2028 / 0.2367 | 0.0703 / 0.0799 |
+| 2 | rise | 0.0639 / 0.0683 | 0.2636 / 0.2739 | 0.0671 / 0.0608 |
+| 2 | fall | 0.0565 / 0.0544 | 0.1938 / 0.2230 | 0.0688 / 0.0759 |
+| 3 | rise | 0.0636 / 0.0674 | 0.2619 / 0.2718 | 0.0710 / 0.0652 |
+| 3 | fall | 0.0560 / 0.0532 | 0.1921 / 0.2226 | 0.0739 / 0.0817 |
+| 4 | rise | 0.0701 / 0.0748 | 0.2745 / 0.2858 | 0.0786 / 0.0737 |
+| 4 | fall | 0.0609 / 0.0572 | 0.2039 / 0.2363 | 0.0812 / 0.0895 |
+| 5 | rise | 0.0760 / 0.0800 | 0.2723 / 0.2844 | 0.0758 / 0.0716 |
+| 5 | fall | 0.0654 / 0.0656 | 0.2009 / 0.2342 | 0.0788 / 0.0879 |
+| 6 | rise | 0.0747 / 0.0791 | 0.2859 / 0.3012 | 0.0828 / 0.0782 |
+| 6 | fall | 0.0643 / 0.0634 | 0.2147 / 0.2507 | 0.0845 / 0.0930 |
+| 7 | rise | 0.0771 / 0.0819 | 0.2863 / 0.2959 | 0.0954 / 0.0933 |
+| 7 | fall | 0.0663 / 0.0694 | 0.2150 / 0.2491 | 0.0998 / 0.1100 |
+| 8 | rise | 0.0947 / 0.1015 | 0.3255 / 0.3339 | 0.0931 / 0.0900 |
+| 8 | fall | 0.0792 / 0.0853 | 0.2520 / 0.2895 | 0.0911 / 0.1004 |
+| 9 | rise | 0.0770 / 0.0828 | 0.2798 / 0.2900 | 0.0832 / 0.0817 |
+| 9 | fall | 0.0676 / 0.0748 | 0.2090 / 0.2449 | 0.0863 / 0.0976 |
+| 10 | rise | 0.0813 / 0.0864 | 0.2721 / 0.2828 | 0.0762 / 0.0702 |
+| 10 | fall | 0.0693 / 0.0719 | 0.1999 / 0.2321 | 0.0799 / 0.0873 |
 
-Sums over the ring: adders predicted 13.6977 ns, simulated 15.2844 ns (+11.6%); inverters predicted 4.9796 ns, simulated 5.1957 ns (+4.3%).
+Sums over the ring: adders predicted 5.3683 ns, simulated 5.8568 ns (+9.1%); inverters predicted 1.7659 ns, simulated 1.8148 ns (+2.8%).
+
+cc_fa_cpl_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no wires (`stage_bench`): driven by an extracted cc_inv_1 and loaded by one; the same slew as an ideal ramp into its Liberty input capacitance (the characterisation's condition); the Liberty table there:
+
+| CI edge | slew ns | cell-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |
+|---|---|---|---|---|---|---|
+| rise | 0.0607 | 0.2652 | 0.2660 | 0.2597 | 0.997 | 1.024 |
+| fall | 0.0461 | 0.2152 | 0.1933 | 0.1869 | 1.113 | 1.035 |
+
+### cc_ro_fa_mxc_1_11: prediction per stage (last period)
+
+cc_fa_mxc_1 CI->CO when "A&!B", cc_xnor2_1 A->Y when "!B"; slews iterated 8 laps (period of laps 3-4 12.6782 ns, laps 7-8 12.6782 ns).
+
+| stage | edge at CO | adder CI->CO ns | load co pF | inverter ns | load n pF | slew out ns |
+|---|---|---|---|---|---|---|
+| 0 | rise | 0.4910 | 0.01446 | 0.1073 | 0.00903 | 0.0661 |
+| 1 | fall | 0.4297 | 0.01295 | 0.1390 | 0.01105 | 0.1251 |
+| 2 | rise | 0.4959 | 0.01476 | 0.1151 | 0.01093 | 0.0745 |
+| 3 | fall | 0.4307 | 0.01241 | 0.1158 | 0.00684 | 0.0962 |
+| 4 | rise | 0.4688 | 0.01178 | 0.0986 | 0.00759 | 0.0588 |
+| 5 | fall | 0.4320 | 0.01408 | 0.1118 | 0.00576 | 0.0899 |
+| 6 | rise | 0.4739 | 0.01341 | 0.1081 | 0.00954 | 0.0680 |
+| 7 | fall | 0.4181 | 0.01033 | 0.1150 | 0.00712 | 0.0969 |
+| 8 | rise | 0.4717 | 0.01232 | 0.1275 | 0.01492 | 0.0913 |
+| 9 | fall | 0.4356 | 0.01194 | 0.1478 | 0.01291 | 0.1374 |
+| 10 | rise | 0.4998 | 0.01446 | 0.1102 | 0.00976 | 0.0693 |
+| 0 | fall | 0.4377 | 0.01436 | 0.1297 | 0.00902 | 0.1121 |
+| 1 | rise | 0.4820 | 0.01306 | 0.1135 | 0.01105 | 0.0745 |
+| 2 | fall | 0.4413 | 0.01465 | 0.1403 | 0.01093 | 0.1251 |
+| 3 | rise | 0.4850 | 0.01252 | 0.0966 | 0.00685 | 0.0558 |
+| 4 | fall | 0.4193 | 0.01167 | 0.1189 | 0.00758 | 0.1008 |
+| 5 | rise | 0.4826 | 0.01419 | 0.0943 | 0.00576 | 0.0517 |
+| 6 | fall | 0.4253 | 0.01330 | 0.1312 | 0.00953 | 0.1150 |
+| 7 | rise | 0.4704 | 0.01044 | 0.0953 | 0.00712 | 0.0562 |
+| 8 | fall | 0.4221 | 0.01222 | 0.1589 | 0.01492 | 0.1512 |
+| 9 | rise | 0.4941 | 0.01205 | 0.1194 | 0.01291 | 0.0824 |
+| 10 | fall | 0.4432 | 0.01436 | 0.1337 | 0.00976 | 0.1171 |
+
+Wire capacitance (extracted, less the cells' own pin parasitics), fF: co[0] 6.17, n[0] 4.89, co[1] 4.77, n[1] 6.91, co[2] 6.47, n[2] 6.79, co[3] 4.23, n[3] 2.71, co[4] 3.49, n[4] 3.45, co[5] 5.90, n[5] 1.63, co[6] 5.12, n[6] 5.40, co[7] 2.15, n[7] 2.99, co[8] 4.03, n[8] 10.78, co[9] 3.76, n[9] 8.77, co[10] 6.17, n[10] 5.63.
+
+Simulated cycles (ns): 13.4275, 13.4271, 13.4272, 13.4269, 13.4267, 13.4268.
+
+Per stage in the ring (one period after cycle 8), predicted / simulated, ns (edge = the adder's CI and CO edge):
+
+| stage | edge | CI slew | adder CI->CO | inverter A->Y |
+|---|---|---|---|---|
+| 0 | rise | 0.1171 / 0.1168 | 0.4910 / 0.5287 | 0.1073 / 0.1080 |
+| 0 | fall | 0.0693 / 0.0713 | 0.4377 / 0.4565 | 0.1297 / 0.1308 |
+| 1 | rise | 0.1121 / 0.1118 | 0.4820 / 0.5196 | 0.1135 / 0.1126 |
+| 1 | fall | 0.0661 / 0.0684 | 0.4297 / 0.4626 | 0.1390 / 0.1396 |
+| 2 | rise | 0.1251 / 0.1257 | 0.4959 / 0.5236 | 0.1151 / 0.1150 |
+| 2 | fall | 0.0745 / 0.0750 | 0.4413 / 0.4604 | 0.1403 / 0.1411 |
+| 3 | rise | 0.1251 / 0.1249 | 0.4850 / 0.5217 | 0.0966 / 0.0968 |
+| 3 | fall | 0.0745 / 0.0760 | 0.4307 / 0.4638 | 0.1158 / 0.1177 |
+| 4 | rise | 0.0962 / 0.0960 | 0.4688 / 0.5064 | 0.0986 / 0.1006 |
+| 4 | fall | 0.0558 / 0.0585 | 0.4193 / 0.4516 | 0.1189 / 0.1233 |
+| 5 | rise | 0.1008 / 0.1012 | 0.4826 / 0.5192 | 0.0943 / 0.0924 |
+| 5 | fall | 0.0588 / 0.0605 | 0.4320 / 0.4632 | 0.1118 / 0.1114 |
+| 6 | rise | 0.0899 / 0.0904 | 0.4739 / 0.4996 | 0.1081 / 0.1089 |
+| 6 | fall | 0.0517 / 0.0537 | 0.4253 / 0.4408 | 0.1312 / 0.1335 |
+| 7 | rise | 0.1150 / 0.1143 | 0.4704 / 0.5187 | 0.0953 / 0.0943 |
+| 7 | fall | 0.0680 / 0.0700 | 0.4181 / 0.4480 | 0.1150 / 0.1139 |
+| 8 | rise | 0.0969 / 0.0966 | 0.4717 / 0.5105 | 0.1275 / 0.1373 |
+| 8 | fall | 0.0562 / 0.0580 | 0.4221 / 0.4550 | 0.1589 / 0.1738 |
+| 9 | rise | 0.1512 / 0.1523 | 0.4941 / 0.5364 | 0.1194 / 0.1176 |
+| 9 | fall | 0.0913 / 0.0938 | 0.4356 / 0.4729 | 0.1478 / 0.1466 |
+| 10 | rise | 0.1374 / 0.1364 | 0.4998 / 0.5474 | 0.1102 / 0.1107 |
+| 10 | fall | 0.0824 / 0.0825 | 0.4432 / 0.4607 | 0.1337 / 0.1335 |
+
+Sums over the ring: adders predicted 10.0503 ns, simulated 10.7674 ns (+7.1%); inverters predicted 2.6279 ns, simulated 2.6594 ns (+1.2%).
+
+cc_fa_mxc_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no wires (`stage_bench`, after a reset): driven by an extracted cc_xnor2_1 and loaded by one; the same slew as an ideal ramp into its Liberty input capacitance (the characterisation's condition); the Liberty table there:
+
+| CI edge | slew ns | cell-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |
+|---|---|---|---|---|---|---|
+| rise | 0.0730 | 0.4604 | 0.4524 | 0.4415 | 1.018 | 1.025 |
+| fall | 0.0410 | 0.4100 | 0.4082 | 0.3971 | 1.004 | 1.028 |
+
+### cc_ro_fa_maj16_1_11: prediction per stage (last period)
+
+cc_fa_maj16_1 CI->CO when "A&!B", cc_xnor2_1 A->Y when "!B"; slews iterated 8 laps (period of laps 3-4 13.9903 ns, laps 7-8 13.9903 ns).
+
+| stage | edge at CO | adder CI->CO ns | load co pF | inverter ns | load n pF | slew out ns |
+|---|---|---|---|---|---|---|
+| 0 | rise | 0.4360 | 0.01071 | 0.1498 | 0.01551 | 0.0983 |
+| 1 | fall | 0.4702 | 0.00946 | 0.1931 | 0.01560 | 0.1652 |
+| 2 | rise | 0.4277 | 0.00940 | 0.1515 | 0.01629 | 0.1010 |
+| 3 | fall | 0.4806 | 0.01146 | 0.2049 | 0.01727 | 0.1765 |
+| 4 | rise | 0.4521 | 0.01385 | 0.1534 | 0.01554 | 0.0999 |
+| 5 | fall | 0.4834 | 0.01207 | 0.2205 | 0.01980 | 0.1923 |
+| 6 | rise | 0.4445 | 0.01085 | 0.1545 | 0.01660 | 0.1030 |
+| 7 | fall | 0.4912 | 0.01354 | 0.2090 | 0.01759 | 0.1794 |
+| 8 | rise | 0.4398 | 0.01093 | 0.1486 | 0.01518 | 0.0970 |
+| 9 | fall | 0.4761 | 0.01070 | 0.1947 | 0.01567 | 0.1662 |
+| 10 | rise | 0.4279 | 0.00936 | 0.1528 | 0.01660 | 0.1023 |
+| 0 | fall | 0.4765 | 0.01061 | 0.1942 | 0.01560 | 0.1658 |
+| 1 | rise | 0.4287 | 0.00957 | 0.1485 | 0.01551 | 0.0978 |
+| 2 | fall | 0.4693 | 0.00929 | 0.1974 | 0.01637 | 0.1699 |
+| 3 | rise | 0.4393 | 0.01157 | 0.1578 | 0.01718 | 0.1057 |
+| 4 | fall | 0.4927 | 0.01374 | 0.1975 | 0.01562 | 0.1673 |
+| 5 | rise | 0.4412 | 0.01218 | 0.1693 | 0.01971 | 0.1166 |
+| 6 | fall | 0.4795 | 0.01074 | 0.2008 | 0.01669 | 0.1725 |
+| 7 | rise | 0.4497 | 0.01364 | 0.1617 | 0.01750 | 0.1080 |
+| 8 | fall | 0.4785 | 0.01083 | 0.1925 | 0.01526 | 0.1638 |
+| 9 | rise | 0.4337 | 0.01081 | 0.1502 | 0.01559 | 0.0987 |
+| 10 | fall | 0.4692 | 0.00925 | 0.1992 | 0.01669 | 0.1719 |
+
+Wire capacitance (extracted, less the cells' own pin parasitics), fF: co[0] 2.43, n[0] 1.28, co[1] 1.28, n[1] 1.28, co[2] 1.11, n[2] 2.06, co[3] 3.28, n[3] 2.95, co[4] 5.56, n[4] 1.31, co[5] 3.89, n[5] 5.48, co[6] 2.56, n[6] 2.37, co[7] 5.35, n[7] 3.27, co[8] 2.64, n[8] 0.95, co[9] 2.52, n[9] 1.36, co[10] 1.07, n[10] 2.37.
+
+Simulated cycles (ns): 14.2872, 14.2858, 14.2846, 14.2825, 14.2807, 14.2791.
+
+Per stage in the ring (one period after cycle 8), predicted / simulated, ns (edge = the adder's CI and CO edge):
+
+| stage | edge | CI slew | adder CI->CO | inverter A->Y |
+|---|---|---|---|---|
+| 0 | rise | 0.1719 / 0.1712 | 0.4360 / 0.4741 | 0.1498 / 0.1628 |
+| 0 | fall | 0.1023 / 0.1067 | 0.4765 / 0.4712 | 0.1942 / 0.1967 |
+| 1 | rise | 0.1658 / 0.1650 | 0.4287 / 0.4518 | 0.1485 / 0.1606 |
+| 1 | fall | 0.0983 / 0.1033 | 0.4702 / 0.4507 | 0.1931 / 0.1955 |
+| 2 | rise | 0.1652 / 0.1644 | 0.4277 / 0.4588 | 0.1515 / 0.1625 |
+| 2 | fall | 0.0978 / 0.1028 | 0.4693 / 0.4582 | 0.1974 / 0.1982 |
+| 3 | rise | 0.1699 / 0.1691 | 0.4393 / 0.4711 | 0.1578 / 0.1690 |
+| 3 | fall | 0.1010 / 0.1051 | 0.4806 / 0.4590 | 0.2049 / 0.2045 |
+| 4 | rise | 0.1765 / 0.1750 | 0.4521 / 0.4733 | 0.1534 / 0.1638 |
+| 4 | fall | 0.1057 / 0.1105 | 0.4927 / 0.4849 | 0.1975 / 0.1988 |
+| 5 | rise | 0.1673 / 0.1670 | 0.4412 / 0.4635 | 0.1693 / 0.1796 |
+| 5 | fall | 0.0999 / 0.1036 | 0.4834 / 0.4693 | 0.2205 / 0.2204 |
+| 6 | rise | 0.1923 / 0.1919 | 0.4445 / 0.4717 | 0.1545 / 0.1651 |
+| 6 | fall | 0.1166 / 0.1220 | 0.4795 / 0.4730 | 0.2008 / 0.2020 |
+| 7 | rise | 0.1725 / 0.1719 | 0.4497 / 0.4741 | 0.1617 / 0.1723 |
+| 7 | fall | 0.1030 / 0.1075 | 0.4912 / 0.4746 | 0.2090 / 0.2090 |
+| 8 | rise | 0.1794 / 0.1787 | 0.4398 / 0.4630 | 0.1486 / 0.1594 |
+| 8 | fall | 0.1080 / 0.1129 | 0.4785 / 0.4678 | 0.1925 / 0.1944 |
+| 9 | rise | 0.1638 / 0.1633 | 0.4337 / 0.4561 | 0.1502 / 0.1607 |
+| 9 | fall | 0.0970 / 0.1016 | 0.4761 / 0.4710 | 0.1947 / 0.1968 |
+| 10 | rise | 0.1662 / 0.1660 | 0.4279 / 0.4503 | 0.1528 / 0.1633 |
+| 10 | fall | 0.0987 / 0.1028 | 0.4692 / 0.4576 | 0.1992 / 0.2000 |
+
+Sums over the ring: adders predicted 10.0882 ns, simulated 10.2454 ns (+1.6%); inverters predicted 3.9021 ns, simulated 4.0353 ns (+3.4%).
 
 cc_fa_maj16_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells, no wires (`stage_bench`, after a reset): driven by an extracted cc_xnor2_1 and loaded by one; the same slew as an ideal ramp into its Liberty input capacitance (the characterisation's condition); the Liberty table there:
 
 | CI edge | slew ns | cell-driven ns | ideal ramp ns | Liberty ns | driven / ramp | ramp / Liberty |
 |---|---|---|---|---|---|---|
-| rise | 0.1899 | 0.6453 | 0.6004 | 0.5940 | 1.075 | 1.011 |
-| fall | 0.1210 | 0.6025 | 0.6025 | 0.5956 | 1.000 | 1.011 |
+| rise | 0.1556 | 0.4476 | 0.4242 | 0.4194 | 1.055 | 1.012 |
+| fall | 0.0943 | 0.4712 | 0.4704 | 0.4639 | 1.002 | 1.014 |
 
-Wall time of the whole ring run: 312.2 s.
+Wall time of the whole ring run: 236.6 s.

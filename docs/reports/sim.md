@@ -22,14 +22,18 @@ Written by `tests/run_tests.py` (make test) from this run: Magic extraction of e
 | cc_xnor2_1 | ss | 1.08 | pass | 12 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
 | cc_maj3_1 | tt | 1.2 | pass | 56 | Y 1.200 / 0.000 | Y 1.200 / 0.000 | full (within 10% of rails) |
 | cc_maj3_1 | ss | 1.08 | pass | 56 | Y 1.080 / 0.000 | Y 1.080 / 0.000 | full (within 10% of rails) |
-| cc_majn_1 | tt | 1.2 | pass | 57 | Y 1.162 / 0.017 | Y 1.200 / 0.000 | full (within 10% of rails) |
-| cc_majn_1 | ss | 1.08 | pass | 57 | Y 1.061 / 0.019 | Y 1.080 / 0.000 | full (within 10% of rails) |
+| cc_majn_1 | tt | 1.2 | pass | 57 | Y 1.140 / 0.035 | Y 1.200 / 0.000 | full (within 10% of rails) |
+| cc_majn_1 | ss | 1.08 | pass | 57 | Y 1.040 / 0.037 | Y 1.080 / 0.000 | full (within 10% of rails) |
 | cc_fa_mirror_1 | tt | 1.2 | pass | 56 | CO 1.200 / 0.000, S 1.200 / 0.000 | CO 1.200 / 0.000, S 1.200 / 0.000 | full (within 10% of rails) |
 | cc_fa_mirror_1 | ss | 1.08 | pass | 56 | CO 1.080 / 0.000, S 1.080 / 0.000 | CO 1.080 / 0.000, S 1.080 / 0.000 | full (within 10% of rails) |
 | cc_fa_pt10r_1 | tt | 1.2 | pass | 56 | CO 1.200 / 0.000, S 1.200 / 0.000 | CO 1.200 / 0.000, S 1.200 / 0.000 | full (within 10% of rails) |
 | cc_fa_pt10r_1 | ss | 1.08 | pass | 56 | CO 1.080 / 0.000, S 1.080 / 0.000 | CO 1.080 / 0.000, S 1.080 / 0.000 | full (within 10% of rails) |
+| cc_fa_cpl_1 | tt | 1.2 | pass | 56 | CO 1.200 / 0.000, S 1.200 / 0.000 | CO 1.200 / 0.000, S 1.200 / 0.000 | full (within 10% of rails) |
+| cc_fa_cpl_1 | ss | 1.08 | pass | 56 | CO 1.080 / 0.000, S 1.080 / 0.000 | CO 1.080 / 0.000, S 1.080 / 0.000 | full (within 10% of rails) |
+| cc_fa_mxc_1 | tt | 1.2 | pass | 57 | CO 1.200 / 0.000, S 1.200 / 0.000 | CO 1.200 / 0.000, S 1.200 / 0.000 | full (within 10% of rails) |
+| cc_fa_mxc_1 | ss | 1.08 | pass | 57 | CO 1.080 / 0.000, S 1.080 / 0.000 | CO 1.080 / 0.000, S 1.080 / 0.000 | full (within 10% of rails) |
 | cc_fa_maj16_1 | tt | 1.2 | pass | 57 | CO 1.200 / 0.000, S 1.200 / 0.000 | CO 1.200 / 0.000, S 1.200 / 0.000 | full (within 10% of rails) |
-| cc_fa_maj16_1 | ss | 1.08 | pass | 57 | CO 1.051 / 0.001, S 1.080 / 0.001 | CO 1.080 / 0.000, S 1.080 / 0.000 | full (within 10% of rails) |
+| cc_fa_maj16_1 | ss | 1.08 | pass | 57 | CO 1.080 / 0.000, S 1.080 / 0.000 | CO 1.080 / 0.000, S 1.080 / 0.000 | full (within 10% of rails) |
 | cc_tiehi | tt | 1.2 | pass | DC | level 1.163 with 10 uA drawn against it | - | - |
 | cc_tiehi | ss | 1.08 | pass | DC | level 1.023 with 10 uA drawn against it | - | - |
 | cc_tielo | tt | 1.2 | pass | DC | level 0.015 with 10 uA drawn against it | - | - |
