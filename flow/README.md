@@ -97,7 +97,7 @@ within 10% of both rails.
 
 Results: `docs/reports/rings.md` (written by the run). Before the adders now in the drafts left the
 library, runs gave (simulated / predicted at tt): `cc_fa_mxc_1` 14.739 / 13.202 ns (1.116, FAIL), a draft then
-now (README), and `cc_fa_cpl_1` no ring (OpenROAD stopped: TritonRoute found no access point for the CPL
+(README), and `cc_fa_cpl_1` no ring (OpenROAD stopped: TritonRoute found no access point for the CPL
 adder's pin B). With pin B's spot kept clear (`RouteOptions::free_spots`) the CPL ring routes and runs
 7.672 / 7.134 ns (1.075, PASS; same run: mirror 1.071, pt10r 1.053, maj16 1.097), and the CPL adder is
 back in the library.
