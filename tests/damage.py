@@ -24,6 +24,25 @@ class Damage:
     target: str = "layout"  # "layout" (the cell's GDS) or "model" (its Verilog model)
 
 
+def caught_by(name, cell, edit, checks=("lvs", "sim")):
+    """One layout damage checked by LVS and by simulation (or the checks given), named as such."""
+    what = {"lvs": "LVS", "sim": "simulation"}
+    return [Damage(f"{name} ({what[c]})", cell, edit, c) for c in checks]
+
+
+def cut(cell, net):
+    """Edit: every Via1 of one net of `cell` removed (an inner node cut)."""
+    return lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / f"{cell}.txt", net)
+
+
+def swap(a, b):
+    """Edit: the pin labels of two inputs exchanged."""
+    return lambda lay, c, t: layout.swap_pin_labels(lay, c, t, a, b)
+
+
+CAP_REMOVED = lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1)  # noqa: E731  (capacitor 1's gate)
+
+
 KINDS = [
     Damage("Metal1 spacing cut below M1.b", "cc_inv_1",
            lambda lay, c, t: layout.cut_spacing(lay, c, t.layer("Metal1"), t.rule("M1.b")), "drc:M1.b"),
@@ -38,72 +57,41 @@ KINDS = [
     Damage("fill shorting VDD to VSS", "cc_fill_2",
            lambda lay, c, t: layout.short_rails(lay, c, t.layer("Metal1")), "lvs"),
     # The buffer's inner node X cut between its drain strip and the output gates' pad (on the lane).
-    Damage("inner node X of the buffer cut (LVS)", "cc_buf_1",
-           lambda lay, c, t: layout.cut_metal(lay, c, t.layer("Metal1"), 1.41, 3.78), "lvs"),
-    Damage("inner node X of the buffer cut (simulation)", "cc_buf_1",
-           lambda lay, c, t: layout.cut_metal(lay, c, t.layer("Metal1"), 1.41, 3.78), "sim"),
-    Damage("majority gate with one input capacitor removed (LVS)", "cc_majn_1",
-           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "lvs"),
-    Damage("majority gate with one input capacitor removed (simulation)", "cc_majn_1",
-           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "sim"),
-    Damage("two inputs of an asymmetric cell swapped, A and R (LVS)", "cc_majn_1",
-           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "R"), "lvs"),
-    Damage("two inputs of an asymmetric cell swapped, A and R (simulation)", "cc_majn_1",
-           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "R"), "sim"),
+    *caught_by("inner node X of the buffer cut", "cc_buf_1",
+               lambda lay, c, t: layout.cut_metal(lay, c, t.layer("Metal1"), 1.41, 3.78)),
+    *caught_by("majority gate with one input capacitor removed", "cc_majn_1", CAP_REMOVED),
+    *caught_by("two inputs of an asymmetric cell swapped, A and R", "cc_majn_1", swap("A", "R")),
     # Full adders (issue 4). A full adder's function is symmetric in its inputs, but the mirror
     # adder's circuit is not: CI drives other devices than A, so LVS must see the swap.
-    Damage("two inputs of an asymmetric adder swapped, A and CI (LVS)", "cc_fa_mirror_1",
-           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "CI"), "lvs"),
-    Damage("inner node COb of the mirror adder cut (LVS)", "cc_fa_mirror_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mirror_1.txt", "COb"), "lvs"),
-    Damage("inner node COb of the mirror adder cut (simulation)", "cc_fa_mirror_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mirror_1.txt", "COb"), "sim"),
+    Damage("two inputs of an asymmetric adder swapped, A and CI (LVS)", "cc_fa_mirror_1", swap("A", "CI"), "lvs"),
+    *caught_by("inner node COb of the mirror adder cut", "cc_fa_mirror_1", cut("cc_fa_mirror_1", "COb")),
     # The bare 10T adder (a draft: its outputs are not restored, docs/reports/drafts.md), still
     # drawn and checked: its XOR node H selects both output muxes, cut it and LVS must see it.
-    Damage("XOR node H of the bare 10T adder cut (LVS)", "cc_fa_pt10_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_pt10_1.txt", "H"), "lvs"),
+    *caught_by("XOR node H of the bare 10T adder cut", "cc_fa_pt10_1", cut("cc_fa_pt10_1", "H"), ("lvs",)),
     # The restoring 10T adder: its XOR node H (A xor B) feeds every mux; and A and B drive
     # different devices (A is passed, B selects), so a swap changes the circuit.
-    Damage("XOR node H of the 10T adder (restoring variant) cut (LVS)", "cc_fa_pt10r_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_pt10r_1.txt", "H"), "lvs"),
-    Damage("XOR node H of the 10T adder (restoring variant) cut (simulation)", "cc_fa_pt10r_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_pt10r_1.txt", "H"), "sim"),
+    *caught_by("XOR node H of the 10T adder (restoring variant) cut", "cc_fa_pt10r_1", cut("cc_fa_pt10r_1", "H")),
     Damage("two inputs of an asymmetric adder swapped, A and B of the 10T adder (LVS)", "cc_fa_pt10r_1",
-           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
+           swap("A", "B"), "lvs"),
     # The CPL adder: its XOR node X (A xor B) feeds the sum muxes and selects the carry muxes; A and B
     # drive different devices (A is passed, B selects), so a swap changes the circuit.
-    Damage("XOR node X of the CPL adder cut (LVS)", "cc_fa_cpl_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_cpl_1.txt", "X"), "lvs"),
-    Damage("XOR node X of the CPL adder cut (simulation)", "cc_fa_cpl_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_cpl_1.txt", "X"), "sim"),
+    *caught_by("XOR node X of the CPL adder cut", "cc_fa_cpl_1", cut("cc_fa_cpl_1", "X")),
     Damage("two inputs of an asymmetric adder swapped, A and B of the CPL adder (LVS)", "cc_fa_cpl_1",
-           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
+           swap("A", "B"), "lvs"),
     # The XOR/XNOR + TG mux adder with MAJ-not carry: its sum-mux node Sb feeds the S inverter (its
     # XOR node H is all Metal1, no Via1 to cut); A and B drive different devices (A's buffers select,
     # B's are passed), so a swap changes the circuit; its carry's capacitors as the MAJ-not's.
-    Damage("sum-mux node Sb of the MAJ-not-carry adder cut (LVS)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "Sb"), "lvs"),
-    Damage("sum-mux node Sb of the MAJ-not-carry adder cut (simulation)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_mxc_1.txt", "Sb"), "sim"),
+    *caught_by("sum-mux node Sb of the MAJ-not-carry adder cut", "cc_fa_mxc_1", cut("cc_fa_mxc_1", "Sb")),
     Damage("two inputs of an asymmetric adder swapped, A and B of the MAJ-not-carry adder (LVS)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
-    Damage("MAJ-not-carry adder with one input capacitor removed (LVS)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "lvs"),
-    Damage("MAJ-not-carry adder with one input capacitor removed (simulation)", "cc_fa_mxc_1",
-           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "sim"),
+           swap("A", "B"), "lvs"),
+    *caught_by("MAJ-not-carry adder with one input capacitor removed", "cc_fa_mxc_1", CAP_REMOVED),
     # The majority adder: its select node Z (= ~sel) drives the S mux; its inputs' NOR3/NAND3
     # chains are series in a fixed order (A at the output end), so an A/B swap changes the circuit;
     # and a capacitor removed changes the carry.
-    Damage("select node Z of the majority adder cut (LVS)", "cc_fa_maj16_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_maj16_1.txt", "Z"), "lvs"),
-    Damage("select node Z of the majority adder cut (simulation)", "cc_fa_maj16_1",
-           lambda lay, c, t: layout.cut_net_vias(lay, c, t, NETS / "cc_fa_maj16_1.txt", "Z"), "sim"),
+    *caught_by("select node Z of the majority adder cut", "cc_fa_maj16_1", cut("cc_fa_maj16_1", "Z")),
     Damage("two inputs of an asymmetric adder swapped, A and B of the majority adder (LVS)", "cc_fa_maj16_1",
-           lambda lay, c, t: layout.swap_pin_labels(lay, c, t, "A", "B"), "lvs"),
-    Damage("majority adder with one input capacitor removed (LVS)", "cc_fa_maj16_1",
-           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "lvs"),
-    Damage("majority adder with one input capacitor removed (simulation)", "cc_fa_maj16_1",
-           lambda lay, c, t: layout.remove_island_gate(lay, c, t, 1), "sim"),
+           swap("A", "B"), "lvs"),
+    *caught_by("majority adder with one input capacitor removed", "cc_fa_maj16_1", CAP_REMOVED),
     Damage("Verilog model with its function altered", "cc_buf_2",
            lambda text: text.replace("assign Y = A;", "assign Y = ~A;"), "sim", target="model"),
 ]
