@@ -6,7 +6,7 @@ JOBS    ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all cells views views-update tools test unit bad drc lvs xor sim method ring sim-ff die-quick majn datasheet drafts damage report png clean install
+.PHONY: all cells views views-update tools test unit bad drc lvs xor sim method ring gates sim-ff die-quick majn datasheet drafts damage report png clean install
 
 all: cells views
 
@@ -37,7 +37,7 @@ views-update: views
 test: cells views
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS)
 
-unit bad drc lvs xor sim method damage ring: cells views
+unit bad drc lvs xor sim method damage ring gates: cells views
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS) --only $@
 
 # The fast part of the test die (group die: netlist, pre-check, gate-level simulation, bad inputs);

@@ -31,6 +31,8 @@ sys.path.insert(0, str(FLOW / "block"))
 import gen_mult  # noqa: E402  writes and checks the block's netlist
 import kit  # noqa: E402  the repo's kit DRC/LVS runners
 import precheck  # noqa: E402
+from verdict import NoVerdict  # noqa: E402
+import verdict  # noqa: E402
 
 TOP = "cc_mult4s"
 NETLIST = FLOW / "block" / "cc_mult4s.v"
@@ -195,27 +197,14 @@ def flat_reference(block_cdl, out_cdl):
     Path(out_cdl).write_text("\n".join(lines) + "\n")
 
 
-def lvs_deep(gds, cdl, run_dir):
+def lvs_deep(gds, cdl, run_dir, top=TOP):
     """The kit's KLayout LVS in deep mode (kit.lvs runs flat; flat mode names every top net after the
     cell pin labels flattened onto it as well, e.g. `Y,p[0]`, and its strict port check then fails on
     the block's own ports). The reference is flat (flat_reference): in deep mode the tapless cells
     have their well and substrate as extra pins, so no cell can match its CDL on its own; KLayout's
-    align step flattens the layout cells that the flat reference does not have. The verdict is read
-    from the log, as kit.lvs does (the runner exits 0 on a mismatch)."""
-    run_dir = Path(run_dir)
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    log = run_dir / "run.log"
-    with open(log, "w") as f:
-        subprocess.run([kit.python_exe(), str(kit.RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
-                        f"--topcell={TOP}", f"--run_dir={run_dir}", "--run_mode=deep"],
-                       stdout=f, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    match = "Congratulations! Netlists match." in text
-    mismatch = "Netlists don't match" in text
-    if match == mismatch:
-        return False, f"no verdict in {log}"
-    return match, ("match" if match else f"mismatch (see {log})")
+    align step flattens the layout cells that the flat reference does not have. (match, detail), or
+    NoVerdict when the run gave none (kit.lvs_verdict: a crash, or a log without a verdict line)."""
+    return kit.lvs(gds, cdl, top, run_dir, extra=("--run_mode=deep",))
 
 
 def damaged_reference(block_cdl, out_cdl):
@@ -229,8 +218,12 @@ def damaged_reference(block_cdl, out_cdl):
         else:
             joined.append(l)
     drivers = [i for i, l in enumerate(joined) if l.split() and l.split()[-1] == "cc_inv_4"]
+    if len(drivers) < 2:
+        raise InputError(f"damaged reference: {block_cdl} has {len(drivers)} cc_inv_4 calls, two needed")
     a, b = drivers[-2], drivers[-1]
     ta, tb = joined[a].split(), joined[b].split()
+    if tb[1] == ta[1]:
+        raise InputError(f"damaged reference: {tb[0]} and {ta[0]} in {block_cdl} already share input {ta[1]}")
     tb[1] = ta[1]
     joined[b] = " ".join(tb)
     Path(out_cdl).write_text("\n".join(joined) + "\n")
@@ -238,25 +231,48 @@ def damaged_reference(block_cdl, out_cdl):
 
 
 # ---------------------------------------------------------------- simulation, picture
+HANG_S = 1800  # a hang guard for one tool run, far above its seconds; its expiry is no verdict
+
+
 def simulate(routed_v, work):
+    """Icarus gate-level simulation of the routed netlist against the reference. (ok, detail) when the
+    testbench ran to its verdict (its last line `TB PASS 256` or `TB FAIL <n> errors`); NoVerdict when
+    it did not (a missing model, a compile error, a crash, a hang, no verdict line)."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     masters = sorted(precheck.netlist_masters(routed_v))
     models = [str(cell_model(m)) for m in masters]
     missing = [m for m in masters if not cell_model(m).exists()]
     if missing:
-        return False, f"no Verilog model for {' '.join(missing)}"
+        raise NoVerdict(f"simulation of {routed_v}: no Verilog model for {' '.join(missing)}")
     exe = work / "tb.vvp"
-    r = subprocess.run(["iverilog", "-g2005", "-o", str(exe), "-s", "tb_cc_mult4s", str(TESTBENCH),
-                        str(REFERENCE), str(routed_v)] + models, capture_output=True, text=True)
-    if r.returncode:
-        return False, "iverilog: " + (r.stderr.strip().splitlines() or ["failed"])[0]
-    r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
+    try:
+        r = subprocess.run(["iverilog", "-g2005", "-o", str(exe), "-s", "tb_cc_mult4s", str(TESTBENCH),
+                            str(REFERENCE), str(routed_v)] + models, capture_output=True, text=True, timeout=HANG_S)
+        if r.returncode:
+            raise NoVerdict(f"simulation of {routed_v}: iverilog exit {r.returncode}: " +
+                            (r.stderr.strip().splitlines() or ["no message"])[0])
+        r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=HANG_S)
+    except FileNotFoundError as e:
+        raise NoVerdict(f"simulation of {routed_v}: {e.filename} not found") from e
+    except subprocess.TimeoutExpired as e:
+        raise NoVerdict(f"simulation of {routed_v}: {e.cmd[0]} still running after {HANG_S} s, stopped (hang guard)") from e
     (work / "sim.log").write_text(r.stdout + r.stderr)
-    lines = [l for l in r.stdout.splitlines() if l.startswith("TB ")]
-    ok = any(l.startswith("TB PASS 256") for l in lines) and not any("FAIL" in l for l in lines)
-    return ok, ("256 of 256 vectors equal to the reference (reset before each)" if ok
-                else "; ".join(lines[:3]) or "no verdict from the testbench")
+    return tb_verdict(r.returncode, r.stdout, work / "sim.log")
+
+
+def tb_verdict(rc, out, log, vectors=256):
+    """(ok, detail) from the testbench's output: a pass is `TB PASS <vectors>` with no FAIL line; a
+    failure is its closing `TB FAIL <n> errors`. Anything else (a crash, a cut-off run) is NoVerdict."""
+    lines = [l for l in out.splitlines() if l.startswith("TB ")]
+    closing = lines[-1] if lines else ""
+    if rc != 0 or not (closing.startswith("TB PASS") or re.fullmatch(r"TB FAIL \d+ errors", closing)):
+        raise NoVerdict(f"testbench gave no verdict (vvp exit {rc}, last line {closing!r}); see {log}")
+    if closing == f"TB PASS {vectors}" and not any("FAIL" in l for l in lines):
+        return True, f"{vectors} of {vectors} vectors equal to the reference (reset before each)"
+    if closing.startswith("TB PASS"):
+        raise NoVerdict(f"testbench closed on {closing!r}, {vectors} vectors expected; see {log}")
+    return False, "; ".join(lines[:3])
 
 
 def render(gds, png):
@@ -266,6 +282,48 @@ def render(gds, png):
     ok = r.returncode == 0 and Path(png).exists() and Path(png).stat().st_size > 1000
     return ok, (f"{png} ({Path(png).stat().st_size // 1024} KiB)" if ok else
                 f"klayout exit {r.returncode}: {(r.stderr or r.stdout).strip()[:200]}")
+
+
+# ---------------------------------------------------------------- checks and their damages
+def drc_clean(gds, run_dir, top=TOP):
+    """(clean, detail) of the kit DRC; NoVerdict when the run gave none (kit.drc_verdict)."""
+    counts = kit.drc(gds, top, run_dir, threads=THREADS)
+    n = sum(counts.values())
+    return n == 0, ("0 errors" if n == 0 else f"{n} errors: " + ", ".join(f"{k} {v}" for k, v in sorted(counts.items())))
+
+
+def lvs_match(gds, block_cdl, work):
+    """LVS of the merged block against the flat reference made from the routed CDL."""
+    ref = Path(work) / "lvs_ref.cdl"
+    flat_reference(block_cdl, ref)
+    return lvs_deep(gds, ref, Path(work) / "lvs")
+
+
+def lvs_catches_damage(gds, block_cdl, work):
+    """(caught, detail): LVS against a damaged reference (damaged_reference) must run to its verdict
+    and that verdict must be a mismatch; an LVS that gives no verdict catches nothing."""
+    def damaged_lvs():
+        Path(work).mkdir(parents=True, exist_ok=True)
+        damaged = Path(work) / "lvs_damaged_block.cdl"
+        what = damaged_reference(block_cdl, damaged)
+        flat_reference(damaged, Path(work) / "lvs_damaged.cdl")
+        match, detail = lvs_deep(gds, Path(work) / "lvs_damaged.cdl", Path(work) / "lvs_damaged")
+        return match, f"{what}: {detail}"
+    return verdict.damage(damaged_lvs)
+
+
+def sim_catches_damage(routed_v, work):
+    """(caught, detail): the routed netlist's first XOR2 made an XNOR2; the gate-level simulation must
+    run to its verdict and fail."""
+    def damaged_sim():
+        routed = Path(routed_v).read_text()
+        if "cc_xor2_1 " not in routed:
+            raise InputError(f"damaged netlist: no cc_xor2_1 instance in {routed_v} to make an XNOR2")
+        bad_v = Path(work) / f"{TOP}.v"
+        bad_v.parent.mkdir(parents=True, exist_ok=True)
+        bad_v.write_text(routed.replace("cc_xor2_1 ", "cc_xnor2_1 ", 1))
+        return simulate(bad_v, work)
+    return verdict.damage(damaged_sim)
 
 
 # ---------------------------------------------------------------- bad input
@@ -413,55 +471,36 @@ def run(work_dir=ROOT / "build" / "flow" / "block", netlist=NETLIST, lef=LEF, gd
 
     def drc_job():
         t0 = time.time()
-        counts = kit.drc(merged, TOP, work / "drc", threads=THREADS)
-        return counts, time.time() - t0
+        ok, detail = verdict.check(drc_clean, merged, work / "drc")
+        return ok, detail, time.time() - t0
 
     def lvs_job():
         t0 = time.time()
-        ref = work / "lvs_ref.cdl"
-        flat_reference(out / f"{TOP}.cdl", ref)
-        match, detail = lvs_deep(merged, ref, work / "lvs")
-        damaged = work / "lvs_damaged_block.cdl"
-        what = damaged_reference(out / f"{TOP}.cdl", damaged)
-        flat_reference(damaged, work / "lvs_damaged.cdl")
-        caught, _ = lvs_deep(merged, work / "lvs_damaged.cdl", work / "lvs_damaged")
-        return match, detail, (not caught), what, time.time() - t0
+        ok, detail = verdict.check(lvs_match, merged, out / f"{TOP}.cdl", work)
+        caught = lvs_catches_damage(merged, out / f"{TOP}.cdl", work)
+        return (ok, detail), caught, time.time() - t0
 
+    names = ("gate-level simulation equal to the reference", "gate-level simulation catches an XOR2 made an XNOR2",
+             "PNG written", "DRC 0 (kit run_drc.py --no_density)", "LVS match (kit run_lvs.py, deep)",
+             "LVS catches a damaged reference")
     if merged:
         with ThreadPoolExecutor(max_workers=2) as pool:
             drc_f = pool.submit(drc_job)
             lvs_f = pool.submit(lvs_job)
             t = time.time()
-            add("gate-level simulation equal to the reference", *simulate(out / f"{TOP}.v", work / "sim"))
-            # The simulation must see a wrong cell: the routed netlist's first XOR2 made an XNOR2.
-            routed = (out / f"{TOP}.v").read_text()
-            bad_v = work / "sim_damaged" / f"{TOP}.v"
-            bad_v.parent.mkdir(parents=True, exist_ok=True)
-            bad_v.write_text(routed.replace("cc_xor2_1 ", "cc_xnor2_1 ", 1))
-            ok, detail = simulate(bad_v, work / "sim_damaged")
-            add("gate-level simulation catches an XOR2 made an XNOR2", not ok and "cc_xor2_1 " in routed,
-                f"damaged netlist: {detail}")
+            add(names[0], *verdict.check(simulate, out / f"{TOP}.v", work / "sim"))
+            add(names[1], *sim_catches_damage(out / f"{TOP}.v", work / "sim_damaged"))
             times["simulation"] = time.time() - t
             t = time.time()
-            add("PNG written", *render(merged, work / f"{TOP}.png"))
+            add(names[2], *verdict.check(render, merged, work / f"{TOP}.png"))
             times["PNG"] = time.time() - t
-            try:
-                counts, times["DRC"] = drc_f.result()
-                n = sum(counts.values())
-                add("DRC 0 (kit run_drc.py --no_density)", n == 0,
-                    "0 errors" if n == 0 else f"{n} errors: " + ", ".join(f"{k} {v}" for k, v in sorted(counts.items())))
-            except Exception as e:  # noqa: BLE001  a runner failure is a FAIL with its reason
-                add("DRC 0 (kit run_drc.py --no_density)", False, str(e))
-            try:
-                match, detail, caught, what, times["LVS"] = lvs_f.result()
-                add("LVS match (kit run_lvs.py, deep)", match, detail)
-                add("LVS catches a damaged reference", caught,
-                    f"{what}: " + ("mismatch, as it must" if caught else "still a match"))
-            except Exception as e:  # noqa: BLE001
-                add("LVS match (kit run_lvs.py, deep)", False, str(e))
+            ok, detail, times["DRC"] = drc_f.result()
+            add(names[3], ok, detail)
+            lvs, caught, times["LVS"] = lvs_f.result()
+            add(names[4], *lvs)
+            add(names[5], *caught)
     else:
-        for name in ("gate-level simulation equal to the reference", "PNG written",
-                     "DRC 0 (kit run_drc.py --no_density)", "LVS match (kit run_lvs.py, deep)"):
+        for name in names:
             add(name, False, "not run: no merged GDS")
 
     t = time.time()

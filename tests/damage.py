@@ -2,6 +2,7 @@
 that must catch it, and passes only when that check fails in the expected way.
 Add a kind by appending a Damage to KINDS (later issues add their own)."""
 import shutil
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
@@ -10,6 +11,9 @@ import klayout.db as db
 
 from lib import layout
 from lib.tech import ROOT
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import verdict  # noqa: E402  tests/lib/verdict.py, one module object for every importer
 
 NETS = ROOT / "build" / "cells" / "nets"  # Via1 centres per net, written by cinder-gen
 
@@ -120,18 +124,28 @@ def make_copy(cells_dir, kind, out_dir, tech):
 
 
 def caught(kind, i, path, top, drc_one, lvs_one, sim_one):
+    """(caught, detail): the kind's check ran on the damaged copy to a verdict, and that verdict is the
+    expected failure (the rule fired; LVS mismatched; the simulation disagreed with the model). A check
+    that could not run (a crash, no verdict, a hang guard's expiry) catches nothing."""
     tag = f"_damaged{i}"
-    gds = path
     if kind.check == "sim":
-        ok, text = sim_one(kind.cell, path if kind.target == "layout" else None,
-                           path if kind.target == "model" else None, tag)
-        return not ok, f"simulation {text}"
+        def sim():
+            ok, text = sim_one(kind.cell, path if kind.target == "layout" else None,
+                               path if kind.target == "model" else None, tag)
+            return ok, f"simulation {text}"
+        return verdict.damage(sim)
     if kind.check.startswith("drc:"):
         rule = kind.check[4:]
-        total, counts = drc_one(gds, top, tag=tag)
-        return counts.get(rule, 0) > 0, f"DRC {counts}"
-    ok, text = lvs_one(kind.cell, gds, top, tag=tag)
-    return not ok, f"LVS {text}"
+
+        def drc():
+            total, counts = drc_one(path, top, tag=tag)
+            return total == 0, f"DRC {counts}"
+        return verdict.damage(drc, expect=lambda d: f"'{rule}'" in d)
+
+    def lvs():
+        ok, text = lvs_one(kind.cell, path, top, tag=tag)
+        return ok, f"LVS {text}"
+    return verdict.damage(lvs)
 
 
 def run_all(res, pool, tech, cells_dir, work, drc_one, lvs_one, sim_one):
@@ -140,11 +154,11 @@ def run_all(res, pool, tech, cells_dir, work, drc_one, lvs_one, sim_one):
     for i, kind in enumerate(KINDS):
         try:
             gds, what = make_copy(cells_dir, kind, Path(work) / f"{i}", tech)
-        except RuntimeError as e:  # a damage that cannot be made is a failed check, not a stopped run
+        except Exception as e:  # noqa: BLE001  a damage that cannot be made is a failed check, not a stopped run
             res.add("damage", f"{kind.name} ({kind.cell}) is caught", False, f"damage not applied: {e}")
             continue
         jobs.append((kind, what, pool.submit(caught, kind, i, gds, f"{kind.cell}_tapped", drc_one, lvs_one, sim_one)))
     for kind, what, job in jobs:
-        ok, detail = job.result()
+        ok, detail = job.result()  # caught() turns every failure to run into "not caught"
         res.add("damage", f"{kind.name} ({kind.cell}) is caught", ok, f"{what}; {detail}")
 

@@ -23,6 +23,12 @@ def our_sizes(cells_gds):
     return {**sizes, **kit.lef_sizes(drafts)} if drafts.is_file() else sizes
 
 
+def _got(results, key):
+    """A check's figure for the report: '-' where it did not run, 'no verdict' where it ran to none."""
+    x = results.get(key, "-")
+    return "no verdict" if x is None else x
+
+
 def write_cells(summary, names, cells_gds, out, seconds, drafts=()):
     site = Tech().params["site_width"]
     ours = our_sizes(cells_gds)
@@ -30,27 +36,35 @@ def write_cells(summary, names, cells_gds, out, seconds, drafts=()):
     lines = ["# Cell report", "",
              "Written by `tests/run_tests.py` (make test) from this run's DRC, LVS and XOR results; "
              "areas from our generated LEF and the kit's sg13g2_stdcell.lef.", "",
-             "| cell | sites | width um | area um2 | DRC errors (between taps) | LVS vs hand CDL | "
+             "| cell | sites | width um | area um2 | DRC errors (between taps) | LVS vs CDL from the circuit | "
              "min XOR vs kit um2 (device core) | nearest kit cell | kit area um2 | area ratio |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for n in names:
+        if n not in ours:
+            lines.append(f"| {n} | not in our LEF | - | - | {_got(summary.get(n, {}), 'drc')} | - | - | - | - | - |")
+            continue
         w, h = ours[n]
         s = summary.get(n, {})
         k = nearest_kit(n)
         ka = theirs[k][0] * theirs[k][1] if k in theirs else None
         xor = s.get("xor")
-        lines.append(f"| {n}{' (draft)' if n in drafts else ''} | {round(w / site)} | {w:.2f} | {w * h:.4f} | {s.get('drc', '-')} | {s.get('lvs', '-')} | "
+        lines.append(f"| {n}{' (draft)' if n in drafts else ''} | {round(w / site)} | {w:.2f} | {w * h:.4f} | {_got(s, 'drc')} | {_got(s, 'lvs')} | "
                      f"{'-' if not xor else f'{xor[2]:.3f} ({xor[3]})'} | {k or 'none in the kit'} | "
                      f"{'-' if ka is None else f'{ka:.4f}'} | {'-' if ka is None else f'{w * h / ka:.2f}'} |")
     arr = summary.get("cc_abutment_array", {})
     lines += ["", f"Abutment array (every cell beside every other, drafts included, alternate rows mirrored, "
-                  f"some rows flipped left-right): {arr.get('drc', '-')} DRC errors.",
+                  f"some rows flipped left-right): {_got(arr, 'drc')} DRC errors.",
               "(draft): drawn and checked, but not in the library views (docs/reports/drafts.md says why).",
               f"Check run wall time: {seconds:.0f} s.", ""]
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines))
     return out
+
+
+def _v(x):
+    """A level in volts for the report; one the run did not measure says so."""
+    return "not measured" if x is None else f"{x:.3f}"
 
 
 def write_sim(summary, names, tech, corners, out):
@@ -66,21 +80,25 @@ def write_sim(summary, names, tech, corners, out):
     for n in names:
         for c in corners:
             x = summary.get(n, {}).get("sim", {}).get(c)
-            if not x:
-                continue
             vdd = tech.corners[c]["vdd"]
+            if not x:  # the run gave no result for it: a row all the same, never a silent gap
+                lines.append(f"| {n} | {c} | {vdd} | FAIL: no result (extraction or bench failed; see the sim "
+                             "group's FAIL line) | - | - | - | - |")
+                continue
             if x["kind"] == "logic":
-                lv = ", ".join(f"{o} {v['high_min']:.3f} / {v['low_max']:.3f}" for o, v in x["levels"].items())
-                ll = ", ".join(f"{o} {v['high_min_load']:.3f} / {v['low_max_load']:.3f}" for o, v in x["levels"].items())
+                lv = ", ".join(f"{o} {_v(v['high_min'])} / {_v(v['low_max'])}" for o, v in x["levels"].items())
+                ll = ", ".join(f"{o} {_v(v['high_min_load'])} / {_v(v['low_max_load'])}" for o, v in x["levels"].items())
                 sw = "full (within 10% of rails)" if x["full_swing"] else "measured: " + ", ".join(
-                    f"{o} {v['high_min'] - v['low_max']:.3f} V" for o, v in x["levels"].items())
+                    f"{o} {_v(None if v['high_min'] is None or v['low_max'] is None else v['high_min'] - v['low_max'])} V"
+                    for o, v in x["levels"].items())
                 lines.append(f"| {n} | {c} | {vdd} | {'pass' if x['ok'] else 'FAIL'} | {x['transitions']} | {lv} | {ll} | {sw} |")
             elif x["kind"] == "tie":
-                lines.append(f"| {n} | {c} | {vdd} | {'pass' if x['ok'] else 'FAIL'} | DC | level {x['level']:.3f} "
+                lines.append(f"| {n} | {c} | {vdd} | {'pass' if x['ok'] else 'FAIL'} | DC | level {_v(x['level'])} "
                              f"with {x['load_ua']:g} uA drawn against it | - | - |")
             else:
+                amps = "not measured" if x["supply_ua"] is None else f"{x['supply_ua'] * 1000:.3g} nA"
                 lines.append(f"| {n} | {c} | {vdd} | {'pass' if x['ok'] else 'FAIL'} | DC | supply current "
-                             f"{x['supply_ua'] * 1000:.3g} nA beside an inverter (limit {x['limit_ua']:g} uA) | - | - |")
+                             f"{amps} beside an inverter (limit {x['limit_ua']:g} uA) | - | - |")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
@@ -103,13 +121,13 @@ def kit_full_adder():
 
 
 def write_adders(summary, names, cells_gds, cells_dir, out, drafts=()):
-    """Per adder: transistor count (hand CDL), width in sites, area; beside them the kit-cell full
+    """Per adder: transistor count (its CDL), width in sites, area; beside them the kit-cell full
     adder that Yosys/ABC maps, the reference a designer would otherwise use."""
     site = Tech().params["site_width"]
     ours = our_sizes(cells_gds)
     ref_area, ref_cells = kit_full_adder()
     lines = ["# Full adder cells", "",
-             "Written by `tests/run_tests.py` (make test): transistors counted in each hand-written CDL, "
+             "Written by `tests/run_tests.py` (make test): transistors counted in each CDL written from the circuit, "
              "sizes from our generated LEF, DRC/LVS from this run. Reference: a behavioural full adder "
              "(tests/cases/full_adder.v) mapped by Yosys/ABC onto the kit's typ Liberty.", "",
              "| cell | transistors | sites | width um | area um2 | vs kit-cell adder | DRC | LVS |",
@@ -124,7 +142,7 @@ def write_adders(summary, names, cells_gds, cells_dir, out, drafts=()):
         w, h = ours[n]
         s = summary.get(n, {})
         lines.append(f"| {n}{' (draft)' if n in drafts else ''} | {t} | {round(w / site)} | {w:.2f} | {w * h:.2f} | {w * h / ref_area:.2f}x | "
-                     f"{s.get('drc', '-')} | {s.get('lvs', '-')} |")
+                     f"{_got(s, 'drc')} | {_got(s, 'lvs')} |")
     lines += ["", f"Kit-cell full adder (Yosys/ABC, typ 1.20 V Liberty): {ref_area:.2f} um2 ({ref_cells}).",
               "(draft): drawn and checked (DRC, LVS, XOR, abutment), not in the library views; its measured "
               "swing and wrong transitions: docs/reports/drafts.md.", ""]

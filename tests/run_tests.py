@@ -1,7 +1,7 @@
 """cinder-carry test run: unit tests, bad-input handling, kit DRC and LVS of every cell and of the
 abutment array, the XOR against kit cells, and the damage harness. Ends with `N passed, N failed`.
 
-    $PYTHON_EXE tests/run_tests.py [--only unit,bad,drc,lvs,xor,sim,views,method,block,ring,die,damage] [--jobs N]
+    $PYTHON_EXE tests/run_tests.py [--only unit,bad,drc,lvs,xor,sim,views,method,block,ring,die,damage,gates] [--jobs N]
 """
 import argparse
 import os
@@ -9,11 +9,13 @@ import shutil
 import subprocess
 import sys
 import time
+import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lib import cdl, kit  # noqa: E402
+import verdict  # noqa: E402  tests/lib/verdict.py (kit puts tests/lib on the path)
 from lib.tech import ROOT, TECH_FILE, Tech  # noqa: E402
 import char_method  # noqa: E402
 import damage  # noqa: E402
@@ -150,75 +152,114 @@ def run_drc(res, names, pool, summary):
     boxes = layout.place_apart({f"{n}_tapped": p for n, p in parts.items()}, work / "cc_drc_all.gds", "cc_drc_all",
                                kit.DRC_APART_UM)
     combined = pool.submit(kit.drc_markers, work / "cc_drc_all.gds", "cc_drc_all", work / "run", threads=DRC_THREADS)
-    charged, stray = layout.charge(combined.result(), boxes, kit.DRC_APART_UM / 2)
-    counts = {n: charged[f"{n}_tapped"] for n in parts}
+    try:
+        charged, stray = layout.charge(combined.result(), boxes, kit.DRC_APART_UM / 2)
+        counts, failure = {n: charged[f"{n}_tapped"] for n in parts}, None
+    except Exception as e:  # noqa: BLE001  a run without a verdict fails every cell and catches nothing
+        counts, stray, failure = None, [], f"no verdict: {e}"
     for n in names:
+        if failure:
+            summary.setdefault(n, {})["drc"] = None
+            res.add("drc", f"{n} (alone between taps)", False, failure)
+            continue
         total = sum(counts[n].values())
         summary.setdefault(n, {})["drc"] = total
         res.add("drc", f"{n} (alone between taps)", total == 0, f"{total} errors {counts[n]}" if total else "0 errors")
     if stray:
         res.add("drc", "every marker of the combined run in one cell's box", False,
                 f"{len(stray)} outside: {sorted(stray)} (see {work / 'run'})")
-    total, rules = abutment.result()
+    try:
+        total, rules = abutment.result()
+        ok, detail = total == 0, (f"{total} errors {rules}" if total else "0 errors")
+    except Exception as e:  # noqa: BLE001
+        total, ok, detail = None, False, f"no verdict: {e}"
     summary.setdefault("cc_abutment_array", {})["drc"] = total
-    res.add("drc", "cc_abutment_array (every cell beside every cell)", total == 0,
-            f"{total} errors {rules}" if total else "0 errors")
-    others = {n: c for n, c in counts.items() if not n.endswith("_damaged") and c}
+    res.add("drc", "cc_abutment_array (every cell beside every cell)", ok, detail)
     for n, (f, rules) in faults.items():
-        got = counts[f"{n}_damaged"]
         res.add("damage", f"drc: {f.name} ({n}) in the combined run is charged to that copy only",
-                rules <= set(got) and not others and not stray,
-                f"{damaged[n][1]}; charged {got}, others {others or 'nothing'}")
+                *drc_charged_alone(counts, stray, failure, n, rules, damaged[n][1]))
+
+
+def drc_charged_alone(counts, stray, failure, n, rules, what):
+    """(caught, detail) of one damaged copy in the combined DRC run: the run reached its verdict, the
+    rules expected fired on that copy, and nothing was charged to any undamaged assembly or left
+    outside every box."""
+    if failure:
+        return False, f"{what}; NOT caught: {failure}"
+    got = counts[f"{n}_damaged"]
+    others = {m: c for m, c in counts.items() if not m.endswith("_damaged") and c}
+    return (rules <= set(got) and not others and not stray,
+            f"{what}; charged {got}, others {others or 'nothing'}, outside every box {len(stray)}")
 
 
 def run_lvs(res, names, pool, summary):
-    jobs = {n: pool.submit(lvs_one, n, CELLS / "checks" / f"{n}_tapped.gds", f"{n}_tapped") for n in names}
+    jobs = {n: pool.submit(verdict.check, lvs_one, n, CELLS / "checks" / f"{n}_tapped.gds", f"{n}_tapped")
+            for n in names}
     for n, j in jobs.items():
         ok, text = j.result()
-        summary.setdefault(n, {})["lvs"] = "match" if ok else "MISMATCH"
+        summary.setdefault(n, {})["lvs"] = "match" if ok else ("no verdict" if text.startswith("no verdict") else "MISMATCH")
         res.add("lvs", n, ok, text)
 
 
 SIM_CORNERS = ("tt", "ss")  # in CI; `make sim-ff` adds the fast corner
 # The order groups start in (the longest first, from docs/reports/ci_time.md).
-LONGEST_FIRST = ("ring", "method", "damage", "sim", "block", "drc", "views", "lvs", "unit", "die", "xor", "bad")
+LONGEST_FIRST = ("ring", "method", "damage", "sim", "block", "drc", "views", "gates", "lvs", "unit", "die", "xor", "bad")
+# The gate tests of the checks themselves (group `gates`): one module per area, each with run(res, work).
+GATE_AREAS = ("checks", "char", "ring", "die")
 
 
 def sim_one(cell, tapped=None, model=None, tag="", corner="tt"):
-    """Extraction and test bed of one cell (optionally a damaged layout or model) at one corner."""
+    """Extraction and test bed of one cell (optionally a damaged layout or model) at one corner.
+    (ok, detail) when the bench ran to a verdict; an extraction or a run that fails (an extracted
+    netlist that lacks the cell's pins, an ngspice crash, a missing sample) raises: no verdict."""
     work = WORK / "sim" / f"{cell}{tag}"
-    try:
-        kind, b = simulate.prepare(cell, CELLS, work, model=model, tapped=tapped)
-    except RuntimeError as e:
-        if "lacks pins" in str(e):
-            return False, str(e)
-        raise
+    kind, b = simulate.prepare(cell, CELLS, work, model=model, tapped=tapped)
     tech = Tech()
     r = simulate.run([(kind, b)], dict(tech.corners[corner], name=corner), work)[cell]
+    if kind == "logic" and r.get("missing"):
+        raise verdict.NoVerdict(f"{cell} at {corner}: {r['missing']} output samples missing ({work})")
     return r["ok"], f"{len(r.get('mismatches', []))} mismatches" if kind == "logic" else str(r)
+
+
+def _volts(v):
+    """A level for a detail line; a level not measured says so (its check has already failed)."""
+    return "not measured" if v is None else f"{v:.3f} V"
 
 
 def run_sim(res, names, summary, tech, corners, pool):
     work = WORK / "sim" / "all"
-    preps = list(pool.map(lambda n: simulate.prepare(n, CELLS, work), names))
+    prep_jobs = {n: pool.submit(simulate.prepare, n, CELLS, work) for n in names}
+    preps, broken = {}, {}
+    for n, j in prep_jobs.items():
+        try:
+            preps[n] = j.result()
+        except Exception as e:  # noqa: BLE001  an extraction that fails is no verdict: FAIL at every corner
+            broken[n] = f"no verdict: extraction or bench of {n} failed: {e}"
     # One ngspice session per cell and corner, all at once: in one deck for every cell, each cell's
     # edges would set the time steps of all (the datasheet keeps that form: char/datasheet.py).
-    runs = {(p[1].cell, c): pool.submit(simulate.run, [p], dict(tech.corners[c], name=c), work / p[1].cell)
-            for c in corners for p in preps}
+    runs = {(n, c): pool.submit(simulate.run, [p], dict(tech.corners[c], name=c), work / n)
+            for c in corners for n, p in preps.items()}
     for c in corners:
-        r = {n: runs[(n, c)].result()[n] for n in names}
         for n in names:
-            x = r[n]
+            if n in broken:
+                res.add("sim", f"{n} at {c}", False, broken[n])
+                continue
+            try:
+                x = runs[(n, c)].result()[n]
+            except Exception as e:  # noqa: BLE001
+                res.add("sim", f"{n} at {c}", False, f"no verdict: {e}")
+                continue
             summary.setdefault(n, {}).setdefault("sim", {})[c] = x
             if x["kind"] == "logic":
                 ok = x["ok"] and x["full_swing"]
-                lv = "; ".join(f"{o}: high >= {v['high_min']:.3f} V, low <= {v['low_max']:.3f} V"
+                lv = "; ".join(f"{o}: high >= {_volts(v['high_min'])}, low <= {_volts(v['low_max'])}"
                                for o, v in x["levels"].items())
                 detail = f"{x['transitions']} transitions, {len(x['mismatches'])} mismatches, {lv}"
             elif x["kind"] == "tie":
-                ok, detail = x["ok"], f"level {x['level']:.3f} V with {x['load_ua']} uA load"
+                ok, detail = x["ok"], f"level {_volts(x['level'])} with {x['load_ua']} uA load"
             else:
-                ok, detail = x["ok"], f"supply {x['supply_ua'] * 1000:.3g} nA (limit {x['limit_ua']} uA)"
+                amps = "no current read" if x["supply_ua"] is None else f"{x['supply_ua'] * 1000:.3g} nA"
+                ok, detail = x["ok"], f"supply {amps} (limit {x['limit_ua']} uA)"
             res.add("sim", f"{n} at {c}", ok, detail)
 
 
@@ -274,9 +315,35 @@ def run_die(res):
         res.add("die", name, ok, detail)
 
 
+def run_gates(res):
+    """Group `gates`: each area's gate tests (tests/gates_<area>.py), each in its own folder. An area
+    whose module is missing or stops is a FAIL naming it."""
+    import importlib
+    for area in GATE_AREAS:
+        try:
+            importlib.import_module(f"gates_{area}").run(res, WORK / "gates" / area)
+        except Exception as e:  # noqa: BLE001
+            tb = traceback.extract_tb(e.__traceback__)[-1]
+            res.add("gates", f"gate tests of area {area} ran to their end", False,
+                    f"stopped by {type(e).__name__}: {e} ({Path(tb.filename).name}:{tb.lineno})")
+
+
+def run_group(res, name, fn, seconds, t0):
+    """Runs one test group; a group that stops on an exception is a FAIL naming it and where it stopped
+    (its other rows stand), never a lost run. Its (start, end) go to seconds[name]."""
+    t = time.time()
+    try:
+        fn()
+    except Exception as e:  # noqa: BLE001
+        tb = traceback.extract_tb(e.__traceback__)[-1]
+        res.add(name, f"group {name} ran to its end", False,
+                f"stopped by {type(e).__name__}: {e} ({Path(tb.filename).name}:{tb.lineno})")
+    seconds[name] = (t - t0, time.time() - t0)
+
+
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--only", default="unit,bad,drc,lvs,xor,sim,views,method,block,ring,die,damage")
+    ap.add_argument("--only", default="unit,bad,drc,lvs,xor,sim,views,method,block,ring,die,damage,gates")
     ap.add_argument("--corners", default=",".join(SIM_CORNERS))
     ap.add_argument("--jobs", type=int, default=CPUS)
     ap.add_argument("--lanes", type=int, default=2, help="test groups run at once")
@@ -309,6 +376,7 @@ def main():
             ("block", lambda: run_block(res)),
             ("ring", lambda: run_ring(res, args.jobs)),
             ("die", lambda: run_die(res)),
+            ("gates", lambda: run_gates(res)),
             ("damage", lambda: (damage.run_all(res, pool, tech, CELLS, WORK / "damage", drc_one, lvs_one, sim_one),
                                 views.run_damages(res, tech, CELLS, BUILD / "char" / "pex", WORK / "damage" / "views"))),
         ]
@@ -317,24 +385,26 @@ def main():
         seconds = {}
 
         def timed(name, fn):
-            t = time.time()
-            fn()
-            seconds[name] = (t - t0, time.time() - t0)
+            run_group(res, name, fn, seconds, t0)
         chosen = sorted((g for g in groups if g[0] in only), key=lambda g: LONGEST_FIRST.index(g[0]))
         with ThreadPoolExecutor(max_workers=max(1, args.lanes)) as lanes:
             for f in [lanes.submit(timed, name, fn) for name, fn in chosen]:
                 f.result()
-    report.write_times(seconds, res, CPUS, args.lanes, BUILD / "reports" / "ci_time.md", BUILD / "ci_stages.tsv")
+    # The reports: one that cannot be written is a FAIL naming it (its figures would be missing).
+    writers = [("ci_time.md", lambda: report.write_times(seconds, res, CPUS, args.lanes, BUILD / "reports" / "ci_time.md",
+                                                         BUILD / "ci_stages.tsv"))]
     if {"drc", "lvs", "xor"} <= only:
-        path = report.write_cells(summary, checked, CELLS / "cc_cells.gds", BUILD / "reports" / "cells.md",
-                                  time.time() - t0, drafts)
-        print(f"report: {path}")
-        path = report.write_adders(summary, checked, CELLS / "cc_cells.gds", ROOT / "cells", BUILD / "reports" / "adders.md",
-                                   drafts)
-        print(f"report: {path}")
+        writers += [("cells.md", lambda: report.write_cells(summary, checked, CELLS / "cc_cells.gds",
+                                                            BUILD / "reports" / "cells.md", time.time() - t0, drafts)),
+                    ("adders.md", lambda: report.write_adders(summary, checked, CELLS / "cc_cells.gds", ROOT / "cells",
+                                                              BUILD / "reports" / "adders.md", drafts))]
     if "sim" in only:
-        path = report.write_sim(summary, names, tech, corners, BUILD / "reports" / "sim.md")
-        print(f"report: {path}")
+        writers.append(("sim.md", lambda: report.write_sim(summary, names, tech, corners, BUILD / "reports" / "sim.md")))
+    for name, write in writers:
+        try:
+            print(f"report: {write()}")
+        except Exception as e:  # noqa: BLE001
+            res.add("report", f"{name} written", False, f"{type(e).__name__}: {e}")
     print(f"{res.passed} passed, {res.failed} failed")
     unmet = ROOT / "UNMET.md"   # the one list of what is not met or not built; CI prints it last
     print("\n" + (unmet.read_text() if unmet.is_file() else f"{unmet} missing"))

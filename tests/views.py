@@ -14,6 +14,9 @@ import klayout.db as db
 from lib import liberty as L
 from lib.tech import ROOT, Tech
 
+sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
+import verdict  # noqa: E402  tests/lib/verdict.py
+
 sys.path.insert(0, str(ROOT))
 from char import pex, resim  # noqa: E402
 
@@ -50,6 +53,12 @@ def liberty_equal(committed, built):
         first = next((x for x, y in zip(ka, kb) if x != y), f"{len(ka)} vs {len(kb)} fields")
         return False, f"{a.name}: fields differ from {b} at {first}"
     for (k, va), (_, vb) in zip(fa, fb):
+        # A NaN or infinity is equal to nothing, itself included (a NaN compares false with every
+        # bound, so the tolerance test below alone would pass it; the same text on both sides too).
+        for side, v in (("committed", va), ("regenerated", vb)):
+            odd = re.search(r"(?<![\w.])[-+]?(nan|inf(inity)?)(?![\w.])", " ".join(v) if isinstance(v, list) else v, re.I)
+            if odd:
+                return False, f"{a.name}: {k}: a value that is not a finite number ({odd.group(0)}) in the {side} file"
         if va == vb:
             continue
         ta = re.split(r"[,\s]+", " ".join(va) if isinstance(va, list) else va)
@@ -189,11 +198,15 @@ def lef_pins_on_shapes(lef, gds, tech):
                                    else f"{len(bad)} off: {bad[0]}")
 
 
+def warn_lines(out):
+    return [l for l in out.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
+
+
 def sta_reads(lib_path, netlist=STA_NETLIST, work=None):
     """OpenSTA: the Liberty reads with no warning, the netlist of every cell links, and the one
     path through the chain passes through every instance."""
     if shutil.which("sta") is None:
-        return False, "sta (OpenSTA) not on PATH"
+        raise verdict.NoVerdict(f"{Path(lib_path).name}: sta (OpenSTA) not on PATH")
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     script = work / "sta.tcl"
@@ -204,13 +217,17 @@ def sta_reads(lib_path, netlist=STA_NETLIST, work=None):
     try:  # a hang guard only: reading a Liberty takes a second
         r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
                            cwd=work, timeout=pex.HANG_S)
-    except subprocess.TimeoutExpired:
-        return False, f"{Path(lib_path).name}: sta still running after {pex.HANG_S} s, stopped (hang guard)"
+    except subprocess.TimeoutExpired as e:
+        raise verdict.NoVerdict(f"{Path(lib_path).name}: sta still running after {pex.HANG_S} s, stopped "
+                                f"(hang guard; {work})") from e
     out = r.stdout + r.stderr
     (work / "sta.log").write_text(out)
-    warn = [l for l in out.splitlines() if re.search(r"\b(Warning|Error)\b", l)]
-    if r.returncode != 0 or warn:
-        return False, f"{Path(lib_path).name}: {warn[0] if warn else out[-300:]}"
+    warn = warn_lines(out)
+    if warn:  # OpenSTA's own verdict on the Liberty and the netlist
+        return False, f"{Path(lib_path).name}: {warn[0]} (log {work}/sta.log)"
+    if r.returncode != 0 or not re.search(r"^instances \d+$", out, re.M):
+        raise verdict.NoVerdict(f"{Path(lib_path).name}: sta exit {r.returncode} without its closing line "
+                                f"or an error (log {work}/sta.log)")
     insts = [i for c, i in re.findall(r"\b(\w+)\s+(u\w+)\s*\(", Path(netlist).read_text())
              if not c.startswith("cc_tie")]  # constants start no path
     missing = [i for i in insts if not re.search(rf"\b{i}/", out)]
@@ -225,11 +242,13 @@ def resim_arc(cell, lib_path, corner_name, pex_dir, work):
     lib = L.parse(Path(lib_path).read_text())
     arc = resim.pick_arc(lib, cell, L.numbers)
     if arc is None:
-        return None, "no timing arc"
+        raise verdict.NoVerdict(f"{cell}: no timing arc in {lib_path} to re-simulate")
     cdl = ROOT / "cells" / cell / f"{cell}.cdl"
     ports = pex.pins_of(cdl.read_text(), cell, cdl)[0]
     corner = dict(Tech().corners[corner_name], name=corner_name)
     d = resim.measure(cell, Path(pex_dir) / f"{cell}.spice", ports, arc, corner, work)
+    if not (math.isfinite(d) and math.isfinite(arc[6]) and arc[6] > 0):
+        raise verdict.NoVerdict(f"{cell}: re-simulated {d} ns against a table value {arc[6]} ns ({lib_path}, {work})")
     err = d / arc[6] - 1
     return abs(err) <= RESIM_TOL, (f"{arc[0]}->{arc[1]} rise at slew {arc[4]} ns, load {arc[5]} pF: table "
                                    f"{arc[6]:.4g} ns, re-simulated {d:.4g} ns ({err * 100:+.1f}%)")
@@ -247,69 +266,90 @@ def corner_of(lib_path):
 
 
 def run_checks(res, names, tech, built_dir, cells_dir, pex_dir, work, pool):
-    """The `views` group of tests/run_tests.py."""
+    """The `views` group of tests/run_tests.py. Every check runs through verdict.check: one that cannot
+    run is a FAIL with its reason."""
     work = Path(work)
-    ok, d = lef_equal(VIEWS / "cc_cells.lef", Path(cells_dir) / "cc_cells.lef")
-    res.add("views", "committed LEF equals the regenerated one", ok, d)
-    ok, d = lef_pins_on_shapes(Path(cells_dir) / "cc_cells.lef", Path(cells_dir) / "cc_cells.gds", tech)
-    res.add("views", "LEF pins lie on their nets' GDS metal", ok, d)
+    check = verdict.check
+    res.add("views", "committed LEF equals the regenerated one",
+            *check(lef_equal, VIEWS / "cc_cells.lef", Path(cells_dir) / "cc_cells.lef"))
+    res.add("views", "LEF pins lie on their nets' GDS metal",
+            *check(lef_pins_on_shapes, Path(cells_dir) / "cc_cells.lef", Path(cells_dir) / "cc_cells.gds", tech))
     libs = committed_libs()
     res.add("views", "committed Liberty at three corners", len(libs) == 3, ", ".join(p.name for p in libs))
     for lib in libs:
-        ok, d = liberty_equal(lib, Path(built_dir) / lib.name)
-        res.add("views", f"committed {lib.name} equals the regenerated one", ok, d)
-        ok, d = sta_reads(lib, work=work / "sta" / lib.stem)
-        res.add("views", f"OpenSTA reads {lib.name} and times every cell", ok, d)
-        ok, d = liberty_limits(lib.read_text())
-        res.add("views", f"{lib.name}: max_transition and max_capacitance agree with its tables", ok, d)
+        res.add("views", f"committed {lib.name} equals the regenerated one",
+                *check(liberty_equal, lib, Path(built_dir) / lib.name))
+        res.add("views", f"OpenSTA reads {lib.name} and times every cell",
+                *check(sta_reads, lib, work=work / "sta" / lib.stem))
+        res.add("views", f"{lib.name}: max_transition and max_capacitance agree with its tables",
+                *check(lambda t: liberty_limits(t), lib.read_text()))
     for name, ok in limits_gates():
         res.add("views", name, ok)
     typ = next((p for p in libs if corner_of(p) == "tt"), None)
     timed = [n for n in names if not n.startswith(PHYSICAL) and not n.startswith("cc_tie")]
-    jobs = {n: pool.submit(resim_arc, n, typ, "tt", pex_dir, work / "resim" / n) for n in timed}
+    jobs = {n: pool.submit(check, resim_arc, n, typ, "tt", pex_dir, work / "resim" / n) for n in timed}
     for n, j in jobs.items():
-        ok, d = j.result()
-        res.add("views", f"{n}: one arc re-simulated within {RESIM_TOL:.0%} of the typ table", bool(ok), d)
+        res.add("views", f"{n}: one arc re-simulated within {RESIM_TOL:.0%} of the typ table", *j.result())
 
 
 def run_damages(res, tech, cells_dir, pex_dir, work):
-    """Damaged copies of the views; each must be caught by the check named."""
+    """Damaged copies of the views; each must be caught by the check named: the check runs to a
+    verdict, and it fails on the damage (verdict.damage). One that cannot run catches nothing."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
+    damage = verdict.damage
     # A LEF pin moved off its shape: the full adder's A rectangles shifted 0.6 um right.
-    lef = (Path(cells_dir) / "cc_cells.lef").read_text()
-    start = lef.index("MACRO cc_fa_mirror_1")
-    pin = lef.index("  PIN A\n", start)
-    end = lef.index("  END A\n", pin)
-    moved = re.sub(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)",
-                   lambda m: f"RECT {float(m.group(1)) + 0.6:g} {m.group(2)} {float(m.group(3)) + 0.6:g} {m.group(4)}",
-                   lef[pin:end])
     bad = work / "moved_pin.lef"
-    bad.write_text(lef[:pin] + moved + lef[end:])
-    ok, d = lef_pins_on_shapes(bad, Path(cells_dir) / "cc_cells.gds", tech)
-    res.add("damage", "LEF pin A of cc_fa_mirror_1 moved off its shape is caught", not ok, d)
-    ok, d = lef_equal(bad, Path(cells_dir) / "cc_cells.lef")
-    res.add("damage", "LEF pin moved: committed-equals-regenerated check fails", not ok, d)
+    try:
+        move_lef_pin(Path(cells_dir) / "cc_cells.lef", bad, "cc_fa_mirror_1", "A", 0.6)
+    except Exception as e:  # noqa: BLE001  a damage that cannot be made catches nothing
+        bad = work / "moved_pin_not_made.lef"
+        res.add("damage", "LEF pin moved: the damaged LEF was made", False, str(e))
+    res.add("damage", "LEF pin A of cc_fa_mirror_1 moved off its shape is caught",
+            *damage(lef_pins_on_shapes, bad, Path(cells_dir) / "cc_cells.gds", tech,
+                    expect=lambda d: "cc_fa_mirror_1/A " in d))
+    res.add("damage", "LEF pin moved: committed-equals-regenerated check fails",
+            *damage(lef_equal, bad, Path(cells_dir) / "cc_cells.lef", expect=lambda d: " differs from " in d))
 
     # A Liberty delay halved: the full adder's re-simulated arc table, every value halved.
     typ = next(p for p in committed_libs() if corner_of(p) == "tt")
     text = typ.read_text()
-    c0 = text.index("cell (cc_fa_mirror_1)")
-    t0 = text.index("cell_rise", c0)
-    v0 = text.index("values", t0)
-    v1 = text.index(");", v0)
-    halved = re.sub(r"[-\d.]+(?:e[-+]?\d+)?", lambda m: f"{float(m.group(0)) / 2:.5g}", text[v0 + 6:v1])
     bad = work / typ.name
-    bad.write_text(text[:v0 + 6] + halved + text[v1:])
-    ok, d = resim_arc("cc_fa_mirror_1", bad, "tt", pex_dir, work / "resim_halved")
-    res.add("damage", "Liberty delay halved (cc_fa_mirror_1) is caught by the arc re-simulation", ok is False, d)
-    ok, d = liberty_equal(bad, typ)
-    res.add("damage", "Liberty delay halved: committed-equals-regenerated check fails", not ok, d)
+    halve_first_table(typ, bad, "cc_fa_mirror_1", "cell_rise")
+    res.add("damage", "Liberty delay halved (cc_fa_mirror_1) is caught by the arc re-simulation",
+            *damage(resim_arc, "cc_fa_mirror_1", bad, "tt", pex_dir, work / "resim_halved"))
+    res.add("damage", "Liberty delay halved: committed-equals-regenerated check fails",
+            *damage(liberty_equal, bad, typ, expect=lambda d: "committed" in d and "regenerated" in d))
 
     # A Liberty that lost a cell: OpenSTA cannot link the netlist of every cell.
     s = text.index("  cell (cc_majn_1)")
     e = text.index("  cell (", s + 10)
     bad = work / "no_majn.lib"
     bad.write_text(text[:s] + text[e:])
-    ok, d = sta_reads(bad, work=work / "sta_no_majn")
-    res.add("damage", "Liberty without cc_majn_1 fails the OpenSTA check", not ok, d)
+    res.add("damage", "Liberty without cc_majn_1 fails the OpenSTA check",
+            *damage(sta_reads, bad, work=work / "sta_no_majn", expect=lambda d: "cc_majn_1" in d))
+
+
+def move_lef_pin(src, dst, macro, pin, dx):
+    """A copy of a LEF with every RECT of one macro's pin moved dx um to the right."""
+    lef = Path(src).read_text()
+    start = lef.index(f"MACRO {macro}\n")
+    a = lef.index(f"  PIN {pin}\n", start)
+    b = lef.index(f"  END {pin}\n", a)
+    moved, n = re.subn(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)",
+                       lambda m: f"RECT {float(m.group(1)) + dx:g} {m.group(2)} {float(m.group(3)) + dx:g} {m.group(4)}",
+                       lef[a:b])
+    if not n:
+        raise verdict.NoVerdict(f"{src}: pin {macro}/{pin} has no RECT to move")
+    Path(dst).write_text(lef[:a] + moved + lef[b:])
+
+
+def halve_first_table(src, dst, cell, table):
+    """A copy of a Liberty with every value of the cell's first `table` halved."""
+    text = Path(src).read_text()
+    c0 = text.index(f"cell ({cell})")
+    t0 = text.index(table, c0)
+    v0 = text.index("values", t0)
+    v1 = text.index(");", v0)
+    halved = re.sub(r"[-\d.]+(?:e[-+]?\d+)?", lambda m: f"{float(m.group(0)) / 2:.5g}", text[v0 + 6:v1])
+    Path(dst).write_text(text[:v0 + 6] + halved + text[v1:])

@@ -5,7 +5,11 @@ import re
 import shutil
 import subprocess
 import xml.etree.ElementTree as ET
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from verdict import NoVerdict  # noqa: E402  (one module object however kit is imported)
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
@@ -38,27 +42,69 @@ def require_kit():
 DRC_APART_UM = 200.0
 
 
-def _run_drc(gds, top, run_dir, threads):
-    """Runs the kit DRC (main + maximal sets, no density); returns the merged lyrdb.
+# What the kit's DRC runner writes when it finishes (run_drc.py and its decks): each deck's log ends on
+# its completion line, and the runner's own log on its verdict, which agrees with its exit code
+# (0 clean, 1 violations; anything else is a failure of the run).
+DRC_DECKS_DONE = {"main": "KLayout DRC run for tables 'main' completed",
+                  "maximal": "KLayout DRC run for maximum ruleSet completed"}
+DRC_PASSED = "KLayout DRC Check Passed"
+DRC_FAILED = "KLayout DRC Check Failed: Violations were detected"
+
+
+def drc_verdict(run_dir, rc, log, top, decks=DRC_DECKS_DONE):
+    """The lyrdb of a finished kit DRC run in run_dir, or NoVerdict naming what is missing: the
+    runner's exit code must be 0 or 1 and agree with its verdict line, every deck named must have
+    logged its completion, and the merged lyrdb must parse with its item count agreeing with the
+    verdict (a run that died after writing an empty database is no verdict, never 0 errors)."""
+    run_dir = Path(run_dir)
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+    where = f"DRC of {top} ({run_dir})"
+    if rc not in (0, 1):
+        raise NoVerdict(f"{where}: run_drc.py exit {rc}; see {log}")
+    passed, failed = DRC_PASSED in text, DRC_FAILED in text
+    if passed == failed or (rc == 0) != passed:
+        raise NoVerdict(f"{where}: exit {rc} with no matching verdict line in {log}")
+    logs = " ".join(p.read_text(errors="replace") for p in sorted(run_dir.glob("*.log")))
+    undone = [d for d, line in decks.items() if line not in logs]
+    if undone:
+        raise NoVerdict(f"{where}: the {', '.join(undone)} deck did not log its completion (logs in {run_dir})")
+    dbs = sorted(run_dir.glob("*_full.lyrdb"))
+    if len(decks) == 1:
+        dbs = dbs or sorted(run_dir.glob("*.lyrdb"))
+    if len(dbs) != 1:
+        raise NoVerdict(f"{where}: {len(dbs)} merged lyrdb files, one expected; see {log}")
+    try:
+        items = ET.parse(dbs[0]).getroot().find("items")
+    except ET.ParseError as e:
+        raise NoVerdict(f"{where}: {dbs[0]} does not parse: {e}") from e
+    if items is None:
+        raise NoVerdict(f"{where}: {dbs[0]} has no items section")
+    if (len(items) == 0) != passed:
+        raise NoVerdict(f"{where}: {dbs[0]} holds {len(items)} markers but the runner says "
+                        f"{'passed' if passed else 'violations'}")
+    return dbs[0]
+
+
+def _run_drc(gds, top, run_dir, threads, runner=None):
+    """Runs the kit DRC (main + maximal sets, no density); returns the merged lyrdb (drc_verdict).
     `threads` is KLayout's thread count (run_drc.py's --density_thr sets it for every deck); the
-    caller runs several DRCs at once, and KLayout 0.30.8 crashed once in a deep-mode multi-thread run."""
+    caller runs several DRCs at once, and KLayout 0.30.8 crashed once in a deep-mode multi-thread run.
+    `runner` replaces the kit's run_drc.py (a bad-input case's fake)."""
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     log = run_dir / "run.log"
     with open(log, "w") as f:
-        subprocess.run([python_exe(), str(RUN_DRC), f"--path={gds}", f"--topcell={top}",
-                        f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads}"], stdout=f, stderr=subprocess.STDOUT)
-    dbs = sorted(run_dir.glob("*_full.lyrdb"))
-    if not dbs:
-        raise RuntimeError(f"DRC of {top} ({gds}) wrote no lyrdb; see {log}")
-    return dbs[0]
+        rc = subprocess.run([python_exe(), str(runner or RUN_DRC), f"--path={gds}", f"--topcell={top}",
+                             f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads}"],
+                            stdout=f, stderr=subprocess.STDOUT).returncode
+    return drc_verdict(run_dir, rc, log, f"{top} ({gds})")
 
 
-def drc(gds, top, run_dir, threads=1):
+def drc(gds, top, run_dir, threads=1, runner=None):
     """Runs the kit DRC (see _run_drc). Returns {rule: count} from the lyrdb."""
     counts = {}
-    for item in ET.parse(_run_drc(gds, top, run_dir, threads)).getroot().iter("item"):
+    for item in ET.parse(_run_drc(gds, top, run_dir, threads, runner)).getroot().iter("item"):
         cat = item.findtext("category").strip("'")
         counts[cat] = counts.get(cat, 0) + 1
     return counts
@@ -69,9 +115,9 @@ POINT = re.compile(NUM + "," + NUM)  # x,y in um, as every lyrdb shape string wr
 SHAPE_VALUES = ("polygon", "box", "edge", "edge-pair", "path", "text")
 
 
-def drc_markers(gds, top, run_dir, threads=1):
+def drc_markers(gds, top, run_dir, threads=1, runner=None):
     """Runs the kit DRC (see _run_drc). Returns its markers as read_markers does."""
-    return read_markers(_run_drc(gds, top, run_dir, threads))
+    return read_markers(_run_drc(gds, top, run_dir, threads, runner))
 
 
 def read_markers(lyrdb):
@@ -106,21 +152,36 @@ def read_markers(lyrdb):
     return markers
 
 
-def lvs(gds, cdl, top, run_dir):
-    """Runs the kit LVS (flat). Returns (match: bool, summary text)."""
+LVS_MATCH = "Congratulations! Netlists match."
+LVS_MISMATCH = "Netlists don't match"
+
+
+def lvs_verdict(rc, log, top):
+    """(match, summary) from a kit LVS log, or NoVerdict: the runner exits 0 on a match and on a
+    mismatch alike (its verdict is the log line), so a non-zero exit is a failure of the run, and a log
+    with neither or both verdict lines decides nothing."""
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+    if rc != 0:
+        raise NoVerdict(f"LVS of {top}: run_lvs.py exit {rc}; see {log}")
+    match, mismatch = LVS_MATCH in text, LVS_MISMATCH in text
+    if match == mismatch:
+        raise NoVerdict(f"LVS of {top}: no verdict in {log}")
+    return match, ("match" if match else f"mismatch (see {log})")
+
+
+def lvs(gds, cdl, top, run_dir, extra=(), runner=None):
+    """Runs the kit LVS (flat, or as `extra` arguments say). Returns (match: bool, summary text);
+    NoVerdict when the run gave none (lvs_verdict). `runner` replaces the kit's run_lvs.py (a
+    bad-input case's fake)."""
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     log = run_dir / "run.log"
     with open(log, "w") as f:
-        subprocess.run([python_exe(), str(RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
-                        f"--topcell={top}", f"--run_dir={run_dir}"], stdout=f, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    match = "Congratulations! Netlists match." in text
-    mismatch = "Netlists don't match" in text
-    if match == mismatch:
-        raise RuntimeError(f"LVS of {top}: no verdict in {log}")
-    return match, ("match" if match else f"mismatch (see {log})")
+        rc = subprocess.run([python_exe(), str(runner or RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
+                             f"--topcell={top}", f"--run_dir={run_dir}", *extra],
+                            stdout=f, stderr=subprocess.STDOUT).returncode
+    return lvs_verdict(rc, log, top)
 
 
 def lef_sizes(path=STDCELL / "lef" / "sg13g2_stdcell.lef"):
