@@ -169,7 +169,7 @@ def parse_cdl(text):
 
 def flat_reference(block_cdl, out_cdl):
     """Flattens the routed block's CDL (OpenROAD write_cdl: one subcircuit call per cell) with our
-    hand-written cell CDLs into one transistor-level subcircuit. Inner nets become INST/NET."""
+    cell CDLs (written from the circuit) into one transistor-level subcircuit. Inner nets become INST/NET."""
 
     block = parse_cdl(Path(block_cdl).read_text())
     (name, (ports, body)), = block.items()
@@ -178,7 +178,7 @@ def flat_reference(block_cdl, out_cdl):
         if master not in cells:
             cdl = cell_cdl(master)
             if not cdl.exists():
-                raise InputError(f"cell {master} has no hand-written CDL {cdl}")
+                raise InputError(f"cell {master} has no CDL {cdl}")
             cells.update(parse_cdl(cdl.read_text()))
     lines = [f"* {name}: flattened from {Path(block_cdl).name} and cells/<cell>/<cell>.cdl by flow/block.py",
              f".SUBCKT {name} " + " ".join(ports)]

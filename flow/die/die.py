@@ -22,7 +22,6 @@ import struct
 import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
@@ -35,6 +34,8 @@ import block  # noqa: E402  (bad-input helpers, PNG)
 import gen_die  # noqa: E402
 import kit  # noqa: E402
 import precheck  # noqa: E402
+import verdict  # noqa: E402  (NoVerdict; check and damage rows)
+from verdict import NoVerdict  # noqa: E402
 
 TOP = gen_die.TOP
 WORK = ROOT / "build" / "flow" / "die"
@@ -46,7 +47,7 @@ PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
 REF = kit.KIT / "libs.ref"
 SCRIPTS = kit.KLAYOUT_TECH / "scripts"
 DIE_UM = 1000
-HANG_S = 1800   # a hang guard for a tool run, far above its expected time (verdicts never depend on it)
+HANG_S = 1800   # a hang guard for a tool run, far above its expected time; its expiry is no verdict
 
 # The views of each cell family: LEF, Liberty (all checked; the first given to OpenROAD), GDS,
 # simulation models, CDL. Our cells: one LEF/GDS run of the generator and the committed Liberty.
@@ -113,6 +114,24 @@ class GdsIndex:
 
 class InputError(Exception):
     """A cell missing from a view: the flow stops before OpenROAD, naming it."""
+
+
+class DamageNotMade(NoVerdict):
+    """A damage edit that found nothing to change: there is no damaged copy, so nothing to catch."""
+
+
+def damage_row(make, check, expect=None):
+    """(caught, detail) of a damage: make() writes the damaged copy and says what it changed (or raises
+    DamageNotMade naming what it looked for); check() -> (ok, detail) runs the check on that copy and
+    counts as catching it only if it ran to a verdict and failed as `expect` says (verdict.damage)."""
+    try:
+        what = make()
+    except DamageNotMade as e:
+        return False, f"NOT caught: damage not made: {e}"
+    except Exception as e:  # noqa: BLE001  (a missing source: no damaged copy either)
+        return False, f"NOT caught: damage not made: {type(e).__name__}: {e}"
+    caught, detail = verdict.damage(check, expect=expect)
+    return caught, f"{what}: {detail}"
 
 
 def family(master):
@@ -281,6 +300,8 @@ def read_stats(out):
     insts, pins, core, die = [], [], None, None
     for line in (Path(out) / "stats.txt").read_text().splitlines():
         f = line.split()
+        if not f:
+            continue
         if f[0] == "INST":
             insts.append((f[1], int(f[2]), int(f[3]), f[4]))
         elif f[0] == "PIN":
@@ -330,49 +351,105 @@ def seal_and_fill(out):
     return True, f"{os.path.relpath(final, ROOT)} ({final.stat().st_size // 1024} KiB)", t
 
 
-def simulate(netlist, work, flat):
-    """Icarus: the testbench flow/die/tb_cc_die.v on `netlist` with our cell models and the kit's
-    stdcell and io models. Returns (ok, detail)."""
+def simulate(netlist, work, flat, tb=gen_die.TESTBENCH, hang_s=HANG_S):
+    """Icarus: the testbench `tb` (flow/die/tb_cc_die.v) on `netlist` with our cell models and the kit's
+    stdcell and io models. (ok, detail) when the testbench ran to its verdict (its closing line
+    `TB PASS ...` or `TB FAIL <n> errors`); NoVerdict when it did not: a missing model, a missing tool,
+    an iverilog error, a crash, the hang guard's expiry, no closing line. `hang_s` is that guard, far
+    above the second the run takes (the bench ends on its own count)."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     cells = netlist_cells(netlist)
     ours = sorted(m for m in cells if family(m) == "ours")
     missing = [m for m in ours if not block.cell_model(m).exists()]
     if missing:
-        return False, f"no Verilog model for {' '.join(missing)}"
+        raise NoVerdict(f"simulation of {netlist}: no Verilog model for {' '.join(missing)}")
     stubs = work / "stubs.v"     # cells without logic that write_verilog lists (bond pads)
     stubs.write_text("".join(f"module {m} (pad); inout pad; endmodule\n" for m in cells if family(m) == "bondpad"))
     exe = work / "tb.vvp"
     cmd = ["iverilog", "-g2005", "-o", str(exe), "-s", "tb_cc_die"] + (["-DFLAT"] if flat else []) + \
-          [str(gen_die.TESTBENCH), str(netlist)] + [str(block.cell_model(m)) for m in ours] + \
+          [str(tb), str(netlist)] + [str(block.cell_model(m)) for m in ours] + \
           [str(p) for p in VIEWS["kit"]["models"] + VIEWS["io"]["models"]] + [str(stubs)]
-    r = subprocess.run(cmd, capture_output=True, text=True)
-    errs = [l for l in r.stderr.splitlines() if "sorry: ifnone" not in l]   # the kit models' specify blocks
-    if r.returncode:
-        return False, "iverilog: " + (errs or ["failed"])[0]
-    try:  # a hang guard only, far above the few seconds the run takes; the bench ends on its own count
-        r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=HANG_S)
-    except subprocess.TimeoutExpired:
-        return False, (f"vvp on {netlist} still running after {HANG_S} s, stopped (hang guard; "
-                       "a ring loop running without its force?)")
-    (work / "sim.log").write_text(r.stdout + r.stderr)
-    lines = [l for l in r.stdout.splitlines() if l.startswith("TB ")]
-    ok = any(l.startswith("TB PASS") for l in lines) and not any("FAIL" in l for l in lines)
-    info = [l[8:] for l in lines if l.startswith("TB INFO")]
-    return ok, ("; ".join(info) if ok else "; ".join(l for l in lines if "FAIL" in l)[:400] or "no verdict")
+    try:
+        r = subprocess.run(cmd, capture_output=True, text=True, timeout=hang_s)
+        errs = [l for l in r.stderr.splitlines() if "sorry: ifnone" not in l]   # the kit models' specify blocks
+        if r.returncode:
+            raise NoVerdict(f"simulation of {netlist}: iverilog exit {r.returncode}: " + (errs or ["no message"])[0])
+        r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=hang_s)
+    except FileNotFoundError as e:
+        raise NoVerdict(f"simulation of {netlist}: {e.filename} not found on PATH") from e
+    except subprocess.TimeoutExpired as e:
+        raise NoVerdict(f"simulation of {netlist}: {Path(e.cmd[0]).name} still running after {hang_s} s, stopped "
+                        "(hang guard; a ring loop running without its force?)") from e
+    log = work / "sim.log"
+    log.write_text(r.stdout + r.stderr)
+    return tb_verdict(r.returncode, r.stdout, log)
+
+
+def tb_verdict(rc, out, log):
+    """(ok, detail) from the testbench's output: a pass is its closing `TB PASS ...` with no FAIL line, a
+    failure its closing `TB FAIL <n> errors` (or any FAIL line). Anything else (vvp exiting non-zero, a
+    run cut off before its closing line, no TB line at all) is NoVerdict naming the log."""
+    lines = [l for l in out.splitlines() if l.startswith("TB ")]
+    closing = lines[-1] if lines else ""
+    if rc != 0 or not (closing.startswith("TB PASS") or re.fullmatch(r"TB FAIL \d+ errors", closing)):
+        raise NoVerdict(f"testbench gave no verdict (vvp exit {rc}, last TB line {closing!r}); see {log}")
+    fails = [l for l in lines if "FAIL" in l]
+    if closing.startswith("TB PASS") and not fails:
+        return True, "; ".join(l[8:] for l in lines if l.startswith("TB INFO"))
+    return False, "; ".join(fails)[:400]
+
+
+def scan_failure(detail):
+    """The damages of the adder array and the scan chain are seen by the scan capture."""
+    return "TB FAIL scan" in detail
+
+
+def sim_check(netlist, work, flat, **kw):
+    """(ok, detail) of the gate-level simulation; no verdict is a FAIL (verdict.check)."""
+    return verdict.check(simulate, netlist, work, flat, **kw)
+
+
+def sim_damage(src, work, flat, make, expect=scan_failure, **kw):
+    """(caught, detail): the gate-level simulation of a copy of `src` (work/<name>) damaged by
+    make(src, dst) -> what it changed. Caught only when the testbench ran to its verdict and failed in
+    the scan capture; a simulation that could not run (no tool, a hang, no verdict) catches nothing."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    bad = work / Path(src).name
+    return damage_row(lambda: make(src, bad), lambda: simulate(bad, work, flat, **kw), expect)
+
+
+def _find(pattern, text, where, flags=0):
+    m = re.search(pattern, text, flags)
+    if m is None:
+        raise DamageNotMade(f"looked for {pattern!r} in {where}, found nothing")
+    return m
 
 
 def damage_adder_outputs(src, dst):
     """The second adder type's first array instance with S and CO swapped: the scan capture must see it."""
     text = Path(src).read_text()
     inst = f"u_arr_{gen_die.short(gen_die.FULL_ADDERS[-1])}_0"
-    m = re.search(rf"{inst}\s*\((.*?)\);", text, re.S)
+    m = _find(rf"{inst}\s*\((.*?)\);", text, src, re.S)
     body = m.group(1)
-    s = re.search(r"\.S\(([^)]*)\)", body).group(1)
-    co = re.search(r"\.CO\(([^)]*)\)", body).group(1)
+    s = _find(r"\.S\(([^)]*)\)", body, f"the pins of {inst} in {src}").group(1)
+    co = _find(r"\.CO\(([^)]*)\)", body, f"the pins of {inst} in {src}").group(1)
+    if s.strip() == co.strip():
+        raise DamageNotMade(f"{inst} in {src}: S and CO on the same net {s}, nothing to swap")
     new = body.replace(f".S({s})", ".S(@@S@@)").replace(f".CO({co})", f".CO({s})").replace(".S(@@S@@)", f".S({co})")
     Path(dst).write_text(text[:m.start(1)] + new + text[m.end(1):])
     return f"{inst}: S and CO swapped"
+
+
+def damage_scan_chain(src, dst):
+    """cap[3]'s scan input taken from cap[1] instead of cap[2]: one flip-flop left out of the chain."""
+    text = Path(src).read_text()
+    old, new = ".A1(cap[2])", ".A1(cap[1])"
+    if old not in text:
+        raise DamageNotMade(f"looked for {old!r} in {src}, found nothing")
+    Path(dst).write_text(text.replace(old, new, 1))
+    return "cap[3]'s scan input from cap[1]"
 
 
 def bad_input_cases(work):
@@ -419,6 +496,12 @@ def bad_input_cases(work):
     return results
 
 
+def inputs_verdict(netlist, views):
+    """(ok, detail) of the pre-check; a missing view file raises InputError, which is no verdict."""
+    errors = check_inputs(netlist, views)
+    return not errors, "every cell found" if not errors else "; ".join(errors)
+
+
 def build():
     checks, times = [], {}
     add = lambda n, ok, d: checks.append((n, bool(ok), str(d)))  # noqa: E731
@@ -448,18 +531,10 @@ def build():
     extra = {}
     final = None
     if written:
-        insts, pins, core, die = read_stats(out)
-        masters = Counter(i[0] for i in insts)
-        m = re.search(r"FLOW-INFO rows: (\d+) kit rows, a gap of (\d+), (\d+) cc rows", text)
-        rows = dict(kit_rows=int(m.group(1)), gap_rows=int(m.group(2)), our_rows=int(m.group(3)))
-        phys = {m for f in PHYSICAL.values() for m in f}
-        logic = {m: n for m, n in masters.items() if m not in phys and family(m) in ("ours", "kit")}
-        extra = dict(die=[die[2] - die[0], die[3] - die[1]], core=[core[2] - core[0], core[3] - core[1]],
-                     **rows,
-                     pads=", ".join(f"{m} {n}" for m, n in sorted(masters.items()) if family(m) == "io"),
-                     logic=sum(logic.values()), ours=sum(n for m, n in logic.items() if family(m) == "ours"),
-                     kit=sum(n for m, n in logic.items() if family(m) == "kit"), taps=masters.get("cc_tap", 0),
-                     fills=sum(n for m, n in masters.items() if "fill" in m), masters=dict(masters))
+        try:
+            extra = die_stats(out, text)
+        except (OSError, ValueError, IndexError, NoVerdict) as e:
+            add("die statistics (stats.txt, openroad.log)", False, f"no figures: {type(e).__name__}: {e}")
         t = time.time()
         merged = out / f"{TOP}_merged.gds"
         gds = " ".join(str(VIEWS[f]["gds"]) for f in ("ours", "kit", "io", "bondpad"))
@@ -478,24 +553,28 @@ def build():
             add("seal ring (sealring.py) and fill (filler.py)", ok, detail)
             if ok:
                 final = out / f"{TOP}.gds"
+        else:
+            add("seal ring (sealring.py) and fill (filler.py)", False, "not run: no merged GDS")
     else:
         add("merge", False, "not run: no routed DEF")
+        add("seal ring (sealring.py) and fill (filler.py)", False, "not run: no routed DEF")
+    t = time.time()
+    png = WORK / f"{TOP}.png"
+    png.unlink(missing_ok=True)   # a picture from an earlier run is no picture of this one
     if final:
-        t = time.time()
-        png = WORK / f"{TOP}.png"
         r = klayout(["-zz", "-r", str(ROOT / "tools" / "render_png.py"), "-rd", f"gds={final}", "-rd", f"out={png}",
                      "-rd", f"cell={TOP}", "-rd", "width=1600"])
         add("PNG written", r.returncode == 0 and png.exists(), os.path.relpath(png, ROOT) if png.exists() else r.stderr[:200])
         times["PNG"] = time.time() - t
-    if written:
-        t = time.time()
-        add("gate-level simulation of the routed netlist", *simulate(out / f"{TOP}.v", WORK / "sim", flat=True))
-        bad = WORK / "sim_damaged" / f"{TOP}.v"
-        bad.parent.mkdir(parents=True, exist_ok=True)
-        what = damage_adder_outputs(out / f"{TOP}.v", bad)
-        ok, detail = simulate(bad, WORK / "sim_damaged", flat=True)
-        add("gate-level simulation catches a damaged netlist", not ok, f"{what}: {detail[:200]}")
-        times["simulation"] = time.time() - t
+    else:
+        add("PNG written", False, "not run: no final GDS")
+    t = time.time()
+    routed_v = out / f"{TOP}.v"
+    # the routed netlist's simulation and its damage: rows even when there is no netlist (FAIL, not run)
+    add("gate-level simulation of the routed netlist", *sim_check(routed_v, WORK / "sim", True))
+    caught, detail = sim_damage(routed_v, WORK / "sim_damaged", True, damage_adder_outputs)
+    add("gate-level simulation catches a damaged netlist", caught, detail[:300])
+    times["simulation"] = time.time() - t
     t = time.time()
     checks += bad_input_cases(WORK / "bad")
     times["bad-input cases"] = time.time() - t
@@ -503,31 +582,66 @@ def build():
     return finish("build", checks, times, extra)
 
 
+def die_stats(out, text):
+    """The die's figures for the report, from OpenROAD's stats.txt and its FLOW-INFO rows line."""
+    insts, pins, core, die = read_stats(out)
+    if core is None or die is None or not insts:
+        raise NoVerdict(f"{out}/stats.txt has no CORE, DIE or INST lines")
+    masters = Counter(i[0] for i in insts)
+    m = re.search(r"FLOW-INFO rows: (\d+) kit rows, a gap of (\d+), (\d+) cc rows", text)
+    if m is None:
+        raise NoVerdict(f"no 'FLOW-INFO rows:' line in {out}/openroad.log")
+    rows = dict(kit_rows=int(m.group(1)), gap_rows=int(m.group(2)), our_rows=int(m.group(3)))
+    phys = {m for f in PHYSICAL.values() for m in f}
+    logic = {m: n for m, n in masters.items() if m not in phys and family(m) in ("ours", "kit")}
+    return dict(die=[die[2] - die[0], die[3] - die[1]], core=[core[2] - core[0], core[3] - core[1]],
+                **rows,
+                pads=", ".join(f"{m} {n}" for m, n in sorted(masters.items()) if family(m) == "io"),
+                logic=sum(logic.values()), ours=sum(n for m, n in logic.items() if family(m) == "ours"),
+                kit=sum(n for m, n in logic.items() if family(m) == "kit"), taps=masters.get("cc_tap", 0),
+                fills=sum(n for m, n in masters.items() if "fill" in m), masters=dict(masters))
+
+
 # ---------------------------------------------------------------- DRC, density
 def final_gds():
     g = WORK / "par" / f"{TOP}.gds"
     if not g.exists():
-        raise SystemExit(f"{os.path.relpath(g, ROOT)} missing: run `make die` first")
+        raise NoVerdict(f"{os.path.relpath(g, ROOT)} missing: run `make die` first")
     return g
 
 
-def lyrdb_counts(path):
-    counts = Counter()
-    root = ET.parse(path).getroot()
-    for item in root.iter("item"):
-        counts[item.findtext("category").strip("'")] += 1
-    return counts
+lyrdb_counts = kit.lyrdb_counts  # one lyrdb reader (tests/lib/kit.py)
 
 
-def run_drc(args, run_dir):
+def run_drc(gds, args, run_dir, runner=None):
+    """Kit run_drc.py on `gds` (top TOP) into a fresh run_dir; returns (exit code, log). The exit code
+    is kept in run_dir/exit_code for a later --parse-only. `runner` replaces the kit's run_drc.py (a
+    bad-input case's fake)."""
     run_dir = Path(run_dir)
+    if not Path(gds).is_file():
+        raise NoVerdict(f"DRC: layout {gds} missing (`make die` writes it)")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     log = run_dir / "run.log"
     with open(log, "w") as f:
-        subprocess.run([kit.python_exe(), str(kit.RUN_DRC), f"--path={final_gds()}", f"--topcell={TOP}",
-                        f"--run_dir={run_dir}"] + args, stdout=f, stderr=subprocess.STDOUT)
-    return log
+        rc = subprocess.run([kit.python_exe(), str(runner or kit.RUN_DRC), f"--path={gds}", f"--topcell={TOP}",
+                             f"--run_dir={run_dir}"] + args, stdout=f, stderr=subprocess.STDOUT).returncode
+    (run_dir / "exit_code").write_text(f"{rc}\n")
+    return rc, log
+
+
+def drc_run_verdict(run_dir, rc, log, lyrdb_glob, decks):
+    """{rule: markers} of a finished kit run_drc.py run, or NoVerdict (kit.drc_verdict, the one reader)."""
+    return kit.drc_verdict(run_dir, rc, log, lyrdb_glob, decks)[1]
+
+
+def recorded_exit_code(run_dir):
+    """The exit code run_drc() kept for the run in run_dir (for --parse-only)."""
+    p = Path(run_dir) / "exit_code"
+    try:
+        return int(p.read_text().strip())
+    except (OSError, ValueError) as e:
+        raise NoVerdict(f"no exit code of the last run in {p}: run the DRC again") from e
 
 
 def rule_sets():
@@ -541,22 +655,33 @@ def rule_sets():
     return sets
 
 
-def drc(parse_only=False):
-    t = time.time()
-    run_dir = WORK / "drc"
-    if not parse_only:
-        run_drc(["--no_density", f"--mp={THREADS}", "--density_thr=1"], run_dir)
-    dbs = sorted(run_dir.glob("*_full.lyrdb"))
-    checks, rows = [], []
-    if not dbs:
-        checks.append(("DRC ran", False, f"no lyrdb; see {run_dir / 'run.log'}"))
-        return finish("drc", checks, {"DRC": time.time() - t})
-    sets = rule_sets()
-    counts = lyrdb_counts(dbs[0])
+DRC_SETS = ("main", "maximal")
+
+
+def drc_checks(gds, run_dir, parse_only=False, runner=None):
+    """The DRC rows of the die (main and maximal sets; errors outside recommended rules must be 0,
+    recommended-rule hits are listed) and the per-rule table. A run that gave no verdict makes every
+    row a FAIL naming why."""
+    rows = []
+    try:
+        if parse_only:
+            rc, log = recorded_exit_code(run_dir), Path(run_dir) / "run.log"
+        else:
+            rc, log = run_drc(gds, ["--no_density", f"--mp={THREADS}", "--density_thr=1"], run_dir, runner)
+        counts = drc_run_verdict(run_dir, rc, log, "*_full.lyrdb", decks=("*_sg13g2_maximal.log",))
+        sets = rule_sets()
+    except Exception as e:  # noqa: BLE001  every way of not reaching a verdict is a FAIL
+        why = f"no verdict: {type(e).__name__}: {e}"
+        checks = []
+        for s in DRC_SETS:
+            checks.append((f"DRC {s} set (run_drc.py --no_density): 0 errors outside recommended rules", False, why))
+            checks.append((f"DRC {s} set: recommended-rule hits (reported, not waived)", False, "not counted: " + why))
+        return checks, rows
     for rule, n in sorted(counts.items()):
         rows.append((sets.get(rule, "main"), rule, n))
     recommended = lambda r: re.search(r"R(_|$)", r.split(".")[-1]) is not None  # noqa: E731  (Pad.kR, Pad.fR_M2, Pad.d1R)
-    for s in ("main", "maximal"):
+    checks = []
+    for s in DRC_SETS:
         hard = [(r, n) for a, r, n in rows if a == s and not recommended(r)]
         rec = [(r, n) for a, r, n in rows if a == s and recommended(r)]
         n = sum(k for _, k in hard)
@@ -564,29 +689,44 @@ def drc(parse_only=False):
                        f"{n} errors" + ("" if n == 0 else ": " + ", ".join(f"{r} {k}" for r, k in hard))))
         checks.append((f"DRC {s} set: recommended-rule hits (reported, not waived)", True,
                        ", ".join(f"{r} {k}" for r, k in rec) if rec else "none"))
+    return checks, rows
+
+
+def drc(parse_only=False):
+    t = time.time()
+    checks, rows = drc_checks(WORK / "par" / f"{TOP}.gds", WORK / "drc", parse_only)
     times = {"DRC": time.time() - t} if not parse_only else load_results().get("drc", {}).get("times", {})
     return finish("drc", checks, times, {"drc_sets": rows})
 
 
+DENSITY_FIGURE = re.compile(r"(\w+)\s+Density % =\s*([0-9.]+)%\s*\[([^\]]*)\]")
+
+
+def density_checks(gds, run_dir, runner=None):
+    """The density row of the die (run_drc.py --density_only: 0 errors) and its table (violations by
+    rule, then each layer's density as the deck reports it, e.g. "GatPoly    Density % = 15.64%
+    [Min = 15.00%]"). A run that gave no verdict, or a deck log without its figures, is a FAIL."""
+    name = "density rules (run_drc.py --density_only) 0 errors"
+    try:
+        rc, log = run_drc(gds, ["--density_only", f"--density_thr={THREADS}"], run_dir, runner)
+        counts = drc_run_verdict(run_dir, rc, log, "*_density.lyrdb", decks=("*_density.log",))
+        logs = sorted(Path(run_dir).glob("*_density.log"))
+        figures = [m for p in logs for m in DENSITY_FIGURE.finditer(p.read_text(errors="replace"))]
+        if not figures:
+            raise NoVerdict(f"no 'Density % =' figures in {', '.join(map(str, logs))}")
+    except Exception as e:  # noqa: BLE001
+        return [(name, False, f"no verdict: {type(e).__name__}: {e}")], []
+    rows = [("violation", rule, n) for rule, n in sorted(counts.items())]
+    n = sum(counts.values())
+    rows += [(m.group(1), "density", f"{m.group(2)} % ({m.group(3)})") for m in figures]
+    dens = ", ".join(f"{m.group(1)} {m.group(2)} %" for m in figures)
+    detail = f"{n} errors" + ("" if n == 0 else ": " + ", ".join(f"{r} {k}" for r, k in sorted(counts.items())))
+    return [(name, n == 0, detail + f"; {dens}")], rows
+
+
 def density():
     t = time.time()
-    run_dir = WORK / "density"
-    log = run_drc(["--density_only", f"--density_thr={THREADS}"], run_dir)
-    dbs = sorted(run_dir.glob("*density*.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
-    text = log.read_text(errors="replace")
-    rows = []
-    for db in dbs:
-        for rule, n in sorted(lyrdb_counts(db).items()):
-            rows.append(("violation", rule, n))
-    n = sum(k for _, _, k in rows)
-    # the deck's density report, e.g. "GatPoly    Density % = 15.64%  [Min = 15.00%]"
-    logs = "".join(p.read_text(errors="replace") for p in run_dir.glob("*density*.log"))
-    for m in re.finditer(r"(\w+)\s+Density % =\s*([0-9.]+)%\s*\[([^\]]*)\]", logs):
-        rows.append((m.group(1), "density", f"{m.group(2)} % ({m.group(3)})"))
-    dens = ", ".join(f"{a} {c.split(' %')[0]} %" for a, b, c in rows if b == "density")
-    checks = [("density rules (run_drc.py --density_only) 0 errors", bool(dbs) and n == 0,
-               (f"{n} errors" + ("" if n == 0 else ": " + ", ".join(f"{b} {c}" for a, b, c in rows if a == "violation")) +
-                (f"; {dens}" if dens else "")) if dbs else f"no lyrdb; see {log}")]
+    checks, rows = density_checks(WORK / "par" / f"{TOP}.gds", WORK / "density")
     return finish("density", checks, {"density": time.time() - t}, {"density": rows})
 
 
@@ -596,7 +736,7 @@ parse_cdl = block.parse_cdl  # one CDL reader for the block and the die
 
 def reference(die_cdl, out_cdl, extra_cdls, name=TOP, drop=(), ports=None):
     """The LVS reference from OpenROAD's write_cdl of the routed die: our cells flattened into their
-    hand-written CDL transistors (tapless: in deep mode they cannot match cell by cell, see
+    CDL transistors (written from each cell's circuit) (tapless: in deep mode they cannot match cell by cell, see
     flow/README.md), kit cells and pads kept as subcircuit calls with the kit's CDLs appended.
     `drop`: cell families left out (the core LVS drops the pad library), `ports`: the subcircuit's
     ports instead of the die's."""
@@ -629,59 +769,140 @@ def reference(die_cdl, out_cdl, extra_cdls, name=TOP, drop=(), ports=None):
     Path(out_cdl).write_text(text)
 
 
-def run_lvs(gds, cdl, top, run_dir):
-    """Kit run_lvs.py in deep mode; (verdict, detail, per-circuit summary)."""
+def run_lvs(gds, cdl, top, run_dir, runner=None):
+    """Kit run_lvs.py in deep mode: (match, detail, per-circuit summary). Its verdict is read as
+    kit.lvs_verdict reads it (exit 0 and exactly one of the match / mismatch lines); a missing layout or
+    netlist, a non-zero exit or a log without a verdict is NoVerdict naming the file. `runner` replaces
+    the kit's run_lvs.py (a bad-input case's fake)."""
     run_dir = Path(run_dir)
+    for what, p in (("layout", gds), ("netlist", cdl)):
+        if not Path(p).is_file():
+            raise NoVerdict(f"LVS of {top}: {what} {p} missing")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     log = run_dir / "run.log"
     with open(log, "w") as f:
-        subprocess.run([kit.python_exe(), str(kit.RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
-                        f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"],
-                       stdout=f, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    match = "Congratulations! Netlists match." in text
-    mismatch = "Netlists don't match" in text
-    detail = "match" if match and not mismatch else ("mismatch" if mismatch else f"no verdict; see {log}")
-    return match and not mismatch, detail, lvs_summary(run_dir)
+        rc = subprocess.run([kit.python_exe(), str(runner or kit.RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
+                             f"--topcell={top}", f"--run_dir={run_dir}", "--run_mode=deep"],
+                            stdout=f, stderr=subprocess.STDOUT).returncode
+    match, _ = kit.lvs_verdict(rc, log, top)
+    return match, "match" if match else "mismatch", lvs_summary(run_dir)
+
+
+def unmatched(summary):
+    return [c.replace("CIRCUIT ", "") for c in summary.split("; ") if c and not c.endswith(" Match")]
+
+
+# the scan mux u_mux_c as a subcircuit call in the core reference (write_cdl names it Xu_mux_c)
+MUX_CALL = r"^X\S*u_mux_c\s.*$"
+
+
+def damage_mux_reference(src, dst, kit_cdl=VIEWS["kit"]["cdl"]):
+    """The core reference with the scan mux u_mux_c's two data inputs swapped (pins of sg13g2_mux2_1 in
+    the kit CDL's order). Raises DamageNotMade naming what it looked for when there is nothing to swap."""
+    text = Path(src).read_text()
+    m = re.search(MUX_CALL, text, re.M)
+    if m is None:
+        raise DamageNotMade(f"looked for a line {MUX_CALL!r} in {src}, found nothing")
+    parts = m.group(0).split()
+    subs = parse_cdl(Path(kit_cdl).read_text())
+    if "sg13g2_mux2_1" not in subs:
+        raise DamageNotMade(f"looked for .SUBCKT sg13g2_mux2_1 in {kit_cdl}, found nothing")
+    pins = subs["sg13g2_mux2_1"][0]
+    if parts[-1] != "sg13g2_mux2_1" or len(parts) != len(pins) + 2 or not {"A0", "A1"} <= set(pins):
+        raise DamageNotMade(f"{parts[0]} in {src} is not a call of sg13g2_mux2_1 with its pins {' '.join(pins)}")
+    a0, a1 = pins.index("A0") + 1, pins.index("A1") + 1
+    if parts[a0] == parts[a1]:
+        raise DamageNotMade(f"{parts[0]} in {src}: A0 and A1 both on {parts[a0]}, nothing to swap")
+    what = f"{parts[0][1:]} with A0 ({parts[a0]}) and A1 ({parts[a1]}) swapped"
+    parts[a0], parts[a1] = parts[a1], parts[a0]
+    Path(dst).write_text(text.replace(m.group(0), " ".join(parts), 1))
+    return what
+
+
+def lvs_damage(gds, ref_cdl, top, run_dir, kit_cdl=VIEWS["kit"]["cdl"], runner=None):
+    """(caught, detail): LVS of `gds` against a copy of `ref_cdl` damaged by damage_mux_reference
+    (run_dir + '.cdl'). Caught only when the LVS ran to its verdict and it is a mismatch; an LVS that
+    could not run (a missing layout, a crash, a log without a verdict) catches nothing."""
+    run_dir = Path(run_dir)
+    dmg = run_dir.with_name(run_dir.name + ".cdl")
+
+    def check():
+        ok, detail, summary = run_lvs(gds, dmg, top, run_dir, runner)
+        return ok, detail + ("" if ok else "; not matched: " + "; ".join(unmatched(summary)))
+    return damage_row(lambda: damage_mux_reference(ref_cdl, dmg, kit_cdl), check,
+                      expect=lambda d: d.startswith("mismatch"))
 
 
 def lvs():
     t0 = time.time()
     times, checks = {}, []
     out = WORK / "par"
-    gds = final_gds()
     kit_cdls = [VIEWS["kit"]["cdl"], out / "sg13g2_io_lvs.cdl", out / "bondpad.cdl"]
 
     # 1. the whole die
     t = time.time()
-    ref = WORK / "lvs_ref.cdl"
-    reference(out / f"{TOP}.cdl", ref, kit_cdls)
-    ok, detail, summary = run_lvs(gds, ref, TOP, WORK / "lvs")
-    bad = [l for l in summary.split("; ") if l and not l.endswith(" Match")]
-    checks.append(("LVS of the whole die (kit run_lvs.py, deep)", ok,
-                   detail + ("" if ok else "; circuits not matched: " + "; ".join(c.replace("CIRCUIT ", "") for c in bad))))
+
+    def whole():
+        ref = WORK / "lvs_ref.cdl"
+        reference(out / f"{TOP}.cdl", ref, kit_cdls)
+        ok, detail, summary = run_lvs(final_gds(), ref, TOP, WORK / "lvs")
+        return ok, detail + ("" if ok else "; circuits not matched: " + "; ".join(unmatched(summary)))
+    checks.append(("LVS of the whole die (kit run_lvs.py, deep)", *verdict.check(whole)))
     times["LVS whole die"] = time.time() - t
 
     # 2. the kit's input pad cell alone against the kit's CDL (as the die passes it): a real check, the
     #    whole die cannot match unless this does; on a mismatch, the kit defects measured by pad_defects.py
     t = time.time()
     pad = "sg13g2_IOPadIn"
-    pad_gds = WORK / "lvs_pad" / f"{pad}.gds"
-    pad_gds.parent.mkdir(parents=True, exist_ok=True)
-    klayout(["-zz", "-r", str(HERE / "extract_cell.py"), "-rd", f"src={VIEWS['io']['gds']}", "-rd", f"cell={pad}",
-             "-rd", f"out={pad_gds}"])
-    ok_pad, detail_pad, summary_pad = run_lvs(pad_gds, out / "sg13g2_io_lvs.cdl", pad, WORK / "lvs_pad" / "run")
-    if not ok_pad:
-        bad_pad = [c.replace("CIRCUIT ", "") for c in summary_pad.split("; ") if c and not c.endswith(" Match")]
-        defects = pad_defects(pad_gds, pad, out / "sg13g2_io_lvs.cdl", WORK / "lvs_pad" / "run")
-        detail_pad += ("; circuits not matched: " + "; ".join(bad_pad) + "; kit defects found: "
+
+    def pad_cell():
+        pad_gds = WORK / "lvs_pad" / f"{pad}.gds"
+        pad_gds.parent.mkdir(parents=True, exist_ok=True)
+        pad_gds.unlink(missing_ok=True)
+        r = klayout(["-zz", "-r", str(HERE / "extract_cell.py"), "-rd", f"src={VIEWS['io']['gds']}", "-rd", f"cell={pad}",
+                     "-rd", f"out={pad_gds}"], log=WORK / "lvs_pad" / "extract.log")
+        if r.returncode or not pad_gds.is_file():
+            raise NoVerdict(f"extract_cell.py exit {r.returncode}, no {pad_gds}; see {WORK / 'lvs_pad' / 'extract.log'}")
+        ok, detail, summary = run_lvs(pad_gds, out / "sg13g2_io_lvs.cdl", pad, WORK / "lvs_pad" / "run")
+        if not ok:
+            defects = pad_defects(pad_gds, pad, out / "sg13g2_io_lvs.cdl", WORK / "lvs_pad" / "run")
+            detail += ("; circuits not matched: " + "; ".join(unmatched(summary)) + "; kit defects found: "
                        + " | ".join(defects or ["none found by pad_defects.py"]))
-    checks.append((f"kit pad cell {pad} alone against the kit's sg13g2_io.cdl", ok_pad, detail_pad))
+        return ok, detail
+    checks.append((f"kit pad cell {pad} alone against the kit's sg13g2_io.cdl", *verdict.check(pad_cell)))
     times["LVS pad cell"] = time.time() - t
 
-    # 3. the core: the die without the pad library, labelled where the routing meets the pads' core pins
+    # 3. the core: the die without the pad library, labelled where the routing meets the pads' core pins;
+    #    then the same layout against a damaged reference (the scan mux u_mux_c's data inputs swapped),
+    #    which must not match
     t = time.time()
+    core_gds = WORK / f"{TOP}_core.gds"
+    ref_core = WORK / "lvs_core_ref.cdl"
+    core_name = "LVS of the core (die without the pad library; kit run_lvs.py, deep)"
+    try:
+        ports = core_inputs(out, core_gds, ref_core, kit_cdls[:1])
+    except Exception as e:  # noqa: BLE001  no core layout or reference: both rows FAIL, not dropped
+        why = f"{type(e).__name__}: {e}"
+        checks.append((core_name, False, f"not run: {why}"))
+        checks.append(("core LVS catches a damaged reference", False, f"NOT caught: not run: {why}"))
+    else:
+        def core():
+            ok, detail, summary = run_lvs(core_gds, ref_core, f"{TOP}_core", WORK / "lvs_core")
+            return ok, detail + f" ({len(ports)} ports: pad core pins and VDD/VSS)" + \
+                ("" if ok else "; not matched: " + "; ".join(unmatched(summary)))
+        checks.append((core_name, *verdict.check(core)))
+        caught, detail = lvs_damage(core_gds, ref_core, f"{TOP}_core", WORK / "lvs_core_damaged")
+        checks.append(("core LVS catches a damaged reference", caught, detail[:600]))
+    times["LVS core (and the damaged reference)"] = time.time() - t
+    times["total"] = time.time() - t0
+    return finish("lvs", checks, times)
+
+
+def core_inputs(out, core_gds, ref_core, kit_cdls):
+    """The core's layout (core_gds.py: the die without the pad library, labels where the routing meets
+    the pads' core pins and on the supplies) and its reference; returns the core's ports."""
+    gds = final_gds()
     insts, pins, core, die = read_stats(out)
     labels = WORK / "lvs_core_labels.txt"
     lines, ports = [], []
@@ -692,59 +913,51 @@ def lvs():
         elif inst == "SUPPLY":
             lines.append(f"{net} 50/0 {' '.join(map(str, box))}")
             ports.append(net)
+    if not ports:
+        raise NoVerdict(f"no pad core pin or supply in {out}/stats.txt: the core would have no ports")
     labels.write_text("\n".join(lines) + "\n")
-    core_gds = WORK / f"{TOP}_core.gds"
+    Path(core_gds).unlink(missing_ok=True)
+    log = WORK / "core_gds.log"
     r = klayout(["-zz", "-r", str(HERE / "core_gds.py"), "-rd", f"src={gds}", "-rd", f"top={TOP}",
-                 "-rd", f"labels={labels}", "-rd", f"out={core_gds}"], log=WORK / "core_gds.log")
-    if r.returncode:
-        checks.append(("LVS of the core (die without the pad library)", False,
-                       (r.stdout + r.stderr).strip().splitlines()[-1] if (r.stdout + r.stderr).strip() else "core_gds.py failed"))
-    else:
-        ref_core = WORK / "lvs_core_ref.cdl"
-        reference(out / f"{TOP}.cdl", ref_core, kit_cdls[:1], name=f"{TOP}_core", drop=("io", "bondpad"), ports=ports)
-        ok, detail, summary = run_lvs(core_gds, ref_core, f"{TOP}_core", WORK / "lvs_core")
-        bad = [l for l in summary.split("; ") if l and not l.endswith(" Match")]
-        checks.append(("LVS of the core (die without the pad library; kit run_lvs.py, deep)", ok,
-                       detail + f" ({len(ports)} ports: pad core pins and VDD/VSS)" +
-                       ("" if ok else "; not matched: " + "; ".join(bad))))
-        # a damaged reference must not match: the first scan mux's select moved to the clock net
-        text = ref_core.read_text()
-        dmg = WORK / "lvs_core_damaged.cdl"
-        m = re.search(r"^(X\S*u_mux_c\S*)(.*)$", text, re.M)
-        if m:
-            parts = m.group(0).split()
-            # pins of sg13g2_mux2_1 in the kit CDL order: swap its two data inputs
-            sub = parse_cdl(Path(VIEWS["kit"]["cdl"]).read_text())["sg13g2_mux2_1"][0]
-            a0, a1 = sub.index("A0") + 1, sub.index("A1") + 1
-            parts[a0], parts[a1] = parts[a1], parts[a0]
-            dmg.write_text(text.replace(m.group(0), " ".join(parts), 1))
-            ok_d, detail_d, _ = run_lvs(core_gds, dmg, f"{TOP}_core", WORK / "lvs_core_damaged")
-            checks.append(("core LVS catches a damaged reference", not ok_d,
-                           f"u_mux_c with A0 and A1 swapped: {detail_d}"))
-    times["LVS core (and the damaged reference)"] = time.time() - t
-    times["total"] = time.time() - t0
-    return finish("lvs", checks, times)
+                 "-rd", f"labels={labels}", "-rd", f"out={core_gds}"], log=log)
+    if r.returncode or not Path(core_gds).is_file():
+        last = (r.stdout + r.stderr).strip().splitlines()
+        raise NoVerdict(f"core_gds.py exit {r.returncode}: {last[-1] if last else 'no output'}; see {log}")
+    reference(out / f"{TOP}.cdl", ref_core, kit_cdls, name=f"{TOP}_core", drop=("io", "bondpad"), ports=ports)
+    return ports
 
 
 def pad_defects(gds, cell, cdl, run_dir):
-    """The kit defects behind a pad-cell mismatch (flow/die/pad_defects.py), one string each."""
+    """The kit defects behind a pad-cell mismatch (flow/die/pad_defects.py), one string each; a run that
+    could not measure them says so (naming its log), never "none found"."""
     dbs = list(Path(run_dir).glob("*.lvsdb"))
     if not dbs:
-        return [f"no lvsdb in {run_dir}"]
+        return [f"not measured: no lvsdb in {run_dir}"]
+    log = Path(run_dir) / "defects.txt"
     r = klayout(["-b", "-r", str(HERE / "pad_defects.py"), "-rd", f"gds={gds}", "-rd", f"cell={cell}",
-                 "-rd", f"cdl={cdl}", "-rd", f"lvsdb={dbs[0]}"], log=Path(run_dir) / "defects.txt")
+                 "-rd", f"cdl={cdl}", "-rd", f"lvsdb={dbs[0]}"], log=log)
+    if r.returncode:
+        return [f"not measured: pad_defects.py exit {r.returncode}; see {log}"]
     return [l[len("DEFECT "):] for l in r.stdout.splitlines() if l.startswith("DEFECT ")]
 
 
 def lvs_summary(run_dir):
-    """Per circuit: matched or not (KLayout's cross reference in the lvsdb)."""
+    """Per circuit: matched or not (KLayout's cross reference in the lvsdb), '; '-joined. A missing
+    lvsdb or a failed read is said in the summary (naming the file), never an empty list."""
     dbs = list(Path(run_dir).glob("*.lvsdb"))
     if not dbs:
-        return ""
+        return f"no lvsdb in {run_dir}"
     script = HERE / "lvs_summary.py"
-    r = subprocess.run(["klayout", "-b", "-r", str(script), "-rd", f"path={dbs[0]}"], capture_output=True, text=True)
-    (Path(run_dir) / "summary.txt").write_text(r.stdout + r.stderr)
-    return "; ".join(l for l in r.stdout.splitlines() if l.startswith("CIRCUIT"))[:1500]
+    out = Path(run_dir) / "summary.txt"
+    try:
+        r = subprocess.run(["klayout", "-b", "-r", str(script), "-rd", f"path={dbs[0]}"], capture_output=True, text=True)
+    except FileNotFoundError:
+        return f"no summary of {dbs[0]}: klayout not found on PATH"
+    out.write_text(r.stdout + r.stderr)
+    circuits = [l for l in r.stdout.splitlines() if l.startswith("CIRCUIT")]
+    if r.returncode or not circuits:
+        return f"no summary of {dbs[0]}: lvs_summary.py exit {r.returncode}, {len(circuits)} circuits; see {out}"
+    return "; ".join(circuits)[:1500]
 
 
 # ---------------------------------------------------------------- quick (tests)
@@ -753,23 +966,14 @@ def quick():
     t = time.time()
     stale = [p.name for p, text in gen_die.outputs().items() if not p.exists() or p.read_text() != text]
     checks.append(("netlist is gen_die.py's", not stale, "current" if not stale else f"{', '.join(stale)} differ"))
-    errors = check_inputs(gen_die.NETLIST, VIEWS)
-    checks.append(("inputs in LEF, Liberty and GDS", not errors, "every cell found" if not errors else "; ".join(errors)))
+    checks.append(("inputs in LEF, Liberty and GDS", *verdict.check(inputs_verdict, gen_die.NETLIST, VIEWS)))
     times["pre-check"] = time.time() - t
     t = time.time()
-    checks.append(("gate-level simulation of the generated netlist", *simulate(gen_die.NETLIST, WORK / "qsim", flat=False)))
-    bad = WORK / "qsim_damaged" / "cc_die.v"
-    bad.parent.mkdir(parents=True, exist_ok=True)
-    what = damage_adder_outputs(gen_die.NETLIST, bad)
-    ok, detail = simulate(bad, WORK / "qsim_damaged", flat=False)
-    checks.append(("gate-level simulation catches a damaged netlist", not ok, f"{what}: {detail[:200]}"))
-    bad2 = WORK / "qsim_chain" / "cc_die.v"
-    bad2.parent.mkdir(parents=True, exist_ok=True)
-    text = gen_die.NETLIST.read_text()
-    bad2.write_text(text.replace(".A1(cap[2])", ".A1(cap[1])", 1))
-    ok, detail = simulate(bad2, WORK / "qsim_chain", flat=False)
-    checks.append(("gate-level simulation catches a broken scan chain", ".A1(cap[2])" in text and not ok,
-                   f"cap[3]'s scan input from cap[1]: {detail[:200]}"))
+    checks.append(("gate-level simulation of the generated netlist", *sim_check(gen_die.NETLIST, WORK / "qsim", False)))
+    caught, detail = sim_damage(gen_die.NETLIST, WORK / "qsim_damaged", False, damage_adder_outputs)
+    checks.append(("gate-level simulation catches a damaged netlist", caught, detail[:300]))
+    caught, detail = sim_damage(gen_die.NETLIST, WORK / "qsim_chain", False, damage_scan_chain)
+    checks.append(("gate-level simulation catches a broken scan chain", caught, detail[:300]))
     times["simulation"] = time.time() - t
     t = time.time()
     checks += bad_input_cases(WORK / "bad")

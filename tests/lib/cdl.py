@@ -15,7 +15,7 @@ CELLS = ROOT / "cells"
 def cdl_path(cell):
     p = CELLS / cell / f"{cell}.cdl"
     if not p.is_file():
-        raise SystemExit(f"{cell}: hand-written CDL missing: {p}")
+        raise SystemExit(f"{cell}: CDL (written from the circuit) missing: {p}")
     return p
 
 

@@ -42,47 +42,78 @@ def require_kit():
 DRC_APART_UM = 200.0
 
 
-# What the kit's DRC runner writes when it finishes (run_drc.py and its decks): each deck's log ends on
-# its completion line, and the runner's own log on its verdict, which agrees with its exit code
-# (0 clean, 1 violations; anything else is a failure of the run).
-DRC_DECKS_DONE = {"main": "KLayout DRC run for tables 'main' completed",
-                  "maximal": "KLayout DRC run for maximum ruleSet completed"}
+# What the kit's DRC runner writes when it finishes: its verdict line, which agrees with its exit code
+# (0 clean, 1 violations; anything else is a failure of the run), and one log per deck (per rule table
+# when it runs several processes) ending on that deck's completion line.
 DRC_PASSED = "KLayout DRC Check Passed"
 DRC_FAILED = "KLayout DRC Check Failed: Violations were detected"
+DRC_DECK_DONE = re.compile(r"KLayout DRC run for .* completed in")
+# ERROR lines the runner writes with a verdict of violations; any other ERROR line is a failed run (a
+# deck that raised, a database it could not merge and skipped: the runner can still exit 0 after one)
+DRC_VIOLATION_LINES = ("=====", DRC_FAILED, "Violated rules are")
+# The deck logs of a run in one process (run_drc.py's default, --mp 1): the main tables and the maximal set.
+DRC_DECKS = ("*_main.log", "*_sg13g2_maximal.log")
 
 
-def drc_verdict(run_dir, rc, log, top, decks=DRC_DECKS_DONE):
-    """The lyrdb of a finished kit DRC run in run_dir, or NoVerdict naming what is missing: the
-    runner's exit code must be 0 or 1 and agree with its verdict line, every deck named must have
-    logged its completion, and the merged lyrdb must parse with its item count agreeing with the
-    verdict (a run that died after writing an empty database is no verdict, never 0 errors)."""
-    run_dir = Path(run_dir)
-    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
-    where = f"DRC of {top} ({run_dir})"
-    if rc not in (0, 1):
-        raise NoVerdict(f"{where}: run_drc.py exit {rc}; see {log}")
-    passed, failed = DRC_PASSED in text, DRC_FAILED in text
-    if passed == failed or (rc == 0) != passed:
-        raise NoVerdict(f"{where}: exit {rc} with no matching verdict line in {log}")
-    logs = " ".join(p.read_text(errors="replace") for p in sorted(run_dir.glob("*.log")))
-    undone = [d for d, line in decks.items() if line not in logs]
-    if undone:
-        raise NoVerdict(f"{where}: the {', '.join(undone)} deck did not log its completion (logs in {run_dir})")
-    dbs = sorted(run_dir.glob("*_full.lyrdb"))
-    if len(decks) == 1:
-        dbs = dbs or sorted(run_dir.glob("*.lyrdb"))
-    if len(dbs) != 1:
-        raise NoVerdict(f"{where}: {len(dbs)} merged lyrdb files, one expected; see {log}")
+def lyrdb_counts(path):
+    """{rule: markers} of a KLayout report database. An empty, truncated or garbled file, or one
+    without its items section or with an item without a category, is NoVerdict naming the file:
+    never 0 errors."""
+    path = Path(path)
     try:
-        items = ET.parse(dbs[0]).getroot().find("items")
-    except ET.ParseError as e:
-        raise NoVerdict(f"{where}: {dbs[0]} does not parse: {e}") from e
-    if items is None:
-        raise NoVerdict(f"{where}: {dbs[0]} has no items section")
-    if (len(items) == 0) != passed:
-        raise NoVerdict(f"{where}: {dbs[0]} holds {len(items)} markers but the runner says "
-                        f"{'passed' if passed else 'violations'}")
-    return dbs[0]
+        root = ET.parse(path).getroot()
+    except (OSError, ET.ParseError) as e:
+        raise NoVerdict(f"{path} does not parse as a lyrdb: {e}") from e
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise NoVerdict(f"{path} is not a finished lyrdb (root <{root.tag}>, items section "
+                        f"{'missing' if items is None else 'present'})")
+    counts = {}
+    for item in items.iter("item"):
+        cat = item.findtext("category")
+        if not cat or not cat.strip("' "):
+            raise NoVerdict(f"{path}: a marker without a rule (category)")
+        counts[cat.strip("'")] = counts.get(cat.strip("'"), 0) + 1
+    return counts
+
+
+def drc_verdict(run_dir, rc, log, lyrdb_glob="*_full.lyrdb", decks=DRC_DECKS):
+    """(lyrdb, {rule: markers}) of a finished kit run_drc.py run in run_dir, or NoVerdict naming the
+    file: the exit code is 0 or 1 and agrees with the verdict line of the runner's log (`log`, its
+    output); the log has no other ERROR line; a deck log exists for each glob in `decks` and every deck
+    log holds its completion line; exactly one lyrdb matches `lyrdb_glob`, it parses (lyrdb_counts), and
+    it holds markers exactly when the runner says violations. A run that died after writing an empty
+    database is no verdict, never 0 errors."""
+    run_dir, log = Path(run_dir), Path(log)
+    if not log.is_file():
+        raise NoVerdict(f"DRC in {run_dir}: runner log {log} missing")
+    text = log.read_text(errors="replace")
+    if rc not in (0, 1):
+        raise NoVerdict(f"DRC in {run_dir}: run_drc.py exit {rc}; see {log}")
+    passed, failed = DRC_PASSED in text, DRC_FAILED in text
+    if passed == failed or passed != (rc == 0):
+        raise NoVerdict(f"DRC in {run_dir}: run_drc.py exit {rc} without its verdict line "
+                        f"('{DRC_PASSED}' on 0, '{DRC_FAILED}' on 1) in {log}")
+    errors = [l for l in text.splitlines() if re.search(r"\|\s*ERROR\s*\|", l)
+              and not any(s in l for s in DRC_VIOLATION_LINES)]
+    if errors:
+        raise NoVerdict(f"DRC in {run_dir}: the runner logged an error ({errors[0].split('|')[-1].strip()[:200]}); "
+                        f"see {log}")
+    deck_logs = [p for p in sorted(run_dir.glob("*.log")) if p != log and not p.name.startswith("drc_run_")]
+    for g in decks:
+        if not any(p.match(g) for p in deck_logs):
+            raise NoVerdict(f"DRC in {run_dir}: no deck log {g} (the deck did not run); see {log}")
+    for p in deck_logs:
+        if not DRC_DECK_DONE.search(p.read_text(errors="replace")):
+            raise NoVerdict(f"DRC in {run_dir}: deck log {p} has no completion line (the deck did not finish)")
+    dbs = sorted(run_dir.glob(lyrdb_glob))
+    if len(dbs) != 1:
+        raise NoVerdict(f"DRC in {run_dir}: {len(dbs)} files {lyrdb_glob}, one expected; see {log}")
+    counts = lyrdb_counts(dbs[0])
+    if bool(counts) != failed:
+        raise NoVerdict(f"DRC in {run_dir}: {dbs[0]} holds {sum(counts.values())} markers but the runner says "
+                        f"{'violations' if failed else 'passed'}; see {log}")
+    return dbs[0], counts
 
 
 def _run_drc(gds, top, run_dir, threads, runner=None):
@@ -98,16 +129,12 @@ def _run_drc(gds, top, run_dir, threads, runner=None):
         rc = subprocess.run([python_exe(), str(runner or RUN_DRC), f"--path={gds}", f"--topcell={top}",
                              f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads}"],
                             stdout=f, stderr=subprocess.STDOUT).returncode
-    return drc_verdict(run_dir, rc, log, f"{top} ({gds})")
+    return drc_verdict(run_dir, rc, log)[0]
 
 
 def drc(gds, top, run_dir, threads=1, runner=None):
     """Runs the kit DRC (see _run_drc). Returns {rule: count} from the lyrdb."""
-    counts = {}
-    for item in ET.parse(_run_drc(gds, top, run_dir, threads, runner)).getroot().iter("item"):
-        cat = item.findtext("category").strip("'")
-        counts[cat] = counts.get(cat, 0) + 1
-    return counts
+    return lyrdb_counts(_run_drc(gds, top, run_dir, threads, runner))
 
 
 NUM = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"

@@ -11,6 +11,7 @@ ONE = ('<?xml version="1.0" encoding="utf-8"?>\n<report-database><categories><ca
        '</category></categories><cells><cell><name>{0}</name></cell></cells><top-cell>{0}</top-cell><items>'
        '<item><category>\'M1.b\'</category><cell>{0}</cell><values><value>edge-pair: (0,0;1,0)|(0,0.1;1,0.1)</value>'
        '</values></item></items></report-database>\n')
+LOG = {"main": "main", "maximal": "sg13g2_maximal"}  # the deck logs' names, as the runner's
 DONE = {"main": "KLayout DRC run for tables 'main' completed in 1 seconds\n",
         "maximal": "KLayout DRC run for maximum ruleSet completed in 1 seconds\n"}
 PASSED = "KLayout DRC Check Passed: No DRC violations detected in the layout.\n"
@@ -19,7 +20,7 @@ FAILED = "KLayout DRC Check Failed: Violations were detected in the layout.\n"
 
 def write(db=None, decks=("main", "maximal")):
     for d in decks:
-        (run / f"x_{d}.log").write_text(DONE[d])
+        (run / f"x_{LOG[d]}.log").write_text(DONE[d])
     if db is not None:
         (run / f"x_{case}_full.lyrdb").write_text(db.format(case))
 

@@ -63,7 +63,7 @@ Drawn but not in the library views (`make drafts` measures it: DRC, LVS, every t
   rails, and some transitions are wrong at tt, so it has no Liberty or LEF; the library holds its
   restoring variant `cc_fa_pt10r_1`. `make cells` still builds it for the physical checks of
   `make test`: kit DRC between taps and in the abutment array beside every cell, LVS against its
-  hand-written CDL, the XOR against kit cells, and its XOR node H cut caught by LVS.
+  CDL written from the circuit, the XOR against kit cells, and its XOR node H cut caught by LVS.
 
 ## Two commands
 On a fresh machine with the kit under `$PDK_ROOT` (default `/opt/pdk`) and `../shared` beside the repo:
@@ -94,11 +94,22 @@ two at a time (`--lanes`), the longest first, sharing the cores.
   marker in no box fails the run. Two damaged copies ride along beside their twins and must be charged
   alone: cc_inv_1 with Metal1 0.1 um from another net (M1.b), and cc_tielo whose taps lost their
   substrate ties (LU.b, caught only if no neighbour's tie is in reach).
-- Kit KLayout LVS of every cell (between taps) against its hand-written CDL in `cells/<cell>/`; the
+- Kit KLayout LVS of every cell (between taps) against its CDL in `cells/<cell>/` (written from the circuit); the
   verdict is read from the log (the runner exits 0 on a mismatch). Cells without devices (tap, fill) are
   checked beside an inverter whose wells they must tie or leave alone.
 - KLayout XOR of Activ, GatPoly and Metal1 against every kit cell: same-width cells aligned at the
   origin, and every kit cell with device cores aligned (which finds a kit cell traced into our height).
+- Verdicts (every group): a check passes only on a verdict its tool reached, and a damage counts as
+  caught only when its check ran to a verdict and that verdict is the expected failure
+  (`tests/lib/verdict.py`). Kit DRC: the runner's exit code (0 clean, 1 violations), each deck's
+  completion line, the verdict line and the merged lyrdb's marker count must agree; kit LVS: exit 0 and
+  exactly one of the match and mismatch lines (`tests/lib/kit.py`). A missing tool, file or report
+  section, an unparsed line, a crash or a hang guard's expiry (each guard far above its run's time) is
+  a FAIL naming the check, cell, corner and file; a group that stops is a FAIL row, not a lost run.
+  Group `gates` (`tests/gates_<area>.py`, `make gates`) shows it: for each check a case that removes or
+  garbles its input (fake runners in `tests/cases/tools/`, a child process whose PATH lacks the tool,
+  a hang guard of seconds in a child process) and must fail, and for each damage check a case in which
+  the check cannot run, so the damage must NOT count as caught.
 - Damage harness (`tests/damage.py`): damaged copies that must be caught: Metal1 and GatPoly spacing cut
   below M1.b/Gat.b (DRC), the only contact of a gate removed (LVS, two cells), the tap's NWell tie removed
   (LVS), a fill shorting the rails (LVS), a kit cell traced into our template (XOR), the buffer's
@@ -141,7 +152,7 @@ two at a time (`--lanes`), the longest first, sharing the cores.
   `flow/block/gen_mult.py`), placed and routed by plain OpenROAD on `cc_site` with our taps in columns
   and our fill, Metal1 rails plus Metal4 straps; merged with our generated GDS; kit DRC (`--no_density`)
   zero; kit KLayout LVS (deep mode) against a reference built from the routed Verilog and our
-  hand-written CDLs matches, and a rewired reference must mismatch; Icarus gate-level simulation of the
+  CDLs (written from the circuit) matches, and a rewired reference must mismatch; Icarus gate-level simulation of the
   routed netlist equals the behavioural reference on all 256 vectors; a PNG is written; a cell missing
   from the LEF, a Liberty or the GDS stops the flow naming it. Report: [docs/reports/block.md](docs/reports/block.md).
 - Rings (group `ring`, `flow/ring/`, see flow/README.md): one ring oscillator per library full adder
@@ -261,7 +272,7 @@ in [docs/reports/ci_time.md](docs/reports/ci_time.md).
   measures; a net that finds no path is tried first, then orders are shuffled with a fixed seed). A
   plan may ask the router for a turn cost, joins only inside strips and pads, and a larger rip-up
   budget (`RouteOptions`; the CPL adder, whose 14 nets found no route with the defaults, uses them).
-- `cells/<cell>/`: each cell's hand-written CDL (from the circuit, never from the layout) and Verilog model.
+- `cells/<cell>/`: each cell's CDL (written from the circuit, never from the layout) and Verilog model.
 - `char/`: extraction (`pex.py`), stimulus and Verilog expectations (`stimulus.py`), the ngspice test bed
   (`bench.py`) and its driver (`simulate.py`); characterisation (`characterise.py` driving `nldm.py`
   measurements, `raw.py` waveform reader, `boolfn.py` functions, `liberty.py` writer), `resim.py`
