@@ -141,11 +141,7 @@ class Router {
       if (attempt) std::shuffle(nets.begin(), nets.end(), rng);
       if (rip_up_route(nets, &last)) { fix_area(); commit(); return; }
     }
-    if (std::getenv("CC_ROUTE_PARTIAL")) {  // debugging: keep the last attempt's wires to look at
-      std::cerr << b_.name() << ": partial routing, net " << last << " unrouted\n";
-      commit();
-      return;
-    }
+    // No partial result is ever drawn: a cell with an unrouted net would pass for a finished one.
     throw CellError(b_.name() + ": router found no path for net " + last);
   }
 
@@ -166,6 +162,9 @@ class Router {
     size_t budget = size_t(effort_) * nets.size();
     while (!q.empty()) {
       if (budget-- == 0) {
+        // Every queued net is unrouted (not yet routed, or ripped up): name the next one, so that
+        // the error names a net even when no search failed (a budget of zero).
+        *last = nets[q.front()].name;
         if (std::getenv("CC_ROUTE_DEBUG")) std::cerr << "rip-up budget spent, " << q.size() << " queued\n";
         return false;
       }

@@ -1,3 +1,5 @@
+#include <cstdlib>
+
 #include "builder.h"
 #include "library.h"
 #include "router.h"
@@ -91,18 +93,54 @@ TEST(router_joins_a_net_and_keeps_spacing) {
   CHECK(pin);
 }
 
-TEST(router_names_the_net_it_cannot_route) {
+// Routes a cell that cannot be routed, once plainly and once with CC_ROUTE_PARTIAL set (a
+// debugging switch that once committed the last attempt's wires): both runs must throw the
+// CellError naming the cell and the net, and leave the cell's shapes as they were (no wire, via
+// or pin of a partial route drawn). `draw` puts the cell's pieces into a fresh builder.
+static void check_unroutable(const std::string& cell, void (*draw)(Builder&), const std::vector<RouteNet>& nets,
+                             const RouteOptions& o, const std::string& net) {
   Tech t = Tech::load(CC_TECH_FILE);
   Template p = Template::from(t);
-  Builder b(t, p, "boxed_cell", 10);
-  b.m1("N", Box(2000, 2000, 2160, 2300));
-  b.m1("N", Box(4000, 2000, 4160, 2300));
-  // A closed ring of net O around the first piece, on Metal1 and Metal2.
-  for (auto l : {0, 1}) {
-    auto add = [&](const Box& x) { l ? b.m2("O", x) : b.m1("O", x); };
-    add(Box(1400, 1400, 2760, 1600)); add(Box(1400, 2700, 2760, 2900));
-    add(Box(1400, 1400, 1600, 2900)); add(Box(2560, 1400, 2760, 2900));
+  for (bool partial : {false, true}) {
+    if (partial) setenv("CC_ROUTE_PARTIAL", "1", 1);  // the unit tests run single-threaded
+    Builder b(t, p, cell, 10);
+    draw(b);
+    const auto m1 = b.m1_nets(), m2 = b.m2_nets();
+    CHECK_THROWS(route_cell(b, nets, {}, o), cell + ": router found no path for net " + net);
+    if (partial) unsetenv("CC_ROUTE_PARTIAL");
+    CHECK(b.m1_nets() == m1);
+    CHECK(b.m2_nets() == m2);
+    CHECK(b.layer_of("Via1") == nullptr);
+    for (auto& pin : b.finish().pins) CHECK(pin.use != PinUse::Signal);  // the rails' pins only
   }
-  b.m2("O", Box(1400, 1400, 2760, 2900));  // and Metal2 over it: no via inside
-  CHECK_THROWS(route_cell(b, {{"N"}}, {}), "boxed_cell: router found no path for net N");
+}
+
+TEST(router_names_the_net_it_cannot_route) {
+  // N's first piece is shut in by a closed ring of net O on Metal1 and Metal2, with Metal2 over it
+  // (no via inside): no path exists. P, outside the ring, can be routed: with the router's fixed
+  // seed its last attempt routes P before N fails, so a commit of that attempt would draw P's wire
+  // and pin (the router before this test did so under CC_ROUTE_PARTIAL).
+  check_unroutable("boxed_cell", [](Builder& b) {
+    b.m1("N", Box(2000, 2000, 2160, 2300));
+    b.m1("N", Box(4000, 2000, 4160, 2300));
+    for (auto l : {0, 1}) {
+      auto add = [&](const Box& x) { l ? b.m2("O", x) : b.m1("O", x); };
+      add(Box(1400, 1400, 2760, 1600)); add(Box(1400, 2700, 2760, 2900));
+      add(Box(1400, 1400, 1600, 2900)); add(Box(2560, 1400, 2760, 2900));
+    }
+    b.m2("O", Box(1400, 1400, 2760, 2900));
+    b.m1("P", Box(3000, 5000, 3160, 5300));
+    b.m1("P", Box(4000, 5000, 4160, 5300));
+  }, {{"N", true}, {"P", true}}, {}, "N");
+}
+
+TEST(router_with_no_budget_names_a_net) {
+  // A rip-up budget of zero routes nothing, though a path exists: the error names the net still
+  // waiting, never an empty name.
+  RouteOptions o;
+  o.effort = 0;
+  check_unroutable("budget_cell", [](Builder& b) {
+    b.m1("N", Box(500, 2000, 660, 2300));
+    b.m1("N", Box(3500, 2000, 3660, 2300));
+  }, {{"N", true}}, o, "N");
 }
