@@ -2,13 +2,18 @@
 kit buffer (the reference test bed of 000_92d08f844684cc1e.txt). One ngspice session per corner holds
 every cell's bench; each applies every input-to-input transition, samples the outputs at the end of
 each state, and compares with the Verilog model. Cells without logic get DC tests."""
+import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tests" / "lib"))
+from verdict import NoVerdict  # noqa: E402  (one module object, as tests/lib/kit.py imports it)
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -55,9 +60,9 @@ def _execute(deck, work, what):
     """Runs ngspice on `deck` in `work` (its own folder: one per concurrent run), one thread.
     Returns (exit code, CPU seconds ngspice used); its output is in work/ngspice.log."""
     if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice not on PATH")
+        raise NoVerdict(f"{what}: ngspice not on PATH")
     if not SPICEINIT.is_file():
-        raise RuntimeError(f"kit .spiceinit missing: {SPICEINIT}")
+        raise NoVerdict(f"{what}: kit .spiceinit missing: {SPICEINIT}")
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     # The kit's .spiceinit, and one thread per run: runs go in parallel as separate processes.
@@ -75,7 +80,7 @@ def _execute(deck, work, what):
                 p.kill()
                 os.wait4(p.pid, 0)
                 p.returncode = -9
-                raise RuntimeError(f"{what}: ngspice still running after {HANG_S} s, killed ({log})")
+                raise NoVerdict(f"{what}: ngspice still running after {HANG_S} s, killed (hang guard; {log})")
             time.sleep(0.02)
     p.returncode = os.waitstatus_to_exitcode(status)
     return p.returncode, ru.ru_utime + ru.ru_stime
@@ -86,20 +91,40 @@ def run_timed(deck, work, what="ngspice run"):
     rc, cpu = _execute(deck, work, what)
     if rc != 0:
         log = Path(work) / "ngspice.log"
-        raise RuntimeError(f"{what}: ngspice failed (exit {rc}) in {work}: {log.read_text()[-600:]}")
+        raise NoVerdict(f"{what}: ngspice failed (exit {rc}) in {work}: {log.read_text(errors='replace')[-600:]}")
     return cpu
 
 
-def _run(deck, work, what="ngspice run"):
-    """Runs ngspice and returns the values it printed ({name: float}); a failed run that printed
-    none is an error."""
+# A value line as ngspice prints a measurement ("name = value", maybe more after) or a `print` of
+# one vector ("v(out) = value").
+VALUE_LINE = re.compile(r"^([\w()#.\[\]]+)\s+=\s+(\S+)", re.M)
+
+
+def _run(deck, work, what="ngspice run", expect=()):
+    """Runs ngspice and returns the values it printed ({name: float}, names in lower case).
+    Any non-zero exit is an error naming `what` and the folder: ngspice exits 0 when a measurement
+    of the .control block fails (a WHEN that never crosses prints an error and goes on), and
+    non-zero only when the deck itself could not be read or run (a missing subckt or include), so a
+    damaged circuit still reaches its verdict and a broken deck reaches none. A value that does not
+    parse as a finite number is an error too; so is a missing name of `expect`."""
     rc, _ = _execute(deck, work, what)
-    out = (Path(work) / "ngspice.log").read_text()
+    log = Path(work) / "ngspice.log"
+    out = log.read_text(errors="replace")
+    if rc != 0:
+        raise NoVerdict(f"{what}: ngspice failed (exit {rc}) in {work}: {out[-600:]}")
     vals = {}
-    for m in re.finditer(r"^(\w+)\s+=\s+([-+0-9.eE]+)", out, re.M):
-        vals[m.group(1).lower()] = float(m.group(2))
-    if rc != 0 and not vals:
-        raise RuntimeError(f"{what}: ngspice failed (exit {rc}) in {work}: {out[-600:]}")
+    for m in VALUE_LINE.finditer(out):
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise NoVerdict(f"{what}: unparsed value line {m.group(0)!r} in {log}") from None
+        if not math.isfinite(v):
+            raise NoVerdict(f"{what}: {m.group(1)} = {m.group(2)} (not a finite number) in {log}")
+        vals[m.group(1).lower()] = v
+    lacking = [n for n in expect if n.lower() not in vals]
+    if lacking:
+        raise NoVerdict(f"{what}: ngspice printed no value for {lacking[:8]}"
+                        f"{f' and {len(lacking) - 8} more' if len(lacking) > 8 else ''} ({log})")
     return vals
 
 
@@ -117,7 +142,13 @@ def _node(k, pin):
 
 
 def logic(benches, corner, work):
-    """Runs every bench in one session. Returns {cell: result dict}."""
+    """Runs every bench in one session. Returns {cell: result}: mismatches [(state index, state,
+    output, model's value, volts at the cell, volts after the load)], levels {output: worst
+    levels}, no_crossing [text: an output the model changes, or an input that flips, whose 50%
+    crossing never came], full_swing, delay_max and cell_delay_max (seconds; None when a crossing
+    never came: no figure), power_avg, transitions, ok (no mismatch and no crossing missing).
+    A sample or the supply charge missing, a value that does not parse or a failed ngspice run
+    raises NoVerdict: the bench could not decide."""
     vdd = corner["vdd"]
     period, edge = PERIOD_NS * 1e-9, EDGE_PS * 1e-12
     lines, meas = [], []
@@ -159,18 +190,30 @@ def logic(benches, corner, work):
     deck = (_header(corner, sorted({str(b.netlist) for b in benches})) + ".option rshunt=1e12\n" +
             "\n".join(lines) +
             f"\n{TRAN_OPTIONS}\n.control\nset noaskquit\ntran {EDGE_PS / 10:g}p {tstop:.5g} 0 {period:.5g}\n" + "\n".join(meas) + "\n.endc\n.end\n")
-    vals = _run(deck, work)
+    cells = ", ".join(b.cell for b in benches)
+    vals = _run(deck, work, what=f"logic bench of {cells} at {corner['name']}")
+    log = Path(work) / "ngspice.log"
     results = {}
     for k, b in enumerate(benches):
-        res = {"mismatches": [], "levels": {}, "missing": 0}
+        where = f"{b.cell} at {corner['name']} ({log})"
+        if len(b.expected) != len(b.states):
+            raise NoVerdict(f"logic bench of {where}: {len(b.expected)} expected outputs for {len(b.states)} states")
+        # Every sample and the supply charge must be there: each is a FIND at a fixed time or an
+        # integral over the run, so one that is missing means the transient stopped short, and the
+        # run has no verdict. A 50% crossing that is missing is a fact about the circuit instead (an
+        # output that never switched), and is reported below.
+        need = [f"q{k}"] + [f"{x}{k}_{o.lower()}_{j}" for o in b.outputs for j in range(len(b.expected))
+                            for x in "sl"]
+        lacking = [n for n in need if n not in vals]
+        if lacking:
+            raise NoVerdict(f"logic bench of {where}: {len(lacking)} of its {len(need)} samples missing, "
+                            f"first {lacking[:4]}: the run did not reach its end")
+        res = {"mismatches": [], "levels": {}, "no_crossing": []}
         for o in b.outputs:
             hi, lo, hil, lol = [], [], [], []
             for j, exp in enumerate(b.expected):
-                s = vals.get(f"s{k}_{o.lower()}_{j}")
-                l = vals.get(f"l{k}_{o.lower()}_{j}")
-                if s is None or l is None:
-                    res["missing"] += 1
-                    continue
+                s = vals[f"s{k}_{o.lower()}_{j}"]
+                l = vals[f"l{k}_{o.lower()}_{j}"]
                 want = exp[o]
                 got = 1 if l > vdd / 2 else 0
                 if want not in (0, 1) or got != want or (s > vdd / 2) != bool(want):
@@ -182,23 +225,41 @@ def logic(benches, corner, work):
         res["full_swing"] = all(v["high_min"] is not None and v["low_max"] is not None and
                                 v["high_min"] >= (1 - SWING) * vdd and v["low_max"] <= SWING * vdd
                                 for v in res["levels"].values())
-        # Worst delay from a source edge's midpoint to the output at 50% (includes the kit driver).
-        delays = [vals[f"t{k}_{o.lower()}_{j}"] - (j * period + edge / 2) for o in b.outputs
-                  for j in range(1, len(b.states)) if f"t{k}_{o.lower()}_{j}" in vals]
-        res["delay_max"] = max(delays) if delays else None
-        # From the first input of the cell crossing 50% to the last output crossing 50% (the
-        # issue's worst delay: input to the later of the outputs), worst over the transitions.
-        cell_d = []
+        # The 50% crossings of each transition: every output the model changes, and every input
+        # that flips. One that never came is a wrong transition (ok is False), and the worst delays
+        # below are then no figure (None): a maximum over the crossings that came would understate it.
+        t_out, t_in = {}, {}
         for j in range(1, len(b.states)):
-            tin = [vals[f"i{k}_{i}_{j}"] for i in range(len(b.inputs)) if f"i{k}_{i}_{j}" in vals]
-            tout = [vals[f"t{k}_{o.lower()}_{j}"] for o in b.outputs if f"t{k}_{o.lower()}_{j}" in vals]
-            if tin and tout:
-                cell_d.append(max(tout) - min(tin))
-        res["cell_delay_max"] = max(cell_d) if cell_d else None
-        q = vals.get(f"q{k}")
-        res["power_avg"] = None if q is None else -q * vdd / ((len(b.states) - 1) * period)
+            step = f"transition {j} ({b.states[j - 1]:b} -> {b.states[j]:b})"
+            for o in b.outputs:
+                if b.expected[j][o] != b.expected[j - 1][o]:
+                    t = vals.get(f"t{k}_{o.lower()}_{j}")
+                    if t is None:
+                        res["no_crossing"].append(f"output {o} never crossed 50% after {step}")
+                    t_out[(o, j)] = t
+            for i, p in enumerate(b.inputs):
+                if (b.states[j] ^ b.states[j - 1]) >> i & 1:
+                    t = vals.get(f"i{k}_{i}_{j}")
+                    if t is None:
+                        res["no_crossing"].append(f"input {p} never crossed 50% after {step}")
+                    t_in[(i, j)] = t
+        res["delay_max"] = res["cell_delay_max"] = None
+        if not res["no_crossing"]:
+            # Worst delay from a source edge's midpoint to the output at 50% (includes the kit driver).
+            delays = [t - (j * period + edge / 2) for (o, j), t in t_out.items()]
+            res["delay_max"] = max(delays) if delays else None
+            # From the first input of the cell crossing 50% to the last output crossing 50% (the
+            # issue's worst delay: input to the later of the outputs), worst over the transitions.
+            cell_d = []
+            for j in range(1, len(b.states)):
+                tin = [t for (i, jj), t in t_in.items() if jj == j]
+                tout = [t for (o, jj), t in t_out.items() if jj == j]
+                if tin and tout:
+                    cell_d.append(max(tout) - min(tin))
+            res["cell_delay_max"] = max(cell_d) if cell_d else None
+        res["power_avg"] = -vals[f"q{k}"] * vdd / ((len(b.states) - 1) * period)
         res["transitions"] = len(b.states) - 1
-        res["ok"] = not res["mismatches"] and not res["missing"]
+        res["ok"] = not res["mismatches"] and not res["no_crossing"]
         results[b.cell] = res
     return results
 
@@ -211,12 +272,8 @@ def tie_dc(cell, netlist, ports, out_pin, high, corner, work):
     src = f"Iload out 0 {i}" if high else f"Iload vdd out {i}"  # current leaving / entering the output
     deck = (_header(corner, [netlist]) + f"X0 {nodes} {cell}\nXl outl out vdd vss {LOAD}\n{src}\n"
             ".control\nop\nprint v(out)\n.endc\n.end\n")
-    vals = _run(deck, work)
-    v = vals.get("v(out)")
-    if v is None:
-        m = re.search(r"v\(out\)\s*=\s*([-+0-9.eE]+)", (Path(work) / "ngspice.log").read_text())
-        v = float(m.group(1)) if m else None
-    ok = v is not None and (v >= (1 - SWING) * vdd if high else v <= SWING * vdd)
+    v = _run(deck, work, what=f"tie level of {cell} at {corner['name']}", expect=["v(out)"])["v(out)"]
+    ok = v >= (1 - SWING) * vdd if high else v <= SWING * vdd
     return {"ok": ok, "level": v, "load_ua": TIE_LOAD_UA}
 
 
@@ -225,8 +282,5 @@ def rails_dc(cell, netlist, ports, corner, work):
     nodes = " ".join({"VDD": "vdd", "VSS": "vss"}.get(p, f"n_{p.lower()}") for p in ports)
     deck = (_header(corner, [netlist]) + f"X0 {nodes} {cell}\nVa n_a 0 0\n"
             ".control\nop\nprint i(Vdd)\n.endc\n.end\n")
-    _run(deck, work)
-    m = re.search(r"i\(vdd\)\s*=\s*([-+0-9.eE]+)", (Path(work) / "ngspice.log").read_text())
-    i = abs(float(m.group(1))) if m else None
-    return {"ok": i is not None and i < RAIL_LEAK_UA * 1e-6, "supply_ua": None if i is None else i * 1e6,
-            "limit_ua": RAIL_LEAK_UA}
+    i = abs(_run(deck, work, what=f"supply current of {cell} at {corner['name']}", expect=["i(vdd)"])["i(vdd)"])
+    return {"ok": i < RAIL_LEAK_UA * 1e-6, "supply_ua": i * 1e6, "limit_ua": RAIL_LEAK_UA}

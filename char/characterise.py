@@ -133,7 +133,11 @@ def tasks_of(c, cname, corner, work, leak):
 def assemble(c, cname, results, work):
     """The cell's measurement from its runs' results; a wrong output or a missing point stops the run."""
     if c["kind"] == "tie":
-        return dict(c, leak=results["leak"][0])
+        v = results["leak"].get(0)
+        if v is None or not np.isfinite(v):
+            raise RuntimeError(f"{c['cell']} at {cname}: cell_leakage_power {v} is not a finite number "
+                               f"({Path(work) / cname / c['cell'] / 'leak'})")
+        return dict(c, leak=v)
     if c["kind"] != "logic":
         return c
     spec = nldm.CellSpec(c["cell"], c["netlist"], c["ports"], c["inputs"], c["outputs"], c["reset"])
@@ -148,10 +152,58 @@ def assemble(c, cname, results, work):
     if m["errors"]:
         raise RuntimeError(f"{c['cell']} at {cname}: {len(m['errors'])} wrong or incomplete outputs on the "
                            f"extracted netlist ({w}), first: {m['errors'][0]}")
-    for key, arc in m["arcs"].items():
-        if np.isnan(arc["delay"]).any():
-            raise RuntimeError(f"{c['cell']} at {cname}: arc {key} lacks grid points ({w})")
+    bad = nonfinite(c, m)
+    if bad:
+        raise RuntimeError(f"{c['cell']} at {cname}: {len(bad)} tables or values of its Liberty entry missing or "
+                           f"not finite (a grid point no run filled, or a measurement that failed; {w}), first: " +
+                           "; ".join(bad[:3]))
     return dict(c, m=m)
+
+
+# The Liberty tables of an arc's measurement: (measurement key, its table on a rising output, on a
+# falling one). The energy goes into internal_power, half of a full output cycle on each edge.
+ARC_TABLES = (("delay", "cell_rise", "cell_fall"), ("slew", "rise_transition", "fall_transition"),
+              ("energy", "internal_power from the rising edge", "internal_power from the falling edge"))
+
+
+def _at(a):
+    """Where an array holds a value that is not a finite number: ' at index (i, j), ...'."""
+    idx = np.argwhere(~np.isfinite(np.asarray(a, dtype=float)))
+    return " at index " + ", ".join(str(tuple(int(x) for x in i)) for i in idx[:3]) + (" ..." if len(idx) > 3 else "")
+
+
+def nonfinite(c, m):
+    """Every table and value the Liberty writes for a logic cell (delay, transition, internal
+    power, hidden power, capacitance, leakage) that is missing or not all finite numbers, each named
+    by pin and table: [text]. NaN marks a grid point that no run filled. The arcs expected are those
+    of the truth table: every flip of an input that changes an output, under every side state."""
+    bad, ins, tab = [], c["inputs"], c["table"]
+    for cur in range(1 << len(ins)):
+        for i, pin in enumerate(ins):
+            for o in c["outputs"]:
+                if tab[o][cur] != tab[o][cur ^ (1 << i)]:
+                    key = (pin, o, cur & ~(1 << i), "rise" if tab[o][cur] else "fall")
+                    if key not in m["arcs"]:
+                        bad.append(f"pin {o}, related pin {pin} (side {key[2]:b}): no {key[3]} arc measured")
+    for (pin, o, side, edge), arc in m["arcs"].items():
+        for key, rise_table, fall_table in ARC_TABLES:
+            a = np.asarray(arc[key], dtype=float)
+            if not np.isfinite(a).all():
+                bad.append(f"pin {o}, related pin {pin} (side {side:b}), {rise_table if edge == 'rise' else fall_table}"
+                           f" (slew, load){_at(a)}")
+    for (pin, edge), a in m["hidden"].items():
+        if not np.isfinite(np.asarray(a, dtype=float)).all():
+            bad.append(f"pin {pin}, hidden internal_power {edge}_power (slew){_at(a)}")
+    for pin, d in c["pins"]:
+        for edge in ("rise", "fall") if d == "I" else ():
+            v = m["cap"].get((pin, edge))
+            if v is None or not np.isfinite(v):
+                bad.append(f"pin {pin}, {edge}_capacitance {'not measured' if v is None else v}")
+    for state in range(1 << len(ins)):
+        v = m["leak"].get(state)
+        if v is None or not np.isfinite(v):
+            bad.append(f"leakage_power when {boolfn.when(state, ins) or 'always'}: {'not measured' if v is None else v}")
+    return bad
 
 
 def run(cells, corners, jobs, out, cells_dir=BUILD / "cells", work=BUILD / "char"):
@@ -201,7 +253,7 @@ def run(cells, corners, jobs, out, cells_dir=BUILD / "cells", work=BUILD / "char
                                    f" (table in {BUILD / 'reports' / 'char_limits.md'})")
             name = liberty.lib_name(cname, corner_of[cname])
             text = liberty.header(name, corner_of[cname]) + \
-                "".join(liberty.cell(dict(c, area=areas[c["cell"]])) for c in done) + "}\n"
+                "".join(liberty.cell(dict(c, area=areas[c["cell"]], corner=cname)) for c in done) + "}\n"
             path = out / f"{name}.lib"
             tmp = path.with_suffix(".lib.partial")
             tmp.write_text(text)

@@ -38,17 +38,23 @@ def kit_netlist(cell):
         (work / "ext.tcl").write_text(
             f"gds read {kit.STDCELL / 'gds' / 'sg13g2_stdcell.gds'}\nload {cell}\nselect top cell\nextract path .\n"
             f"extract all\next2spice lvs\next2spice cthresh 0\next2spice -o {cell}.spice\nquit -noprompt\n")
+        raw = work / f"{cell}.spice"
+        raw.unlink(missing_ok=True)  # a netlist left by an earlier run is no proof that this one worked
         try:  # a hang guard only: an extraction takes seconds
-            subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pex.MAGICRC), "ext.tcl"], cwd=work,
-                           capture_output=True, timeout=pex.HANG_S)
+            r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(pex.MAGICRC), "ext.tcl"], cwd=work,
+                               capture_output=True, text=True, timeout=pex.HANG_S)
         except subprocess.TimeoutExpired:
             raise RuntimeError(f"{cell}: Magic extraction of the kit cell still running after {pex.HANG_S} s (hang guard)")
-        raw = work / f"{cell}.spice"
-        if not raw.is_file():
-            raise RuntimeError(f"{cell}: Magic extraction of the kit cell failed ({work}/ext.tcl)")
+        except FileNotFoundError:
+            raise RuntimeError(f"{cell}: magic not on PATH (needed to extract the kit cell)") from None
+        if r.returncode != 0 or not raw.is_file():
+            raise RuntimeError(f"{cell}: Magic extraction of the kit cell failed (exit {r.returncode}, "
+                               f"{work}/ext.tcl): {r.stderr[-400:]}")
         # Renamed: the kit's schematic of the cell is loaded too (for the bench's buffers).
         path.write_text(raw.read_text().replace(f".subckt {cell} ", f".subckt {cell}_pex "))
-    head = next(l for l in path.read_text().splitlines() if l.startswith(".subckt"))
+    head = next((l for l in path.read_text().splitlines() if l.startswith(f".subckt {cell}_pex ")), None)
+    if head is None:
+        raise RuntimeError(f"{cell}: no .subckt {cell}_pex line in {path}")
     return path, head.split()[2:]
 
 
@@ -62,7 +68,10 @@ def kit_full_adder():
                         f"abc -liberty {lib}; opt_clean; write_json {js}"], capture_output=True, text=True)
     if r.returncode != 0 or not js.is_file():
         raise RuntimeError(f"yosys could not map {src}: {r.stderr[-500:]}")
-    mod = json.loads(js.read_text())["modules"]["full_adder"]
+    try:
+        mod = json.loads(js.read_text())["modules"]["full_adder"]
+    except (ValueError, KeyError) as e:
+        raise RuntimeError(f"yosys wrote no module full_adder into {js}: {e}") from None
     names = {"a": "A", "b": "B", "ci": "CI", "s": "S", "co": "CO"}
     net = {}
     for p, d in mod["ports"].items():
@@ -113,6 +122,21 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--corners", default="tt,ss,ff")
     a = ap.parse_args()
+    try:
+        return write(a.corners.split(","))
+    except RuntimeError as e:  # a bench or extraction that could not run: no datasheet, named
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+
+
+def area_of(areas, cell):
+    if cell not in areas:
+        raise RuntimeError(f"{cell}: no size in our LEF or the kit's")
+    w, h = areas[cell]
+    return w * h
+
+
+def write(corners):
     tech = Tech()
     names = subprocess.run([str(ROOT / "build" / "cinder-gen"), "--list"], capture_output=True, text=True,
                            check=True).stdout.split()
@@ -120,8 +144,8 @@ def main():
     bs, kit_of, fa_cells = benches(names)
     areas = kit.lef_sizes(ROOT / "build" / "cells" / "cc_cells.lef")
     areas.update(kit.lef_sizes())
-    area = {b.cell: (lambda s: s[0] * s[1])(areas[b.cell.removesuffix("_pex")]) for b in bs if b.cell != KIT_FA}
-    area[KIT_FA] = sum(areas[c][0] * areas[c][1] for c in fa_cells)
+    area = {b.cell: area_of(areas, b.cell.removesuffix("_pex")) for b in bs if b.cell != KIT_FA}
+    area[KIT_FA] = sum(area_of(areas, c) for c in fa_cells)
     lines = ["# Datasheet: adders and logic cells against the kit, same bench", "",
              "Written by `char/datasheet.py` (make datasheet) from this run. Bench: inputs through kit "
              "sg13g2_buf_1, each output into a kit sg13g2_buf_1, every input-to-input transition (56 for an adder), "
@@ -130,7 +154,7 @@ def main():
              "later output at 50%. Power: the cell's own supply averaged over the whole sequence. "
              f"`{KIT_FA}`: Yosys/ABC's map of tests/cases/full_adder.v onto the kit ({', '.join(fa_cells)}).", ""]
     failed = []
-    for cname in a.corners.split(","):
+    for cname in corners:
         corner = dict(tech.corners[cname], name=cname)
         res = bench.logic(bs, corner, WORK / cname)
         lines += [f"## {cname}: {corner['lib']}, {corner['vdd']} V, {corner['temp']:g} C", "",
@@ -139,11 +163,14 @@ def main():
         for b in bs:
             r = res[b.cell]
             d, p = r["cell_delay_max"], r["power_avg"]
-            right = r["transitions"] - len(r["mismatches"])
-            if right != r["transitions"]:
-                failed.append(f"{b.cell} at {cname}")
-            lines.append(f"| {b.cell} | {right}/{r['transitions']} | {d * 1e12:.1f} | {p * 1e6:.3f} | "
-                         f"{d * p * 1e15:.3f} | {area[b.cell]:.2f} |")
+            right = r["transitions"] - len({m[0] for m in r["mismatches"]})
+            if not r["ok"]:
+                failed.append(f"{b.cell} at {cname}" + (f" ({'; '.join(r['no_crossing'][:3])})" if r["no_crossing"] else ""))
+            # No worst delay (an edge that never crossed 50%) is no figure, never a smaller one.
+            delay = "no figure" if d is None else f"{d * 1e12:.1f}"
+            pdp = "no figure" if d is None else f"{d * p * 1e15:.3f}"
+            lines.append(f"| {b.cell} | {right}/{r['transitions']} | {delay} | {p * 1e6:.3f} | "
+                         f"{pdp} | {area[b.cell]:.2f} |")
         lines.append("")
     lines.append(f"Wall time: {time.time() - t0:.0f} s.")
     out = ROOT / "build" / "reports" / "datasheet.md"

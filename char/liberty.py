@@ -19,8 +19,15 @@ def lib_name(corner_name, corner):
     return f"cc_cells_{kind}_{v}V_{'m' if t < 0 else ''}{abs(t)}C"
 
 
+class NotFinite(RuntimeError):
+    """A number the Liberty would hold that is not finite (NaN or infinite)."""
+
+
 def _f(x):
-    return f"{float(x):.5g}"
+    v = float(x)
+    if not np.isfinite(v):  # a NaN written as "nan" would be read by no tool as what was measured
+        raise NotFinite(f"{x} is not a finite number")
+    return f"{v:.5g}"
 
 
 def _row(vals):
@@ -28,6 +35,8 @@ def _row(vals):
 
 
 def _table(kind, template, arr, ind, loads=LOADS_PF):
+    if not np.isfinite(np.asarray(arr, dtype=float)).all():
+        raise NotFinite(f"table {kind} holds a value that is not a finite number")
     rows = ", \\\n".join(f'{ind}    "{_row(r)}"' for r in arr)
     return (f"{ind}{kind} ({template}) {{\n{ind}  index_1 (\"{_row(SLEWS_NS)}\");\n"
             f"{ind}  index_2 (\"{_row(loads)}\");\n{ind}  values ( \\\n{rows} \\\n{ind}  );\n{ind}}}\n")
@@ -98,7 +107,30 @@ def edge_energy(rise, fall):
 
 def cell(c):
     """c: dict with cell, area, kind ('logic', 'tie', 'tap', 'fill'), pins [(name, dir)], and for
-    logic cells the measurement m, functions {out: str}, states {out: [values per input state]}."""
+    logic cells the measurement m, functions {out: str}, table {out: [values per input state]},
+    inputs, outputs, reset; corner (optional) names the corner in an error."""
+    try:
+        return _cell(c)
+    except NotFinite as e:
+        raise RuntimeError(f"{c['cell']}{' at ' + c['corner'] if c.get('corner') else ''}: {e}") from None
+
+
+def has_hidden_power(c, pin):
+    """Whether the walk measures hidden power (energy drawn with no output toggling) on `pin`: the
+    flips of the smallest load's walk that toggle no output (nldm.reduce) are its only source, and
+    the walk makes every single-input flip of the walked inputs. So a walked input has it exactly
+    when some flip of it leaves every output as it was (its reverse flip does too, so both edges or
+    neither); an input whose every flip toggles an output (an inverter, a XOR, a full adder) has
+    none by definition. The reset pin is not walked: it is pulsed in each walk's first state, which
+    no table integrates, so no energy is measured for it."""
+    if pin not in c["inputs"]:
+        return False
+    bit = 1 << c["inputs"].index(pin)
+    return any(all(c["table"][o][s] == c["table"][o][s | bit] for o in c["outputs"])
+               for s in range(1 << len(c["inputs"])) if not s & bit)
+
+
+def _cell(c):
     out = [f"  cell ({c['cell']}) {{\n    area : {_f(c['area'])};\n"]
     foot = re.sub(r"_\d+$", "", c["cell"].removeprefix("cc_"))
     out.append(f'    cell_footprint : "{foot}";\n')
@@ -126,44 +158,63 @@ def cell(c):
         keys = sorted({(p, side) for (p, oo, side, _) in m["arcs"] if oo == o}, key=lambda k: (ins.index(k[0]), k[1]))
         timing, power = [], []
         for p, side in keys:
-            rise, fall = m["arcs"].get((p, o, side, "rise")), m["arcs"].get((p, o, side, "fall"))
-            if rise is None or fall is None:
-                raise RuntimeError(f"{c['cell']}: arc {p}->{o} (side {side:b}) has only one output edge")
-            sense = "positive_unate" if rise["sense_pos"] else "negative_unate"
-            cond = (f'        when : "{boolfn.when(side, ins, skip=(p,))}";\n'
-                    if len([1 for k in keys if k[0] == p]) > 1 else "")
-            ind = "        "
-            t = f"delay_{len(SLEWS_NS)}x{len(LOADS_PF)}"
-            timing.append(f"      timing () {{\n        related_pin : \"{p}\";\n        timing_sense : {sense};\n"
-                          f"        timing_type : combinational;\n{cond}" +
-                          _table("cell_rise", t, rise["delay"], ind, m["loads"]) +
-                          _table("rise_transition", t, rise["slew"], ind, m["loads"]) +
-                          _table("cell_fall", t, fall["delay"], ind, m["loads"]) +
-                          _table("fall_transition", t, fall["slew"], ind, m["loads"]) + "      }\n")
-            cyc = edge_energy(rise, fall)
-            t = f"power_{len(SLEWS_NS)}x{len(LOADS_PF)}"
-            power.append(f'      internal_power () {{\n        related_pin : "{p}";\n{cond}' +
-                         _table("rise_power", t, cyc, ind, m["loads"]) +
-                         _table("fall_power", t, cyc, ind, m["loads"]) + "      }\n")
+            try:
+                rise, fall = m["arcs"].get((p, o, side, "rise")), m["arcs"].get((p, o, side, "fall"))
+                if rise is None or fall is None:
+                    raise RuntimeError(f"{c['cell']}: arc {p}->{o} (side {side:b}) has only one output edge")
+                sense = "positive_unate" if rise["sense_pos"] else "negative_unate"
+                cond = (f'        when : "{boolfn.when(side, ins, skip=(p,))}";\n'
+                        if len([1 for k in keys if k[0] == p]) > 1 else "")
+                ind = "        "
+                t = f"delay_{len(SLEWS_NS)}x{len(LOADS_PF)}"
+                timing.append(f"      timing () {{\n        related_pin : \"{p}\";\n        timing_sense : {sense};\n"
+                              f"        timing_type : combinational;\n{cond}" +
+                              _table("cell_rise", t, rise["delay"], ind, m["loads"]) +
+                              _table("rise_transition", t, rise["slew"], ind, m["loads"]) +
+                              _table("cell_fall", t, fall["delay"], ind, m["loads"]) +
+                              _table("fall_transition", t, fall["slew"], ind, m["loads"]) + "      }\n")
+                cyc = edge_energy(rise, fall)
+                t = f"power_{len(SLEWS_NS)}x{len(LOADS_PF)}"
+                power.append(f'      internal_power () {{\n        related_pin : "{p}";\n{cond}' +
+                             _table("rise_power", t, cyc, ind, m["loads"]) +
+                             _table("fall_power", t, cyc, ind, m["loads"]) + "      }\n")
+            except NotFinite as e:
+                raise NotFinite(f"pin {o}, related pin {p}: {e}") from None
         out += timing + power
         out.append("    }\n")
     for p, d in c["pins"]:
         if d != "I":
             continue
-        cr, cf = m["cap"].get((p, "rise")), m["cap"].get((p, "fall"))
-        if cr is None or cf is None:
-            raise RuntimeError(f"{c['cell']}: no input capacitance measured for pin {p}")
-        caps = [cr, cf]
-        out.append(f'    pin ({p}) {{\n      direction : "input";\n      max_transition : {_f(SLEWS_NS[-1])};\n'
-                   f"      capacitance : {_f(np.mean(caps))};\n      rise_capacitance : {_f(cr)};\n"
-                   f"      fall_capacitance : {_f(cf)};\n")
-        hr, hf = m["hidden"].get((p, "rise")), m["hidden"].get((p, "fall"))
-        if hr is not None and hf is not None:
-            t = f"passive_{len(SLEWS_NS)}"
-            rows = lambda a: f'          values ("{_row(a)}");\n'
-            out.append(f"      internal_power () {{\n        rise_power ({t}) {{\n          index_1 (\"{_row(SLEWS_NS)}\");\n"
-                       f"{rows(hr)}        }}\n        fall_power ({t}) {{\n          index_1 (\"{_row(SLEWS_NS)}\");\n"
-                       f"{rows(hf)}        }}\n      }}\n")
-        out.append("    }\n")
+        try:
+            out.append(_input_pin(c, m, p))
+        except NotFinite as e:
+            raise NotFinite(f"pin {p}: {e}") from None
     out.append("  }\n")
+    return "".join(out)
+
+
+def _input_pin(c, m, p):
+    """The Liberty group of input pin p: its capacitances and, where it has any, its hidden power."""
+    out = []
+    cr, cf = m["cap"].get((p, "rise")), m["cap"].get((p, "fall"))
+    if cr is None or cf is None:
+        raise RuntimeError(f"{c['cell']}: no input capacitance measured for pin {p}")
+    caps = [cr, cf]
+    out.append(f'    pin ({p}) {{\n      direction : "input";\n      max_transition : {_f(SLEWS_NS[-1])};\n'
+               f"      capacitance : {_f(np.mean(caps))};\n      rise_capacitance : {_f(cr)};\n"
+               f"      fall_capacitance : {_f(cf)};\n")
+    hr, hf = m["hidden"].get((p, "rise")), m["hidden"].get((p, "fall"))
+    want = has_hidden_power(c, p)
+    if (hr is not None, hf is not None) != (want, want):
+        raise RuntimeError(f"{c['cell']}{' at ' + c['corner'] if c.get('corner') else ''}: pin {p} has "
+                           f"{'hidden power' if want else 'no hidden power'} by its truth table, but the walk "
+                           f"measured it for {'rise' if hr is not None else 'no rise'} and "
+                           f"{'fall' if hf is not None else 'no fall'} (see has_hidden_power)")
+    if hr is not None and hf is not None:
+        t = f"passive_{len(SLEWS_NS)}"
+        rows = lambda a: f'          values ("{_row(a)}");\n'
+        out.append(f"      internal_power () {{\n        rise_power ({t}) {{\n          index_1 (\"{_row(SLEWS_NS)}\");\n"
+                   f"{rows(hr)}        }}\n        fall_power ({t}) {{\n          index_1 (\"{_row(SLEWS_NS)}\");\n"
+                   f"{rows(hf)}        }}\n      }}\n")
+    out.append("    }\n")
     return "".join(out)

@@ -241,11 +241,29 @@ def run_load(spec, corner, b, work, tmax_ps=None, slews=None, load=None):
     work = Path(work)
     shutil.rmtree(work, ignore_errors=True)
     cpu = bench.run_timed(text, work, what=f"{spec.cell} at {corner['name']}, load {c} pF")
+    what = f"{spec.cell} at {corner['name']}, load {c} pF ({work}/ngspice.log)"
     wav = work / "waves.raw"
     if not wav.is_file():
-        raise RuntimeError(f"{spec.cell} at {corner['name']}: ngspice wrote no waveforms ({work}/ngspice.log)")
-    w = raw.read(wav)
+        raise bench.NoVerdict(f"{what}: ngspice wrote no waveforms")
+    try:
+        w = raw.read(wav)
+    except (ValueError, IndexError, KeyError, UnicodeDecodeError) as e:
+        raise bench.NoVerdict(f"{what}: unreadable waveforms {wav}: {e}") from e
     pins = spec.inputs + ([RESET_PIN] if spec.reset else [])
+    vectors = ["time", "i(vdd)"] + [f"v(n_{o.lower()})" for o in spec.outputs] + [f"i(vin_{p.lower()})" for p in pins]
+    lacking = [v for v in vectors if v not in w]
+    if lacking:
+        raise bench.NoVerdict(f"{what}: the waveforms {wav} lack {lacking}")
+    # The run must reach the end of the last walk: a transient that stopped short (ngspice ends
+    # the .control block's tran with an error and still exits 0) would leave the later states
+    # measured on no data.
+    t_end = segs[-1][0] + len(states) * segs[-1][1]
+    if not len(w["time"]) or w["time"][-1] < t_end * (1 - 1e-9):
+        raise bench.NoVerdict(f"{what}: the waveforms end at {w['time'][-1] if len(w['time']) else 0:.6g} s, "
+                              f"the walk at {t_end:.6g} s")
+    for v in vectors:
+        if not np.isfinite(w[v]).all():
+            raise bench.NoVerdict(f"{what}: {v} holds values that are not finite numbers")
     out = []
     for a, (t0, P) in zip(pick, segs):
         m = (w["time"] >= t0 - 1e-15) & (w["time"] <= t0 + len(states) * P + 1e-15)
@@ -348,10 +366,6 @@ def leakage(spec, corner, work):
         ctl += ["op", f"let leak{s} = -i(Vdd) * {vdd}", f"print leak{s}"]
     deck = (bench._header(corner, [spec.netlist], kit_cells=False) + "\n".join(src) +
             f"\nX0 {' '.join(node(p) for p in spec.ports)} {spec.cell}\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
-    vals = bench._run(deck, work)
-    out = {}
-    for s in range(1 << len(spec.inputs)):
-        if f"leak{s}" not in vals:
-            raise RuntimeError(f"{spec.cell}: no leakage for state {s:b} ({work}/ngspice.log)")
-        out[s] = vals[f"leak{s}"] * 1e12
-    return out
+    vals = bench._run(deck, work, what=f"leakage of {spec.cell} at {corner['name']}",
+                      expect=[f"leak{s}" for s in range(1 << len(spec.inputs))])
+    return {s: vals[f"leak{s}"] * 1e12 for s in range(1 << len(spec.inputs))}

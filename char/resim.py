@@ -61,7 +61,5 @@ def measure(cell, netlist, ports, arc, corner, work):
     deck = (bench._header(corner, [netlist]) + "\n".join(lines) + "\n.control\nset noaskquit\ntran 1p 9n\n"
             f"meas tran d TRIG v({node(rel)}) VAL={vdd / 2} {edge}=1 TD=3.9n "
             f"TARG v({node(out)}) VAL={vdd / 2} RISE=1 TD=3.9n\n.endc\n.end\n")
-    vals = bench._run(deck, work)
-    if "d" not in vals:
-        raise RuntimeError(f"{cell}: the re-simulated arc {rel}->{out} gave no delay ({work}/ngspice.log)")
+    vals = bench._run(deck, work, what=f"{cell}: the re-simulated arc {rel}->{out} at {corner['name']}", expect=["d"])
     return vals["d"] * 1e9

@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from . import bench, pex, stimulus
+from .bench import NoVerdict
 
 ROOT = Path(__file__).resolve().parents[1]
 RESET_PIN = "R"  # an input of this name is a reset: the bench pulses it once, then holds it low
@@ -28,9 +29,14 @@ def prepare(cell, cells_dir, work, cdl=None, model=None, tapped=None):
     if kind == "rails":
         ctx_text = (ROOT / "cells" / "cc_inv_1" / "cc_inv_1.cdl").read_text()
         ctx = tuple(pex.pins_of(ctx_text, "cc_inv_1", "cc_inv_1.cdl")[0])
-    netlist = pex.extract(cell, tapped, cdl, Path(work) / "pex", context_pins=ctx)
+    try:
+        netlist = pex.extract(cell, tapped, cdl, Path(work) / "pex", context_pins=ctx)
+    except RuntimeError as e:  # a netlist the bench cannot wire (pins missing) or no netlist at all
+        raise NoVerdict(f"{cell}: no simulation verdict, the extraction of {tapped} gave no netlist the "
+                        f"bench can connect: {e}") from e
     pins, info = pex.pins_of(text, cell, cdl)
     ports = list(pins) + [p for p in ctx if p not in pins]
+    check_ports(cell, netlist, ports)
     inputs = [p for p in pins if info.get(p) == "I"]
     outputs = [p for p in pins if info.get(p) == "O"]
     b = bench.Bench(cell, netlist, ports, inputs, outputs)
@@ -49,6 +55,23 @@ def prepare(cell, cells_dir, work, cdl=None, model=None, tapped=None):
     return kind, b
 
 
+def check_ports(cell, netlist, ports):
+    """The extracted subckt must have exactly the ports the bench wires, each on a device: a pin
+    the extraction lost (an open or a short merged it away) leaves the bench nothing to drive or
+    read, which is no verdict, never a wrong output."""
+    text = Path(netlist).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise NoVerdict(f"{cell}: no .subckt {cell} line in the extracted netlist {netlist}")
+    if m.group(1).split() != list(ports):
+        raise NoVerdict(f"{cell}: the extracted netlist {netlist} has ports {m.group(1).split()}, the bench "
+                        f"wires {list(ports)}")
+    nets = {t for line in text.splitlines() if line[:1] in "XCMRxcmr" for t in line.split()[1:5]}
+    lost = [p for p in ports if p not in nets]
+    if lost:
+        raise NoVerdict(f"{cell}: the extracted netlist {netlist} lacks pins {lost} on any device")
+
+
 def run(preps, corner, work):
     """preps: [(kind, Bench)]. Returns {cell: result} at one corner (one ngspice session for all
     logic cells, one small DC run per tie/rails cell)."""
@@ -57,6 +80,8 @@ def run(preps, corner, work):
     out = bench.logic(logic, corner, work / "logic") if logic else {}
     for k, b in preps:
         if k == "tie":
+            if len(b.outputs) != 1:
+                raise NoVerdict(f"{b.cell}: a tie cell with outputs {b.outputs}, the bench checks exactly one")
             high = bench_is_high(b, work / "verilog")
             out[b.cell] = bench.tie_dc(b.cell, b.netlist, b.ports, b.outputs[0], high, corner, work / b.cell)
         elif k == "rails":
@@ -68,5 +93,8 @@ def run(preps, corner, work):
 
 def bench_is_high(b, work):
     """A tie cell's constant, from its Verilog model."""
-    exp = stimulus.verilog_expect(b.cell, ROOT / "cells" / b.cell / f"{b.cell}.v", [], b.outputs, [0], work)
-    return exp[0][b.outputs[0]] == 1
+    model = ROOT / "cells" / b.cell / f"{b.cell}.v"
+    v = stimulus.verilog_expect(b.cell, model, [], b.outputs, [0], work)[0][b.outputs[0]]
+    if v not in (0, 1):
+        raise NoVerdict(f"{b.cell}: its model {model} gives {b.outputs[0]} = {v!r}, not a constant 0 or 1")
+    return v == 1

@@ -216,8 +216,6 @@ def sim_one(cell, tapped=None, model=None, tag="", corner="tt"):
     kind, b = simulate.prepare(cell, CELLS, work, model=model, tapped=tapped)
     tech = Tech()
     r = simulate.run([(kind, b)], dict(tech.corners[corner], name=corner), work)[cell]
-    if kind == "logic" and r.get("missing"):
-        raise verdict.NoVerdict(f"{cell} at {corner}: {r['missing']} output samples missing ({work})")
     return r["ok"], f"{len(r.get('mismatches', []))} mismatches" if kind == "logic" else str(r)
 
 

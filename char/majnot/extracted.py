@@ -7,7 +7,9 @@ docs/reports/ by `make report`). Run by `make majn` (outside CI: about 4 minutes
 
 --cell names an adder whose carry is this MAJ-not (pins A B CI R): its extracted netlist is wrapped as
 the bench's cc_majn_1 (CI as C, the carry inverter's input COb, the inverter on X, as Y); the report
-goes to build/reports/majn_<cell>.md.
+goes to build/reports/majn_<cell>.md. The exit status is 1 when a check is not met (the sizing rule
+or the transitions at a condition, the Monte Carlo samples, a reset width); the report is written
+either way and its verdict line names each.
 """
 import argparse
 import os
@@ -100,7 +102,11 @@ def main():
     mc = None if args.quick else study.study_mc(str(cell), OUT / "mc", args.jobs, n=args.mc)
     timing = None if args.quick else study.study_timing(
         str(cell), OUT / "timing", args.jobs, [study.cond(n) for n in ("ss_125C", "ss_0C", "tt_25C")])
-    write_report(levels, sw, hold, mc, timing, cx, time.time() - t0, args)
+    unmet = write_report(levels, sw, hold, mc, timing, cx, time.time() - t0, args)
+    if unmet:  # the report is written either way; a check not met fails the run
+        print(f"extracted: not met: {'; '.join(unmet)}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def min_reset(ws):
@@ -136,7 +142,7 @@ def write_report(levels, sw, hold, mc, timing, cx, seconds, args):
          "| condition | X 0-high | X 1-high | X 2-high | X 3-high | step 0->1 / 1->2 / 2->3 (V) | P | "
          "switching point | margin 1 / 2 (mV) | rule | transitions right |",
          "|---|---|---|---|---|---|---|---|---|---|---|"]
-    ok_all = True
+    unmet = []
     for name, s in levels.items():
         lv = s["levels"]
         vdd = study.cond(name)["vdd"]
@@ -145,14 +151,16 @@ def write_report(levels, sw, hold, mc, timing, cx, seconds, args):
         p = vdd / (lv[3][0] - lv[0][1]) - 1
         steps = [lv[n + 1][0] - lv[n][1] for n in range(3)]
         good = m1 >= MARGIN_MIN and m2 >= MARGIN_MIN
-        ok_all &= good and s["n_ok"] == s["n"]
+        unmet += ([f"sizing rule at {name} (margins {m1 * 1000:.0f} / {m2 * 1000:.0f} mV)"] if not good else []) + \
+            ([f"transitions at {name} ({s['n_ok']}/{s['n']} right)"] if s["n_ok"] != s["n"] else [])
         L.append(f"| {name} | " + " | ".join(f"{lv[n][0]:.3f}..{lv[n][1]:.3f}" for n in range(4)) +
                  f" | {steps[0]:.3f} / {steps[1]:.3f} / {steps[2]:.3f} | {p:.2f} | {v:.3f} | "
                  f"{m1 * 1000:.0f} / {m2 * 1000:.0f} | {'met' if good else 'NOT MET'} | {s['n_ok']}/{s['n']} |")
     L += ["", f"Output levels over the walk: lowest Y high / highest Y low per condition: " +
           ", ".join(f"{n} {s['y_high_min']:.3f}/{s['y_low_max']:.3f} V" for n, s in levels.items()) + ".",
           f"Worst delay from the last input edge to Y at 50%: " +
-          ", ".join(f"{n} {s['d50_max'] * 1e12:.0f} ps" for n, s in levels.items() if s['d50_max']) + ".", ""]
+          ", ".join(f"{n} {s['d50_max'] * 1e12:.0f} ps" if s["d50_max"] is not None else
+                    f"{n} no figure ({s['missing_delay']} edges of Y never crossed)" for n, s in levels.items()) + ".", ""]
     if hold:
         L += ["## Hold time after a reset", "",
               "Time from entering a static state (after a reset) until Y crosses VDD/2 (and until it leaves "
@@ -164,6 +172,8 @@ def write_report(levels, sw, hold, mc, timing, cx, seconds, args):
             L.append(f"| {n} | {f(hold['worst'][n])} | {f(hold['worst_invalid'][n])} |")
         L.append("")
     if mc:
+        if mc["pass"] != mc["n"]:
+            unmet.append(f"Monte Carlo ({mc['pass']}/{mc['n']} samples with all transitions right)")
         L += ["## Mismatch (Monte Carlo)", "",
               f"Kit mismatch models (`mos_tt_mismatch`, tt 25 C, 1.2 V), one seed per sample: "
               f"**{mc['pass']}/{mc['n']}** samples with all transitions right ({mc['elapsed']:.0f} s wall).",
@@ -178,8 +188,10 @@ def write_report(levels, sw, hold, mc, timing, cx, seconds, args):
         for n, v in timing.items():
             for ic, ws in v.items():
                 big = ws[max(ws, key=lambda k: float(k[:-2]))]
-                d50 = "-" if big["d50_max"] is None else f"{big['d50_max'] * 1e12:.0f} ps"
-                dv = "-" if big["dvalid_max"] is None else f"{big['dvalid_max'] * 1e12:.0f} ps"
+                d50 = "no figure" if big["d50_max"] is None else f"{big['d50_max'] * 1e12:.0f} ps"
+                dv = "no figure" if big["dvalid_max"] is None else f"{big['dvalid_max'] * 1e12:.0f} ps"
+                if min_reset(ws) == "none":
+                    unmet.append(f"reset timing at {n}, X forced to {ic} V (no reset width of the sweep works)")
                 L.append(f"| {n} | {ic} V | {min_reset(ws)} | {d50} / {dv} |")
         L.append("")
     L += ["## Circuit choice", "",
@@ -191,13 +203,15 @@ def write_report(levels, sw, hold, mc, timing, cx, seconds, args):
           "its L was then raised on the extracted netlist, where the parasitics on X are larger than the study "
           "assumed, to balance the slow-cold and fast-hot margins. Sizes: cells/cc_majn_1/cc_majn_1.cdl.", "",
           f"Run wall time {seconds:.0f} s with {args.jobs} jobs.", "",
-          f"Verdict: sizing rule {'met at every condition run' if ok_all else 'NOT met at some condition (see table)'}."]
+          "Verdict: " + ("every check met at every condition run (sizing rule, transitions" +
+                         (", Monte Carlo" if mc else "") + (", reset timing" if timing else "") + ")." if not unmet
+                         else "NOT met: " + "; ".join(unmet) + ".")]
     out = ROOT / "build" / "reports" / ("majn.md" if CELL == "cc_majn_1" else f"majn_{CELL}.md")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L) + "\n")
     print(f"report: {out}")
-    return ok_all
+    return unmet
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

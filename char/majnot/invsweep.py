@@ -15,7 +15,6 @@ over the 56-transition walk, margins 1/2, transitions right and worst delay (las
 """
 import argparse
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -108,12 +107,7 @@ wrdata {{NAME}}.dat y
 """
     name = f"vsw_{tag}_{c['name']}"
     env = study.write_deck(work, name, deck)
-    subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, env=env, capture_output=True)
-    rows = [list(map(float, r.split())) for r in (work / f"{name}.dat").read_text().split("\n")[1:] if r.strip()]
-    for (x0, y0), (x1, y1) in zip(rows, rows[1:]):
-        if (y0 - x0) >= 0 > (y1 - x1):
-            return x0 + (x1 - x0) * (y0 - x0) / ((y0 - x0) - (y1 - x1))
-    return None
+    return study.switching_point(study.ngspice(work, name, env))
 
 
 def main():
@@ -167,8 +161,9 @@ def main():
           f"{'variant':40s} {'min m1':>14s} {'min m2':>14s} {'wrong':>5s} {'d50 ss_0C':>9s} {'tt_25C':>7s} {'ff_125C':>7s} {'worst':>7s} rule"]
     for name, mm1, mm2, bad, d in summary:
         ok = mm1[0] >= MARGIN * 1e3 and mm2[0] >= MARGIN * 1e3 and bad == 0
-        f = lambda x: f"{x * 1e12:.0f}" if x else "n/a"
-        worst = max((x for x in d.values() if x), default=None)
+        f = lambda x: f"{x * 1e12:.0f}" if x is not None else "no figure"
+        # no figure where a condition has none (a delay that never came), never the worst of the rest
+        worst = None if None in d.values() else max(d.values(), default=None)
         L.append(f"{name:40s} {mm1[0]:4.0f} {mm1[1]:>9s} {mm2[0]:4.0f} {mm2[1]:>9s} {bad:5d} {f(d['ss_0C']):>9s} "
                  f"{f(d['tt_25C']):>7s} {f(d['ff_125C']):>7s} {f(worst):>7s} {'met' if ok else 'NOT met'}")
     text = "\n".join(L) + "\n"

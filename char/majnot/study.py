@@ -16,8 +16,8 @@ Outputs (decks, raw data, logs, json summaries) go to build/majnot/<study>/ (see
 """
 import argparse
 import json
+import math
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -120,10 +120,10 @@ def build_deck(cell, corner, pwl, tstop, tstep, maxstep=None, xnode="xdut.x", ic
 
 
 def write_deck(work, name, deck):
-    """Writes work/name.sp beside a copy of the kit's .spiceinit; returns the ngspice environment."""
+    """Writes work/name.sp beside the kit's .spiceinit with one thread per run (runs go in parallel
+    as separate processes); returns the ngspice environment."""
     work.mkdir(parents=True, exist_ok=True)
-    if not (work / ".spiceinit").exists():
-        shutil.copy(NGSPICE_DIR / ".spiceinit", work / ".spiceinit")
+    (work / ".spiceinit").write_text((NGSPICE_DIR / ".spiceinit").read_text() + "\nset num_threads=1\n")
     (work / f"{name}.sp").write_text(deck.replace("{NAME}", name))
     return dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT))
 
@@ -131,36 +131,62 @@ def write_deck(work, name, deck):
 HANG_S = 3600   # a hang guard, far above any run's expected time (runs end on their step counts)
 
 
+def ngspice(work, name, env):
+    """Runs ngspice -b on work/name.sp (written by write_deck), its output into work/name.log; returns
+    work/name.dat, the data its wrdata wrote. A non-zero exit, a hang guard's expiry or no data file
+    is an error naming the deck. An older data file is removed first, so that it is never read as
+    this run's."""
+    work = Path(work)
+    deck, dat = work / f"{name}.sp", work / f"{name}.dat"
+    dat.unlink(missing_ok=True)
+    try:
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, env=env, capture_output=True,
+                           text=True, timeout=HANG_S)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{deck}: ngspice still running after {HANG_S} s, stopped (hang guard)") from None
+    except FileNotFoundError:
+        raise RuntimeError(f"{deck}: ngspice not on PATH") from None
+    (work / f"{name}.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise RuntimeError(f"{deck}: ngspice failed (exit {p.returncode}), see {work / name}.log")
+    if not dat.is_file():
+        raise RuntimeError(f"{deck}: ngspice wrote no {dat.name} (a run stopped short?), see {work / name}.log")
+    return dat
+
+
 def run(deck, work, name):
     """Writes the deck to work/name.sp, runs ngspice -b there, returns parsed columns (dict)."""
     work = Path(work)
     env = write_deck(work, name, deck)
     t0 = time.time()
-    try:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, env=env, capture_output=True,
-                           text=True, timeout=HANG_S)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{work / name}.sp: ngspice still running after {HANG_S} s, stopped (hang guard)")
-    (work / f"{name}.log").write_text(p.stdout + p.stderr)
-    dat = work / f"{name}.dat"
-    if p.returncode != 0 or not dat.exists():
-        raise RuntimeError(f"ngspice failed for {work/name}.sp (rc {p.returncode}), see log")
-    d = parse_wrdata(dat)
+    d = parse_wrdata(ngspice(work, name, env))
     d["_runtime"] = time.time() - t0
     return d
 
 
 def parse_wrdata(path):
-    """wrdata with wr_singlescale + wr_vecnames: header line of names, then columns."""
+    """wrdata with wr_singlescale + wr_vecnames: header line of names, then columns. Every line
+    after the header must hold one number per name; one that does not is an error naming the file
+    and line (a short or garbled line would otherwise drop a time point unseen)."""
     lines = Path(path).read_text().split("\n")
     names = lines[0].split()
+    if len(names) < 2:
+        raise RuntimeError(f"{path}: no header of vector names (line 1: {lines[0][:80]!r})")
     cols = {n: [] for n in names}
-    for ln in lines[1:]:
+    for k, ln in enumerate(lines[1:], 2):
         f = ln.split()
-        if len(f) != len(names):
+        if not f:
             continue
-        for n, v in zip(names, f):
-            cols[n].append(float(v))
+        try:
+            vals = [float(v) for v in f]
+        except ValueError:
+            vals = []
+        if len(vals) != len(names) or not all(math.isfinite(v) for v in vals):
+            raise RuntimeError(f"{path}:{k}: not {len(names)} finite numbers: {ln[:120]!r}")
+        for n, v in zip(names, vals):
+            cols[n].append(v)
+    if not cols[names[0]]:
+        raise RuntimeError(f"{path}: no data rows")
     out = {"time": cols[names[0]]}
     for n in names[1:]:
         key = n.lower()
@@ -216,12 +242,12 @@ def check_walk(d, windows, vdd, sample_before=50e-12):
             tin = [c for p in "abc" for c in crossings(d, p, vdd / 2, t0, t1)]
             ty = crossings(d, "y", vdd / 2, t0, t1)
             prev_exp = 1 - maj(windows[i - 1][2])
-            if tin and prev_exp != exp:
-                tl = max(tin)
-                r["d50"] = (ty[-1] - tl) if ty else None
+            if prev_exp != exp:  # Y must change: its delays, or None where a crossing never came
+                tl = max(tin) if tin else None
+                r["d50"] = (ty[-1] - tl) if ty and tin else None
                 lvl = VALID_HI * vdd if exp else VALID_LO * vdd
                 tv = crossings(d, "y", lvl, t0, t1)
-                r["dvalid"] = (tv[-1] - tl) if tv else None
+                r["dvalid"] = (tv[-1] - tl) if tv and tin else None
         res.append(r)
     return res
 
@@ -235,11 +261,14 @@ def summarize_levels(res):
     bad = [r for r in res if not r["ok"]]
     yhi = [r["y"] for r in res if maj(r["state"]) == 0]
     ylo = [r["y"] for r in res if maj(r["state"]) == 1]
-    d50 = [r["d50"] for r in res if r.get("d50") is not None]
-    dv = [r["dvalid"] for r in res if r.get("dvalid") is not None]
+    # A worst delay over transitions of which one never crossed is no figure (None), never the
+    # worst of the others.
+    d50 = [r["d50"] for r in res if "d50" in r]
+    dv = [r["dvalid"] for r in res if "dvalid" in r]
+    worst = lambda v: max(v) if v and None not in v else None  # noqa: E731
     return {"levels": lv, "n_ok": len(res) - len(bad), "n": len(res), "fails": bad,
-            "d50_max": max(d50) if d50 else None,
-            "y_high_min": min(yhi) if yhi else None, "y_low_max": max(ylo) if ylo else None, "dvalid_max": max(dv) if dv else None,
+            "d50_max": worst(d50),
+            "y_high_min": min(yhi) if yhi else None, "y_low_max": max(ylo) if ylo else None, "dvalid_max": worst(dv),
             "missing_delay": sum(1 for r in res if "d50" in r and (r["d50"] is None or r.get("dvalid") is None))}
 
 
@@ -282,13 +311,18 @@ wrdata {{NAME}}.dat y
 """
     name = f"vsw_{corner['name']}_{wn}x{ln}_{wp}x{lp}"
     env = write_deck(work, name, deck)
-    subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, env=env, capture_output=True)
-    rows = [ln.split() for ln in (work / f"{name}.dat").read_text().split("\n")[1:] if ln.strip()]
-    for (x0, y0), (x1, y1) in zip(rows, rows[1:]):
-        x0, y0, x1, y1 = map(float, (x0, y0, x1, y1))
+    return switching_point(ngspice(work, name, env))
+
+
+def switching_point(dat):
+    """VIN = VOUT from a DC sweep's data (input, output); an inverter swept from 0 to VDD crosses
+    it once: a sweep that does not is an error naming the file, never a missing value."""
+    d = parse_wrdata(dat)
+    xs, ys = d["time"], d["y"]
+    for x0, y0, x1, y1 in zip(xs, ys, xs[1:], ys[1:]):
         if (y0 - x0) >= 0 > (y1 - x1):
             return x0 + (x1 - x0) * (y0 - x0) / ((y0 - x0) - (y1 - x1))
-    return None
+    raise RuntimeError(f"{dat}: the output never crosses the input over the sweep (no switching point)")
 
 
 # ---------------------------------------------------------------- studies

@@ -5,7 +5,9 @@ usage: gen.py seq  CORNER W [Wn Wp]            -> 56-transition sweep
 """
 import sys, os, subprocess, re
 HERE = os.path.dirname(os.path.abspath(__file__))
-OUT = "/work/main/build/majnot_wellx"
+OUT = os.path.join(HERE, "..", "..", "..", "build", "majnot_wellx")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+HANG_S = 3600  # a hang guard only, far above a run's expected time (runs end on their step counts)
 CORN = {"tt": (1.20, 25), "ss": (1.08, 125), "ff": (1.32, -40)}
 # well island assumption
 WELL_L, WELL_W = float(os.environ.get("WELL_L", 5.0)), float(os.environ.get("WELL_W", 1.5))  # um, NWell island = node X
@@ -71,18 +73,39 @@ XBL yl y vdd 0 sg13g2_buf_1
 .end
 """
 
-def run(deckname, text):
+def run(deckname, text, expect=()):
+    """Runs the deck in its own folder with the kit's .spiceinit and one thread; returns the
+    measurements ({name: float}) and the log. A non-zero exit, a value that is not a finite number
+    or a measurement of `expect` missing stops the run naming the deck."""
     d = os.path.join(OUT, deckname)
     os.makedirs(d, exist_ok=True)
-    subprocess.run(["cp", os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), d])
-    open(os.path.join(d, "deck.sp"), "w").write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT="/opt/pdk")
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)
-    open(os.path.join(d, "log.txt"), "w").write(r.stdout + r.stderr)
+    init = open(os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")).read()
+    open(os.path.join(d, ".spiceinit"), "w").write(init + "\nset num_threads=1\n")
+    deck = os.path.join(d, "deck.sp")
+    open(deck, "w").write(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    try:
+        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True,
+                           timeout=HANG_S)
+    except subprocess.TimeoutExpired:
+        sys.exit(f"{deck}: ngspice still running after {HANG_S} s, stopped (hang guard)")
+    log = r.stdout + r.stderr
+    open(os.path.join(d, "log.txt"), "w").write(log)
+    if r.returncode != 0:
+        sys.exit(f"{deck}: ngspice failed (exit {r.returncode}), see {d}/log.txt")
     vals = {}
-    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M):
-        vals[m.group(1).lower()] = float(m.group(2))
-    return vals, r.stdout + r.stderr
+    for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", r.stdout, re.M):
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            sys.exit(f"{deck}: unparsed value line {m.group(0)!r} in {d}/log.txt")
+        if v != v or v in (float("inf"), float("-inf")):
+            sys.exit(f"{deck}: {m.group(1)} = {m.group(2)} is not a finite number ({d}/log.txt)")
+        vals[m.group(1).lower()] = v
+    lacking = [n for n in expect if n not in vals]
+    if lacking:
+        sys.exit(f"{deck}: no value for {lacking[:6]} ({len(lacking)} missing; {d}/log.txt)")
+    return vals, log
 
 def main():
     mode, corner, W = sys.argv[1], sys.argv[2], float(sys.argv[3])
@@ -98,8 +121,8 @@ def main():
         meas.append(f".meas tran xrst find v(x) at=2.9n")
         tstop = f".tran 5p {T0+len(st)*TH:.4e}"
         tag = ("nodio_" if os.environ.get("NODIODE") else f"well{WELL_L}x{WELL_W}_") + f"seq_{corner}_W{W}_n{Wn}_p{Wp}"
-        vals, log = run(tag, deck(corner, W, Wn, Wp, st, tstop, meas, tag))
-        if f"x{len(st)-1}" not in vals: print(log[-3000:]); sys.exit(1)
+        need = [f"{x}{k}" for k in range(len(st)) for x in ("x", "y", "ym")] + ["xrst"]
+        vals, log = run(tag, deck(corner, W, Wn, Wp, st, tstop, meas, tag), expect=need)
         lv = {s: [] for s in range(8)}; bad = 0; margin = 1e9
         for k, s in enumerate(st):
             lv[s].append(vals[f"x{k}"])
@@ -123,10 +146,14 @@ def main():
         tps = [t for t in (1e-8, 1e-7, 1e-6, 1e-5, 1e-4, 1e-3) if t < tstop]
         meas += [f".meas tran xt{i} find v(x) at={t+T0:.4e}" for i, t in enumerate(tps)]
         tag = ("nodio_" if os.environ.get("NODIODE") else f"well{WELL_L}x{WELL_W}_") + f"hold_{corner}_W{W}_s{s:03b}_n{Wn}_p{Wp}"
-        vals, log = run(tag, deck(corner, W, Wn, Wp, [s], f".tran 10p {tstop:.4e} 0 {tstop/2000:.3e}", meas, tag))
-        if "x0" not in vals: print(log[-3000:]); sys.exit(1)
+        # tfail is absent when Y never fails before the end: a finding, decided because xend (at the
+        # end of the run) is there
+        need = ["x0", "y0", "xend"] + [f"xt{i}" for i in range(len(tps))]
+        vals, log = run(tag, deck(corner, W, Wn, Wp, [s], f".tran 10p {tstop:.4e} 0 {tstop/2000:.3e}", meas, tag),
+                        expect=need)
         tf = vals.get("tfail")
         print(f"{tag} X@5ns={vals['x0']*1e3:.1f}mV Y0={vals['y0']:.3f} Xend={vals['xend']*1e3:.1f}mV "
               f"fail_at={'%.4g s' % (tf-T0) if tf else '>%.3g s' % tstop} wrong_at_start={abs(vals['y0']-exp*vdd)>vdd/2} "
               + " ".join(f"X(+{t:.0e})={vals['xt%d' % i]*1e3:.1f}mV" for i, t in enumerate(tps)))
-main()
+if __name__ == "__main__":
+    main()

@@ -1,7 +1,9 @@
 #!/bin/bash
-# rerun everything; results -> docs/reports/majn_study/wellx_*.txt, raw decks/logs -> /work/main/build/majnot_wellx/
+# rerun everything; results -> docs/reports/majn_study/wellx_*.txt, raw decks/logs -> build/majnot_wellx/
+# A run that fails (gen.py exits non-zero naming its deck) stops the script before any table is written.
+set -euo pipefail
 cd "$(dirname "$0")"; R=../../../docs/reports/majn_study
-export PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk
+export PDK=ihp-sg13g2 PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 {
 for inv in "1.2 0.45" "2 0.15"; do for w in 0.5 0.7 1.0; do for c in tt ss ff; do echo "python3 gen.py seq $c $w $inv"; done; done; done
 echo "NODIODE=1 python3 gen.py seq tt 1.0 1.2 0.45"; echo "NODIODE=1 python3 gen.py seq tt 1.0 2 0.15"

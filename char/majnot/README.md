@@ -10,7 +10,7 @@ Outputs go to `build/majnot/<study>/`.
     python3 char/majnot/study.py sweep  --sizes 0.5,0.6,0.7,0.8,0.9,1.0,1.2 --inv 1.2/0.45,1.5/0.3,0.8/0.45
     python3 char/majnot/study.py levels [--cell FILE] [--cond tt_25C ...]
     python3 char/majnot/study.py hold   [--cell FILE]
-    python3 char/majnot/study.py mc     [--cell FILE] --n 200 --budget 900
+    python3 char/majnot/study.py mc     [--cell FILE] --n 200
     python3 char/majnot/study.py timing [--cell FILE] --cond ss_125C --cond ss_0C --cond tt_25C
     python3 char/majnot/study.py vsw    --inv 0.5/0.6
     python3 char/majnot/invsweep.py [--jobs 4] [--only NAME] [--out FILE]   # sense-inverter variants on the extracted cell (issue 3)
