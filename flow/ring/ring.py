@@ -24,14 +24,18 @@ Per ring:
   extraction (the net's total extracted capacitance, coupling counted to a quiet neighbour, less the
   capacitance the standalone cell extractions already put on the same pins, which the Liberty includes).
   The check: simulated / predicted within RATIO_TOL.
-The damaged ring (EVEN_STAGES, --allow-even) goes through the same flow; the check passes only if both
-the static check and the simulation refuse to call it an oscillator.
+The damaged ring (EVEN_STAGES, --allow-even) goes through the same flow. It counts as caught only on
+verdicts (tests/lib/verdict.py `damage`): the static check followed the loop through every stage and
+counted an even number of inversions; the simulation ran to its end, its waveform was read, and OUT
+settled to a DC state at a rail, decided from measurements that exist. A route, merge, extraction or
+ngspice run that failed, a missing measurement or an unreadable raw file is no verdict: NOT caught.
 
 Outputs in work (default build/flow/ring), report build/reports/rings.md. `run(work)` returns
 [(check, ok, detail)].
 """
 import argparse
 import bisect
+import math
 import os
 import re
 import shutil
@@ -49,7 +53,10 @@ sys.path.insert(0, str(ROOT / "tests" / "lib"))
 sys.path.insert(0, str(ROOT))
 import block  # noqa: E402  place_and_route, route_verdict, merge, read_stats, InputError
 import gen_ring  # noqa: E402
+import isolated  # noqa: E402  tests/lib/isolated.py: bad-input cases in a child process
 import liberty as L  # noqa: E402  tests/lib/liberty.py
+import verdict  # noqa: E402  tests/lib/verdict.py
+from verdict import NoVerdict  # noqa: E402
 from tech import Tech  # noqa: E402
 from char import bench, pex, raw  # noqa: E402
 from char.nldm import SLEW_HI, SLEW_LO  # noqa: E402  (20-80%, as the Liberty)
@@ -81,14 +88,18 @@ TSTEP_PS = 30           # ngspice's largest time step (error control takes small
                         # ring's period 0.33% further (6.2949 to 6.3158 ns) in 28% fewer Newton
                         # iterations: within 1%, a tenth of what the check allows (RATIO_TOL)
 SWING = 0.10            # an oscillator's OUT reaches within 10% of both rails
+DC_BAND = 0.05          # a DC state: OUT moves less than 5% of VDD over the measured window, within
+                        # SWING of one rail (a latch holds a logic level; a mid-rail level is no verdict)
+WAVE_AGREE = 0.01       # the raw file's OUT range in the window and ngspice's MIN/MAX of it agree to
+                        # 1% of VDD (both come from the same time points), else the inputs are garbled
 RATIO_TOL = 0.10        # simulated period within 10% of the Liberty prediction
 REPORT = ROOT / "build" / "reports" / "rings.md"
 TOOLS = ("openroad", "klayout", "magic", "ngspice")
 MAX_JOBS = 3            # rings built at once (each OpenROAD on one thread; ngspice takes about two cores)
 
 
-class RingError(Exception):
-    """A missing tool or input: the ring flow stops with a message naming it."""
+class RingError(NoVerdict):
+    """A missing tool or input: the ring flow stops with a message naming it (no verdict)."""
 
 
 def require_tools(tools=TOOLS):
@@ -120,25 +131,32 @@ def evaluate(function, values):
     return int(bool(eval(expr, {"__builtins__": {}})))  # noqa: S307  digits and operators only
 
 
-def pin_cap(cell_group, pin, rising):
-    p = cell_group.find("pin", pin)[0]
-    v = p.attr("rise_capacitance" if rising else "fall_capacitance") or p.attr("capacitance")
-    return float(v)
+def pin_cap(cell_group, pin, rising, lib=TYP_LIB):
+    found = cell_group.find("pin", pin)
+    v = found and (found[0].attr("rise_capacitance" if rising else "fall_capacitance") or
+                   found[0].attr("capacitance"))
+    try:
+        return float(v)
+    except (TypeError, ValueError):
+        raise RingError(f"{cell_group.args[0]}: no capacitance of pin {pin} in {lib}") from None
 
 
-def arc(cell_group, out_pin, related, side):
+def arc(cell_group, out_pin, related, side, lib=TYP_LIB):
     """The timing group of related -> out_pin whose `when` equals the side state ({pin: 0/1}); a cell
-    whose arc has no `when` (one sensitising state) gives its only group."""
-    groups = [t for t in cell_group.find("pin", out_pin)[0].find("timing") if t.attr("related_pin") == related]
+    whose arc has no `when` (one sensitising state) gives its only group. `lib` names the file."""
+    pins = cell_group.find("pin", out_pin)
+    if not pins:
+        raise RingError(f"{cell_group.args[0]}: no pin {out_pin} in {lib}")
+    groups = [t for t in pins[0].find("timing") if t.attr("related_pin") == related]
     if not groups:
-        raise RingError(f"{cell_group.args[0]}: no timing arc {related} -> {out_pin} in {TYP_LIB}")
+        raise RingError(f"{cell_group.args[0]}: no timing arc {related} -> {out_pin} in {lib}")
     want = "&".join(("" if side[p] else "!") + p for p in sorted(side, key=list(side).index))
     for t in groups:
         if t.attr("when") is None and len(groups) == 1:
             return t, "(no when)"
         if t.attr("when") is not None and set(t.attr("when").split("&")) == set(want.split("&")):
             return t, t.attr("when")
-    raise RingError(f"{cell_group.args[0]}: no {related} -> {out_pin} arc with when \"{want}\" in {TYP_LIB}")
+    raise RingError(f"{cell_group.args[0]}: no {related} -> {out_pin} arc with when \"{want}\" in {lib}")
 
 
 # ---------------------------------------------------------------- routed netlist, static loop check
@@ -155,10 +173,13 @@ def parse_netlist(path):
     return insts, aliases
 
 
-def loop_check(netlist, cells, start="OUT", enable="EN", consts=None):
+def loop_check(netlist, cells, start="OUT", enable="EN", consts=None, lib=TYP_LIB):
     """Static check of a routed ring: the loop through `start` with `enable` = 1 (and the other ports in
-    `consts`, e.g. {"R": 0}, at their values) and every tie at its value. Returns (oscillator?, detail, loop) where loop lists (instance, master, input pin, output
-    pin, inverting) from the first stage after `start` round to the cell driving `start`."""
+    `consts`, e.g. {"R": 0}, at their values) and every tie at its value. Returns (oscillator?, detail,
+    loop) where loop lists (instance, master, input pin, output pin, inverting) from the first stage
+    after `start` round to the cell driving `start`. A loop that cannot be followed round (an open net,
+    a stage with no or two switching inputs, a stage held by its side inputs) has no inversion count to
+    judge: NoVerdict naming the instance and the netlist."""
     insts, aliases = parse_netlist(netlist)
     parent = {}
 
@@ -176,7 +197,7 @@ def loop_check(netlist, cells, start="OUT", enable="EN", consts=None):
         if master in block.PHYSICAL:
             continue
         if master not in cells:
-            raise RingError(f"{name}: cell {master} is not in {TYP_LIB}")
+            raise RingError(f"{name}: cell {master} is not in {lib}")
         pins = pin_info(cells[master])
         ins = [p for p, (d, _) in pins.items() if d == "input"]
         outs = [(p, f) for p, (d, f) in pins.items() if d == "output" and f]
@@ -199,19 +220,19 @@ def loop_check(netlist, cells, start="OUT", enable="EN", consts=None):
     net, loop, seen = find(start), [], set()
     while True:
         if net not in driver:
-            return False, f"net {net} has no switching driver: the loop does not close", loop
+            raise NoVerdict(f"{netlist}: net {net} has no switching driver: the loop does not close")
         master, name, c, ins, out_pin, f = driver[net]
         if name in seen:
-            return False, f"the path back from {start} enters a loop at {name} without passing {start}", loop
+            raise NoVerdict(f"{netlist}: the path back from {start} enters a loop at {name} without passing {start}")
         seen.add(name)
         moving = [p for p in ins if c.get(p) not in const]
         if len(moving) != 1:
-            return False, f"{name} ({master}) has {len(moving)} switching inputs, a ring stage has one", loop
+            raise NoVerdict(f"{netlist}: {name} ({master}) has {len(moving)} switching inputs, a ring stage has one")
         p = moving[0]
         side = {q: const[c[q]] for q in ins if q != p}
         lo, hi = evaluate(f, dict(side, **{p: 0})), evaluate(f, dict(side, **{p: 1}))
         if lo == hi:
-            return False, f"{name} ({master}) holds {out_pin} at {lo} with {side}: not sensitised", loop
+            raise NoVerdict(f"{netlist}: {name} ({master}) holds {out_pin} at {lo} with {side}: not sensitised")
         loop.insert(0, (name, master, p, out_pin, hi == 0, side))
         net = c[p]
         if net == find(start):
@@ -226,9 +247,9 @@ def loop_check(netlist, cells, start="OUT", enable="EN", consts=None):
 def extract(gds, top, work):
     """Flat Magic extraction of the merged ring. Returns (netlist path, ports, {net: total C fF})."""
     raw = pex.magic_flat(gds, top, Path(work) / "magic", f"{top}_flat")
-    lines, ports, caps = [], None, {}
+    lines, ports, caps, ended = [], None, {}, False
     safe = lambda n: n.replace("[", "_").replace("]", "").replace(".", "_")  # noqa: E731
-    for line in raw.read_text().splitlines():
+    for k, line in enumerate(raw.read_text().splitlines(), 1):
         t = line.split()
         if not t or line.startswith("*"):
             continue
@@ -236,16 +257,27 @@ def extract(gds, top, work):
             ports = t[2:]
             lines.append(f".subckt {top} {' '.join(ports)}")
             continue
+        if t[0] == ".ends":
+            ended = True
         if t[0][0] == "X":
+            if len(t) < 6:
+                raise RingError(f"{top}: device line {k} of Magic's netlist {raw} not understood: {line!r}")
             t = [t[0]] + [safe(x) for x in t[1:5]] + t[5:]
         elif t[0][0] == "C":
+            if len(t) != 4:
+                raise RingError(f"{top}: capacitor line {k} of Magic's netlist {raw} not understood: {line!r}")
             t = [t[0]] + [safe(x) for x in t[1:3]] + t[3:]
-            f = to_ff(t[3])
+            try:
+                f = to_ff(t[3])
+            except ValueError as e:
+                raise RingError(f"{top}: line {k} of Magic's netlist {raw}: {e}") from None
             for n in t[1:3]:
                 caps[n] = caps.get(n, 0.0) + f
         lines.append(" ".join(t))
     if ports is None:
         raise RingError(f"{top}: no .subckt in Magic's netlist {raw}")
+    if not ended:
+        raise RingError(f"{top}: Magic's netlist {raw} has no .ends (cut off)")
     out = Path(work) / f"{top}.spice"
     out.write_text(f"* {top}: Magic flat extraction of {Path(gds).name} (coupling caps, cthresh 0)\n" +
                    "\n".join(lines) + "\n")
@@ -254,8 +286,11 @@ def extract(gds, top, work):
 
 def to_ff(value):
     m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", value)
-    scale = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3, "n": 1e6}[m.group(2).lower()[:1]]
-    return float(m.group(1)) * scale
+    scale = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3, "n": 1e6}.get(m.group(2).lower()[:1]) if m else None
+    try:
+        return float(m.group(1)) * scale
+    except (TypeError, AttributeError, ValueError):
+        raise ValueError(f"capacitance {value!r} not understood") from None
 
 
 def cell_pin_caps(cell, work):
@@ -275,14 +310,24 @@ def cell_pin_caps(cell, work):
 
 
 # ---------------------------------------------------------------- prediction
-def predict(adder, stages, cells, wire_ff):
-    """Ring period (ns) from the Liberty. wire_ff(net) -> wire capacitance in fF of a ring net (the
-    names gen_ring.py gives: co[i], n[i]). Returns (period ns, per-stage rows, detail)."""
+def predict(adder, stages, cells, wire_ff, lib=TYP_LIB):
+    """Ring period (ns) from the Liberty `lib` (parsed into `cells`). wire_ff(net) -> wire capacitance
+    in fF of a ring net (the names gen_ring.py gives: co[i], n[i]). Returns (period ns, per-stage rows,
+    detail). A cell, arc or table missing from the Liberty is RingError naming it and the file."""
     stage = gen_ring.stage_cell(adder)
+    for c in (adder, stage):
+        if c not in cells:
+            raise RingError(f"cell {c} is not in {lib}")
     fa, inv = cells[adder], cells[stage]
-    fa_arc, fa_when = arc(fa, "CO", "CI", {"A": 1, "B": 0})
-    inv_arc, inv_when = arc(inv, "Y", "A", STAGE_SIDE[stage])
-    tab = lambda t, kind: t.find(kind)[0]  # noqa: E731
+    fa_arc, fa_when = arc(fa, "CO", "CI", {"A": 1, "B": 0}, lib)
+    inv_arc, inv_when = arc(inv, "Y", "A", STAGE_SIDE[stage], lib)
+    names = {id(fa_arc): f"{adder} CI->CO", id(inv_arc): f"{stage} A->Y"}
+
+    def tab(t, kind):
+        found = t.find(kind)
+        if not found:
+            raise RingError(f"{names[id(t)]}: no {kind} table in {lib}")
+        return found[0]
 
     def hop(t, rising_out, slew, load):
         d = L.lookup(tab(t, "cell_rise" if rising_out else "cell_fall"), slew, load)
@@ -295,10 +340,10 @@ def predict(adder, stages, cells, wire_ff):
     for lap in range(8):                      # 8 laps = 4 periods; the slews repeat after the first
         delays = []
         for i in range(stages):
-            load_co = pin_cap(inv, "A", rising) + wire_ff(f"co[{i}]") / 1000
+            load_co = pin_cap(inv, "A", rising, lib) + wire_ff(f"co[{i}]") / 1000
             d1, slew = hop(fa_arc, rising, slew, load_co)
             rising = not rising
-            load_n = pin_cap(fa, "CI", rising) + wire_ff(f"n[{i}]") / 1000
+            load_n = pin_cap(fa, "CI", rising, lib) + wire_ff(f"n[{i}]") / 1000
             d2, slew = hop(inv_arc, rising, slew, load_n)
             delays.append((i, not rising, d1, load_co, d2, load_n, slew))
         history.append(delays)
@@ -311,17 +356,161 @@ def predict(adder, stages, cells, wire_ff):
 
 
 # ---------------------------------------------------------------- simulation
+def ngspice(deck, work, what, names):
+    """Runs ngspice on `deck` in `work` (char/bench.py's _execute: its own folder, one thread, the kit's
+    .spiceinit) and returns the values of the `meas` lines `names` that it printed ({name: float}; a
+    measurement that failed prints none and is absent). A non-zero exit is NoVerdict whatever was
+    printed (a run stopped part way may have printed some values); so is a value that does not parse."""
+    rc, _ = bench._execute(deck, work, what)
+    log = Path(work) / "ngspice.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if rc != 0:
+        tail = " / ".join([l.strip() for l in text.splitlines() if l.strip()][-3:])
+        raise NoVerdict(f"{what}: ngspice exit {rc} ({log}), its last lines: {tail}")
+    vals, want = {}, {n.lower() for n in names}
+    for m in re.finditer(r"^(\w+)\s+=\s*(\S*)", text, re.M):
+        name = m.group(1).lower()
+        if name not in want:
+            continue
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value):
+            raise NoVerdict(f"{what}: {name} = {m.group(2)!r} in {log} is not a number")
+        vals[name] = value
+    return vals
+
+
+def need(vals, names, where):
+    """The values `names` from an ngspice run's measurements; one missing is NoVerdict naming it."""
+    missing = [n for n in names if n not in vals]
+    if missing:
+        raise NoVerdict(f"{where}: measurement {', '.join(missing)} missing")
+    return [vals[n] for n in names]
+
+
+def read_wave(path, tstop_ns, vectors, what):
+    """{"time": [s], vector: [V]} from ngspice's binary raw file. NoVerdict when the file is missing or
+    unreadable, lacks a vector, holds a value that is not finite or a time that goes back, or ends
+    before tstop (the run stopped part way)."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoVerdict(f"{what}: raw file {path} missing")
+    try:
+        w = raw.read(path)
+    except Exception as e:  # noqa: BLE001  any way of not reading it is no verdict
+        raise NoVerdict(f"{what}: raw file {path} unreadable ({type(e).__name__}: {e})") from None
+    names = ["time"] + list(vectors)
+    missing = [n for n in names if n not in w]
+    if missing:
+        raise NoVerdict(f"{what}: raw file {path} lacks {', '.join(missing)}")
+    out = {n: w[n].tolist() for n in names}
+    t = out["time"]
+    if len(t) < 2 or not all(math.isfinite(x) for n in names for x in out[n]):
+        raise NoVerdict(f"{what}: raw file {path} holds {len(t)} time points or a value that is not finite")
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise NoVerdict(f"{what}: raw file {path}: time goes back")
+    if t[-1] < tstop_ns * 1e-9 * (1 - 1e-6):
+        raise NoVerdict(f"{what}: raw file {path} ends at {t[-1] * 1e9:.3f} ns, the run was to reach "
+                        f"{tstop_ns:.3f} ns")
+    return out
+
+
+def rising_crossings(t, v, level, t0):
+    """Times from t0 on at which v rises through level (linear interpolation)."""
+    out = []
+    for k in range(max(1, bisect.bisect_left(t, t0)), len(t)):
+        a, b = v[k - 1], v[k]
+        if a < level <= b:
+            x = t[k - 1] + (level - a) / (b - a) * (t[k] - t[k - 1])
+            if x >= t0:
+                out.append(x)
+    return out
+
+
+def out_state(vals, t, v, n_cross, vdd, t_en_ns, t_from_ns, tstop_ns, predicted_ns, where):
+    """What OUT did, from ngspice's measurements `vals` (r1..r<n_cross>: OUT's rising VDD/2 crossings
+    after EN; vmin, vmax: OUT over the window t_from..tstop; vend: OUT near the end) and from OUT's
+    waveform (t in s, v in V) read from the raw file. Returns the summary with `state`:
+    - "oscillates": every crossing measured (the period) and OUT within SWING of both rails;
+    - "dc": OUT settled: over the window (at least two predicted periods, one edge's round trip twice)
+      it moves less than DC_BAND of VDD, within SWING of one rail, and never rises through VDD/2;
+    - "undecided": neither (a partial swing, a mid-rail level, a dying oscillation), `why` says which.
+    A missing vmin, vmax or vend, crossings out of order, or a waveform that disagrees with the
+    measurements is NoVerdict: nothing is decided from a measurement that does not exist."""
+    vmin, vmax, vend = need(vals, ("vmin", "vmax", "vend"), where)
+    cross = []
+    for k in range(1, n_cross + 1):
+        if f"r{k}" not in vals:
+            break
+        cross.append(vals[f"r{k}"])
+    late = [f"r{k}" for k in range(len(cross) + 2, n_cross + 1) if f"r{k}" in vals]
+    if late or any(b <= a for a, b in zip(cross, cross[1:])):
+        raise NoVerdict(f"{where}: OUT's rising crossings out of order ({len(cross)} in order, then {late})")
+    lo, hi = t_from_ns * 1e-9, tstop_ns * 1e-9
+    window = [x for x, tt in zip(v, t) if lo <= tt <= hi]
+    if not window:
+        raise NoVerdict(f"{where}: no time point of OUT between {t_from_ns:.3f} and {tstop_ns:.3f} ns")
+    agree = WAVE_AGREE * vdd
+    if abs(min(window) - vmin) > agree or abs(max(window) - vmax) > agree or not vmin - agree <= vend <= vmax + agree:
+        raise NoVerdict(f"{where}: the raw file's OUT {min(window):.3f}..{max(window):.3f} V in the window "
+                        f"disagrees with the measured {vmin:.3f}..{vmax:.3f} V (end {vend:.3f} V)")
+    res = {"crossings": len(cross), "cross": cross, "vmin": vmin, "vmax": vmax, "vend": vend,
+           "tstop_ns": tstop_ns, "t_en_ns": t_en_ns, "t_from_ns": t_from_ns, "period": None, "periods": [],
+           "wave_crossings": len(rising_crossings(t, v, vdd / 2, t_en_ns * 1e-9)), "why": ""}
+    if len(cross) == n_cross:
+        w = cross[SETTLE_CYCLES:]
+        res["periods"] = [(b - a) * 1e9 for a, b in zip(w, w[1:])]
+        res["period"] = (w[-1] - w[0]) * 1e9 / MEASURE_CYCLES
+    swing_ok = vmin <= SWING * vdd and vmax >= (1 - SWING) * vdd
+    res["oscillates"] = res["period"] is not None and swing_ok
+    if res["oscillates"]:
+        res["state"] = "oscillates"
+        return res
+    why = []                                   # what keeps it from being a DC state
+    if res["period"] is not None:
+        why.append(f"every crossing measured but OUT {vmin:.3f}..{vmax:.3f} V, short of a rail")
+    if tstop_ns - t_from_ns < 2 * predicted_ns:
+        why.append(f"window {tstop_ns - t_from_ns:.2f} ns, under two predicted periods")
+    if vmax - vmin > DC_BAND * vdd:
+        why.append(f"OUT moves {vmax - vmin:.3f} V in the window")
+    if not (vmax <= SWING * vdd or vmin >= (1 - SWING) * vdd):
+        why.append(f"OUT not within {SWING:.0%} of a rail")
+    late_cross = len(rising_crossings(t, v, vdd / 2, lo))
+    if late_cross:
+        why.append(f"{late_cross} rising crossings in the window")
+    res["state"] = "undecided" if why else "dc"
+    res["why"] = "; ".join(why) or f"{len(cross)} of {n_cross} rising crossings measured"
+    return res
+
+
+def oscillation_check(sim):
+    """(True, detail) when OUT oscillates, (False, detail) when it settles to a DC state; NoVerdict when
+    the simulation shows neither."""
+    d = (f"{sim['wave_crossings']} rising VDD/2 crossings of OUT after EN in "
+         f"{sim['tstop_ns'] - sim['t_en_ns']:.1f} ns, OUT {volts(sim['vmin'])}..{volts(sim['vmax'])} V after "
+         f"{SETTLE_CYCLES} predicted periods, {volts(sim['vend'])} V at the end")
+    if sim["state"] == "oscillates":
+        return True, d + ": called an oscillator"
+    if sim["state"] == "dc":
+        return False, d + ": settles to a DC state, not an oscillator"
+    raise NoVerdict(f"{d}: neither an oscillation nor a DC state ({sim['why']}); {sim['log']}")
+
+
 def simulate(netlist, top, ports, predicted_ns, work, corner, stage_nets=(), reset=False):
     """EN low REST_NS, then rising; OUT's rising VDD/2 crossings. A reset ring (reset=True): R high and
-    EN low for REST_NS, R falls, EN rises one predicted period later. Returns a dict: crossings, period,
-    periods (each of the measured cycles), vmin, vmax, oscillates, t_en_ns."""
+    EN low for REST_NS, R falls, EN rises one predicted period later. Returns out_state's dict (state,
+    crossings, period, periods, vmin, vmax, vend, ...) with the log and raw file, and for an oscillating
+    ring with stage_nets the per-stage delays (arcs; arcs_error when they could not be read). A run
+    that failed, a missing measurement or a raw file that cannot be read to the end is NoVerdict."""
     vdd = corner["vdd"]
     n_cross = SETTLE_CYCLES + MEASURE_CYCLES + 1
     en_ns = REST_NS + (predicted_ns if reset else 0.0)
     tstop = en_ns + (n_cross + 1.5) * predicted_ns * SIM_MARGIN
     node = {"EN": "en", "OUT": "out", "VDD": "vdd", "VSS": "0", "R": "r"}
-    need = ("EN", "OUT", "VDD", "VSS") + (("R",) if reset else ())
-    missing = [p for p in need if p not in ports]
+    need_ports = ("EN", "OUT", "VDD", "VSS") + (("R",) if reset else ())
+    missing = [p for p in need_ports if p not in ports]
     if missing:
         raise RingError(f"{top}: extracted netlist {netlist} lacks ports {missing}")
     conns = " ".join(node.get(p, f"nc_{p}") for p in ports)
@@ -334,25 +523,25 @@ def simulate(netlist, top, ports, predicted_ns, work, corner, stage_nets=(), res
     meas += [f"meas tran vmax MAX v(out) FROM={t_from:.4g}n TO={tstop:.4g}n",
              f"meas tran vmin MIN v(out) FROM={t_from:.4g}n TO={tstop:.4g}n",
              f"meas tran vend FIND v(out) AT={tstop - 0.05:.4g}n"]
-    stage_nodes = " ".join(f"v(x1.{n})" for n in stage_nets if n != "OUT")
+    stage_vectors = [f"v(x1.{n})" for n in stage_nets if n != "OUT"]
     deck = (bench._header(dict(corner, name=CORNER), [netlist]) + ".option klu\n" +
             f"Ven en 0 PWL(0 0 {t_en:.4g} 0 {t_en + EN_EDGE_PS * 1e-12:.4g} {vdd})\n" + r_src +
             f"X1 {conns} {top}\n"
-            f".control\nset noaskquit\nset filetype=binary\nsave v(out) v(en) {stage_nodes}\n"
+            f".control\nset noaskquit\nset filetype=binary\nsave v(out) v(en) {' '.join(stage_vectors)}\n"
             f"tran {TSTEP_PS}p {tstop:.4g}n\nwrite waves.raw\n" + "\n".join(meas) + "\n.endc\n.end\n")
-    vals = bench._run(deck, work, what=f"ring {work}")
-    cross = [vals[f"r{k}"] for k in range(1, n_cross + 1) if f"r{k}" in vals]
-    res = {"crossings": len(cross), "vmin": vals.get("vmin"), "vmax": vals.get("vmax"),
-           "vend": vals.get("vend"), "tstop_ns": tstop, "t_en_ns": en_ns, "period": None, "periods": []}
-    if len(cross) == n_cross:
-        w = cross[SETTLE_CYCLES:]
-        res["periods"] = [(b - a) * 1e9 for a, b in zip(w, w[1:])]
-        res["period"] = (w[-1] - w[0]) * 1e9 / MEASURE_CYCLES
-    swing_ok = (res["vmin"] is not None and res["vmax"] is not None and
-                res["vmin"] <= SWING * vdd and res["vmax"] >= (1 - SWING) * vdd)
-    res["oscillates"] = res["period"] is not None and swing_ok
-    if res["oscillates"] and stage_nets:
-        res["arcs"] = stage_arcs(Path(work) / "waves.raw", stage_nets, cross[-3], vdd)
+    what = f"ring {top} at {CORNER}"
+    log, wav = Path(work) / "ngspice.log", Path(work) / "waves.raw"
+    vals = ngspice(deck, work, what, [f"r{k}" for k in range(1, n_cross + 1)] + ["vmax", "vmin", "vend"])
+    # the end as the deck asks for it (4 digits)
+    w = read_wave(wav, float(f"{tstop:.4g}"), ["v(out)"] + stage_vectors, what)
+    res = out_state(vals, w["time"], w["v(out)"], n_cross, vdd, en_ns, t_from, tstop, predicted_ns,
+                    f"{what} ({log})")
+    res["log"], res["raw"] = str(log), str(wav)
+    if res["state"] == "oscillates" and stage_nets:
+        try:
+            res["arcs"] = stage_arcs(w, stage_nets, res["cross"][-3], vdd, f"{what} ({wav})")
+        except NoVerdict as e:
+            res["arcs_error"] = str(e)
     return res
 
 
@@ -365,13 +554,13 @@ def _cross(t, v, level, t0, rising):
     return None
 
 
-def stage_arcs(wav, stage_nets, t0, vdd):
-    """Per stage of the simulated ring, from the waveforms after t0 (one full period): for each
-    direction of the adder's CI edge, (input 20-80 slew, adder CI->CO 50% delay, inverter A->Y 50%
-    delay) in ns. stage_nets: [n[N-1], co[0], n[0], co[1], ...] as extracted names."""
-    w = raw.read(wav)
-    t = list(w["time"])
-    v = lambda n: list(w[f"v(x1.{n})"] if f"v(x1.{n})" in w else w["v(out)"])  # noqa: E731
+def stage_arcs(w, stage_nets, t0, vdd, where):
+    """Per stage of the simulated ring, from the waveforms `w` (read_wave) after t0 (one full period):
+    for each direction of the adder's CI edge, (input 20-80 slew, adder CI->CO 50% delay, inverter A->Y
+    50% delay) in ns. stage_nets: [n[N-1], co[0], n[0], co[1], ...] as extracted names. An edge not
+    found is NoVerdict (the report's per-stage table would lack its row)."""
+    t = w["time"]
+    v = lambda n: w["v(out)"] if n == "OUT" else w[f"v(x1.{n})"]  # noqa: E731
     out = []
     nets = list(stage_nets)
     for i in range((len(nets) - 1) // 2):
@@ -385,7 +574,9 @@ def stage_arcs(wav, stage_nets, t0, vdd):
             a = _cross(t, vin, vdd * lo, t_in - 1e-9, rising) if t_in else None
             b = _cross(t, vin, vdd * hi, t_in - 1e-9, rising) if t_in else None
             if None in (t_in, t_co, t_n, a, b):
-                continue
+                raise NoVerdict(f"{where}: stage {i} {'rise' if rising else 'fall'}: an edge of "
+                                f"{nets[2 * i]}, {nets[2 * i + 1]} or {nets[2 * i + 2]} not found after "
+                                f"{t0 * 1e9:.3f} ns")
             row["rise" if rising else "fall"] = ((b - a) * 1e9, (t_co - t_in) * 1e9, (t_n - t_co) * 1e9)
         out.append(row)
     return out
@@ -404,13 +595,20 @@ def _stage_numbers(adder, cells, head, chain, ramp, vdd, load, stop, td, work):
     ms = [m("dr", "n1", "c2", "RISE"), m("df", "n1", "c2", "FALL"),
           f"meas tran sr TRIG v(n1) VAL={lo} RISE=1{wait} TARG v(n1) VAL={hi} RISE=1{wait}",
           f"meas tran sf TRIG v(n1) VAL={hi} FALL=1{wait} TARG v(n1) VAL={lo} FALL=1{wait}"]
-    a = bench._run(head + chain + ctl(ms), Path(work) / "driven")
-    sr, sf = a["sr"] * 1e9, a["sf"] * 1e9
+    what = f"stage bench of {adder} at {CORNER}"
+    a = ngspice(head + chain + ctl(ms), Path(work) / "driven", what, ("dr", "df", "sr", "sf"))
+    dr_a, df_a, sr, sf = need(a, ("dr", "df", "sr", "sf"), f"{what} ({Path(work) / 'driven' / 'ngspice.log'})")
+    sr, sf = sr * 1e9, sf * 1e9
     net, node = ramp(sr / (SLEW_HI - SLEW_LO), sf / (SLEW_HI - SLEW_LO))
-    b = bench._run(head + net + ctl([m("dr", node, "c", "RISE"), m("df", node, "c", "FALL")]), Path(work) / "ramp")
+    b = ngspice(head + net + ctl([m("dr", node, "c", "RISE"), m("df", node, "c", "FALL")]), Path(work) / "ramp",
+                what, ("dr", "df"))
+    dr_b, df_b = need(b, ("dr", "df"), f"{what} ({Path(work) / 'ramp' / 'ngspice.log'})")
     t, _ = arc(cells[adder], "CO", "CI", {"A": 1, "B": 0})
-    return {"rise": (sr, a["dr"] * 1e9, b["dr"] * 1e9, L.lookup(t.find("cell_rise")[0], sr, load)),
-            "fall": (sf, a["df"] * 1e9, b["df"] * 1e9, L.lookup(t.find("cell_fall")[0], sf, load))}
+    tables = [t.find(k) for k in ("cell_rise", "cell_fall")]
+    if not all(tables):
+        raise RingError(f"{adder} CI->CO: no cell_rise or cell_fall table in {TYP_LIB}")
+    return {"rise": (sr, dr_a * 1e9, dr_b * 1e9, L.lookup(tables[0][0], sr, load)),
+            "fall": (sf, df_a * 1e9, df_b * 1e9, L.lookup(tables[1][0], sf, load))}
 
 
 def stage_bench(adder, cell_nets, cells, corner, work):
@@ -452,16 +650,34 @@ def reset_stage_bench(adder, cell_nets, cells, corner, work):
 
 
 # ---------------------------------------------------------------- one ring
-def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, lef=block.LEF, gds=block.GDS):
-    """Everything for one ring; returns a dict of results (never raises for a flow failure: the
-    dict's 'error' says where it stopped)."""
+def ring_stats(folder):
+    """(instances, core, die, dbu) from OpenROAD's stats.txt (flow/block.tcl); a missing file or a
+    missing INST, CORE or DIE section is NoVerdict naming the file."""
+    stats = Path(folder) / "stats.txt"
+    if not stats.is_file():
+        raise RingError(f"OpenROAD's report {stats} missing")
+    try:
+        insts, core, die, dbu = block.read_stats(folder)
+    except (ValueError, IndexError) as e:
+        raise RingError(f"OpenROAD's report {stats}: a line not understood ({type(e).__name__}: {e})") from None
+    lacking = [k for k, v in (("INST", insts), ("CORE", core), ("DIE", die)) if not v]
+    if lacking:
+        raise RingError(f"OpenROAD's report {stats} has no {', '.join(lacking)} section")
+    return insts, core, die, dbu
+
+
+def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, lef=block.LEF, gds=block.GDS,
+               lib=TYP_LIB):
+    """Everything for one ring; returns a dict of results (never raises: the dict's 'error' says where
+    it stopped, naming the ring, cell, corner and file). `cells` is the Liberty `lib`, parsed."""
     t0 = time.time()
     top = gen_ring.module_name(adder, stages)
     work = Path(work) / top
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    r = {"adder": adder, "stages": stages, "top": top, "error": None, "times": {}}
+    r = {"adder": adder, "stages": stages, "top": top, "error": None, "times": {}, "loop_ok": None,
+         "loop": "the static loop check did not run", "loop_stages": 0, "sections": []}
     try:
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
         netlist = work / f"{top}.v"
         netlist.write_text(gen_ring.ring_verilog(adder, stages, allow_even=allow_even))
         t = time.time()
@@ -471,20 +687,23 @@ def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, l
         r["times"]["OpenROAD"] = time.time() - t
         r["route"] = detail
         if rc != 0 or not routed:
-            raise RingError(f"{top}: place and route failed: {detail} ({work}/or/openroad.log)")
-        insts, core, die, dbu = block.read_stats(work / "or")
+            raise RingError(f"{top}: place and route failed (exit {rc}): {detail} ({work}/or/openroad.log)")
+        insts, core, die, dbu = ring_stats(work / "or")
         r["die"] = ((die[2] - die[0]) / dbu, (die[3] - die[1]) / dbu)
         r["core"] = ((core[2] - core[0]) / dbu, (core[3] - core[1]) / dbu)
         r["cells"] = sum(1 for m, _, _ in insts if m not in block.PHYSICAL)
         reset = adder in RESET_ADDERS
-        r["loop_ok"], r["loop"], loop = loop_check(work / "or" / f"{top}.v", cells,
-                                                   consts={"R": 0} if reset else None)
-        r["loop_stages"] = sum(1 for s in loop if s[1] == adder)
+        try:   # a loop that cannot be followed is no verdict on it; the flow goes on to the simulation
+            r["loop_ok"], r["loop"], loop = loop_check(work / "or" / f"{top}.v", cells,
+                                                       consts={"R": 0} if reset else None, lib=lib)
+            r["loop_stages"] = sum(1 for s in loop if s[1] == adder)
+        except NoVerdict as e:
+            r["loop"] = f"no verdict: {e}"
         t = time.time()
         ok, merged, detail = block.merge(work / "or", lef=lef, gds=gds, top=top, net_labels=True)
         r["times"]["merge"] = time.time() - t
         if not ok:
-            raise RingError(f"{top}: merge failed: {detail}")
+            raise RingError(f"{top}: merge failed: {detail} ({work}/or/merge.log)")
         t = time.time()
         spice, ports, caps = extract(merged, top, work / "pex")
         r["times"]["extraction"] = time.time() - t
@@ -496,24 +715,105 @@ def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, l
                 raise RingError(f"{top}: net {net} not named in the extraction {spice}")
             kind, i = net[:-1].split("[")
             stage = gen_ring.stage_cell(adder)
-            own = (pin_caps[adder]["CO"] + pin_caps[stage]["A"] if kind == "co"
-                   else pin_caps[stage]["Y"] + pin_caps[adder]["CI"])
-            return caps[name] - own
-        r["predicted"], r["stage_rows"], r["predict_detail"] = predict(adder, stages, cells, wire_ff)
+            pins = ((adder, "CO"), (stage, "A")) if kind == "co" else ((stage, "Y"), (adder, "CI"))
+            lacking = [f"{c}/{p}" for c, p in pins if p not in pin_caps.get(c, {})]
+            if lacking:
+                raise RingError(f"{top}: pin {', '.join(lacking)} not in the cell extractions")
+            return caps[name] - sum(pin_caps[c][p] for c, p in pins)
+        r["predicted"], r["stage_rows"], r["predict_detail"] = predict(adder, stages, cells, wire_ff, lib)
         r["wire_ff"] = {n: wire_ff(n) for i in range(stages) for n in (f"co[{i}]", f"n[{i}]")}
         t = time.time()
         # the stage nets in ring order as the extraction names them (the last stage's output is OUT)
         nets = ["OUT"] + [x for i in range(stages) for x in (f"co_{i}", f"n_{i}" if i < stages - 1 else "OUT")]
         r["sim"] = simulate(spice, top, ports, r["predicted"], work / "sim", corner,
                             stage_nets=nets if stages % 2 else (), reset=reset)
+        if r["sim"].get("arcs_error"):
+            r["sections"].append(("per-stage delays in the ring", r["sim"]["arcs_error"]))
         r["times"]["ngspice"] = time.time() - t
-    except (RingError, block.InputError, RuntimeError, ValueError) as e:
-        r["error"] = str(e).replace(f"{ROOT}/", "")
+    except Exception as e:  # noqa: BLE001  every way of stopping is recorded, none passes
+        msg = str(e) if isinstance(e, (NoVerdict, block.InputError)) else f"{type(e).__name__}: {e}"
+        msg = msg[len(top) + 2:] if msg.startswith(f"{top}: ") else msg
+        r["error"] = f"{top} ({adder}, corner {CORNER}): {msg}".replace(f"{ROOT}/", "")
     r["times"]["total"] = time.time() - t0
     return r
 
 
+# ---------------------------------------------------------------- verdicts from a built ring
+def ring_check(r):
+    """An odd ring (build_ring's dict): (ok, detail), ok when the static loop closes through every stage
+    with an odd count, OUT oscillates, and the period is within RATIO_TOL of the prediction. A ring
+    that was not built, simulated and read to the end is NoVerdict."""
+    if r["error"]:
+        raise NoVerdict(r["error"])
+    s = r["sim"]
+    swing = f"OUT {volts(s['vmin'])}..{volts(s['vmax'])} V"
+    if s["state"] == "oscillates":
+        ratio = r["ratio"] = s["period"] / r["predicted"]
+        ok = (r["loop_ok"] is True and r["loop_stages"] == r["stages"] and abs(ratio - 1) <= RATIO_TOL)
+        detail = (f"{r['loop']}; simulated {s['period']:.4f} ns, predicted {r['predicted']:.4f} ns, "
+                  f"ratio {ratio:.3f}, {swing}")
+    else:
+        ok = False
+        detail = (f"{r['loop']}; no steady oscillation ({s['crossings']} rising crossings), {swing}: " +
+                  ("settles to a DC state" if s["state"] == "dc" else s["why"]))
+    return ok, detail + ("" if ok else f" ({r['adder']}, corner {CORNER}, {s['log']})")
+
+
+def static_check(r):
+    """The static loop check of a built ring: (odd?, detail). A loop check that did not run, could not
+    follow the loop, or followed one that misses some of the ring's adders is NoVerdict."""
+    if r["loop_ok"] is None:
+        raise NoVerdict(r["error"] if r["error"] and r["loop"].startswith("the static")
+                        else r["loop"].removeprefix("no verdict: "))
+    if r["loop_stages"] != r["stages"]:
+        raise NoVerdict(f"{r['loop']}: the loop passes {r['loop_stages']} of the ring's {r['stages']} adders")
+    return r["loop_ok"], r["loop"]
+
+
+def sim_check(r):
+    """The simulation of a built ring: oscillation_check, NoVerdict when the ring was not built,
+    extracted, simulated and read to the end."""
+    if r["error"] or not r.get("sim"):
+        raise NoVerdict(r["error"] or f"{r['top']}: not simulated")
+    return oscillation_check(r["sim"])
+
+
+def ring_rows(r):
+    """The check rows [(name, ok, detail)] of one built ring. An odd ring: its check. The even ring (the
+    damage): caught by each check only on that check's verdict that it is not an oscillator (the loop
+    closes with an even count; OUT settles to a DC state)."""
+    rows = []
+    if r["stages"] % 2:
+        ok, detail = verdict.check(ring_check, r)
+        rows.append((f"{r['top']}: oscillates, period within {RATIO_TOL:.0%} of the Liberty prediction", ok, detail))
+    else:
+        base = f"{r['top']} (even, damaged)"
+        caught, detail = verdict.damage(static_check, r, expect=lambda d: "even, a latch" in d)
+        rows.append((f"{base}: static loop check refuses it", caught, detail))
+        caught, detail = verdict.damage(sim_check, r, expect=lambda d: "settles to a DC state" in d)
+        rows.append((f"{base}: simulation shows no oscillation", caught, detail))
+    for section, why in r.get("sections", []):
+        rows.append((f"{r['top']}: report section {section}", False, f"{why} ({r['adder']}, corner {CORNER})"))
+    return rows
+
+
 # ---------------------------------------------------------------- bad input
+def missing_tool_case(tool, env_path):
+    """(ok, detail): require_tools run in a child process whose PATH is `env_path` (never this
+    process's PATH, which other rings' threads use) must stop naming `tool`. A child that printed no
+    result is no verdict: not ok."""
+    code = (f"sys.path.insert(0, {str(RING)!r})\nimport ring\n"
+            "try:\n    ring.require_tools()\n    print(json.dumps([False, 'no error']))\n"
+            "except ring.RingError as e:\n    print(json.dumps([True, str(e)]))\n")
+    value, err = isolated.run_py(code, env={"PATH": env_path})
+    if not (isinstance(value, list) and len(value) == 2):
+        return False, f"no verdict: the child process printed no result: {(err or '').strip()[-400:]}"
+    raised, msg = value
+    if not raised:
+        return False, f"no error: the ring flow would start without {tool}"
+    return tool in msg, msg
+
+
 def bad_input_cases(work):
     """A cell missing from the LEF or the GDS, and a missing tool: each a clear error naming it."""
     work = Path(work)
@@ -538,15 +838,8 @@ def bad_input_cases(work):
             msg = str(e)
             ok = cell in msg and str(where) in msg and not (case / "openroad.log").exists()
             out.append((what, ok, msg.splitlines()[0].replace(f"{ROOT}/", "")))
-    saved = os.environ["PATH"]
-    try:
-        os.environ["PATH"] = ":".join(p for p in saved.split(":") if not (Path(p) / "ngspice").exists())
-        require_tools()
-        out.append(("ngspice missing from PATH", False, "no error"))
-    except RingError as e:
-        out.append(("ngspice missing from PATH", "ngspice" in str(e), str(e)))
-    finally:
-        os.environ["PATH"] = saved
+    ok, detail = missing_tool_case("ngspice", isolated.path_without("ngspice"))
+    out.append(("ngspice missing from PATH", ok, detail))
     return out
 
 
@@ -560,6 +853,12 @@ def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS):
 
     def add(name, ok, detail):
         results.append((name, bool(ok), str(detail).replace(f"{ROOT}/", "")))
+
+    def report(rings):
+        try:
+            write_report(rings, results, time.time() - t_all)
+        except Exception as e:  # noqa: BLE001  a report that cannot be written is a FAIL, not a crash
+            add("ring report written", False, f"{REPORT}: {type(e).__name__}: {e}")
     try:
         require_tools()
         for f in (block.LEF, block.GDS, TYP_LIB):
@@ -570,15 +869,19 @@ def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS):
             if c not in cells:
                 raise RingError(f"ring flow: cell {c} is not in {TYP_LIB}")
         pin_caps = {c: cell_pin_caps(c, work / "cells") for c in list(adders) + [INVERTER, XNOR]}
-    except (RingError, RuntimeError) as e:
-        add("ring flow inputs and tools", False, str(e))
-        write_report([], results, time.time() - t_all)
+        corner = Tech().corners[CORNER]
+    except (Exception, SystemExit) as e:  # noqa: BLE001  no ring can be built (Tech() exits on a missing
+        # technology file): one FAIL naming why
+        add("ring flow inputs and tools", False, str(e) if isinstance(e, NoVerdict) else f"{type(e).__name__}: {e}")
+        report([])
         return results
-    corner = Tech().corners[CORNER]
     jobs_list = [(a, STAGES, False) for a in adders] + [(adders[0], EVEN_STAGES, True)]
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
         futs = [pool.submit(build_ring, a, n, work, cells, pin_caps, corner, even) for a, n, even in jobs_list]
-        bad = bad_input_cases(work / "bad")
+        try:
+            bad = bad_input_cases(work / "bad")
+        except Exception as e:  # noqa: BLE001
+            bad = [("cases ran", False, f"no verdict: {type(e).__name__}: {e}")]
         rings = [f.result() for f in futs]
     cell_nets = {c: work / "cells" / f"{c}.spice" for c in list(adders) + [INVERTER, XNOR]}
     for r in rings:
@@ -586,39 +889,20 @@ def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS):
             try:
                 sb = reset_stage_bench if r["adder"] in RESET_ADDERS else stage_bench
                 r["stage_bench"] = sb(r["adder"], cell_nets, cells, corner, work / "stage" / r["adder"])
-            except RuntimeError as e:
-                r["stage_bench_error"] = str(e)
+            except Exception as e:  # noqa: BLE001  the report's section is missing: a FAIL row
+                r["stage_bench_error"] = str(e) if isinstance(e, NoVerdict) else f"{type(e).__name__}: {e}"
+                r["sections"].append((f"stage bench of {r['adder']} CI->CO", r["stage_bench_error"]))
     for r in rings:
-        even = r["stages"] % 2 == 0
-        if not even:
-            name = f"{r['top']}: oscillates, period within {RATIO_TOL:.0%} of the Liberty prediction"
-            if r["error"]:
-                add(name, False, r["error"])
-                continue
-            s = r["sim"]
-            ratio = s["period"] / r["predicted"] if s["period"] else None
-            ok = (r["loop_ok"] and r["loop_stages"] == r["stages"] and s["oscillates"] and
-                  ratio is not None and abs(ratio - 1) <= RATIO_TOL)
-            r["ratio"] = ratio
-            add(name, ok, (f"{r['loop']}; " +
-                           (f"simulated {s['period']:.4f} ns, predicted {r['predicted']:.4f} ns, ratio {ratio:.3f}, "
-                            if ratio else f"no steady oscillation ({s['crossings']} rising crossings), ") +
-                           f"OUT {volts(s['vmin'])}..{volts(s['vmax'])} V"))
-        else:
-            if r["error"]:
-                add(f"{r['top']} (even, damaged): static loop check refuses it", False, r["error"])
-                add(f"{r['top']} (even, damaged): simulation shows no oscillation", False, r["error"])
-                continue
-            s = r["sim"]
-            add(f"{r['top']} (even, damaged): static loop check refuses it", not r["loop_ok"], r["loop"])
-            add(f"{r['top']} (even, damaged): simulation shows no oscillation", not s["oscillates"],
-                f"{s['crossings']} rising VDD/2 crossings of OUT after EN in {s['tstop_ns'] - s['t_en_ns']:.1f} ns, "
-                f"OUT {volts(s['vmin'])}..{volts(s['vmax'])} V after {SETTLE_CYCLES} predicted periods, "
-                f"{volts(s['vend'])} V at the end: " + ("called an oscillator" if s["oscillates"] else "not an oscillator"))
+        for name, ok, detail in ring_rows(r):
+            add(name, ok, detail)
     for what, ok, detail in bad:
         add(f"bad input stops the ring flow: {what}", ok, detail)
-    write_report(rings, results, time.time() - t_all)
+    report(rings)
     return results
+
+
+def loop_word(r):
+    return {True: "odd", False: "NOT an oscillator", None: "no verdict"}[r["loop_ok"]]
 
 
 def volts(v):
@@ -650,10 +934,10 @@ def write_report(rings, results, wall):
         s, tm = r["sim"], r["times"]
         lines.append(
             f"| {r['top']} | {r['stages']} ({r['loop_stages']} adders in the loop, "
-            f"{'odd' if r['loop_ok'] else 'NOT an oscillator'}) | {r['predicted']:.4f} | "
+            f"{loop_word(r)}) | {r['predicted']:.4f} | "
             f"{s['period']:.4f} | {s['period'] / r['predicted']:.3f} | " if s["period"] else
             f"| {r['top']} | {r['stages']} ({r['loop_stages']} adders in the loop, "
-            f"{'odd' if r['loop_ok'] else 'NOT an oscillator'}) | {r['predicted']:.4f} | none | - | ")
+            f"{loop_word(r)}) | {r['predicted']:.4f} | none | - | ")
         lines[-1] += (f"{volts(s['vmin'])}..{volts(s['vmax'])} | {r['die'][0]:.2f} x {r['die'][1]:.2f} "
                       f"(core {r['core'][0]:.2f} x {r['core'][1]:.2f}, {r['cells']} cells) | "
                       f"{tm.get('OpenROAD', 0):.1f} / {tm.get('merge', 0):.1f} / {tm.get('extraction', 0):.1f} / "
