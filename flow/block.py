@@ -46,6 +46,7 @@ TECH_LEF = kit.STDCELL / "lef" / "sg13g2_tech.lef"
 PHYSICAL = ["cc_tap", "cc_fill_1", "cc_fill_2", "cc_fill_4", "cc_fill_8"]
 REPORT = ROOT / "build" / "reports" / "block.md"
 THREADS = 2
+HANG_S = 3600  # a hang guard for one tool run, far above its seconds (OpenROAD: minutes); its expiry is no verdict
 
 
 class InputError(Exception):
@@ -90,15 +91,26 @@ def place_and_route(out, netlist=NETLIST, lef=LEF, libs=None, gds=GDS, top=TOP, 
                FLOW_TECH_LEF=str(TECH_LEF), FLOW_CDLS=" ".join(cdls), FLOW_THREADS=str(THREADS))
     env.update({k: str(v) for k, v in (settings or {}).items()})
     log = out / "openroad.log"
-    with open(log, "w") as f:
-        rc = subprocess.run(["openroad", "-no_init", "-exit", str(FLOW / "block.tcl")], env=env, cwd=ROOT,
-                            stdout=f, stderr=subprocess.STDOUT).returncode
+    rc = run_logged(["openroad", "-no_init", "-exit", str(FLOW / "block.tcl")], log, env=env, cwd=ROOT)
     text = log.read_text(errors="replace")
     marks = [(m.group(1), int(m.group(2))) for m in re.finditer(r"^FLOW-STEP (\S+) (\d+)", text, re.M)]
     if marks and marks[-1][0] != "done":      # a step that failed: its time up to the failure
         marks.append(("failed", int(log.stat().st_mtime * 1000)))
     steps = {a[0]: (b[1] - a[1]) / 1000 for a, b in zip(marks, marks[1:])}
     return rc, text, steps
+
+
+def run_logged(cmd, log, hang_s=None, **kw):
+    """Runs a tool with its output in `log`; returns its exit code. A tool that is missing, or still
+    running after the hang guard (far above its time), is NoVerdict naming it and the log."""
+    hang_s = HANG_S if hang_s is None else hang_s
+    try:
+        with open(log, "w") as f:
+            return subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, timeout=hang_s, **kw).returncode
+    except FileNotFoundError as e:
+        raise NoVerdict(f"{cmd[0]} not found (log {log})") from e
+    except subprocess.TimeoutExpired as e:
+        raise NoVerdict(f"{cmd[0]} still running after {hang_s} s, stopped (hang guard; log {log})") from e
 
 
 def route_verdict(text, out):
@@ -231,9 +243,6 @@ def damaged_reference(block_cdl, out_cdl):
 
 
 # ---------------------------------------------------------------- simulation, picture
-HANG_S = 1800  # a hang guard for one tool run, far above its seconds; its expiry is no verdict
-
-
 def simulate(routed_v, work):
     """Icarus gate-level simulation of the routed netlist against the reference. (ok, detail) when the
     testbench ran to its verdict (its last line `TB PASS 256` or `TB FAIL <n> errors`); NoVerdict when
@@ -446,6 +455,9 @@ def run(work_dir=ROOT / "build" / "flow" / "block", netlist=NETLIST, lef=LEF, gd
         add("inputs in LEF, Liberty and GDS", True, "every netlist cell, tap and fill found")
     except InputError as e:
         add("inputs in LEF, Liberty and GDS", False, str(e).replace("\n", "; "))
+        rc, text, steps = None, "", {}
+    except NoVerdict as e:  # OpenROAD missing or hung: no placement to judge
+        add("OpenROAD ran", False, str(e))
         rc, text, steps = None, "", {}
     times["OpenROAD"] = time.time() - t
     for k, v in steps.items():

@@ -178,6 +178,13 @@ def block_checks(res, work):
     got, err = isolated.run_py(code, env={"PATH": isolated.path_with_fake(fake)})
     res.add("gates", "block simulation whose vvp hangs past its guard (child, 2 s): the damage NOT caught",
             got is not None and got[0] is False and "hang guard" in got[1], str(got or err)[:300])
+    fake = isolated.fake_tool(work / "hang_or", "openroad", "sleep 30\n")
+    code = ("import block, json\nfrom pathlib import Path\nblock.HANG_S = 2  # this child only\n"
+            "try:\n    block.place_and_route(Path(%r))\n    print(json.dumps('ran on'))\n"
+            "except block.NoVerdict as e:\n    print(json.dumps(str(e)))\n") % str(work / "or_hang")
+    got, err = isolated.run_py(code, env={"PATH": isolated.path_with_fake(fake)})
+    res.add("gates", "block OpenROAD still running past its guard (child, 2 s): no verdict",
+            isinstance(got, str) and "hang guard" in got, str(got or err)[:300])
     for out, want, what in [("TB PASS 256\n", True, "a full pass"),
                             ("TB FAIL a=1 b=2 p=0 want 2\nTB FAIL 1 errors\n", False, "a closing failure"),
                             ("TB PASS 255\n", None, "a pass over 255 of 256 vectors"),

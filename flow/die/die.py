@@ -287,9 +287,7 @@ def place_and_route(out, netlist=gen_die.NETLIST, views=VIEWS):
                FLOW_LIBS=" ".join(map(str, libs)), FLOW_CDLS=" ".join(map(str, cdls)),
                FLOW_THREADS=str(THREADS), FLOW_DIE=str(DIE_UM))
     log = out / "openroad.log"
-    with open(log, "w") as f:
-        rc = subprocess.run(["openroad", "-no_init", "-exit", str(HERE / "die.tcl")], env=env, cwd=ROOT,
-                            stdout=f, stderr=subprocess.STDOUT).returncode
+    rc = block.run_logged(["openroad", "-no_init", "-exit", str(HERE / "die.tcl")], log, env=env, cwd=ROOT)
     text = log.read_text(errors="replace")
     marks = [(m.group(1), int(m.group(2))) for m in re.finditer(r"^FLOW-STEP (\S+) (\d+)", text, re.M)]
     steps = {a[0]: (b[1] - a[1]) / 1000 for a, b in zip(marks, marks[1:])}
@@ -518,6 +516,9 @@ def build():
         add("inputs in LEF, Liberty and GDS", True, "every netlist cell, pad, tap, fill and bond pad found")
     except InputError as e:
         add("inputs in LEF, Liberty and GDS", False, str(e).replace("\n", "; "))
+        rc, text, steps = None, "", {}
+    except NoVerdict as e:  # OpenROAD missing or hung: no placement to judge
+        add("OpenROAD ran", False, str(e))
         rc, text, steps = None, "", {}
     times["OpenROAD"] = time.time() - t
     for k, v in steps.items():
