@@ -151,6 +151,11 @@ def views_checks(res, work):
 
     ok, detail = verdict.damage(views.resim_arc, "cc_nothing_1", lib, "tt", ROOT / "build" / "char" / "pex", work / "resim")
     res.add("gates", "arc re-simulation of a cell not in the Liberty: NOT caught as a halved delay", not ok, detail[:300])
+    for fn, what, expect in [(views.lef_equal, "LEF", lambda d: " differs from " in d),
+                             (views.liberty_equal, "Liberty", lambda d: "committed" in d and "regenerated" in d)]:
+        ok, detail = verdict.damage(fn, work / "absent_damaged_copy", lib, expect=expect)
+        res.add("gates", f"committed-equals-regenerated {what} check on a damaged copy that was never written: "
+                "NOT caught", not ok, detail[:300])
     lef = work / "no_rects.lef"
     lef.write_text("MACRO cc_inv_1\n  PIN A\n  END A\nEND cc_inv_1\n")
     ok, detail = verdict.check(views.lef_pins_on_shapes, lef, CELLS / "cc_cells.gds", Tech())
@@ -158,6 +163,16 @@ def views_checks(res, work):
     ok, detail = verdict.damage(views.lef_pins_on_shapes, CELLS / "cc_cells.lef", work / "absent.gds", Tech(),
                                 expect=lambda d: "cc_fa_mirror_1/A " in d)
     res.add("gates", "LEF pin check without its GDS: the moved pin NOT caught", not ok, detail[:300])
+
+
+def xor_traced(res, work):
+    """tests/run_tests.py: the traced-cell damage of the XOR check is caught only when the XOR ran."""
+    import run_tests
+    kit_gds = kit.STDCELL / "gds" / "sg13g2_stdcell.gds"
+    ok, detail = verdict.damage(run_tests.traced_differs, kit_gds, work / "real", Tech())
+    res.add("gates", "XOR: a kit inverter traced into our template (real run): caught", ok, detail[:300])
+    ok, detail = verdict.damage(run_tests.traced_differs, work / "absent_kit.gds", work / "absent", Tech())
+    res.add("gates", "XOR: the traced-cell damage without the kit GDS: NOT caught", not ok, detail[:300])
 
 
 def block_checks(res, work):
@@ -232,6 +247,7 @@ def run(res, work):
     for name, fn in [("kit", lambda w: kit_runners(res, w)),
                      ("damage", lambda w: damage_harness(res, w, drc_one, lvs_one, sim_one)),
                      ("views", lambda w: views_checks(res, w)),
+                     ("xor", lambda w: xor_traced(res, w)),
                      ("block", lambda w: block_checks(res, w)),
                      ("report", lambda w: report_rows(res, w))]:
         (work / name).mkdir(parents=True)

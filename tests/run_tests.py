@@ -38,6 +38,7 @@ class Results:
         self.passed += ok
         self.failed += not ok
         self.rows.append((group, name, ok, detail))
+        detail = " / ".join(l.strip() for l in str(detail).splitlines() if l.strip())  # one line a check
         print(f"{'PASS' if ok else 'FAIL'} [{group}] {name}{': ' + detail if detail else ''}", flush=True)
 
 
@@ -268,6 +269,10 @@ def run_xor(res, names, summary, tech):
     if DRAFTS_GDS.is_file():
         found.update(layout.compare_with_kit(DRAFTS_GDS, kit_gds, tech, set(names)))
     for n in names:
+        if n not in found:  # not in the GDS the check read: no verdict
+            res.add("xor", f"{n} differs from every kit cell", False, f"no verdict: {n} in neither "
+                    f"{CELLS / 'cc_cells.gds'} nor {DRAFTS_GDS}")
+            continue
         (same, same_kit), (core, core_kit) = found[n]
         equal = same == 0 or core == 0
         summary.setdefault(n, {})["xor"] = (same, same_kit, core, core_kit)
@@ -275,12 +280,19 @@ def run_xor(res, names, summary, tech):
             + f"device-core XOR {core:.3f} um2 vs {core_kit}"
         res.add("xor", f"{n} differs from every kit cell", not equal, detail)
     # The check must see a traced cell: a kit inverter's shapes under our name.
-    fake = WORK / "xor" / "cc_traced.gds"
+    res.add("damage", "xor: a kit cell traced into our template is caught",
+            *verdict.damage(traced_differs, kit_gds, WORK / "xor", tech))
+
+
+def traced_differs(kit_gds, work, tech):
+    """The XOR check on a kit inverter's shapes traced into our template under our name: (differs,
+    detail); a damage, so it must run and say 'equal' (device-core XOR 0)."""
+    from lib import layout
+    fake = Path(work) / "cc_traced.gds"
     fake.parent.mkdir(parents=True, exist_ok=True)
     layout.kit_copy_cell(kit_gds, "sg13g2_inv_1", "cc_traced", 1.89, fake, tech)
     (same, _), (core, core_kit) = layout.compare_with_kit(fake, kit_gds, tech)["cc_traced"]
-    res.add("damage", "xor: a kit cell traced into our template is caught", core == 0,
-            f"device-core XOR {core:.3f} um2 vs {core_kit}")
+    return core != 0, f"device-core XOR {core:.3f} um2 vs {core_kit}"
 
 
 def run_block(res):
