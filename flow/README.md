@@ -92,8 +92,13 @@ within 10% of both rails.
 - Stage bench (`stage_bench`, diagnosis only, no check): the adder's CI->CO on the standalone
   extracted cells, (a) driven and loaded by an extracted `cc_inv_1`, (b) driven by an ideal ramp of the
   same 20-80 slew into a capacitor (the characterisation's condition), (c) the Liberty there.
-- Damage: the 10-stage mirror ring (`--allow-even`) through the whole flow: the static check must call
-  it even and the simulation must see no oscillation (it rests at a level: 0 crossings).
+- Damage: the 10-stage mirror ring (`--allow-even`) through the whole flow. It counts as caught only on
+  verdicts (`tests/lib/verdict.py`): the static check followed the loop through every stage and counted
+  an even number of inversions, and the simulation ran to its end, its raw file was read and agrees
+  with ngspice's measurements, and OUT settled to a DC state at a rail (it moves under 5% of VDD over at
+  least two predicted periods, with no rising crossing). A route, merge, extraction or ngspice run that
+  failed, a measurement that is missing, an unreadable raw file or a level between the rails is no
+  verdict: the damage is NOT caught (group `gates`, `tests/gates_ring.py`, shows each).
 
 Results: `docs/reports/rings.md` (written by the run). Before the adders now in the drafts left the
 library, runs gave (simulated / predicted at tt): `cc_fa_mxc_1` 14.739 / 13.202 ns (1.116, FAIL), a draft then

@@ -4,8 +4,8 @@ Written by `char/drafts.py` (`make drafts`) from this run: kit DRC (`--no_densit
 
 | cell | corner | DRC | LVS | transitions right | output levels at the cell (lowest high / highest low, V) | full swing | worst delay (ps) |
 |---|---|---|---|---|---|---|---|
-| cc_fa_pt10_1 | tt | 0 | match | 45/56 | CO 0.414 / 0.637, S 0.346 / 0.641 | no | 8134 |
-| cc_fa_pt10_1 | ss | 0 | match | 45/56 | CO 0.363 / 0.571, S 0.259 / 0.635 | no | 8286 |
+| cc_fa_pt10_1 | tt | 0 | match | 45/56 | CO 0.413 / 0.637, S 0.347 / 0.641 | no | no figure (3 edges never crossed 50%) |
+| cc_fa_pt10_1 | ss | 0 | match | 45/56 | CO 0.363 / 0.571, S 0.259 / 0.635 | no | no figure (3 edges never crossed 50%) |
 
 Why each is drawn: `cc_fa_pt10_1`: the bare 10T adder of 001_c1877daf150411a0.txt: no output is restored; the library holds its restoring variant cc_fa_pt10r_1.
 
@@ -15,11 +15,11 @@ State bits are CI B A (A the lowest); levels in V at the cell's output and after
 
 | cell | corner | step | state | output | want | at cell | after load |
 |---|---|---|---|---|---|---|---|
-| cc_fa_pt10_1 | tt | 15 | 110 | CO | 1 | 0.414 | -0.000 |
+| cc_fa_pt10_1 | tt | 15 | 110 | CO | 1 | 0.413 | -0.000 |
 | cc_fa_pt10_1 | tt | 18 | 100 | CO | 0 | 0.637 | 1.200 |
 | cc_fa_pt10_1 | tt | 23 | 110 | CO | 1 | 0.501 | -0.000 |
 | cc_fa_pt10_1 | tt | 28 | 100 | CO | 0 | 0.627 | 1.200 |
-| cc_fa_pt10_1 | tt | 22 | 010 | S | 1 | 0.346 | -0.000 |
+| cc_fa_pt10_1 | tt | 22 | 010 | S | 1 | 0.347 | -0.000 |
 | cc_fa_pt10_1 | tt | 32 | 010 | S | 1 | 0.581 | -0.000 |
 | cc_fa_pt10_1 | tt | 44 | 000 | S | 0 | 0.641 | 1.200 |
 | cc_fa_pt10_1 | tt | 46 | 010 | S | 1 | 0.589 | 0.000 |
