@@ -186,7 +186,9 @@ two at a time (`--lanes`), the longest first, sharing the cores.
 `make block` and `make rings` run the block flow and the ring flow alone (PASS/FAIL lines and their reports);
 `make majn` (outside CI, about 8 minutes with 4 jobs) writes the MAJ-not report and the summing-node
 levels of the MAJ-not carry inside `cc_fa_maj16_1` and `cc_fa_mxc_1` (`char/majnot/extracted.py --cell`); `make drafts` (outside CI) measures the adder kept out of the library (DRC, LVS, every transition at tt and
-ss, measured swing, the wrong transitions). `make datasheet` runs every
+ss, measured swing, the wrong transitions; it writes its report and exits 1 while any check is not met, as the
+bare 10T's are not: that is why it is a draft); `make majn` likewise exits 1 when a sizing rule, transition
+or Monte Carlo check is not met. `make datasheet` runs every
 adder and our XOR2/XNOR2/INV/BUF beside the kit's cells (and the kit-cell full adder Yosys/ABC maps) in one
 bench per corner: worst delay, average power, PDP, area ([docs/reports/datasheet.md](docs/reports/datasheet.md)).
 `make report` copies the reports of the last runs to [docs/reports/](docs/reports/). `make png` renders
