@@ -125,18 +125,24 @@ def lvs_one(cell, gds, top, cell_cdl=None, tag=""):
     return kit.lvs(gds, net, top, WORK / "lvs" / f"{top}{tag}")
 
 
-def run_drc(res, names, pool, summary):
+def run_drc(res, names, pool, summary, work=None, runner=None):
     """Every cell between its taps in one kit DRC run, since a small run is almost all the deck's
     fixed cost: the assemblies sit kit.DRC_APART_UM apart in one layout, and each marker is charged
     to the one whose box (grown by half that) holds it; a marker in no box fails the run. Two damaged
     copies ride along, each beside its undamaged twin, and each alone must be charged: cc_inv_1 with a
     Metal1 spacing fault, and cc_tielo whose taps lost their substrate ties (a latch-up fault, the
     rule that reaches furthest on drawn layers: caught only if no neighbour's tie is in reach).
-    The abutment array (large) has its own run beside the combined one."""
+    The abutment array (large) has its own run beside the combined one. `work` and `runner` (a fake of
+    the kit's run_drc.py) serve the gate test of a run that gives no verdict (tests/gates_checks.py)."""
     from lib import layout
-    abutment = pool.submit(drc_one, CELLS / "checks" / "cc_abutment_array.gds", "cc_abutment_array")
-    work = WORK / "drc_all"
+    work = Path(work or WORK / "drc_all")
     shutil.rmtree(work, ignore_errors=True)
+
+    def abutment_run():
+        counts = kit.drc(CELLS / "checks" / "cc_abutment_array.gds", "cc_abutment_array", work / "abutment",
+                         threads=DRC_THREADS, runner=runner)
+        return sum(counts.values()), counts
+    abutment = pool.submit(abutment_run)
     faults = {"cc_inv_1": (damage.Damage("Metal1 of A 0.1 um from Y", "cc_inv_1",
                                          lambda lay, c, t: layout.metal_beside(lay, c, t, "A", "Y", 0.1), "drc:M1.b"),
                            {"M1.b"}),
@@ -152,7 +158,8 @@ def run_drc(res, names, pool, summary):
             parts[f"{n}_damaged"] = (damaged[n][0], f"{n}_tapped")
     boxes = layout.place_apart({f"{n}_tapped": p for n, p in parts.items()}, work / "cc_drc_all.gds", "cc_drc_all",
                                kit.DRC_APART_UM)
-    combined = pool.submit(kit.drc_markers, work / "cc_drc_all.gds", "cc_drc_all", work / "run", threads=DRC_THREADS)
+    combined = pool.submit(kit.drc_markers, work / "cc_drc_all.gds", "cc_drc_all", work / "run", threads=DRC_THREADS,
+                           runner=runner)
     try:
         charged, stray = layout.charge(combined.result(), boxes, kit.DRC_APART_UM / 2)
         counts, failure = {n: charged[f"{n}_tapped"] for n in parts}, None
