@@ -152,6 +152,46 @@ def synthetic_damage(kind):
                           expect=lambda d: "settles to a DC state" in d)
 
 
+def flat(level, drift=0.0, meas_off=0.0, window_periods=3.0, vdd=1.2, predicted=5.0, t_en=1.0):
+    """The DC-state gate on a made-up OUT that settles: from the window's start it drifts linearly from
+    `level` by `drift` (fractions of VDD); ngspice's vmin is reported `meas_off` x VDD off the
+    waveform's; the window spans `window_periods` predicted periods. (caught, detail) as the damage."""
+    t_from = t_en + ring.SETTLE_CYCLES * predicted
+    tstop = t_from + window_periods * predicted
+    step = 0.01
+    t = [k * step * 1e-9 for k in range(int(round(tstop / step)) + 1)]
+    v = [vdd * (level + (drift * (x * 1e9 - t_from) / (tstop - t_from) if x * 1e9 > t_from else 0.0)) for x in t]
+    win = [y for x, y in zip(t, v) if t_from * 1e-9 <= x <= tstop * 1e-9]
+    vals = {"vmin": min(win) + meas_off * vdd, "vmax": max(win), "vend": v[-1]}
+    n_cross = ring.SETTLE_CYCLES + ring.MEASURE_CYCLES + 1
+
+    def check():
+        sim = ring.out_state(vals, t, v, n_cross, vdd, t_en, t_from, tstop, predicted, "synthetic flat")
+        sim["log"] = "synthetic flat"
+        return ring.oscillation_check(sim)
+    return verdict.damage(check, expect=lambda d: "settles to a DC state" in d)
+
+
+# Each limit of the DC state (ring.DC_BAND, ring.SWING, ring.WAVE_AGREE, two predicted periods): a case
+# just inside that is caught and one just past that is not, on each side.
+FLAT_GATES = [
+    ("OUT drifts 0.049 VDD over the window near 0 V (DC_BAND 0.05)", dict(level=0.0, drift=0.049), True),
+    ("OUT drifts 0.051 VDD over the window near 0 V", dict(level=0.0, drift=0.051), False),
+    ("OUT drifts down 0.049 VDD from VDD", dict(level=1.0, drift=-0.049), True),
+    ("OUT drifts down 0.051 VDD from VDD", dict(level=1.0, drift=-0.051), False),
+    ("OUT flat at 0.099 VDD (within SWING 0.10 of VSS)", dict(level=0.099), True),
+    ("OUT flat at 0.101 VDD", dict(level=0.101), False),
+    ("OUT flat at 0.901 VDD (within SWING 0.10 of VDD)", dict(level=0.901), True),
+    ("OUT flat at 0.899 VDD", dict(level=0.899), False),
+    ("measured vmin 0.009 VDD above the raw file's (WAVE_AGREE 0.01)", dict(level=0.0, drift=0.04, meas_off=0.009), True),
+    ("measured vmin 0.011 VDD above the raw file's", dict(level=0.0, drift=0.04, meas_off=0.011), False),
+    ("measured vmin 0.009 VDD below the raw file's", dict(level=0.05, meas_off=-0.009), True),
+    ("measured vmin 0.011 VDD below the raw file's", dict(level=0.05, meas_off=-0.011), False),
+    ("window of 2.01 predicted periods", dict(level=0.0, window_periods=2.01), True),
+    ("window of 1.99 predicted periods", dict(level=0.0, window_periods=1.99), False),
+]
+
+
 # ---------------------------------------------------------------- the cases
 def run(res, work):
     work = Path(work)
@@ -218,3 +258,6 @@ def run(res, work):
     res.add("gates", "synthetic OUT flat but for under two predicted periods: NOT caught", not caught, detail)
     caught, detail = synthetic_damage("high")
     res.add("gates", "synthetic OUT settled at VDD over the whole window: caught", caught, detail)
+    for what, kw, want in FLAT_GATES:
+        caught, detail = flat(**kw)
+        res.add("gates", f"even-ring DC gate, {what}: {'caught' if want else 'NOT caught'}", caught is want, detail)
