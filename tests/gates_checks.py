@@ -140,6 +140,10 @@ def views_checks(res, work):
         res.add("gates", f"Liberty equality: a NaN in the {order} file: unequal", not ok, detail)
     ok, detail = verdict.check(views.liberty_equal, nan, nan)
     res.add("gates", "Liberty equality: a NaN in both files: unequal", not ok, detail)
+    inf = work / "c.lib"
+    inf.write_text(good.read_text().replace("0.2", "-inf"))
+    ok, detail = verdict.check(views.liberty_equal, good, inf)
+    res.add("gates", "Liberty equality: -inf in the regenerated file: unequal", not ok, detail)
     ok, detail = verdict.check(views.liberty_equal, good, good)
     res.add("gates", "Liberty equality: the same finite file twice: equal", ok, detail)
 
