@@ -67,17 +67,6 @@ def kit_runners(res, work):
         res.add("gates", f"kit LVS: {what}: no verdict", ok, detail)
 
 
-class Quiet:
-    """Rows of a check run inside a gate case: kept, not printed as the run's own."""
-    def __init__(self):
-        self.passed, self.failed, self.rows = 0, 0, []
-
-    def add(self, group, name, ok, detail=""):
-        self.passed += ok
-        self.failed += not ok
-        self.rows.append((group, name, ok, detail))
-
-
 def damage_harness(res, work, drc_one, lvs_one, sim_one):
     """tests/damage.py: a damaged copy whose check cannot run is not caught (each kind of check), and
     the DRC charging of the combined run catches nothing when that run gave no verdict."""
@@ -108,7 +97,7 @@ def damage_harness(res, work, drc_one, lvs_one, sim_one):
     res.add("gates", "combined DRC run: nothing charged to the damaged copy: NOT caught", not got[0], got[1])
     # The combined DRC run of the drc group (and the abutment array's) giving no verdict: every cell's row
     # and both damaged copies' rows fail (a fake runner that exits 1 without a verdict line).
-    rows = Quiet()
+    rows = run_tests.Results(echo=False)
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=2) as pool:
         run_tests.run_drc(rows, ["cc_inv_1", "cc_tielo"], pool, {}, work=work / "drc_all", runner=FAKE / "fake_run_drc.py")
@@ -121,7 +110,7 @@ def damage_harness(res, work, drc_one, lvs_one, sim_one):
             not bad and want <= failed and len(dmg) == 2 and all("NOT caught" in r[3] for r in dmg),
             f"{len(rows.rows)} rows, passed {[r[1] for r in bad]}; " + "; ".join(f"{r[1]}: {r[3][:80]}" for r in rows.rows))
     # A group that stops is a FAIL row, not a lost run.
-    rows = Quiet()
+    rows = run_tests.Results(echo=False)
     run_tests.run_group(rows, "g", lambda: 1 / 0, {}, 0.0)
     res.add("gates", "a test group that raises is a FAIL naming it", rows.failed == 1 and "ZeroDivisionError"
             in rows.rows[0][3], str(rows.rows[:1]))

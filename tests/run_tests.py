@@ -31,15 +31,17 @@ GEN = BUILD / "cinder-gen"
 
 
 class Results:
-    def __init__(self):
-        self.passed, self.failed, self.rows = 0, 0, []
+    """The run's rows; `echo` prints each as it comes (off for rows a gate case keeps to itself)."""
+    def __init__(self, echo=True):
+        self.passed, self.failed, self.rows, self.echo = 0, 0, [], echo
 
     def add(self, group, name, ok, detail=""):
         self.passed += ok
         self.failed += not ok
         self.rows.append((group, name, ok, detail))
         detail = " / ".join(l.strip() for l in str(detail).splitlines() if l.strip())  # one line a check
-        print(f"{'PASS' if ok else 'FAIL'} [{group}] {name}{': ' + detail if detail else ''}", flush=True)
+        if self.echo:
+            print(f"{'PASS' if ok else 'FAIL'} [{group}] {name}{': ' + detail if detail else ''}", flush=True)
 
 
 def cell_names(which="--list"):
