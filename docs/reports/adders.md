@@ -1,6 +1,6 @@
 # Full adder cells
 
-Written by `tests/run_tests.py` (make test): transistors counted in each hand-written CDL, sizes from our generated LEF, DRC/LVS from this run. Reference: a behavioural full adder (tests/cases/full_adder.v) mapped by Yosys/ABC onto the kit's typ Liberty.
+Written by `tests/run_tests.py` (make test): transistors counted in each CDL written from the circuit, sizes from our generated LEF, DRC/LVS from this run. Reference: a behavioural full adder (tests/cases/full_adder.v) mapped by Yosys/ABC onto the kit's typ Liberty.
 
 | cell | transistors | sites | width um | area um2 | vs kit-cell adder | DRC | LVS |
 |---|---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 Written by `tests/run_tests.py` (make test) from this run's DRC, LVS and XOR results; areas from our generated LEF and the kit's sg13g2_stdcell.lef.
 
-| cell | sites | width um | area um2 | DRC errors (between taps) | LVS vs hand CDL | min XOR vs kit um2 (device core) | nearest kit cell | kit area um2 | area ratio |
+| cell | sites | width um | area um2 | DRC errors (between taps) | LVS vs CDL from the circuit | min XOR vs kit um2 (device core) | nearest kit cell | kit area um2 | area ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | cc_inv_1 | 3 | 1.44 | 10.8864 | 0 | match | 2.684 (sg13g2_fill_1) | sg13g2_inv_1 | 5.4432 | 2.00 |
 | cc_inv_2 | 4 | 1.92 | 14.5152 | 0 | match | 4.519 (sg13g2_fill_1) | sg13g2_inv_2 | 7.2576 | 2.00 |
@@ -30,4 +30,4 @@ Written by `tests/run_tests.py` (make test) from this run's DRC, LVS and XOR res
 
 Abutment array (every cell beside every other, drafts included, alternate rows mirrored, some rows flipped left-right): 0 DRC errors.
 (draft): drawn and checked, but not in the library views (docs/reports/drafts.md says why).
-Check run wall time: 1148 s.
+Check run wall time: 970 s.

@@ -4,21 +4,22 @@ Written by `tests/run_tests.py` from this run on 2 cores (the build stages by `.
 
 | stage | seconds | from - to (s into the test run) | checks passed / failed |
 |---|---|---|---|
-| build: install | 1 | | |
-| build: make tools | 65 | | |
-| build: make cells | 51 | | |
-| build: make views | 1117 | | |
-| test group: ring | 842 | 0 - 842 | 10 / 0 |
-| test group: method | 380 | 0 - 380 | 9 / 0 |
-| test group: damage | 281 | 380 - 661 | 41 / 0 |
-| test group: sim | 147 | 661 - 807 | 44 / 0 |
-| test group: block | 270 | 807 - 1078 | 17 / 0 |
-| test group: drc | 141 | 842 - 983 | 24 / 0 |
-| test group: views | 36 | 983 - 1019 | 29 / 3 |
-| test group: lvs | 118 | 1019 - 1137 | 23 / 0 |
-| test group: unit | 67 | 1078 - 1145 | 1 / 0 |
-| test group: die | 11 | 1137 - 1148 | 12 / 0 |
-| test group: xor | 1 | 1145 - 1145 | 23 / 0 |
-| test group: bad | 0 | 1145 - 1146 | 6 / 0 |
-| test run (wall) | 1148 | | 239 / 3 |
-| build and test (wall) | 2382 | | |
+| build: install | 0 | | |
+| build: make tools | 41 | | |
+| build: make cells | 25 | | |
+| build: make views | 845 | | |
+| test group: ring | 627 | 0 - 627 | 10 / 0 |
+| test group: method | 349 | 0 - 349 | 9 / 0 |
+| test group: damage | 213 | 349 - 562 | 41 / 0 |
+| test group: sim | 151 | 562 - 713 | 44 / 0 |
+| test group: block | 197 | 627 - 824 | 17 / 0 |
+| test group: drc | 123 | 713 - 836 | 24 / 0 |
+| test group: views | 27 | 824 - 851 | 32 / 0 |
+| test group: gates | 83 | 836 - 918 | 175 / 0 |
+| test group: lvs | 81 | 851 - 932 | 23 / 0 |
+| test group: unit | 51 | 918 - 970 | 1 / 0 |
+| test group: die | 11 | 932 - 943 | 12 / 0 |
+| test group: xor | 0 | 943 - 943 | 23 / 0 |
+| test group: bad | 0 | 943 - 943 | 6 / 0 |
+| test run (wall) | 970 | | 417 / 0 |
+| build and test (wall) | 1881 | | |
