@@ -53,7 +53,7 @@ instances) DRC 0, LVS match and 256/256 vectors. An earlier single-rail draft (f
 outputs) was 55/56 at ss. OpenROAD first found no access point on its pin B (another net's Metal2 ran
 over the pin's Via1 spot); the in-cell router keeps that spot clear for this cell only
 (`RouteOptions::free_spots`). Its route is the longest of any cell's; `cinder-gen` builds the cells on
-every core (`make cells`: 51 s on 2 cores in the run of docs/reports/ci_time.md). The committed views/ (LEF, Liberty) hold it; the die netlist has
+every core (`make cells`: 25 s on 2 cores in the run of docs/reports/ci_time.md). The committed views/ (LEF, Liberty) hold it; the die netlist has
 its ring and two array copies, but `make die`, `die-drc` and `die-lvs` were not re-run with it (the die
 report is from the die without the CPL).
 
