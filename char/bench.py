@@ -1,5 +1,5 @@
 """The SPICE test bed: each cell's inputs driven through kit buffers and each output loaded with a
-kit buffer (the reference test bed of 000_92d08f844684cc1e.txt). One ngspice session per corner holds
+kit buffer (the reference test bed of Two New Low-Power and High-Performance Full Adders, section IV). One ngspice session per corner holds
 every cell's bench; each applies every input-to-input transition, samples the outputs at the end of
 each state, and compares with the Verilog model. Cells without logic get DC tests."""
 import math

@@ -69,7 +69,7 @@ def prepare(cell, cells_dir, work):
     cdl = ROOT / "cells" / cell / f"{cell}.cdl"
     model = ROOT / "cells" / cell / f"{cell}.v"
     if not cdl.is_file():
-        raise RuntimeError(f"{cell}: hand-written CDL missing ({cdl})")
+        raise RuntimeError(f"{cell}: CDL (written from the circuit) missing ({cdl})")
     text = cdl.read_text()
     kind = kind_of(cell, text)
     pins, info = pex.pins_of(text, cell, cdl)
@@ -265,7 +265,7 @@ def run(cells, corners, jobs, out, cells_dir=BUILD / "cells", work=BUILD / "char
 
 
 def inputs_hash(cells, corners, cells_dir=BUILD / "cells"):
-    """What the Liberty depends on: layouts as extracted, hand-written views, this code, the tech."""
+    """What the Liberty depends on: layouts as extracted, the CDL and Verilog views written from the circuits, this code, the tech."""
     h = hashlib.sha256(",".join(cells + corners).encode())
     files = [Path(cells_dir) / "checks" / f"{c}_tapped.gds" for c in cells] + [Path(cells_dir) / "cc_cells.lef"]
     files += sorted((ROOT / "char").glob("*.py")) + [ROOT / "tech" / "sg13g2.tech"]

@@ -22,7 +22,7 @@ from lib.tech import Tech  # noqa: E402
 BUILD = ROOT / "build"
 DRAFTS = ("cc_fa_pt10_1",)
 WHY = {
-    "cc_fa_pt10_1": "the bare 10T adder of 001_c1877daf150411a0.txt: no output is restored; the library holds "
+    "cc_fa_pt10_1": "the bare 10T adder of Design of Low Power Single-Bit Full-Adder Cell Based on Pass-Transistor Logic, section 2: no output is restored; the library holds "
                     "its restoring variant cc_fa_pt10r_1",
 }
 

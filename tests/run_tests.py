@@ -342,9 +342,13 @@ def run_gates(res):
         try:
             importlib.import_module(f"gates_{area}").run(res, WORK / "gates" / area)
         except Exception as e:  # noqa: BLE001
-            tb = traceback.extract_tb(e.__traceback__)[-1]
-            res.add("gates", f"gate tests of area {area} ran to their end", False,
-                    f"stopped by {type(e).__name__}: {e} ({Path(tb.filename).name}:{tb.lineno})")
+            res.add("gates", f"gate tests of area {area} ran to their end", False, stopped_by(e))
+
+
+def stopped_by(e):
+    """What stopped a group: the exception and the line that raised it."""
+    tb = traceback.extract_tb(e.__traceback__)[-1]
+    return f"stopped by {type(e).__name__}: {e} ({Path(tb.filename).name}:{tb.lineno})"
 
 
 def run_group(res, name, fn, seconds, t0):
@@ -354,9 +358,7 @@ def run_group(res, name, fn, seconds, t0):
     try:
         fn()
     except Exception as e:  # noqa: BLE001
-        tb = traceback.extract_tb(e.__traceback__)[-1]
-        res.add(name, f"group {name} ran to its end", False,
-                f"stopped by {type(e).__name__}: {e} ({Path(tb.filename).name}:{tb.lineno})")
+        res.add(name, f"group {name} ran to its end", False, stopped_by(e))
     seconds[name] = (t - t0, time.time() - t0)
 
 

@@ -282,7 +282,7 @@ def run_checks(res, names, tech, built_dir, cells_dir, pex_dir, work, pool):
         res.add("views", f"OpenSTA reads {lib.name} and times every cell",
                 *check(sta_reads, lib, work=work / "sta" / lib.stem))
         res.add("views", f"{lib.name}: max_transition and max_capacitance agree with its tables",
-                *check(lambda t: liberty_limits(t), lib.read_text()))
+                *check(liberty_limits, lib.read_text()))
     for name, ok in limits_gates():
         res.add("views", name, ok)
     typ = next((p for p in libs if corner_of(p) == "tt"), None)

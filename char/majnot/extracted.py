@@ -65,7 +65,7 @@ def extracted_netlist():
 
 
 def inverter_sizes():
-    """Sense inverter (W, L) in um from the hand-written CDL (devices MN and MP)."""
+    """Sense inverter (W, L) in um from its CDL (devices MN and MP)."""
     cdl = (ROOT / "cells" / CELL / f"{CELL}.cdl").read_text()
     out = {m.group(1): (float(m.group(2)), float(m.group(3))) for m in
            re.finditer(r"^(MN|MP)\d* \S+ X \S+ \S+ \S+ w=([\d.]+)u l=([\d.]+)u", cdl, re.M)}

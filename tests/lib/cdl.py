@@ -1,4 +1,4 @@
-"""Hand-written CDL files of the cells, and the tapped wrapper netlist the LVS of one cell uses."""
+"""The cells' CDL files (written from the circuit), and the tapped wrapper netlist the LVS of one cell uses."""
 import re
 import sys
 from pathlib import Path

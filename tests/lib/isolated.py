@@ -3,7 +3,6 @@ PDK_ROOT, ...) is changed for it alone, never the environment of this process, w
 run other checks. Fake tools for those cases (a crash, a truncated report) live in tests/cases/tools/."""
 import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -50,7 +49,3 @@ def run_py(code, env=None, cwd=ROOT, hang_s=1800):
         return json.loads(last), r.stderr
     except ValueError:
         return None, (r.stdout + r.stderr)[-1500:]
-
-
-def which(tool, env_path):
-    return shutil.which(tool, path=env_path)

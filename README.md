@@ -6,13 +6,13 @@ LVS decks. This release holds the geometry core, the row template ([docs/templat
 inverters and buffers (drives 1, 2, 4), tie-high, tie-low, a well tap, fill (1, 2, 4, 8 sites), XOR2,
 XNOR2, MAJ3, the capacitive MAJ-not, and five full adders: the 28-transistor mirror adder
 `cc_fa_mirror_1`; `cc_fa_pt10r_1`, the mux structure of the 10-transistor pass-transistor adder
-(001_c1877daf150411a0.txt: H = A xor B, S and CO muxed on H) built with transmission gates and
+(Design of Low Power Single-Bit Full-Adder Cell Based on Pass-Transistor Logic, section 2: H = A xor B, S and CO muxed on H) built with transmission gates and
 restoring output inverters, with A and CI buffered so that every input drives gates only (28
-transistors); `cc_fa_cpl_1`, the CPL adder with restoring inverters (000_92d08f844684cc1e.txt) in dual
+transistors); `cc_fa_cpl_1`, the CPL adder with restoring inverters (Two New Low-Power and High-Performance Full Adders, section II) in dual
 rail: NMOS pass pairs give X = A xor B and XN, Sb and St, COb and COt, each pair restored to VDD by a
 cross-coupled 0.3 um PMOS pair, and inverters give S and CO (28 transistors); `cc_fa_mxc_1`, Design2
-of 000_92d08f844684cc1e.txt (XOR/XNOR + transmission-gate mux, carry from the MAJ-not); and
-`cc_fa_maj16_1`, the majority-based adder of 002_be90bced294e1247.txt
+of Two New Low-Power and High-Performance Full Adders, section III (XOR/XNOR + transmission-gate mux, carry from the MAJ-not); and
+`cc_fa_maj16_1`, the majority-based adder of A Low Power Area Efficient Design for 1-bit Full Adder Cell, section II.A
 ([docs/reports/adders.md](docs/reports/adders.md)). The bare 10T adder `cc_fa_pt10_1` is drawn and
 passes the physical checks, but stays out of the library views (below).
 

@@ -160,7 +160,7 @@ the run; `build/flow/die/results.json` keeps the last result of each step):
 - Scan chain of kit `sg13g2_dfrbp_1`, each D through `sg13g2_mux2_1` (S = `se`): `si -> c -> b -> a ->
   cap[0..7] -> so`. With `se = 0` the flops c, b, a count (c' = ~c, b' = b ^ c, a' = a ^ (b & c)): at a 5 ns
   clock c has a 10 ns, b a 20 ns and a a 40 ns period, the exhaustive pattern of the reference
-  (001_c1877daf150411a0.txt); edges are the kit flop's output edges. The capture flops take S and CO
+  (Design of Low Power Single-Bit Full-Adder Cell Based on Pass-Transistor Logic, section 3, Table 2); edges are the kit flop's output edges. The capture flops take S and CO
   of 6 adders (2 of each library adder without reset: mirror, pt10r, CPL) on (a, b, c). Protocol: shift a state in, one clock with
   `se = 0` (capture + count), shift out.
 - Pads: 7 `sg13g2_IOPadIn`, 4 `sg13g2_IOPadOut4mA`, 2 `sg13g2_IOPadVdd`, 1 `sg13g2_IOPadVss`, one
@@ -189,8 +189,8 @@ the run; `build/flow/die/results.json` keeps the last result of each step):
   GatPoly, and with 12 kit rows as wide as ours the die measured GatPoly 14.76 % (GFil.g: 15 % minimum).
   The kit rows are now 300 um wide and 60 high, their spare room filled with kit `sg13g2_decap_8/4`
   (35 % GatPoly against the filler's 23 %): 15.64 %.
-- LVS reference: `write_cdl` of the routed die; our cells are flattened into their hand-written
-  `cells/<cell>/<cell>.cdl` transistors (tapless, as in the block); kit cells and pads stay subcircuit
+- LVS reference: `write_cdl` of the routed die; our cells are flattened into the transistors of their
+  `cells/<cell>/<cell>.cdl` (written from the circuit) (tapless, as in the block); kit cells and pads stay subcircuit
   calls, with the kit's `sg13g2_stdcell.cdl` and `sg13g2_io.cdl` appended. The io CDL's resistors name
   their model `$[res_rppd]`, which the kit LVS reader does not know (its resistor list has `rppd`): the
   flow writes a copy with that one name changed (`build/flow/die/par/sg13g2_io_lvs.cdl`).

@@ -7,7 +7,7 @@ Written by `char/drafts.py` (`make drafts`) from this run: kit DRC (`--no_densit
 | cc_fa_pt10_1 | tt | 0 | match | 45/56 | CO 0.413 / 0.637, S 0.347 / 0.641 | no | no figure (3 edges never crossed 50%) |
 | cc_fa_pt10_1 | ss | 0 | match | 45/56 | CO 0.363 / 0.571, S 0.259 / 0.635 | no | no figure (3 edges never crossed 50%) |
 
-Why each is drawn: `cc_fa_pt10_1`: the bare 10T adder of 001_c1877daf150411a0.txt: no output is restored; the library holds its restoring variant cc_fa_pt10r_1.
+Why each is drawn: `cc_fa_pt10_1`: the bare 10T adder of Design of Low Power Single-Bit Full-Adder Cell Based on Pass-Transistor Logic, section 2: no output is restored; the library holds its restoring variant cc_fa_pt10r_1.
 
 ## Wrong transitions
 
