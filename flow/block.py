@@ -255,32 +255,50 @@ def simulate(routed_v, work):
     if missing:
         raise NoVerdict(f"simulation of {routed_v}: no Verilog model for {' '.join(missing)}")
     exe = work / "tb.vvp"
-    try:
-        r = subprocess.run(["iverilog", "-g2005", "-o", str(exe), "-s", "tb_cc_mult4s", str(TESTBENCH),
-                            str(REFERENCE), str(routed_v)] + models, capture_output=True, text=True, timeout=HANG_S)
-        if r.returncode:
-            raise NoVerdict(f"simulation of {routed_v}: iverilog exit {r.returncode}: " +
-                            (r.stderr.strip().splitlines() or ["no message"])[0])
-        r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=HANG_S)
-    except FileNotFoundError as e:
-        raise NoVerdict(f"simulation of {routed_v}: {e.filename} not found") from e
-    except subprocess.TimeoutExpired as e:
-        raise NoVerdict(f"simulation of {routed_v}: {e.cmd[0]} still running after {HANG_S} s, stopped (hang guard)") from e
-    (work / "sim.log").write_text(r.stdout + r.stderr)
+    r = icarus(["iverilog", "-g2005", "-o", str(exe), "-s", "tb_cc_mult4s", str(TESTBENCH), str(REFERENCE),
+                str(routed_v)] + models, exe, work / "sim.log", f"simulation of {routed_v}")
     return tb_verdict(r.returncode, r.stdout, work / "sim.log")
 
 
-def tb_verdict(rc, out, log, vectors=256):
-    """(ok, detail) from the testbench's output: a pass is `TB PASS <vectors>` with no FAIL line; a
-    failure is its closing `TB FAIL <n> errors`. Anything else (a crash, a cut-off run) is NoVerdict."""
+def icarus(compile_cmd, exe, log, what, hang_s=None, ignore=()):
+    """Compiles a testbench with iverilog (`compile_cmd`, writing `exe`) and runs it with vvp; the
+    output goes to `log`. Returns vvp's CompletedProcess. A missing tool, a compile error (stderr lines
+    holding a string of `ignore` are not errors) or the hang guard's expiry (HANG_S, far above the
+    seconds a run takes) is NoVerdict naming `what`."""
+    hang_s = HANG_S if hang_s is None else hang_s
+    try:
+        r = subprocess.run(compile_cmd, capture_output=True, text=True, timeout=hang_s)
+        errs = [l for l in r.stderr.splitlines() if l.strip() and not any(i in l for i in ignore)]
+        if r.returncode:
+            raise NoVerdict(f"{what}: iverilog exit {r.returncode}: " + (errs or ["no message"])[0])
+        r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=hang_s)
+    except FileNotFoundError as e:
+        raise NoVerdict(f"{what}: {e.filename} not found on PATH") from e
+    except subprocess.TimeoutExpired as e:
+        raise NoVerdict(f"{what}: {Path(e.cmd[0]).name} still running after {hang_s} s, stopped (hang guard)") from e
+    Path(log).write_text(r.stdout + r.stderr)
+    return r
+
+
+def tb_lines(rc, out, log):
+    """The testbench's `TB ` lines, once it is known to have run to its closing line (`TB PASS ...` or
+    `TB FAIL <n> errors`); anything else (vvp exiting non-zero, a run cut off, no TB line) is
+    NoVerdict naming the log. The caller judges the lines (its own count of vectors, its detail)."""
     lines = [l for l in out.splitlines() if l.startswith("TB ")]
     closing = lines[-1] if lines else ""
     if rc != 0 or not (closing.startswith("TB PASS") or re.fullmatch(r"TB FAIL \d+ errors", closing)):
-        raise NoVerdict(f"testbench gave no verdict (vvp exit {rc}, last line {closing!r}); see {log}")
-    if closing == f"TB PASS {vectors}" and not any("FAIL" in l for l in lines):
+        raise NoVerdict(f"testbench gave no verdict (vvp exit {rc}, last TB line {closing!r}); see {log}")
+    return lines
+
+
+def tb_verdict(rc, out, log, vectors=256):
+    """(ok, detail) of the block's testbench output: a pass is `TB PASS <vectors>` with no FAIL line; a
+    failure its closing `TB FAIL <n> errors`; anything else NoVerdict (tb_lines)."""
+    lines = tb_lines(rc, out, log)
+    if lines[-1] == f"TB PASS {vectors}" and not any("FAIL" in l for l in lines):
         return True, f"{vectors} of {vectors} vectors equal to the reference (reset before each)"
-    if closing.startswith("TB PASS"):
-        raise NoVerdict(f"testbench closed on {closing!r}, {vectors} vectors expected; see {log}")
+    if lines[-1].startswith("TB PASS"):
+        raise NoVerdict(f"testbench closed on {lines[-1]!r}, {vectors} vectors expected; see {log}")
     return False, "; ".join(lines[:3])
 
 

@@ -368,32 +368,19 @@ def simulate(netlist, work, flat, tb=gen_die.TESTBENCH, hang_s=HANG_S):
     cmd = ["iverilog", "-g2005", "-o", str(exe), "-s", "tb_cc_die"] + (["-DFLAT"] if flat else []) + \
           [str(tb), str(netlist)] + [str(block.cell_model(m)) for m in ours] + \
           [str(p) for p in VIEWS["kit"]["models"] + VIEWS["io"]["models"]] + [str(stubs)]
-    try:
-        r = subprocess.run(cmd, capture_output=True, text=True, timeout=hang_s)
-        errs = [l for l in r.stderr.splitlines() if "sorry: ifnone" not in l]   # the kit models' specify blocks
-        if r.returncode:
-            raise NoVerdict(f"simulation of {netlist}: iverilog exit {r.returncode}: " + (errs or ["no message"])[0])
-        r = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=hang_s)
-    except FileNotFoundError as e:
-        raise NoVerdict(f"simulation of {netlist}: {e.filename} not found on PATH") from e
-    except subprocess.TimeoutExpired as e:
-        raise NoVerdict(f"simulation of {netlist}: {Path(e.cmd[0]).name} still running after {hang_s} s, stopped "
-                        "(hang guard; a ring loop running without its force?)") from e
     log = work / "sim.log"
-    log.write_text(r.stdout + r.stderr)
+    # "sorry: ifnone": iverilog's note on the kit models' specify blocks, not an error. A hang here
+    # would be a ring loop running without its force.
+    r = block.icarus(cmd, exe, log, f"simulation of {netlist}", hang_s=hang_s, ignore=("sorry: ifnone",))
     return tb_verdict(r.returncode, r.stdout, log)
 
 
 def tb_verdict(rc, out, log):
-    """(ok, detail) from the testbench's output: a pass is its closing `TB PASS ...` with no FAIL line, a
-    failure its closing `TB FAIL <n> errors` (or any FAIL line). Anything else (vvp exiting non-zero, a
-    run cut off before its closing line, no TB line at all) is NoVerdict naming the log."""
-    lines = [l for l in out.splitlines() if l.startswith("TB ")]
-    closing = lines[-1] if lines else ""
-    if rc != 0 or not (closing.startswith("TB PASS") or re.fullmatch(r"TB FAIL \d+ errors", closing)):
-        raise NoVerdict(f"testbench gave no verdict (vvp exit {rc}, last TB line {closing!r}); see {log}")
+    """(ok, detail) of the die's testbench output (block.tb_lines: NoVerdict unless it ran to its closing
+    line): a pass is its closing `TB PASS ...` with no FAIL line, else a failure listing the FAIL lines."""
+    lines = block.tb_lines(rc, out, log)
     fails = [l for l in lines if "FAIL" in l]
-    if closing.startswith("TB PASS") and not fails:
+    if lines[-1].startswith("TB PASS") and not fails:
         return True, "; ".join(l[8:] for l in lines if l.startswith("TB INFO"))
     return False, "; ".join(fails)[:400]
 
@@ -621,12 +608,7 @@ def run_drc(gds, args, run_dir, runner=None):
     run_dir = Path(run_dir)
     if not Path(gds).is_file():
         raise NoVerdict(f"DRC: layout {gds} missing (`make die` writes it)")
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    log = run_dir / "run.log"
-    with open(log, "w") as f:
-        rc = subprocess.run([kit.python_exe(), str(runner or kit.RUN_DRC), f"--path={gds}", f"--topcell={TOP}",
-                             f"--run_dir={run_dir}"] + args, stdout=f, stderr=subprocess.STDOUT).returncode
+    rc, log = kit.run_drc(gds, TOP, run_dir, args, runner)
     (run_dir / "exit_code").write_text(f"{rc}\n")
     return rc, log
 

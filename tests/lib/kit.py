@@ -116,19 +116,24 @@ def drc_verdict(run_dir, rc, log, lyrdb_glob="*_full.lyrdb", decks=DRC_DECKS):
     return dbs[0], counts
 
 
-def _run_drc(gds, top, run_dir, threads, runner=None):
-    """Runs the kit DRC (main + maximal sets, no density); returns the merged lyrdb (drc_verdict).
-    `threads` is KLayout's thread count (run_drc.py's --density_thr sets it for every deck); the
-    caller runs several DRCs at once, and KLayout 0.30.8 crashed once in a deep-mode multi-thread run.
-    `runner` replaces the kit's run_drc.py (a bad-input case's fake)."""
+def run_drc(gds, top, run_dir, args, runner=None):
+    """Runs the kit's run_drc.py (or `runner`, a bad-input case's fake) on `gds` into a fresh run_dir
+    with `args`; returns (exit code, log). Its verdict is drc_verdict's to read."""
     run_dir = Path(run_dir)
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     log = run_dir / "run.log"
     with open(log, "w") as f:
         rc = subprocess.run([python_exe(), str(runner or RUN_DRC), f"--path={gds}", f"--topcell={top}",
-                             f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads}"],
-                            stdout=f, stderr=subprocess.STDOUT).returncode
+                             f"--run_dir={run_dir}", *args], stdout=f, stderr=subprocess.STDOUT).returncode
+    return rc, log
+
+
+def _run_drc(gds, top, run_dir, threads, runner=None):
+    """Runs the kit DRC (main + maximal sets, no density); returns the merged lyrdb (drc_verdict).
+    `threads` is KLayout's thread count (run_drc.py's --density_thr sets it for every deck); the
+    caller runs several DRCs at once, and KLayout 0.30.8 crashed once in a deep-mode multi-thread run."""
+    rc, log = run_drc(gds, top, run_dir, ["--no_density", f"--density_thr={threads}"], runner)
     return drc_verdict(run_dir, rc, log)[0]
 
 
