@@ -37,6 +37,30 @@ def gds_cells(path):
     return cells
 
 
+def strname_record(cell):
+    """The GDS STRNAME record that names structure `cell` (padded to an even length)."""
+    name = cell.encode()
+    if len(name) % 2:
+        name += b"\0"
+    return struct.pack(">HBB", 4 + len(name), 0x06, 0x06) + name
+
+
+class GdsIndex:
+    """Which structures a GDS holds, found by searching for each one's STRNAME record (bytes.find:
+    seconds on the 71 MB pad library, where walking every record in Python takes a minute).
+    get(cell): None if absent, 0 if the structure is empty (ENDSTR follows its name), else 1."""
+    def __init__(self, path):
+        self.data = Path(path).read_bytes()
+
+    def get(self, cell):
+        rec = strname_record(cell)
+        i = self.data.find(rec)
+        if i < 0:
+            return None
+        j = i + len(rec)
+        return 0 if self.data[j + 2:j + 3] == b"\x07" else 1
+
+
 def netlist_masters(path):
     """{master: [instance, ...]} of a flat structural Verilog module (`master inst (.P(n), ...);`)."""
     text = re.sub(r"//.*", "", Path(path).read_text())

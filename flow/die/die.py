@@ -18,7 +18,6 @@ import json
 import os
 import re
 import shutil
-import struct
 import subprocess
 import sys
 import time
@@ -31,6 +30,7 @@ sys.path.insert(0, str(ROOT / "tests" / "lib"))
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(HERE))
 import block  # noqa: E402  (bad-input helpers, PNG)
+import copies  # noqa: E402  (damaged view copies; moves to tests/ with the cases)
 import gen_die  # noqa: E402
 import kit  # noqa: E402
 import precheck  # noqa: E402
@@ -76,40 +76,6 @@ PHYSICAL = {"ours": ["cc_tap", "cc_fill_1", "cc_fill_2", "cc_fill_4", "cc_fill_8
 
 
 _VIEW_CACHE = {}   # parsed views by (kind, path): the pad GDS is 71 MB
-
-
-def rename_gds_cell(src, dst, cell):
-    """Copies a GDS with one structure's STRNAME record renamed (same length, last letter changed):
-    the structure `cell` is gone, fast even on the 71 MB pad library."""
-    rec = strname_record(cell)
-    name = rec[4:]
-    data = Path(src).read_bytes()
-    assert data.count(rec) == 1, f"{cell}: STRNAME record not found once in {src}"
-    new = rec[:-1 - (len(name) != len(cell))] + b"Q" + (b"\0" if len(name) != len(cell) else b"")
-    Path(dst).write_bytes(data.replace(rec, new))
-
-
-def strname_record(cell):
-    name = cell.encode()
-    if len(name) % 2:
-        name += b"\0"
-    return struct.pack(">HBB", 4 + len(name), 0x06, 0x06) + name
-
-
-class GdsIndex:
-    """Which structures a GDS holds, found by searching for each one's STRNAME record (bytes.find:
-    seconds on the 71 MB pad library, where walking every record in Python takes a minute).
-    get(cell): None if absent, 0 if the structure is empty (ENDSTR follows its name), else 1."""
-    def __init__(self, path):
-        self.data = Path(path).read_bytes()
-
-    def get(self, cell):
-        rec = strname_record(cell)
-        i = self.data.find(rec)
-        if i < 0:
-            return None
-        j = i + len(rec)
-        return 0 if self.data[j + 2:j + 3] == b"\x07" else 1
 
 
 class InputError(Exception):
@@ -175,7 +141,7 @@ def check_inputs(netlist, views):
         return cache.setdefault(("lib", p), precheck.liberty_cells(p))
 
     def gds(p):
-        return cache.setdefault(("gds", p), GdsIndex(p))
+        return cache.setdefault(("gds", p), precheck.GdsIndex(p))
 
     wanted = [(m, f"{m} (instances: {', '.join(v[:3])}{' ...' if len(v) > 3 else ''})", True) for m, v in sorted(cells.items())]
     wanted += [(m, f"{m} (inserted by the flow)", False) for fam in PHYSICAL for m in PHYSICAL[fam]]
@@ -470,7 +436,7 @@ def bad_input_cases(work):
     block.drop_liberty_cell(VIEWS["kit"]["libs"][0], p, "sg13g2_mux2_1")
     cases.append(("kit mux missing from the Liberty", "sg13g2_mux2_1", variant("kit", libs=[p])))
     p = work / "no_padin.gds"
-    rename_gds_cell(VIEWS["io"]["gds"], p, "sg13g2_IOPadIn")
+    copies.rename_gds_cell(VIEWS["io"]["gds"], p, "sg13g2_IOPadIn")
     cases.append(("input pad missing from the GDS", "sg13g2_IOPadIn", variant("io", gds=p)))
     results = []
     for what, cell, views in cases:
