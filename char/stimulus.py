@@ -1,5 +1,5 @@
 """Input sequences that apply every input-to-input transition once, and the expected outputs from
-the cell's Verilog model (simulated with Icarus), never from a second hand-written truth table."""
+the cell's Verilog model (simulated with Icarus), never from a second truth table written beside it."""
 import shutil
 import subprocess
 from pathlib import Path

@@ -1,6 +1,6 @@
 # cinder-carry block flow in plain OpenROAD: floorplan on cc_site, taps, power grid, place, route,
 # fill, write. Called by flow/block.py (which pre-checks the inputs and runs everything after);
-# by hand:
+# run alone:
 #   FLOW_OUT=build/flow/out FLOW_NETLIST=flow/block/cc_mult4s.v FLOW_TOP=cc_mult4s \
 #   FLOW_LIBS="views/cc_cells_typ_1p20V_25C.lib" FLOW_LEF=build/cells/cc_cells.lef openroad -exit flow/block.tcl
 # Every input comes from the environment; every output goes to $FLOW_OUT.
@@ -132,7 +132,7 @@ step write
 write_def $out/$top.def
 write_verilog $out/$top.v
 # LVS reference: the routed netlist in CDL, every cell as a subcircuit call (fill and taps too, which
-# tie the wells), with our hand-written cell CDLs as the masters; the driver appends them.
+# tie the wells), with our cell CDLs (written from the circuit) as the masters; the driver appends them.
 if {[info exists ::env(FLOW_CDLS)]} {
   write_cdl -include_fillers -masters $::env(FLOW_CDLS) $out/$top.cdl
 }

@@ -1,5 +1,5 @@
 * cc_fa_cpl_1: full adder in complementary pass-transistor logic with restoring inverters (the CPL
-* cell reviewed in 000_92d08f844684cc1e.txt), dual rail, standing alone: written from the circuit.
+* cell of Two New Low-Power and High-Performance Full Adders, section II), dual rail, standing alone: written from the circuit.
 *   input inverters:  An = ~A, Bn = ~B, Cn = ~CI
 *   NMOS pass pairs, each function on both rails:
 *     X = B ? An : A (A^B),     XN = B ? A : An

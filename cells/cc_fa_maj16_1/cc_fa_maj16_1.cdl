@@ -1,4 +1,5 @@
-* cc_fa_maj16_1: the majority-based full adder of 002_be90bced294e1247.txt for 1.2 V lv devices.
+* cc_fa_maj16_1: the majority-based full adder of A Low Power Area Efficient Design for 1-bit Full Adder Cell,
+* section II.A, for 1.2 V lv devices.
 * Written from the circuit: CO from the capacitive majority (three PMOS MOS capacitors from the
 * inputs onto X, gate on X, each in its own NWell island; a reset NMOS holding X at VSS while R is
 * high; the sense inverter X -> COb, sized as cc_majn_1's; an inverter COb -> CO). S through a mux

@@ -1,4 +1,5 @@
-// cc_fa_maj16_1: full adder with a capacitive majority carry (002_be90bced294e1247.txt), with reset.
+// cc_fa_maj16_1: full adder with a capacitive majority carry (A Low Power Area Efficient Design for 1-bit Full Adder Cell,
+// section II.A), with reset.
 // R high holds the summing node at 0: CO = 0, and S = the mux output with CO = 0, COb = 1, that is
 // S = OR.NAND of the inputs. The cell adds only after a reset that ended with A = B = CI = 0 (as
 // cc_majn_1: the capacitors store the inputs' change from that state); otherwise, or before any

@@ -1,4 +1,5 @@
-* cc_fa_mxc_1: full adder after Design2 of 000_92d08f844684cc1e.txt: Sum from an XOR/XNOR pair and a
+* cc_fa_mxc_1: full adder after Design2 of Two New Low-Power and High-Performance Full Adders,
+* section III: Sum from an XOR/XNOR pair and a
 * transmission-gate mux, Cout from the 3-input capacitive MAJ-not. Written from the circuit.
 * Every input pin drives the gates of one inverter only: no pin sees a capacitor or a pass
 * device's diffusion (a real driver would see a larger, slower load than the Liberty's ideal ramp).

@@ -1,5 +1,5 @@
 * cc_fa_pt10_1: full adder, the 10-transistor pass-transistor XOR-XOR adder
-* (001_c1877daf150411a0.txt). Written from the circuit: two inverters give An and Cn; three
+* (Design of Low Power Single-Bit Full-Adder Cell Based on Pass-Transistor Logic, section 2). Written from the circuit: two inverters give An and Cn; three
 * two-transistor muxes, PMOS passing when the select is 0 and NMOS when it is 1:
 *   H = B ? An : A,   S = H ? Cn : CI,   CO = H ? CI : A.
 .SUBCKT cc_fa_pt10_1 A B CI CO S VDD VSS

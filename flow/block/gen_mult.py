@@ -210,7 +210,7 @@ def check(g):
 
 def verilog(g):
     lines = ["// cc_mult4s: signed 4 x 4 Baugh-Wooley multiplier, p = a * b, in cinder-carry cells only.",
-             "// Written by flow/block/gen_mult.py (see there for the structure); do not edit by hand.",
+             "// Written by flow/block/gen_mult.py (see there for the structure); edit the generator, not this file.",
              "// rst: the MAJ-not and majority-adder reset; hold it high with a = b = 0, release it, then apply a and b.",
              "module cc_mult4s (a, b, rst, p);",
              "  input [3:0] a;", "  input [3:0] b;", "  input rst;", "  output [7:0] p;"]

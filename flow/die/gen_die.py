@@ -13,7 +13,8 @@ The die (issue 8):
 - a scan chain of kit flip-flops (sg13g2_dfrbp_1, each D through sg13g2_mux2_1: S = se picks the
   chain) si -> c -> b -> a -> cap[0] .. cap[2*M-1] -> so. With se = 0 the flops c, b, a count (a 3-bit
   counter: c' = ~c, b' = b ^ c, a' = a ^ (b & c); at a 5 ns clock c has a 10 ns period, b 20 ns, a
-  40 ns: the exhaustive pattern of 001_c1877daf150411a0.txt) and the capture flops take the outputs
+  40 ns: the exhaustive pattern of Design of Low Power Single-Bit Full-Adder Cell Based on Pass-Transistor Logic,
+  section 3, Table 2) and the capture flops take the outputs
   (S, CO) of an array of our adders, COPIES of each library full adder type, all on (a, b, c);
   with se = 1 the chain shifts from si to so;
 - every flop reset by rst_n; sg13g2_io pads: inputs sg13g2_IOPadIn, outputs sg13g2_IOPadOut4mA, core

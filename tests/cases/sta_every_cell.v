@@ -1,5 +1,5 @@
 // OpenSTA case: every library cell with a logic view on one path from `a` to `y` (ties feed side
-// inputs), so one report_checks path must pass through every instance. Written by hand.
+// inputs), so one report_checks path must pass through every instance. Written for this test, not generated.
 module sta_every_cell (input a, input b, input r, output y, output s, output s2, output s3, output s4, output s5);
   wire n14, n13, n12, n11, n1, n2, n3, n4, n5, n6, n7, n8, n9, n10, hi, lo;
   cc_tiehi u_hi (.H(hi));

@@ -37,7 +37,8 @@ Cell make_fa_mirror(const Tech& t, const Template& tp, const std::string& name, 
   return make_planned(t, tp, name, p);
 }
 
-// CPL adder with restoring inverters (the CPL cell of 000_92d08f844684cc1e.txt), dual rail, made to
+// CPL adder with restoring inverters (the CPL cell of Two New Low-Power and High-Performance Full Adders,
+// section II), dual rail, made to
 // stand alone: input inverters give An, Bn, Cn; NMOS pass pairs form both rails of each function,
 //   X = B ? An : A (A^B),   XN = B ? A : An,
 //   Sb = CI ? X : XN (~S),  St = CI ? XN : X (S),
@@ -72,7 +73,8 @@ Cell make_fa_cpl(const Tech& t, const Template& tp, const std::string& name, Siz
   return make_planned(t, tp, name, p);
 }
 
-// The 10-transistor pass-transistor XOR-XOR adder of 001_c1877daf150411a0.txt: two inverters
+// The 10-transistor pass-transistor XOR-XOR adder of Design of Low Power Single-Bit Full-Adder Cell Based on Pass-Transistor Logic,
+// section 2: two inverters
 // give An and Cn; three two-transistor muxes (PMOS passes on 0, NMOS on 1) form
 //   H = B ? An : A,  S = H ? Cn : CI,  CO = H ? CI : A   (CO = ~H.A + H.CI).
 // No output is restored.

@@ -5,7 +5,7 @@
 
 namespace cc {
 
-// Design2 of 000_92d08f844684cc1e.txt: Sum from an XOR/XNOR of A, B and a transmission-gate
+// Design2 of Two New Low-Power and High-Performance Full Adders, section III: Sum from an XOR/XNOR of A, B and a transmission-gate
 // mux, Cout from the 3-input MAJ-not of A, B, CI. Every input pin drives the gates of one inverter
 // only (as a library cell's inputs do: no pin drives a capacitor or a pass device's diffusion,
 // which a real driver sees as a larger and slower load than the ideal ramp of the Liberty arcs):

@@ -1,4 +1,5 @@
-// The 16T majority-based full adder of 002_be90bced294e1247.txt, re-sized for 1.2 V lv devices:
+// The 16T majority-based full adder of A Low Power Area Efficient Design for 1-bit Full Adder Cell, section II.A,
+// re-sized for 1.2 V lv devices:
 // CO from the capacitive majority (the MAJ-not's capacitor block and reset NMOS, its sense inverter
 // giving COb, one more inverter for CO); S through a 2:1 mux between CO and COb whose select is
 // the OR and NAND of the inputs ANDed, as the paper describes:
