@@ -10,6 +10,7 @@ int main() {
     }
     if (cctest::failures() == before) ++passed; else { ++failed; std::cerr << "FAIL " << c.name << "\n"; }
   }
+  cctest::remove_tmp();
   std::cout << passed << " passed, " << failed << " failed\n";
   return failed ? 1 : 0;
 }

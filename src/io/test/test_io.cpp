@@ -26,8 +26,8 @@ TEST(gds_round_trip) {
   top.name = "t_top";
   top.instances = {{"t_cell", {Orient::MX, {0, 7560}}}, {"t_cell", {Orient::MY, {960, 0}}},
                    {"t_cell", {Orient::R180, {1920, 100}}}, {"t_cell", {Orient::R0, {-480, 0}}}};
-  write_gds("/tmp/cc_rt.gds", {c, top}, t);
-  auto back = read_gds("/tmp/cc_rt.gds", t);
+  write_gds(cctest::tmp("cc_rt.gds"), {c, top}, t);
+  auto back = read_gds(cctest::tmp("cc_rt.gds"), t);
   CHECK(back.size() == 2);
   CHECK(back[0].name == "t_cell");
   CHECK((back[0].layers["Metal1"] ^ c.layers["Metal1"]).empty());
@@ -38,24 +38,22 @@ TEST(gds_round_trip) {
     CHECK(back[1].instances[i].trans.orient == top.instances[i].trans.orient);
     CHECK(back[1].instances[i].trans.disp == top.instances[i].trans.disp);
   }
-  std::remove("/tmp/cc_rt.gds");
 }
 
 TEST(gds_unknown_layer_is_an_error) {
   Tech t = Tech::load(CC_TECH_FILE);
   Cell c = sample();
   c.on("Metal9").add(Box(0, 0, 10, 10));
-  CHECK_THROWS(write_gds("/tmp/cc_bad.gds", {c}, t), "Metal9");
-  std::ifstream f("/tmp/cc_bad.gds");
+  CHECK_THROWS(write_gds(cctest::tmp("cc_bad.gds"), {c}, t), "Metal9");
+  std::ifstream f(cctest::tmp("cc_bad.gds"));
   CHECK(!f.good());  // nothing half-written left under the final name
-  std::remove("/tmp/cc_bad.gds.tmp");
 }
 
 TEST(lef_has_site_size_pins_obs) {
   Tech t = Tech::load(CC_TECH_FILE);
   Cell c = sample();
-  write_lef("/tmp/cc_t.lef", {c}, t);
-  std::ifstream f("/tmp/cc_t.lef");
+  write_lef(cctest::tmp("cc_t.lef"), {c}, t);
+  std::ifstream f(cctest::tmp("cc_t.lef"));
   std::stringstream s;
   s << f.rdbuf();
   std::string l = s.str();
@@ -65,5 +63,4 @@ TEST(lef_has_site_size_pins_obs) {
   CHECK(l.find("RECT 0.1 0.3 0.26 2 ;") != std::string::npos);
   CHECK(l.find("OBS") != std::string::npos);          // the rail is not a pin here
   CHECK(l.find("RECT 0 -0.24 0.96 0.24 ;") != std::string::npos);
-  std::remove("/tmp/cc_t.lef");
 }

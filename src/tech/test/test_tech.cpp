@@ -23,8 +23,7 @@ TEST(tech_missing_names_are_errors) {
 }
 
 TEST(tech_bad_line_names_file_and_line) {
-  const char* p = "/tmp/cc_bad.tech";
+  const std::string p = cctest::tmp("cc_bad.tech");
   { std::ofstream f(p); f << "layer Activ 1 0\nrule Act.a\n"; }
   CHECK_THROWS(Tech::load(p), "cc_bad.tech:2");
-  std::remove(p);
 }
