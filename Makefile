@@ -6,7 +6,7 @@ JOBS    ?= $(shell nproc)
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all cells views views-update tools test unit bad drc lvs xor sim method ring gates sim-ff die-quick majn datasheet drafts damage report png clean install
+.PHONY: all cells views views-update tools test unit bad drc lvs xor sim method ring gates targets unmet-update release sim-ff die-quick majn datasheet drafts damage report png clean install
 
 all: cells views
 
@@ -37,8 +37,17 @@ views-update: views
 test: cells views
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS)
 
-unit bad drc lvs xor sim method damage ring gates: cells views
+unit bad drc lvs xor sim method damage ring gates targets: cells views
 	$(PYTHON_EXE) tests/run_tests.py --jobs $(JOBS) --only $@
+
+# UNMET.md's what, measured, report and target columns from the last run of group targets (rows are
+# added or removed only by an edit; tests/lib/unmet.py).
+unmet-update:
+	$(PYTHON_EXE) tests/lib/unmet.py --update
+
+# Tags VERSION; refused while UNMET.md holds a row or the tree has uncommitted changes (tools/release.py).
+release:
+	$(PYTHON_EXE) tools/release.py $(VERSION)
 
 # The fast part of the test die (group die: netlist, pre-check, gate-level simulation, bad inputs);
 # it reads the committed views/ Liberty, so it needs only the cells.

@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
-"""The block flow of issue 7: a signed 4 x 4 multiplier (flow/block/cc_mult4s.v) in our cells only,
-placed and routed by OpenROAD on cc_site (flow/block.tcl), merged with our cell GDS (flow/merge.py),
-checked with the kit's DRC and LVS, simulated at gate level against its behavioural reference, and
-drawn to a PNG.
+"""The block flow of issue 7: a signed 4 x 4 multiplier (flow/block/cc_mult4s.v) in our cells only.
+Its netlist is checked (the generator's, using every library cell), its cells found in the LEF, the
+Liberty files and the GDS, then it is placed and routed by OpenROAD on cc_site (flow/block.tcl),
+merged with our cell GDS (flow/merge.py), checked with the kit's DRC and LVS, simulated at gate
+level against its behavioural reference, drawn to a PNG and reported.
 
     python3 flow/block.py [--work DIR]          # PASS/FAIL lines; exit 1 on any FAIL
 
-`run(work_dir)` returns [(check, ok, detail)] and writes build/reports/block.md. Outputs go to
-work_dir (default build/flow/block), which is emptied first.
+`run(work_dir)` returns ([(check, ok, detail)], outputs) and writes build/reports/block.md. Outputs
+go to work_dir (default build/flow/block), which is emptied first; `outputs` names the routed block's
+files ({"gds": merged GDS, "cdl": routed CDL, "v": routed Verilog}, None for one not made), which
+the tests copy to make their damaged views (tests/block_damage.py).
 
-`--lef`, `--netlist` and `--gds` replace an input for experiments (the bad-input cases use the same
-entry); the checks and their limits stay as they are.
+`--lef`, `--netlist` and `--gds` replace an input for experiments; the checks and their limits stay
+as they are.
 """
 import argparse
 import os
@@ -219,29 +222,6 @@ def lvs_deep(gds, cdl, run_dir, top=TOP):
     return kit.lvs(gds, cdl, top, run_dir, extra=("--run_mode=deep",))
 
 
-def damaged_reference(block_cdl, out_cdl):
-    """The block CDL with one output driver's input moved to its neighbour's net (p[7]'s cc_inv_4
-    driven from p[6]'s node): the LVS must call this a mismatch."""
-    lines = Path(block_cdl).read_text().splitlines()
-    joined, idx = [], []
-    for l in lines:
-        if l.startswith("+") and joined:
-            joined[-1] += " " + l[1:]
-        else:
-            joined.append(l)
-    drivers = [i for i, l in enumerate(joined) if l.split() and l.split()[-1] == "cc_inv_4"]
-    if len(drivers) < 2:
-        raise InputError(f"damaged reference: {block_cdl} has {len(drivers)} cc_inv_4 calls, two needed")
-    a, b = drivers[-2], drivers[-1]
-    ta, tb = joined[a].split(), joined[b].split()
-    if tb[1] == ta[1]:
-        raise InputError(f"damaged reference: {tb[0]} and {ta[0]} in {block_cdl} already share input {ta[1]}")
-    tb[1] = ta[1]
-    joined[b] = " ".join(tb)
-    Path(out_cdl).write_text("\n".join(joined) + "\n")
-    return f"{tb[0]} input moved to {ta[1]}"
-
-
 # ---------------------------------------------------------------- simulation, picture
 def simulate(routed_v, work):
     """Icarus gate-level simulation of the routed netlist against the reference. (ok, detail) when the
@@ -311,7 +291,7 @@ def render(gds, png):
                 f"klayout exit {r.returncode}: {(r.stderr or r.stdout).strip()[:200]}")
 
 
-# ---------------------------------------------------------------- checks and their damages
+# ---------------------------------------------------------------- checks
 def drc_clean(gds, run_dir, top=TOP):
     """(clean, detail) of the kit DRC; NoVerdict when the run gave none (kit.drc_verdict)."""
     counts = kit.drc(gds, top, run_dir, threads=THREADS)
@@ -324,116 +304,6 @@ def lvs_match(gds, block_cdl, work):
     ref = Path(work) / "lvs_ref.cdl"
     flat_reference(block_cdl, ref)
     return lvs_deep(gds, ref, Path(work) / "lvs")
-
-
-def lvs_catches_damage(gds, block_cdl, work):
-    """(caught, detail): LVS against a damaged reference (damaged_reference) must run to its verdict
-    and that verdict must be a mismatch; an LVS that gives no verdict catches nothing."""
-    def damaged_lvs():
-        Path(work).mkdir(parents=True, exist_ok=True)
-        damaged = Path(work) / "lvs_damaged_block.cdl"
-        what = damaged_reference(block_cdl, damaged)
-        flat_reference(damaged, Path(work) / "lvs_damaged.cdl")
-        match, detail = lvs_deep(gds, Path(work) / "lvs_damaged.cdl", Path(work) / "lvs_damaged")
-        return match, f"{what}: {detail}"
-    return verdict.damage(damaged_lvs)
-
-
-def sim_catches_damage(routed_v, work):
-    """(caught, detail): the routed netlist's first XOR2 made an XNOR2; the gate-level simulation must
-    run to its verdict and fail."""
-    def damaged_sim():
-        routed = Path(routed_v).read_text()
-        if "cc_xor2_1 " not in routed:
-            raise InputError(f"damaged netlist: no cc_xor2_1 instance in {routed_v} to make an XNOR2")
-        bad_v = Path(work) / f"{TOP}.v"
-        bad_v.parent.mkdir(parents=True, exist_ok=True)
-        bad_v.write_text(routed.replace("cc_xor2_1 ", "cc_xnor2_1 ", 1))
-        return simulate(bad_v, work)
-    return verdict.damage(damaged_sim)
-
-
-# ---------------------------------------------------------------- bad input
-def drop_lef_macro(src, dst, cell):
-    text = Path(src).read_text()
-    new = re.sub(rf"^MACRO {re.escape(cell)}\n.*?^END {re.escape(cell)}\n", "", text, flags=re.M | re.S)
-    assert new != text
-    Path(dst).write_text(new)
-
-
-def drop_liberty_cell(src, dst, cell):
-    lines = Path(src).read_text().splitlines(keepends=True)
-    out, depth, skipping = [], 0, False
-    for l in lines:
-        if not skipping and re.match(rf"\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", l):
-            skipping, depth = True, 0
-        if skipping:
-            depth += l.count("{") - l.count("}")
-            if depth <= 0 and "}" in l:
-                skipping = False
-            continue
-        out.append(l)
-    Path(dst).write_text("".join(out))
-
-
-def drop_gds_cell(src, dst, cell):
-    """Copies a GDS without one structure (records BGNSTR .. ENDSTR whose STRNAME is `cell`)."""
-    import struct
-    data = Path(src).read_bytes()
-    out, i, hold, name = bytearray(), 0, None, None
-    while i + 4 <= len(data):
-        size, rtype = struct.unpack(">HB", data[i:i + 3])
-        rec = data[i:i + size]
-        if rtype == 0x05:                       # BGNSTR: hold until the name is known
-            hold, name = bytearray(rec), None
-        elif hold is not None:
-            hold += rec
-            if rtype == 0x06:
-                name = rec[4:].rstrip(b"\0").decode()
-            if rtype == 0x07:                   # ENDSTR
-                if name != cell:
-                    out += hold
-                hold = None
-        else:
-            out += rec
-        i += size
-    Path(dst).write_bytes(bytes(out))
-
-
-def bad_input_cases(work):
-    """Each damaged input must stop the flow before OpenROAD with a message naming the cell."""
-    work = Path(work)
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    libs = liberty_files()
-    cases = []
-    bad_v = work / "unknown_cell.v"
-    bad_v.write_text(NETLIST.read_text().replace("cc_xor2_1 ", "cc_xor3_1 ", 1))
-    cases.append(("unknown cell in the netlist", "cc_xor3_1", dict(netlist=bad_v)))
-    bad_lef = work / "no_xnor.lef"
-    drop_lef_macro(LEF, bad_lef, "cc_xnor2_1")
-    cases.append(("cell missing from the LEF", "cc_xnor2_1", dict(lef=bad_lef)))
-    bad_lib = work / "no_majn.lib"
-    drop_liberty_cell(libs[0], bad_lib, "cc_majn_1")
-    cases.append(("cell missing from a Liberty", "cc_majn_1", dict(libs=[bad_lib] + libs[1:])))
-    bad_gds = work / "no_fa.gds"
-    drop_gds_cell(GDS, bad_gds, "cc_fa_mirror_1")
-    cases.append(("cell missing from the GDS", "cc_fa_mirror_1", dict(gds=bad_gds)))
-    bad_tap = work / "no_tap.lef"
-    drop_lef_macro(LEF, bad_tap, "cc_tap")
-    cases.append(("tap cell missing from the LEF", "cc_tap", dict(lef=bad_tap)))
-    results = []
-    for i, (what, cell, kw) in enumerate(cases):
-        out = work / f"case{i}"
-        try:
-            place_and_route(out, **kw)
-            results.append((what, False, "the flow ran on"))
-        except InputError as e:
-            msg = str(e)
-            ran = (out / "openroad.log").exists()
-            ok = cell in msg and not ran
-            results.append((what, ok, msg.splitlines()[0] if ok else f"message {msg!r}, OpenROAD started: {ran}"))
-    return results
 
 
 # ---------------------------------------------------------------- the run
@@ -507,39 +377,32 @@ def run(work_dir=ROOT / "build" / "flow" / "block", netlist=NETLIST, lef=LEF, gd
     def lvs_job():
         t0 = time.time()
         ok, detail = verdict.check(lvs_match, merged, out / f"{TOP}.cdl", work)
-        caught = lvs_catches_damage(merged, out / f"{TOP}.cdl", work)
-        return (ok, detail), caught, time.time() - t0
+        return ok, detail, time.time() - t0
 
-    names = ("gate-level simulation equal to the reference", "gate-level simulation catches an XOR2 made an XNOR2",
-             "PNG written", "DRC 0 (kit run_drc.py --no_density)", "LVS match (kit run_lvs.py, deep)",
-             "LVS catches a damaged reference")
+    names = ("gate-level simulation equal to the reference", "PNG written", "DRC 0 (kit run_drc.py --no_density)",
+             "LVS match (kit run_lvs.py, deep)")
     if merged:
         with ThreadPoolExecutor(max_workers=2) as pool:
             drc_f = pool.submit(drc_job)
             lvs_f = pool.submit(lvs_job)
             t = time.time()
             add(names[0], *verdict.check(simulate, out / f"{TOP}.v", work / "sim"))
-            add(names[1], *sim_catches_damage(out / f"{TOP}.v", work / "sim_damaged"))
             times["simulation"] = time.time() - t
             t = time.time()
-            add(names[2], *verdict.check(render, merged, work / f"{TOP}.png"))
+            add(names[1], *verdict.check(render, merged, work / f"{TOP}.png"))
             times["PNG"] = time.time() - t
             ok, detail, times["DRC"] = drc_f.result()
+            add(names[2], ok, detail)
+            ok, detail, times["LVS"] = lvs_f.result()
             add(names[3], ok, detail)
-            lvs, caught, times["LVS"] = lvs_f.result()
-            add(names[4], *lvs)
-            add(names[5], *caught)
     else:
         for name in names:
             add(name, False, "not run: no merged GDS")
 
-    t = time.time()
-    for what, ok, detail in bad_input_cases(work / "bad"):
-        add(f"bad input stops the flow: {what}", ok, detail)
-    times["bad-input cases"] = time.time() - t
     times["total"] = time.time() - t_all
     write_report(results, times, out if written else None, netlist, lef, gds)
-    return results
+    made = lambda p: p if p is not None and Path(p).exists() else None  # noqa: E731
+    return results, {"gds": made(merged), "cdl": made(out / f"{TOP}.cdl"), "v": made(out / f"{TOP}.v")}
 
 
 def write_report(results, times, out, netlist, lef, gds):
@@ -590,7 +453,7 @@ def main():
     ap.add_argument("--lef", default=str(LEF))
     ap.add_argument("--gds", default=str(GDS))
     a = ap.parse_args()
-    results = run(a.work, netlist=Path(a.netlist), lef=Path(a.lef), gds=Path(a.gds))
+    results, _ = run(a.work, netlist=Path(a.netlist), lef=Path(a.lef), gds=Path(a.gds))
     for name, ok, detail in results:
         print(f"{'PASS' if ok else 'FAIL'}  {name}: {detail}")
     failed = sum(not ok for _, ok, _ in results)

@@ -1,9 +1,10 @@
-"""Gate tests of the checks in tests/ and flow/block.py: each check touched by "a check that cannot
-run fails" gets a case that removes or garbles its input and must fail, and each damage check a
-case in which its check cannot run, so the damage must NOT count as caught. Beside them, the same
-gate on a good or truly damaged input, which must pass or be caught. Each case is small (a fake
-runner, a missing or truncated file, a child process whose PATH lacks a tool) and runs in a folder
-of its own under `work`; an environment change is made in a child process only (lib/isolated.py)."""
+"""Gate tests of the checks in tests/ (the block's damages in tests/block_damage.py) and flow/block.py:
+each check touched by "a check that cannot run fails" gets a case that removes or garbles its input
+and must fail, and each damage check a case in which its check cannot run, so the damage must NOT
+count as caught. Beside them, the same gate on a good or truly damaged input, which must pass or be
+caught. Each case is small (a fake runner, a missing or truncated file, a child process whose PATH
+lacks a tool) and runs in a folder of its own under `work`; an environment change is made in a child
+process only (lib/isolated.py)."""
 import shutil
 import sys
 from pathlib import Path
@@ -190,19 +191,20 @@ def xor_traced(res, work):
 
 def block_checks(res, work):
     """flow/block.py: the gate-level simulation and the LVS of the block decide only when they ran to
-    their verdict; a damaged netlist or reference is caught only so."""
+    their verdict; a damaged netlist or reference (tests/block_damage.py) is caught only so."""
     import block
+    import block_damage
     net = block.NETLIST
-    ok, detail = block.sim_catches_damage(net, work / "sim_real")
+    ok, detail = block_damage.sim_catches_damage(net, work / "sim_real")
     res.add("gates", "block simulation: the XOR2 made an XNOR2 (real run): caught", ok, detail[:300])
-    code = ("import block, json\nfrom pathlib import Path\n"
-            f"print(json.dumps(block.sim_catches_damage(Path({str(net)!r}), Path({str(work / 'sim_noiv')!r}))))")
+    code = ("import block_damage, json\nfrom pathlib import Path\n"
+            f"print(json.dumps(block_damage.sim_catches_damage(Path({str(net)!r}), Path({str(work / 'sim_noiv')!r}))))")
     got, err = isolated.run_py(code, env={"PATH": isolated.path_without("iverilog")})
     res.add("gates", "block simulation without iverilog (child process): the damage NOT caught",
             got is not None and got[0] is False and "iverilog" in got[1], str(got or err)[:300])
     fake = isolated.fake_tool(work / "hang", "vvp", "sleep 30\n")
-    code = ("import block, json\nfrom pathlib import Path\nblock.HANG_S = 2  # this child only\n"
-            f"print(json.dumps(block.sim_catches_damage(Path({str(net)!r}), Path({str(work / 'sim_hang')!r}))))")
+    code = ("import block, block_damage, json\nfrom pathlib import Path\nblock.HANG_S = 2  # this child only\n"
+            f"print(json.dumps(block_damage.sim_catches_damage(Path({str(net)!r}), Path({str(work / 'sim_hang')!r}))))")
     got, err = isolated.run_py(code, env={"PATH": isolated.path_with_fake(fake)})
     res.add("gates", "block simulation whose vvp hangs past its guard (child, 2 s): the damage NOT caught",
             got is not None and got[0] is False and "hang guard" in got[1], str(got or err)[:300])
@@ -230,12 +232,12 @@ def block_checks(res, work):
     except verdict.NoVerdict:
         ok = True
     res.add("gates", "block testbench: a pass printed, then vvp crashed (exit 139): no verdict", ok)
-    ok, detail = block.lvs_catches_damage(work / "absent.gds", ROOT / "tests" / "cases" / "gates" / "block_two_inv4.cdl",
-                                          work / "lvs_absent")
+    two_inv4 = ROOT / "tests" / "cases" / "gates" / "block_two_inv4.cdl"
+    ok, detail = block_damage.lvs_catches_damage(work / "absent.gds", two_inv4, work / "lvs_absent")
     res.add("gates", "block LVS against a damaged reference without a layout: NOT caught", not ok, detail[:300])
     cdl = work / "no_inv4.cdl"
     cdl.write_text(".SUBCKT cc_mult4s a b\nX1 a b cc_inv_1\n.ENDS\n")
-    ok, detail = block.lvs_catches_damage(CELLS / "cc_cells.gds", cdl, work / "lvs_noedit")
+    ok, detail = block_damage.lvs_catches_damage(CELLS / "cc_cells.gds", cdl, work / "lvs_noedit")
     res.add("gates", "block LVS damage whose edit finds no cc_inv_4 to move: NOT caught", not ok and "cc_inv_4" in detail,
             detail[:300])
 

@@ -1,6 +1,7 @@
-"""Gate tests of the test die's checks (flow/die/die.py): each case breaks what one check reads (the
-simulator, the testbench's verdict, the LVS or DRC runner's log and database, the damage edit's target,
-a step of `make die-all`) and the check must say FAIL, or for a damage NOT caught; a few controls give
+"""Gate tests of the test die's checks (flow/die/die_*.py) and of its damage rows (tests/die_damage.py):
+each case breaks what one check reads (the simulator, the testbench's verdict, the LVS or DRC runner's
+log and database, the damage edit's target, a step of `make die-all` or `make die-lvs`) and the check
+must say FAIL, or for a damage NOT caught; a few controls give
 the same functions a good input, which must pass or be caught. Cases that need another PATH or a fake
 kit runner run in a child Python with that environment (tests/lib/isolated.py); the rest call the
 functions directly on files in their own folder. Seconds in all: no OpenROAD, DRC or LVS is run.
@@ -16,8 +17,13 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path[:0] = [str(HERE / "lib"), str(ROOT / "flow" / "die")]
+import die_damage  # noqa: E402  tests/die_damage.py (it puts flow/ and flow/die/ on the path)
+import die_drc  # noqa: E402
+import die_lvs  # noqa: E402
+import die_views  # noqa: E402
+import gen_die  # noqa: E402
 import isolated  # noqa: E402
-import die  # noqa: E402
+from verdict import NoVerdict  # noqa: E402
 
 FAKES = isolated.FAKE_TOOLS / "die"
 HANG_GUARD_S = 3   # the tiny hang guard given to a simulation whose vvp never ends
@@ -29,14 +35,16 @@ def _fake(folder, name, src=None):
 
 
 def _child(code, env=None):
-    """(value, stderr) of `code` run by a child Python that has imported die; no JSON is (None, output)."""
-    pre = f"sys.path.insert(0, {str(ROOT / 'flow' / 'die')!r})\nimport die\nfrom pathlib import Path\n"
+    """(value, stderr) of `code` run by a child Python that has imported the die's modules and
+    tests/die_damage.py; no JSON is (None, output)."""
+    pre = (f"sys.path.insert(0, {str(ROOT / 'flow' / 'die')!r})\n"
+           "import die_damage, die_drc, die_sim, gen_die\nfrom pathlib import Path\n")
     return isolated.run_py(pre + code, env=env, hang_s=600)
 
 
-def _sim_damage_in_child(work, env=None, make="die.damage_adder_outputs", **kw):
+def _sim_damage_in_child(work, env=None, make="die_damage.damage_adder_outputs", **kw):
     args = "".join(f", {k}={v!r}" for k, v in kw.items())
-    code = (f"print(json.dumps(die.sim_damage(die.gen_die.NETLIST, Path({str(work)!r}), False, {make}{args})))")
+    code = (f"print(json.dumps(die_damage.sim_damage(gen_die.NETLIST, Path({str(work)!r}), False, {make}{args})))")
     return _child(code, env)
 
 
@@ -81,7 +89,7 @@ def sim_cases(res, work):
     res.add("gates", f"die: damaged netlist, vvp hangs (guard {HANG_GUARD_S} s): NOT caught",
             *_not_caught(_sim_damage_in_child(work / "hang", env, hang_s=HANG_GUARD_S), "hang guard"))
     # the same hang on the good netlist: the plain check is a FAIL, not a pass
-    value, err = _child(f"print(json.dumps(die.sim_check(die.gen_die.NETLIST, Path({str(work / 'hang_good')!r}), "
+    value, err = _child(f"print(json.dumps(die_sim.sim_check(gen_die.NETLIST, Path({str(work / 'hang_good')!r}), "
                         f"False, hang_s={HANG_GUARD_S})))", env)
     res.add("gates", f"die: good netlist, vvp hangs (guard {HANG_GUARD_S} s): simulation check FAIL",
             value is not None and value[0] is False and "hang guard" in value[1],
@@ -98,7 +106,7 @@ def sim_cases(res, work):
     code = ("def no_model(src, dst):\n"
             "    Path(dst).write_text(Path(src).read_text().replace('cc_inv_1 ', 'cc_inv_nomodel_1 '))\n"
             "    return 'cc_inv_1 renamed cc_inv_nomodel_1'\n"
-            f"print(json.dumps(die.sim_damage(die.gen_die.NETLIST, Path({str(work / 'no_model')!r}), False, no_model)))")
+            f"print(json.dumps(die_damage.sim_damage(gen_die.NETLIST, Path({str(work / 'no_model')!r}), False, no_model)))")
     res.add("gates", "die: damaged netlist with a cell without a model: NOT caught",
             *_not_caught(_child(code), "no Verilog model for cc_inv_nomodel_1"))
 
@@ -109,11 +117,11 @@ def sim_cases(res, work):
     # the damage edits finding nothing to change: a FAIL naming what they looked for
     plain = work / "no_targets.v"
     plain.write_text("module cc_die (a);\n  input a;\nendmodule\n")
-    inst = f"u_arr_{die.gen_die.short(die.gen_die.FULL_ADDERS[-1])}_0"
-    caught, detail = die.sim_damage(plain, work / "edit_adder", False, die.damage_adder_outputs)
+    inst = f"u_arr_{gen_die.short(gen_die.FULL_ADDERS[-1])}_0"
+    caught, detail = die_damage.sim_damage(plain, work / "edit_adder", False, die_damage.damage_adder_outputs)
     res.add("gates", "die: adder damage edit matches nothing: FAIL naming the instance it looked for",
             not caught and "damage not made" in detail and inst in detail, detail[:300])
-    caught, detail = die.sim_damage(plain, work / "edit_chain", False, die.damage_scan_chain)
+    caught, detail = die_damage.sim_damage(plain, work / "edit_chain", False, die_damage.damage_scan_chain)
     res.add("gates", "die: scan chain damage edit matches nothing: FAIL naming what it looked for",
             not caught and "damage not made" in detail and ".A1(cap[2])" in detail, detail[:300])
 
@@ -121,7 +129,7 @@ def sim_cases(res, work):
 # ---------------------------------------------------------------- LVS (damaged core reference)
 def lvs_cases(res, work):
     work.mkdir(parents=True, exist_ok=True)
-    pins = die.parse_cdl(Path(die.VIEWS["kit"]["cdl"]).read_text())["sg13g2_mux2_1"][0]
+    pins = die_lvs.parse_cdl(Path(die_views.VIEWS["kit"]["cdl"]).read_text())["sg13g2_mux2_1"][0]
     ref = work / "core_ref.cdl"
     ref.write_text(".SUBCKT cc_die_core " + " ".join(f"n_{p}" for p in pins) + "\n"
                    "Xu_mux_c " + " ".join(f"n_{p}" for p in pins) + " sg13g2_mux2_1\n.ENDS\n")
@@ -130,7 +138,7 @@ def lvs_cases(res, work):
     kit_py = _fake(work / "fake", "kit_python") / "kit_python"
 
     def lvs_damage(mode, run, gds=gds, ref=ref):
-        code = (f"print(json.dumps(die.lvs_damage(Path({str(gds)!r}), Path({str(ref)!r}), 'cc_die_core', "
+        code = (f"print(json.dumps(die_damage.lvs_damage(Path({str(gds)!r}), Path({str(ref)!r}), 'cc_die_core', "
                 f"Path({str(work / run)!r}))))")
         return _child(code, {"PYTHON_EXE": str(kit_py), "FAKE_KIT": mode})
 
@@ -149,23 +157,23 @@ def lvs_cases(res, work):
     # the damage edit finding no scan mux: a FAIL naming what it looked for
     nomux = work / "core_ref_nomux.cdl"
     nomux.write_text(".SUBCKT cc_die_core a\nXu_inv0 a b sg13g2_inv_1\n.ENDS\n")
-    caught, detail = die.lvs_damage(gds, nomux, "cc_die_core", work / "nomux")
+    caught, detail = die_damage.lvs_damage(gds, nomux, "cc_die_core", work / "nomux")
     res.add("gates", "die: mux swap edit matches nothing: FAIL naming what it looked for",
-            not caught and "damage not made" in detail and repr(die.MUX_CALL) in detail, detail[:300])
+            not caught and "damage not made" in detail and repr(die_damage.MUX_CALL) in detail, detail[:300])
 
     # the per-circuit summary and the pad defects of a run without a (readable) lvsdb name the file
     empty = work / "no_lvsdb"
     empty.mkdir(exist_ok=True)
-    s = die.lvs_summary(empty)
+    s = die_lvs.lvs_summary(empty)
     res.add("gates", "die: LVS summary without an lvsdb: says so, naming the folder",
-            s.startswith("no lvsdb") and str(empty) in s and die.unmatched(s) == [s], s)
+            s.startswith("no lvsdb") and str(empty) in s and die_lvs.unmatched(s) == [s], s)
     garbled = work / "garbled_lvsdb"
     garbled.mkdir(exist_ok=True)
     (garbled / "x.lvsdb").write_text("#%lvsdb-klayout\nJ(\n  this is not a database\n")
-    s = die.lvs_summary(garbled)
+    s = die_lvs.lvs_summary(garbled)
     res.add("gates", "die: LVS summary of a garbled lvsdb: says so, naming the file",
             s.startswith("no summary of") and "x.lvsdb" in s, s)
-    d = die.pad_defects(gds, "sg13g2_IOPadIn", ref, empty)
+    d = die_lvs.pad_defects(gds, "sg13g2_IOPadIn", ref, empty)
     res.add("gates", "die: pad defects without an lvsdb: not measured (never 'none found')",
             len(d) == 1 and d[0].startswith("not measured") and str(empty) in d[0], d[0])
 
@@ -180,7 +188,7 @@ def drc_cases(res, work):
     def drc(mode, density=False):
         fn = "density_checks" if density else "drc_checks"
         run = work / (("density_" if density else "drc_") + mode)
-        code = (f"checks, rows = die.{fn}(Path({str(gds)!r}), Path({str(run)!r}))\n"
+        code = (f"checks, rows = die_drc.{fn}(Path({str(gds)!r}), Path({str(run)!r}))\n"
                 "print(json.dumps([checks, rows]))")
         value, err = _child(code, {"PYTHON_EXE": str(kit_py), "FAKE_KIT": mode})
         return (value, err) if value is not None else ([[("child", False, err[-400:])], []], err)
@@ -209,7 +217,7 @@ def drc_cases(res, work):
     # --parse-only without the exit code the run kept: no verdict
     run = work / "parse_only"
     run.mkdir(exist_ok=True)
-    checks, rows = die.drc_checks(gds, run, parse_only=True)
+    checks, rows = die_drc.drc_checks(gds, run, parse_only=True)
     res.add("gates", "die: DRC --parse-only without the run's exit code: every row FAIL",
             bool(checks) and not any(c[1] for c in checks) and "exit_code" in checks[0][2], checks[0][2][:300])
 
@@ -219,40 +227,50 @@ def drc_cases(res, work):
         p = work / f"{name.split()[-1]}.lyrdb"
         p.write_text(text)
         try:
-            got = f"read as {dict(die.lyrdb_counts(p))}"
+            got = f"read as {dict(die_drc.lyrdb_counts(p))}"
             ok = False
-        except die.NoVerdict as e:
+        except NoVerdict as e:
             got, ok = str(e), str(p) in str(e)
         res.add("gates", f"die: lyrdb_counts on {name} lyrdb: no verdict naming the file", ok, got[:300])
 
 
 # ---------------------------------------------------------------- make die-all
 def make_cases(res, work):
-    """`make die-all` with a fake $(PYTHON_EXE) in a folder of its own (a file `cells` stands for the
-    library, so `die: cells` has nothing to make): a failing step must fail the target, and the later
-    steps still run."""
+    """`make die-all` and `make die-lvs` with a fake $(PYTHON_EXE) in a folder of its own (a file `cells`
+    stands for the library, so `die: cells` has nothing to make; the fake fails when one of its arguments
+    is FAKE_FAIL): a failing step, the flow's or its damage rows', must fail the target; the damage rows
+    run even when the flow step before them failed, and the later steps still run."""
     work.mkdir(parents=True, exist_ok=True)
     (work / "cells").touch()
     py = _fake(work / "fake", "make_python") / "make_python"
     env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES")}
-    for fail, must_fail in (("drc", True), ("density", True), ("lvs", True), ("build", True), ("none", False)):
-        log = work / f"steps_{fail}.log"
+    die, dmg = "flow/die/die.py", "tests/die_damage.py"
+    make_die = [f"{die} build", f"{dmg} build"]
+    every = make_die + [f"{die} drc", f"{die} density", f"{die} lvs", f"{dmg} lvs"]
+    cases = (("die-all", "drc", True, every, "step drc fails: target fails, later steps run"),
+             ("die-all", "density", True, every, "step density fails: target fails, later steps run"),
+             ("die-all", "lvs", True, every, "step lvs fails: target fails, later steps run"),
+             ("die-all", die, True, make_die,
+              "make die fails: its damage rows still run, target fails, nothing after it runs"),
+             ("die-all", dmg, True, make_die, "the damage rows of make die fail: target fails, nothing after it runs"),
+             ("die-all", "none", False, every, "every step passes (control): target passes"),
+             ("die-lvs", die, True, [f"{die} lvs", f"{dmg} lvs"],
+              "flow step fails: its damage row still runs, target fails"),
+             ("die-lvs", dmg, True, [f"{die} lvs", f"{dmg} lvs"], "its damage row fails: target fails"))
+    for target, fail, must_fail, want, what in cases:
+        name = f"die: make {target}, {what}"
+        log = work / f"steps_{target}_{Path(fail).stem}.log"
         log.unlink(missing_ok=True)
         try:
-            r = subprocess.run(["make", "-s", "-C", str(work), "-f", str(ROOT / "flow" / "Makefile.inc"), "die-all",
+            r = subprocess.run(["make", "-s", "-C", str(work), "-f", str(ROOT / "flow" / "Makefile.inc"), target,
                                 f"PYTHON_EXE={py}"], env=dict(env, FAKE_LOG=str(log), FAKE_FAIL=fail),
                                capture_output=True, text=True, timeout=120)
         except (OSError, subprocess.TimeoutExpired) as e:
-            res.add("gates", f"die: make die-all, step {fail} fails: target {'fails' if must_fail else 'passes'}",
-                    False, f"make did not run: {e}")
+            res.add("gates", name, False, f"make did not run: {e}")
             continue
-        steps = [l.split()[-1] for l in log.read_text().splitlines()] if log.exists() else []
-        want = ["build"] if fail == "build" else ["build", "drc", "density", "lvs"]
+        steps = log.read_text().splitlines() if log.exists() else []
         ok = (r.returncode != 0) == must_fail and steps == want
-        name = ("die: make die-all, every step passes (control): target passes" if not must_fail else
-                "die: make die-all, make die fails: target fails, nothing after it runs" if fail == "build" else
-                f"die: make die-all, step {fail} fails: target fails, later steps run")
-        res.add("gates", name, ok, f"make exit {r.returncode}, steps run: {' '.join(steps) or 'none'}"
+        res.add("gates", name, ok, f"make exit {r.returncode}, steps run: {'; '.join(steps) or 'none'}"
                 + (f"; {r.stderr.strip()[-200:]}" if r.returncode and not must_fail else ""))
 
 

@@ -20,31 +20,40 @@ for p in (ROOT / "tests" / "lib", ROOT / "flow" / "ring", ROOT / "flow", ROOT):
         sys.path.insert(0, str(p))
 import isolated  # noqa: E402
 import ring  # noqa: E402
+import ring_damage  # noqa: E402  tests/ring_damage.py: the even ring's copy and rows, the bad-input cases
 import verdict  # noqa: E402
 
 FAKES = isolated.FAKE_TOOLS / "ring"
 ADDER = ring.FULL_ADDERS[0]              # cc_fa_mirror_1: a plain ring (cc_inv_1 stages)
-ODD, EVEN = ring.STAGES, ring.EVEN_STAGES
+ODD, EVEN = ring.STAGES, ring.STAGES - 1   # the even ring: ring_damage.even_netlist's copy
 JOBS = 2                                  # child processes at once (CI has 2 cores)
 HANG_S = 600                              # a hang guard per child, far above its few seconds
 
-# The child: build one ring with the tools on its PATH (the fakes) and print its check rows.
+# The child: build one ring with the tools on its PATH (the fakes) and print its check rows: the odd
+# ring through ring.build_ring, the even ring from ring_damage's copy through ring.build_ring_from.
 CHILD = """
 sys.path.insert(0, {ring_dir!r})
 import ring
+import ring_damage
 from tech import Tech
 lib = {lib!r}
 cells = ring.lib_cells(lib)
 caps = {{c: {{p: 1.0 for p in ("A", "B", "Y", "CI", "CO")}} for c in ({adder!r}, ring.INVERTER, ring.XNOR)}}
-r = ring.build_ring({adder!r}, {stages}, {work!r}, cells, caps, Tech().corners[ring.CORNER],
-                    allow_even={even}, lib=lib)
-print(json.dumps({{"error": r["error"], "rows": ring.ring_rows(r)}}))
+inputs = (cells, caps, Tech().corners[ring.CORNER])
+if {stages} % 2:
+    r = ring.build_ring({adder!r}, {stages}, {work!r}, *inputs, lib=lib)
+    rows = ring.ring_rows(r)
+else:
+    r = ring_damage.even_ring({work!r}, {adder!r}, inputs, lib=lib)
+    rows = ring_damage.even_rows(r)
+print(json.dumps({{"error": r["error"], "rows": rows}}))
 """
 
 
 def fake_ring(folder, stages, modes, lib=ring.TYP_LIB):
-    """Builds the ring of ADDER with `stages` through build_ring in a child process whose PATH starts
-    with copies of the fake tools, each in the mode `modes` gives ({"FAKE_NGSPICE": "dc", ...}).
+    """Builds the ring of ADDER with `stages` (an even count: ring_damage's copy) in a child process
+    whose PATH starts with copies of the fake tools, each in the mode `modes` gives
+    ({"FAKE_NGSPICE": "dc", ...}).
     Returns (rows {name: (ok, detail)} or None when the child printed no result, the child's stderr)."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
@@ -54,7 +63,7 @@ def fake_ring(folder, stages, modes, lib=ring.TYP_LIB):
         shutil.copy(f, tools / f.name)
         (tools / f.name).chmod(0o755)
     code = CHILD.format(ring_dir=str(ring.RING), lib=str(lib), adder=ADDER, stages=stages,
-                        work=str(folder / "work"), even=stages % 2 == 0)
+                        work=str(folder / "work"))
     env = {"PATH": isolated.path_with_fake(tools), "FAKE_OPENROAD": "ok", "FAKE_KLAYOUT": "ok",
            "FAKE_MAGIC": "ok", "FAKE_NGSPICE": "dc"}
     env.update(modes)
@@ -247,7 +256,7 @@ def run(res, work):
 
     # The bad-input case for a missing ngspice, given a PATH on which ngspice stays (the fakes): it
     # must fail rather than pass.
-    ok, detail = verdict.check(ring.missing_tool_case, "ngspice", isolated.path_with_fake(FAKES))
+    ok, detail = verdict.check(ring_damage.missing_tool_case, "ngspice", isolated.path_with_fake(FAKES))
     res.add("gates", "ngspice-missing case with ngspice left on PATH: the case FAILs", ok is False, detail)
 
     # Verdicts on synthetic waveforms (no tools).

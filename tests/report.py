@@ -157,13 +157,14 @@ def write_times(seconds, res, cpus, lanes, out, stages=None):
     each test group: seconds maps a group to its (start, end) from the start of the test run; groups
     run `lanes` at a time, so their times overlap and the run's wall time is the latest end."""
     per = {}
-    for group, name, ok, _ in res.rows:
-        per.setdefault(group, [0, 0])[0 if ok else 1] += 1
+    for group, name, ok, _ in res.rows:   # ok None: a listed miss of UNMET.md
+        per.setdefault(group, [0, 0, 0])[0 if ok else 2 if ok is None else 1] += 1
     lines = ["# CI time", "",
              f"Written by `tests/run_tests.py` from this run on {cpus} cores (the build stages by `.ci/run`, "
              f"which times them). Test groups run {lanes} at a time, the longest first, sharing the cores, so "
              "their times overlap.", "",
-             "| stage | seconds | from - to (s into the test run) | checks passed / failed |", "|---|---|---|---|"]
+             "| stage | seconds | from - to (s into the test run) | checks passed / failed (listed misses) |",
+             "|---|---|---|---|"]
     build = 0.0
     if stages and Path(stages).is_file():
         for line in Path(stages).read_text().splitlines():
@@ -172,10 +173,12 @@ def write_times(seconds, res, cpus, lanes, out, stages=None):
                 build += float(sec)
                 lines.append(f"| build: {name} | {float(sec):.0f} | | |")
     for g, (a, b) in sorted(seconds.items(), key=lambda x: x[1][0]):
-        pf = per.get(g, [0, 0])
-        lines.append(f"| test group: {g} | {b - a:.0f} | {a:.0f} - {b:.0f} | {pf[0]} / {pf[1]} |")
+        pf = per.get(g, [0, 0, 0])
+        lines.append(f"| test group: {g} | {b - a:.0f} | {a:.0f} - {b:.0f} | {pf[0]} / {pf[1]}" +
+                     (f" ({pf[2]})" if pf[2] else "") + " |")
     wall = max((b for _, b in seconds.values()), default=0.0)
-    lines.append(f"| test run (wall) | {wall:.0f} | | {res.passed} / {res.failed} |")
+    lines.append(f"| test run (wall) | {wall:.0f} | | {res.passed} / {res.failed}" +
+                 (f" ({res.missed})" if res.missed else "") + " |")
     if build:
         lines.append(f"| build and test (wall) | {build + wall:.0f} | | |")
     out = Path(out)

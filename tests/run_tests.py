@@ -1,7 +1,7 @@
 """cinder-carry test run: unit tests, bad-input handling, kit DRC and LVS of every cell and of the
 abutment array, the XOR against kit cells, and the damage harness. Ends with `N passed, N failed`.
 
-    $PYTHON_EXE tests/run_tests.py [--only unit,bad,drc,lvs,xor,sim,views,method,block,ring,die,damage,gates] [--jobs N]
+    $PYTHON_EXE tests/run_tests.py [--only unit,bad,drc,lvs,xor,sim,views,method,block,ring,die,damage,gates,targets] [--jobs N]
 """
 import argparse
 import os
@@ -19,7 +19,9 @@ import verdict  # noqa: E402  tests/lib/verdict.py (kit puts tests/lib on the pa
 from lib.tech import ROOT, TECH_FILE, Tech  # noqa: E402
 import char_method  # noqa: E402
 import damage  # noqa: E402
+import house_rules  # noqa: E402
 import report  # noqa: E402
+import targets  # noqa: E402
 import views  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from char import simulate  # noqa: E402
@@ -31,9 +33,16 @@ GEN = BUILD / "cinder-gen"
 
 
 class Results:
-    """The run's rows; `echo` prints each as it comes (off for rows a gate case keeps to itself)."""
+    """The run's rows; `echo` prints each as it comes (off for rows a gate case keeps to itself). A
+    listed miss (a check of UNMET.md that fails as listed: tests/lib/unmet.py) is counted apart."""
     def __init__(self, echo=True):
-        self.passed, self.failed, self.rows, self.echo = 0, 0, [], echo
+        self.passed, self.failed, self.missed, self.rows, self.echo = 0, 0, 0, [], echo
+
+    def miss(self, group, name, detail=""):
+        self.missed += 1
+        self.rows.append((group, name, None, detail))
+        if self.echo:
+            print(f"MISS [{group}] {name}: {detail}", flush=True)
 
     def add(self, group, name, ok, detail=""):
         self.passed += ok
@@ -89,10 +98,10 @@ def run_bad_input(res):
     r = gen(["--tech", str(tmp / "absent.tech")], tmp / "notech")
     res.add("bad", "technology file missing", r.returncode != 0 and "absent.tech" in r.stderr, r.stderr.strip())
 
-    env = dict(os.environ, PDK_ROOT=str(tmp / "no_pdk"))
+    env = dict(os.environ, PDK_ROOT=str(tmp / "nokit"))
     r = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, 'tests'); from lib import kit; kit.require_kit()"],
                        cwd=ROOT, env=env, capture_output=True, text=True)
-    res.add("bad", "kit path missing", r.returncode != 0 and "no_pdk" in r.stderr, r.stderr.strip())
+    res.add("bad", "kit path missing", r.returncode != 0 and "nokit" in r.stderr, r.stderr.strip())
 
     env = dict(os.environ, PYTHON_EXE=str(tmp / "no_python"))
     r = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, 'tests'); from lib import kit; kit.python_exe()"],
@@ -213,9 +222,10 @@ def run_lvs(res, names, pool, summary):
 
 SIM_CORNERS = ("tt", "ss")  # in CI; `make sim-ff` adds the fast corner
 # The order groups start in (the longest first, from docs/reports/ci_time.md).
-LONGEST_FIRST = ("ring", "method", "damage", "sim", "block", "drc", "views", "gates", "lvs", "unit", "die", "xor", "bad")
+LONGEST_FIRST = ("ring", "method", "damage", "sim", "block", "drc", "views", "gates", "lvs", "targets", "unit", "die", "xor",
+                 "bad")
 # The gate tests of the checks themselves (group `gates`): one module per area, each with run(res, work).
-GATE_AREAS = ("checks", "char", "ring", "die")
+GATE_AREAS = ("checks", "char", "ring", "die", "unmet", "rules")
 
 
 def sim_one(cell, tapped=None, model=None, tag="", corner="tt"):
@@ -305,32 +315,49 @@ def traced_differs(kit_gds, work, tech):
 
 
 def run_block(res):
-    """Issue 7: the OpenROAD block in every cell, placed, routed, merged, DRC, LVS, simulated."""
+    """Issue 7: the OpenROAD block in every cell, placed, routed, merged, DRC, LVS, simulated
+    (flow/block.py); then its damaged copies and bad inputs (tests/block_damage.py), the damaged LVS
+    beside the others."""
     sys.path.insert(0, str(ROOT / "flow"))
     import block
-    for name, ok, detail in block.run():
+    import block_damage
+    rows, outputs = block.run()
+    for name, ok, detail in rows + block_damage.run(outputs, WORK / "block"):
         res.add("block", name, ok, detail)
 
 
 def run_ring(res, jobs):
     """Issue 8: one ring oscillator per library adder through the block flow, extracted and simulated at
-    tt against its Liberty prediction; an even ring must not be called an oscillator."""
+    tt against its Liberty prediction (flow/ring/ring.py); the even ring tests/ring_damage.py makes
+    from a copy, built in the same pool as the odd rings, must not be called an oscillator; then bad
+    inputs must stop the ring flow."""
     sys.path.insert(0, str(ROOT / "flow" / "ring"))
     import ring
-    for name, ok, detail in ring.run(jobs=jobs):
+    import ring_damage
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, ring.MAX_JOBS))) as pool:
+        even = pool.submit(ring_damage.even_ring, WORK / "ring_damage" / "even")
+        rows = ring.run(jobs=jobs, pool=pool)
+        rows += ring_damage.even_rows(even.result())
+    rows += ring_damage.bad_input_rows(WORK / "ring_damage" / "bad")
+    for name, ok, detail in rows:
         res.add("ring", name, ok, detail)
 
 
 def run_die(res):
     """Issue 8, the fast part of the test die: generated netlist current, every cell in its views,
-    Icarus gate-level simulation of the generated netlist (scan, counter, ring dividers) and two
-    damaged netlists it must fail, missing cells in LEF/Liberty/GDS stopping the flow
-    (flow/die/die.py quick; the die's OpenROAD, DRC and LVS run under make die*)."""
+    Icarus gate-level simulation of the generated netlist (scan, counter, ring dividers)
+    (flow/die/die.py quick); two damaged copies of the netlist it must fail and missing cells in copies of
+    LEF/Liberty/GDS stopping the flow (tests/die_damage.py quick). The die's OpenROAD, DRC and LVS run
+    under make die*."""
     sys.path.insert(0, str(ROOT / "flow" / "die"))
-    import die
-    checks, times = die.quick()
-    die.save_results("quick", checks, times)
-    for name, ok, detail in checks:
+    import die_build
+    import die_damage
+    import die_results
+    checks, times = die_build.quick()
+    die_results.save_results("quick", checks, times)
+    damaged, dtimes = die_damage.quick_rows()
+    die_damage.save("quick", damaged, dtimes)
+    for name, ok, detail in checks + damaged:
         res.add("die", name, ok, detail)
 
 
@@ -364,7 +391,7 @@ def run_group(res, name, fn, seconds, t0):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--only", default="unit,bad,drc,lvs,xor,sim,views,method,block,ring,die,damage,gates")
+    ap.add_argument("--only", default="unit,bad,drc,lvs,xor,sim,views,method,block,ring,die,damage,gates,targets")
     ap.add_argument("--corners", default=",".join(SIM_CORNERS))
     ap.add_argument("--jobs", type=int, default=CPUS)
     ap.add_argument("--lanes", type=int, default=2, help="test groups run at once")
@@ -386,7 +413,7 @@ def main():
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         groups = [
             ("unit", lambda: run_unit(res)),
-            ("bad", lambda: (run_bad_input(res), run_docs(res))),
+            ("bad", lambda: (run_bad_input(res), run_docs(res), house_rules.run(res))),
             ("drc", lambda: run_drc(res, checked, pool, summary)),
             ("lvs", lambda: run_lvs(res, checked, pool, summary)),
             ("xor", lambda: run_xor(res, checked, summary, tech)),
@@ -398,6 +425,8 @@ def main():
             ("ring", lambda: run_ring(res, args.jobs)),
             ("die", lambda: run_die(res)),
             ("gates", lambda: run_gates(res)),
+            ("targets", lambda: targets.run(res, targets.Ctx(ROOT, CELLS, ROOT / "views", WORK / "targets", tech, names),
+                                            pool, out_dir=BUILD / "reports")),
             ("damage", lambda: (damage.run_all(res, pool, tech, CELLS, WORK / "damage", drc_one, lvs_one, sim_one),
                                 views.run_damages(res, tech, CELLS, BUILD / "char" / "pex", WORK / "damage" / "views"))),
         ]
@@ -426,6 +455,10 @@ def main():
             print(f"report: {write()}")
         except Exception as e:  # noqa: BLE001
             res.add("report", f"{name} written", False, f"{type(e).__name__}: {e}")
+    if "targets" in only:
+        print(f"{res.missed} listed misses (rows of UNMET.md that fail as listed; not counted below)")
+    else:
+        print("UNMET.md not judged: group targets not in this run")
     print(f"{res.passed} passed, {res.failed} failed")
     unmet = ROOT / "UNMET.md"   # the one list of what is not met or not built; CI prints it last
     print("\n" + (unmet.read_text() if unmet.is_file() else f"{unmet} missing"))

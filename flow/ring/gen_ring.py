@@ -19,8 +19,7 @@ cc_xnor2_1 (A = CO, B = R): R high gives stage output = CO = 0, so every CI is 0
 inverter again. Stage 0 has A = EN, every other stage A = ~R (one cc_inv_1 of R: 0 during the reset, 1
 after), so during the reset A = B = CI = 0 on every adder. Protocol: R high with EN low, R falls (the
 ring settles to alternate levels from stage 0, which EN = 0 holds), then EN rises and starts it.
-An even stage count is refused here (it would latch, not oscillate); `--allow-even` exists only so the
-checks can build the damaged ring and show that they catch it.
+An even stage count is refused (the ring would latch, not oscillate).
 """
 import argparse
 import sys
@@ -50,10 +49,10 @@ def module_name(adder, stages):
     return f"cc_ro_{adder[3:]}_{stages}"
 
 
-def ring_verilog(adder, stages, allow_even=False):
+def ring_verilog(adder, stages):
     if stages < 3:
         raise ValueError(f"{adder}: a ring needs at least 3 stages, got {stages}")
-    if stages % 2 == 0 and not allow_even:
+    if stages % 2 == 0:
         raise ValueError(f"{adder}: {stages} stages is even: the ring would latch, not oscillate")
     name = module_name(adder, stages)
     if adder in RESET_ADDERS:
@@ -94,13 +93,12 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--adder", required=True, help=f"one of {', '.join(ALL_RING_ADDERS)}")
     ap.add_argument("--stages", type=int, default=DEFAULT_STAGES)
-    ap.add_argument("--allow-even", action="store_true", help="for the damage check only")
     ap.add_argument("--out", required=True)
     a = ap.parse_args()
     if a.adder not in ALL_RING_ADDERS:
         sys.exit(f"gen_ring.py: {a.adder} is not a library full adder ({', '.join(ALL_RING_ADDERS)})")
     try:
-        text = ring_verilog(a.adder, a.stages, a.allow_even)
+        text = ring_verilog(a.adder, a.stages)
     except ValueError as e:
         sys.exit(f"gen_ring.py: {e}")
     Path(a.out).write_text(text)

@@ -24,14 +24,13 @@ Per ring:
   extraction (the net's total extracted capacitance, coupling counted to a quiet neighbour, less the
   capacitance the standalone cell extractions already put on the same pins, which the Liberty includes).
   The check: simulated / predicted within RATIO_TOL.
-The damaged ring (EVEN_STAGES, --allow-even) goes through the same flow. It counts as caught only on
-verdicts (tests/lib/verdict.py `damage`): the static check followed the loop through every stage and
-counted an even number of inversions; the simulation ran to its end, its waveform was read, and OUT
-settled to a DC state at a rail, decided from measurements that exist. A route, merge, extraction or
-ngspice run that failed, a missing measurement or an unreadable raw file is no verdict: NOT caught.
+Each check's verdict is its own function on a built ring (static_check: the loop closes with an odd
+count; sim_check: OUT oscillates or settles to a DC state at a rail); a route, merge, extraction or
+ngspice run that failed, a missing measurement or an unreadable raw file is no verdict (NoVerdict).
 
-Outputs in work (default build/flow/ring), report build/reports/rings.md. `run(work)` returns
-[(check, ok, detail)].
+`build_ring` builds the ring gen_ring.py writes; `build_ring_from` builds a ring from a given Verilog
+netlist with gen_ring.py's instance and net names. Outputs in work (default build/flow/ring), report
+build/reports/rings.md. `run(work)` returns [(check, ok, detail)].
 """
 import argparse
 import bisect
@@ -42,6 +41,7 @@ import shutil
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import nullcontext
 from pathlib import Path
 
 RING = Path(__file__).resolve().parent
@@ -53,7 +53,6 @@ sys.path.insert(0, str(ROOT / "tests" / "lib"))
 sys.path.insert(0, str(ROOT))
 import block  # noqa: E402  place_and_route, route_verdict, merge, read_stats, InputError
 import gen_ring  # noqa: E402
-import isolated  # noqa: E402  tests/lib/isolated.py: bad-input cases in a child process
 import liberty as L  # noqa: E402  tests/lib/liberty.py
 import verdict  # noqa: E402  tests/lib/verdict.py
 from verdict import NoVerdict  # noqa: E402
@@ -64,7 +63,6 @@ from char.nldm import SLEW_HI, SLEW_LO  # noqa: E402  (20-80%, as the Liberty)
 FULL_ADDERS = gen_ring.ALL_RING_ADDERS  # every library adder (the die keeps gen_ring.RING_ADDERS)
 RESET_ADDERS = gen_ring.RESET_ADDERS
 STAGES = gen_ring.DEFAULT_STAGES
-EVEN_STAGES = STAGES - 1          # the damaged ring
 INVERTER = gen_ring.INVERTER
 XNOR = gen_ring.XNOR
 STAGE_SIDE = {INVERTER: {}, XNOR: {"B": 0}}   # the stage cell's side state while the ring runs (R = 0)
@@ -666,20 +664,51 @@ def ring_stats(folder):
     return insts, core, die, dbu
 
 
-def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, lef=block.LEF, gds=block.GDS,
-               lib=TYP_LIB):
-    """Everything for one ring; returns a dict of results (never raises: the dict's 'error' says where
-    it stopped, naming the ring, cell, corner and file). `cells` is the Liberty `lib`, parsed."""
-    t0 = time.time()
+def new_result(adder, stages, top):
+    """The dict of one ring before any step ran (build_ring_from fills it)."""
+    return {"adder": adder, "stages": stages, "top": top, "error": None, "times": {}, "loop_ok": None,
+            "loop": "the static loop check did not run", "loop_stages": 0, "sections": []}
+
+
+def stopped(r, e):
+    """Records in r["error"] why a ring stopped, naming the ring, cell and corner."""
+    top, adder = r["top"], r["adder"]
+    msg = str(e) if isinstance(e, (NoVerdict, block.InputError)) else f"{type(e).__name__}: {e}"
+    msg = msg[len(top) + 2:] if msg.startswith(f"{top}: ") else msg
+    r["error"] = f"{top} ({adder}, corner {CORNER}): {msg}".replace(f"{ROOT}/", "")
+
+
+def build_ring(adder, stages, work, cells, pin_caps, corner, lef=block.LEF, gds=block.GDS, lib=TYP_LIB):
+    """The ring gen_ring.py writes for `adder` and `stages`, in work/<top>: its netlist written there,
+    then build_ring_from. Returns build_ring_from's dict (never raises)."""
     top = gen_ring.module_name(adder, stages)
-    work = Path(work) / top
-    r = {"adder": adder, "stages": stages, "top": top, "error": None, "times": {}, "loop_ok": None,
-         "loop": "the static loop check did not run", "loop_stages": 0, "sections": []}
+    folder = Path(work) / top
     try:
-        shutil.rmtree(work, ignore_errors=True)
-        work.mkdir(parents=True)
-        netlist = work / f"{top}.v"
-        netlist.write_text(gen_ring.ring_verilog(adder, stages, allow_even=allow_even))
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
+        netlist = folder / f"{top}.v"
+        netlist.write_text(gen_ring.ring_verilog(adder, stages))
+    except Exception as e:  # noqa: BLE001  (a refused stage count, an unwritable folder) no ring
+        r = new_result(adder, stages, top)
+        stopped(r, e)
+        return r
+    return build_ring_from(netlist, top, adder, stages, folder, cells, pin_caps, corner, lef, gds, lib)
+
+
+def build_ring_from(netlist, top, adder, stages, work, cells, pin_caps, corner, lef=block.LEF, gds=block.GDS,
+                    lib=TYP_LIB):
+    """Everything for one ring from its Verilog `netlist` (module `top`, `stages` stages of `adder`, with
+    gen_ring.py's instance and net names: co[i], n[i], the last stage's output OUT) in the folder
+    `work` (its or/, pex/, sim/ made afresh; the netlist may lie in it). Returns a dict of results
+    (never raises: the dict's 'error' says where it stopped, naming the ring, cell, corner and file).
+    `cells` is the Liberty `lib`, parsed."""
+    t0 = time.time()
+    work = Path(work)
+    r = new_result(adder, stages, top)
+    try:
+        for sub in ("or", "pex", "sim"):
+            shutil.rmtree(work / sub, ignore_errors=True)
+        work.mkdir(parents=True, exist_ok=True)
         t = time.time()
         rc, text, _ = block.place_and_route(work / "or", netlist=netlist, lef=lef, gds=gds,
                                             top=top, settings=RESET_SETTINGS if adder in RESET_ADDERS else SETTINGS)
@@ -725,15 +754,12 @@ def build_ring(adder, stages, work, cells, pin_caps, corner, allow_even=False, l
         t = time.time()
         # the stage nets in ring order as the extraction names them (the last stage's output is OUT)
         nets = ["OUT"] + [x for i in range(stages) for x in (f"co_{i}", f"n_{i}" if i < stages - 1 else "OUT")]
-        r["sim"] = simulate(spice, top, ports, r["predicted"], work / "sim", corner,
-                            stage_nets=nets if stages % 2 else (), reset=reset)
+        r["sim"] = simulate(spice, top, ports, r["predicted"], work / "sim", corner, stage_nets=nets, reset=reset)
         if r["sim"].get("arcs_error"):
             r["sections"].append(("per-stage delays in the ring", r["sim"]["arcs_error"]))
         r["times"]["ngspice"] = time.time() - t
     except Exception as e:  # noqa: BLE001  every way of stopping is recorded, none passes
-        msg = str(e) if isinstance(e, (NoVerdict, block.InputError)) else f"{type(e).__name__}: {e}"
-        msg = msg[len(top) + 2:] if msg.startswith(f"{top}: ") else msg
-        r["error"] = f"{top} ({adder}, corner {CORNER}): {msg}".replace(f"{ROOT}/", "")
+        stopped(r, e)
     r["times"]["total"] = time.time() - t0
     return r
 
@@ -779,72 +805,22 @@ def sim_check(r):
 
 
 def ring_rows(r):
-    """The check rows [(name, ok, detail)] of one built ring. An odd ring: its check. The even ring (the
-    damage): caught by each check only on that check's verdict that it is not an oscillator (the loop
-    closes with an even count; OUT settles to a DC state)."""
-    rows = []
-    if r["stages"] % 2:
-        ok, detail = verdict.check(ring_check, r)
-        rows.append((f"{r['top']}: oscillates, period within {RATIO_TOL:.0%} of the Liberty prediction", ok, detail))
-    else:
-        base = f"{r['top']} (even, damaged)"
-        caught, detail = verdict.damage(static_check, r, expect=lambda d: "even, a latch" in d)
-        rows.append((f"{base}: static loop check refuses it", caught, detail))
-        caught, detail = verdict.damage(sim_check, r, expect=lambda d: "settles to a DC state" in d)
-        rows.append((f"{base}: simulation shows no oscillation", caught, detail))
-    for section, why in r.get("sections", []):
-        rows.append((f"{r['top']}: report section {section}", False, f"{why} ({r['adder']}, corner {CORNER})"))
-    return rows
+    """The check rows [(name, ok, detail)] of one built ring: its check, then section_rows."""
+    ok, detail = verdict.check(ring_check, r)
+    return ([(f"{r['top']}: oscillates, period within {RATIO_TOL:.0%} of the Liberty prediction", ok, detail)] +
+            section_rows(r))
 
 
-# ---------------------------------------------------------------- bad input
-def missing_tool_case(tool, env_path):
-    """(ok, detail): require_tools run in a child process whose PATH is `env_path` (never this
-    process's PATH, which other rings' threads use) must stop naming `tool`. A child that printed no
-    result is no verdict: not ok."""
-    code = (f"sys.path.insert(0, {str(RING)!r})\nimport ring\n"
-            "try:\n    ring.require_tools()\n    print(json.dumps([False, 'no error']))\n"
-            "except ring.RingError as e:\n    print(json.dumps([True, str(e)]))\n")
-    value, err = isolated.run_py(code, env={"PATH": env_path})
-    if not (isinstance(value, list) and len(value) == 2):
-        return False, f"no verdict: the child process printed no result: {(err or '').strip()[-400:]}"
-    raised, msg = value
-    if not raised:
-        return False, f"no error: the ring flow would start without {tool}"
-    return tool in msg, msg
-
-
-def bad_input_cases(work):
-    """A cell missing from the LEF or the GDS, and a missing tool: each a clear error naming it."""
-    work = Path(work)
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
-    adder = FULL_ADDERS[0]
-    netlist = work / "ring.v"
-    netlist.write_text(gen_ring.ring_verilog(adder, STAGES))
-    top = gen_ring.module_name(adder, STAGES)
-    out = []
-    bad_lef = work / "no_inv.lef"
-    block.drop_lef_macro(block.LEF, bad_lef, INVERTER)
-    bad_gds = work / "no_adder.gds"
-    block.drop_gds_cell(block.GDS, bad_gds, adder)
-    for what, cell, where, kw in (("cell missing from the LEF", INVERTER, bad_lef, dict(lef=bad_lef)),
-                                  ("cell missing from the GDS", adder, bad_gds, dict(gds=bad_gds))):
-        case = work / cell
-        try:
-            block.place_and_route(case, netlist=netlist, top=top, settings=SETTINGS, **kw)
-            out.append((what, False, "the flow ran on"))
-        except block.InputError as e:
-            msg = str(e)
-            ok = cell in msg and str(where) in msg and not (case / "openroad.log").exists()
-            out.append((what, ok, msg.splitlines()[0].replace(f"{ROOT}/", "")))
-    ok, detail = missing_tool_case("ngspice", isolated.path_without("ngspice"))
-    out.append(("ngspice missing from PATH", ok, detail))
-    return out
+def section_rows(r):
+    """A FAIL row per report section of a built ring that could not be written."""
+    return [(f"{r['top']}: report section {section}", False, f"{why} ({r['adder']}, corner {CORNER})")
+            for section, why in r.get("sections", [])]
 
 
 # ---------------------------------------------------------------- the run
-def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS):
+def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS, pool=None):
+    """Builds and checks the ring of each of `adders`, `jobs` at once (at most MAX_JOBS), or on the
+    caller's executor `pool` (shared with the caller's other work; not shut down here)."""
     t_all = time.time()
     work = Path(work_dir)
     shutil.rmtree(work, ignore_errors=True)
@@ -875,17 +851,12 @@ def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS):
         add("ring flow inputs and tools", False, str(e) if isinstance(e, NoVerdict) else f"{type(e).__name__}: {e}")
         report([])
         return results
-    jobs_list = [(a, STAGES, False) for a in adders] + [(adders[0], EVEN_STAGES, True)]
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as pool:
-        futs = [pool.submit(build_ring, a, n, work, cells, pin_caps, corner, even) for a, n, even in jobs_list]
-        try:
-            bad = bad_input_cases(work / "bad")
-        except Exception as e:  # noqa: BLE001
-            bad = [("cases ran", False, f"no verdict: {type(e).__name__}: {e}")]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) if pool is None else nullcontext(pool) as p:
+        futs = [p.submit(build_ring, a, STAGES, work, cells, pin_caps, corner) for a in adders]
         rings = [f.result() for f in futs]
     cell_nets = {c: work / "cells" / f"{c}.spice" for c in list(adders) + [INVERTER, XNOR]}
     for r in rings:
-        if not r["error"] and r["stages"] % 2:
+        if not r["error"]:
             try:
                 sb = reset_stage_bench if r["adder"] in RESET_ADDERS else stage_bench
                 r["stage_bench"] = sb(r["adder"], cell_nets, cells, corner, work / "stage" / r["adder"])
@@ -895,8 +866,6 @@ def run(work_dir=ROOT / "build" / "flow" / "ring", jobs=3, adders=FULL_ADDERS):
     for r in rings:
         for name, ok, detail in ring_rows(r):
             add(name, ok, detail)
-    for what, ok, detail in bad:
-        add(f"bad input stops the ring flow: {what}", ok, detail)
     report(rings)
     return results
 
@@ -943,7 +912,7 @@ def write_report(rings, results, wall):
                       f"{tm.get('OpenROAD', 0):.1f} / {tm.get('merge', 0):.1f} / {tm.get('extraction', 0):.1f} / "
                       f"{tm.get('ngspice', 0):.1f} / {tm['total']:.1f} |")
     for r in rings:
-        if r["error"] or r["stages"] % 2 == 0:
+        if r["error"]:
             continue
         lines += ["", f"### {r['top']}: prediction per stage (last period)", "", r["predict_detail"] + ".", "",
                   "| stage | edge at CO | adder CI->CO ns | load co pF | inverter ns | load n pF | slew out ns |",

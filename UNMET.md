@@ -1,16 +1,25 @@
 # Unmet figures and rows not built
 
-The one list of what the mission asks and the project does not yet meet or has not built. `make test`
-prints it after `N passed, N failed`. No release while it holds a row. Figures come from the reports named.
+The one list of what the mission asks and the project does not yet meet or has not built. Each row names
+a check of `tests/targets.py` (group `targets` of `make test`), what it asks, the figure this project
+measured, the report that holds it, and the target. `make test` runs every check: a listed check that
+fails is a listed miss (reported, not counted as a failure); a listed check that passes, a failing check
+that is not listed, a row naming no check and a row whose columns differ from the run fail the run
+(tests/lib/unmet.py). `make unmet-update` rewrites the what, measured, report and target columns from the
+last run; rows are added or removed only by an edit. `make release` refuses while a row remains.
 
-| id | what | measured | where |
-|---|---|---|---|
-| char-10min | every cell x 3 corners characterised in at most 10 min on 2 cores (issue 16) | 1123 s | docs/reports/char_speed.md |
-| char-20x | characterisation 20x cheaper than the method of 1f3b297 (issue 16) | about 6.5x in wall time (3 corners); 6.1x per grid point on cc_fa_mirror_1 | docs/reports/char_speed.md |
-| xor-area | XOR2/XNOR2 area within 1.1x of the kit's (issue 3) | 2.0x (29.03 vs 14.52 um2) | docs/reports/cells.md |
-| die-lvs | whole-die LVS match (issue 8) | mismatch in the kit's pad cells; core LVS matches | docs/reports/die.md |
-| die-reset-rings | rings of the reset adders (cc_fa_mxc_1, cc_fa_maj16_1) in the test die (issue 8) | not built | flow/README.md |
-| liberty-reset-energy | the energy drawn through the reset pin R of cc_majn_1, cc_fa_mxc_1 and cc_fa_maj16_1 in their Liberty (found while making hidden power an error where a pin should have it, issue 28) | in no table: R is pulsed once before each walk and that state is not integrated | char/liberty.py has_hidden_power |
-| compressor-4-2 | 4:2 compressors from the library's cells (mission, next release) | not built | - |
-| carry-select | carry-select slices from the library's cells (mission, next release) | not built | - |
-| orfs-dropin | the library usable in OpenROAD-flow-scripts from our docs alone (mission) | not built | - |
+| check | what | measured | report | target |
+|---|---|---|---|---|
+| char-10min | every cell x 3 corners characterised on 2 cores | 1123 s wall on 2 cores | docs/reports/char_speed.md | <= 600 s |
+| char-20x | characterisation cheaper than the method of commit 1f3b297, per grid point, least over the cells compared | least 1.9x per grid point (cc_inv_1); cc_fa_mirror_1 6.1x | docs/reports/char_speed.md | >= 20x |
+| xor-area | XOR2/XNOR2 area against the kit's | worst cc_xor2_1 2.00x, cc_xnor2_1 2.00x of the kit's (cc_xor2_1 worst) | views/cc_cells.lef | <= 1.10x |
+| pt10-10t | the 10T pass-transistor adder in 10-transistor form, every transition right after extraction at tt and ss | 10 transistors; 45/56 right at tt, 45/56 right at ss | docs/reports/targets.md | 10 transistors, 56/56 at tt and ss |
+| maj16-16t | the 16T majority adder in 16 or fewer devices | 34 devices (31 transistors, 3 MOS capacitors) | cells/cc_fa_maj16_1/cc_fa_maj16_1.cdl | <= 16 devices |
+| majn-evaluate-leakage | MAJ-not evaluate-mode static power in the Liberty leakage (cc_majn_1, cc_fa_mxc_1, cc_fa_maj16_1 at tt) | tt evaluate-mode static power, worst state per cell: cc_majn_1 10230 nW (!A&!B&C&!R), cc_fa_mxc_1 9518 nW (A&!B&!CI&!R), cc_fa_maj16_1 11460 nW (!A&B&!CI&!R); Liberty: no leakage_power when !R in any | docs/reports/majn_leak.md | leakage_power of every evaluate state within 10% of the measured |
+| liberty-reset-energy | the energy drawn through the reset pin R in the Liberty of every reset cell | pin R has no internal_power in cc_fa_maj16_1 (3 of 3 Liberty files), cc_fa_mxc_1 (3 of 3 Liberty files), cc_majn_1 (3 of 3 Liberty files) | views/ | internal_power on every pin R |
+| corners-1v5 | the kit's 1.5 V corners in the Liberty | views hold 1.32 V -40 C, 1.08 V 125 C, 1.20 V 25 C; none at 1.50 V 25 C, 1.35 V 125 C, 1.65 V -40 C | views/ | 1.50 V 25 C, 1.35 V 125 C, 1.65 V -40 C |
+| die-lvs | whole-die LVS with the pad cells (make die-lvs) | mismatch, 11 kit pad-library cells not matched; core LVS match | docs/reports/die.md | match |
+| die-adders | a ring and array copies of every library full adder on the test die | rings 3/5, array copies 3/5; none of cc_fa_maj16_1, cc_fa_mxc_1 | flow/die/cc_die.v | every cc_fa_* of the library |
+| compressor-4-2 | 4:2 compressors from the library's cells (mission, next release) | not built: no flow/compressor | flow/compressor | built and checked |
+| carry-select | carry-select slices from the library's cells (mission, next release) | not built: no flow/carry_select | flow/carry_select | built and checked |
+| orfs-dropin | the library usable in OpenROAD-flow-scripts from our docs alone (mission) | not built: no flow/orfs | flow/orfs | built and checked |

@@ -1,4 +1,4 @@
-# flow/: the block flow (issue 7)
+# flow/: the block flow
 
 `python3 flow/block.py` (or `make block` with `include flow/Makefile.inc`) runs everything below and prints
 one PASS/FAIL line per check; `run(work_dir)` returns `[(check, ok, detail)]`. Outputs go to
@@ -14,7 +14,7 @@ one PASS/FAIL line per check; `run(work_dir)` returns `[(check, ok, detail)]`. O
 | `block.tcl` | plain OpenROAD: floorplan on `cc_site`, tap columns, PDN, place, route, fill, write DEF/V/ODB/CDL |
 | `sg13g2_def.map` | DEF layer -> GDS layer/datatype (kit numbers) for the merge |
 | `merge.py` | KLayout: routed DEF + `build/cells/cc_cells.gds`; a placed cell the GDS lacks stops it |
-| `block.py` | the driver: pre-check, OpenROAD, merge, kit DRC, kit LVS, simulation, PNG, bad-input cases |
+| `block.py` | the driver: pre-check, OpenROAD, merge, kit DRC, kit LVS, simulation, PNG; `run()` returns the rows and the merged GDS, routed CDL and Verilog |
 
 ## Choices
 - Inputs: `build/cells/cc_cells.lef` and `.gds` (one generator run), `views/cc_cells_typ_1p20V_25C.lib` for
@@ -35,21 +35,23 @@ one PASS/FAIL line per check; `run(work_dir)` returns `[(check, ok, detail)]`. O
   deep mode. `tests/lib/kit.lvs` runs flat, where each top net also takes the flattened cell pin labels
   (`Y,p[0]`) and the strict top-port check fails; in deep mode the tapless cells carry their well and
   substrate as extra pins, so cell-by-cell matching cannot work, and the flat reference lets KLayout's
-  align step flatten the layout cells. A damaged reference (one driver moved) must mismatch.
+  align step flatten the layout cells. The tests (`tests/block_damage.py`) make a damaged copy of that
+  reference (one driver moved), which must mismatch, an XOR2 made an XNOR2 in a copy of the routed
+  netlist, which the simulation must fail, and view copies without a cell, which must stop the flow.
 
-# flow/ring/: ring oscillators (issue 8)
+# flow/ring/: ring oscillators
 
 `python3 flow/ring/ring.py` (`make rings`; test group `ring` of `make test`, alone `make ring`) builds one
-ring per library full adder (`FULL_ADDERS` in `block/gen_mult.py`) and one damaged ring, prints one
-PASS/FAIL line per ring, per damage check and per bad-input case, and writes `build/reports/rings.md`
+ring per library full adder (`FULL_ADDERS` in `block/gen_mult.py`), prints one PASS/FAIL line per ring
+and writes `build/reports/rings.md`
 (per ring: stages, predicted and simulated period, ratio, OUT swing, die size, wall time per step, the
 prediction stage by stage against the delays measured in the ring's waveforms, and the stage bench below).
 Outputs go to `build/flow/ring/`. About 7.5 minutes with 3 rings at once (at most 3: `MAX_JOBS`).
 
 | file | what |
 |---|---|
-| `ring/gen_ring.py` | `cc_ro_<adder>_<N>(EN, OUT)`: N stages of the adder's CI->CO (B = tie-low; stage 0 A = EN, the others A = tie-high) and a `cc_inv_1`; for a reset adder (`RESET_ADDERS`) `cc_ro_<adder>_<N>(EN, R, OUT)`: CI->CO with the adder's R = R and a `cc_xnor2_1` (A = CO, B = R), the other stages' A = ~R (one `cc_inv_1`); even N refused unless `--allow-even`. `RING_ADDERS` (no reset pin) is the die's list, `ALL_RING_ADDERS` the ring flow's |
-| `ring/ring.py` | the driver: netlist, OpenROAD, merge, static loop check, Magic, prediction, ngspice, stage bench, bad input |
+| `ring/gen_ring.py` | `cc_ro_<adder>_<N>(EN, OUT)`: N stages of the adder's CI->CO (B = tie-low; stage 0 A = EN, the others A = tie-high) and a `cc_inv_1`; for a reset adder (`RESET_ADDERS`) `cc_ro_<adder>_<N>(EN, R, OUT)`: CI->CO with the adder's R = R and a `cc_xnor2_1` (A = CO, B = R), the other stages' A = ~R (one `cc_inv_1`); an even N is refused. `RING_ADDERS` (no reset pin) is the die's list, `ALL_RING_ADDERS` the ring flow's |
+| `ring/ring.py` | the driver: netlist, OpenROAD, merge, static loop check, Magic, prediction, ngspice, stage bench; `build_ring_from` builds a ring from a given netlist |
 
 Steps, all through the block's own code: `block.place_and_route` runs `block.tcl` with a smaller floorplan
 (`FLOW_CORE_ROWS=3`, 2 tap spans: 3 rows of 146 sites, 3 tap columns, the same PDN), so the pre-check
@@ -92,7 +94,8 @@ within 10% of both rails.
 - Stage bench (`stage_bench`, diagnosis only, no check): the adder's CI->CO on the standalone
   extracted cells, (a) driven and loaded by an extracted `cc_inv_1`, (b) driven by an ideal ramp of the
   same 20-80 slew into a capacitor (the characterisation's condition), (c) the Liberty there.
-- Damage: the 10-stage mirror ring (`--allow-even`) through the whole flow. It counts as caught only on
+- Damage (made by the tests, `tests/ring_damage.py`): a copy of the 11-stage mirror ring with its last
+  stage taken out, 10 stages, through the whole flow (`build_ring_from`). It counts as caught only on
   verdicts (`tests/lib/verdict.py`): the static check followed the loop through every stage and counted
   an even number of inversions, and the simulation ran to its end, its raw file was read and agrees
   with ngspice's measurements, and OUT settled to a DC state at a rail (it moves under 5% of VDD over at
@@ -121,18 +124,23 @@ OpenROAD (no access point on pin B), so its pins' spots are kept clear like the 
 `docs/reports/rings.md`. The die keeps `RING_ADDERS` (adders without a reset pin): the reset adders'
 rings and array copies need the reset protocol wired through pads, not done yet.
 
-# flow/die/: the test die (issue 8)
+# flow/die/: the test die
 
 Make targets (in `flow/Makefile.inc`), each writing its part of `build/reports/die.md` (all figures from
-the run; `build/flow/die/results.json` keeps the last result of each step):
+the run; `build/flow/die/results.json` keeps the last result of each step). The flow (`flow/die/`) makes
+and checks the die; the damaged copies its checks must catch (netlists, the core LVS reference, views
+without a cell) are made by the tests, `tests/die_damage.py`, from copies: `make die` and `make die-lvs`
+run it after the flow step (even when that step failed; the target fails when either does), and its
+rows follow the step's own in the report:
 
 | target | what | wall time (measured, shared machine) |
 |---|---|---|
-| `make die` | pre-check, OpenROAD (`die.tcl`), merge, seal ring, fill, PNG (`build/flow/die/cc_die.png`), gate-level simulation of the routed netlist and a damaged copy, bad-input cases | 5 min |
+| `make die` | `die.py build`: empties `build/flow/die/par/` (a run stopped by the pre-check leaves no earlier layout or netlist), pre-check, OpenROAD (`die.tcl`), merge, seal ring, fill, PNG (`build/flow/die/cc_die.png`), gate-level simulation of the routed netlist; then `tests/die_damage.py build`: the routed netlist with one adder's S and CO swapped (the simulation must fail), the bad-input cases (a cell missing from a copy of a LEF, Liberty or GDS: the pre-check must stop naming it) | 5 min |
 | `make die-drc` | kit `run_drc.py --no_density --mp=3` (main tables and the maximal deck, the kit runner's default) on `build/flow/die/par/cc_die.gds`; counts per rule from the lyrdb, split into sets by the deck's rule tables | 11 min |
 | `make die-density` | kit `run_drc.py --density_only`; density per layer from its log | 16 s |
-| `make die-lvs` | kit `run_lvs.py --run_mode=deep`: the whole die, the kit's input pad alone, the core, the core against a damaged reference | 14 min (2026-12-16, 15:04), 34 min in an earlier run |
-| `make die-quick` | tests group `die` (also in `make test`): generator current, pre-check, simulation of the generated netlist, two damaged netlists, bad inputs | under a minute |
+| `make die-lvs` | `die.py lvs`: kit `run_lvs.py --run_mode=deep`: the whole die, the kit's input pad alone, the core; then `tests/die_damage.py lvs`: the core against a copy of its reference with the scan mux's data inputs swapped (must mismatch) | 14 min (2026-12-16, 15:04), 34 min in an earlier run |
+| `make die-all` | `make die`, then `die-drc`, `die-density`, `die-lvs` (each run even when an earlier one fails; any failure fails the target) | the four above |
+| `make die-quick` | tests group `die` (also in `make test`): `die.py quick`'s rows (generator current, pre-check, simulation of the generated netlist), then `tests/die_damage.py`'s (the generated netlist with S and CO swapped and with the scan chain cut, the bad inputs) | under a minute |
 
 | file | what |
 |---|---|
@@ -141,7 +149,15 @@ the run; `build/flow/die/results.json` keeps the last result of each step):
 | `cc_die_pads.tcl` | pad order per side (ICeWall rows) |
 | `tb_cc_die.v` | Icarus testbench (scan, counter mode, rings) for the generated (hierarchical) and the routed (flat, `-DFLAT`) netlist |
 | `die.tcl` | plain OpenROAD: floorplan, rows, pads, taps, PDN, place, route, fill, write DEF/V/CDL/ODB and stats |
-| `die.py` | the driver of every step above |
+| `die.py` | the command line: `build`, `drc`, `density`, `lvs`, `quick` |
+| `die_views.py` | the top, the work folder, each cell family's views, the cells the flow inserts, the netlist reader, the pre-check |
+| `die_par.py` | OpenROAD, the merge, seal ring and fill, the PNG, the die's figures |
+| `die_sim.py` | Icarus on the generated or routed netlist with the testbench, and its verdict |
+| `die_build.py` | the `build` and `quick` steps: which checks, in which order |
+| `die_drc.py` | the `drc` and `density` steps (kit `run_drc.py`) |
+| `die_lvs.py` | the `lvs` step: the reference from `write_cdl`, the whole die, the pad cell, the core |
+| `die_results.py` | `results.json` and `build/reports/die.md` |
+| `core_gds.py`, `extract_cell.py`, `pad_defects.py` | KLayout scripts of the LVS step: the core's layout, one pad cell from the kit GDS, the kit defects behind the pad cell's mismatch |
 | `die_def.map` | `flow/sg13g2_def.map` plus TopVia1/TopMetal1/TopVia2/TopMetal2 |
 | `assemble.py` | puts the seal ring under the die's top cell |
 | `lvs_summary.py` | per-circuit match status from the lvsdb |
@@ -194,12 +210,13 @@ the run; `build/flow/die/results.json` keeps the last result of each step):
   calls, with the kit's `sg13g2_stdcell.cdl` and `sg13g2_io.cdl` appended. The io CDL's resistors name
   their model `$[res_rppd]`, which the kit LVS reader does not know (its resistor list has `rppd`): the
   flow writes a copy with that one name changed (`build/flow/die/par/sg13g2_io_lvs.cdl`).
-- Three LVS runs (`make die-lvs`): (1) the whole die against the full reference; (2) the kit's
+- Four LVS runs (`make die-lvs`), three by the flow: (1) the whole die against the full reference; (2) the kit's
   `sg13g2_IOPadIn` alone (from the kit GDS) against the kit's `sg13g2_io.cdl`; (3) the core: the die
   without the pad library, bond pads and seal ring (`core_gds.py`), with labels where the routing meets each
   removed pad's core pin (`p2c`/`c2p`, from the pin boxes `die.tcl` writes) and on one VDD and one VSS
-  strap, against the reference without the pad-library calls, whose ports are those nets; and (4) the
-  core against a reference with the first scan mux's A0 and A1 swapped, which must mismatch.
+  strap, against the reference without the pad-library calls, whose ports are those nets; and (4),
+  made by the tests (`tests/die_damage.py lvs`), the core against a copy of that reference with the
+  first scan mux's A0 and A1 swapped, which must mismatch.
   (2) is a real check (PASS only on a match). Measured: it mismatches, and no deck option or
   legitimate way of passing the CDL makes it match (measured in deep and flat mode, each with
   `--no_simplify`, with `--combine_devices --purge --purge_nets --top_lvl_pins`, with
