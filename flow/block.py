@@ -307,6 +307,27 @@ def lvs_match(gds, block_cdl, work):
 
 
 # ---------------------------------------------------------------- the run
+def openroad_rows(add, times, pr, found, input_error=InputError):
+    """A flow's pre-check and OpenROAD rows: pr() runs place_and_route; its pre-check stopping on a
+    missing cell (input_error) is a FAIL naming it, OpenROAD missing or hung (NoVerdict) is a FAIL with
+    no placement to judge. Returns (rc, text, steps), rc None when OpenROAD did not run; its wall time
+    and each step's go to `times`."""
+    t = time.time()
+    try:
+        rc, text, steps = pr()
+        add("inputs in LEF, Liberty and GDS", True, found)
+    except input_error as e:
+        add("inputs in LEF, Liberty and GDS", False, str(e).replace("\n", "; "))
+        rc, text, steps = None, "", {}
+    except NoVerdict as e:
+        add("OpenROAD ran", False, str(e))
+        rc, text, steps = None, "", {}
+    times["OpenROAD"] = time.time() - t
+    for k, v in steps.items():
+        times[f"  OpenROAD {k}"] = v
+    return rc, text, steps
+
+
 def run(work_dir=ROOT / "build" / "flow" / "block", netlist=NETLIST, lef=LEF, gds=GDS):
     work = Path(work_dir)
     shutil.rmtree(work, ignore_errors=True)
@@ -337,19 +358,8 @@ def run(work_dir=ROOT / "build" / "flow" / "block", netlist=NETLIST, lef=LEF, gd
             add("netlist is gen_mult.py's, which computes a * b", False, str(e))
     times["pre-check"] = time.time() - t
 
-    t = time.time()
-    try:
-        rc, text, steps = place_and_route(out, netlist=netlist, lef=lef, gds=gds)
-        add("inputs in LEF, Liberty and GDS", True, "every netlist cell, tap and fill found")
-    except InputError as e:
-        add("inputs in LEF, Liberty and GDS", False, str(e).replace("\n", "; "))
-        rc, text, steps = None, "", {}
-    except NoVerdict as e:  # OpenROAD missing or hung: no placement to judge
-        add("OpenROAD ran", False, str(e))
-        rc, text, steps = None, "", {}
-    times["OpenROAD"] = time.time() - t
-    for k, v in steps.items():
-        times[f"  OpenROAD {k}"] = v
+    rc, text, steps = openroad_rows(add, times, lambda: place_and_route(out, netlist=netlist, lef=lef, gds=gds),
+                                    "every netlist cell, tap and fill found")
 
     placed = rc is not None and "FLOW-STEP groute" in text and (out / "place.def").exists()
     add("place", placed, "global + detailed placement, check_placement clean" if placed else

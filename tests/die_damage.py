@@ -189,10 +189,18 @@ def bad_input_cases(work):
 def build_rows():
     """After `die.py build`: the routed netlist with S and CO swapped (a FAIL when there is none), and
     the bad inputs."""
+    return sims_and_bad_inputs([("gate-level simulation catches a damaged netlist", die_par.PAR / f"{TOP}.v",
+                                 "sim_damaged", True, damage_adder_outputs)])
+
+
+def sims_and_bad_inputs(sims):
+    """The rows of simulation damages [(name, source netlist, work folder, flat, make)], then the bad
+    inputs, with their wall times."""
     checks, times = [], {}
     t = time.time()
-    caught, detail = sim_damage(die_par.PAR / f"{TOP}.v", WORK / "sim_damaged", True, damage_adder_outputs)
-    checks.append(("gate-level simulation catches a damaged netlist", caught, detail[:DETAIL]))
+    for name, src, folder, flat, make in sims:
+        caught, detail = sim_damage(src, WORK / folder, flat, make)
+        checks.append((name, caught, detail[:DETAIL]))
     times["simulation"] = time.time() - t
     t = time.time()
     checks += bad_input_cases(WORK / "bad")
@@ -211,17 +219,9 @@ def lvs_rows():
 
 def quick_rows():
     """The generated netlist damaged both ways, and the bad inputs."""
-    checks, times = [], {}
-    t = time.time()
-    caught, detail = sim_damage(gen_die.NETLIST, WORK / "qsim_damaged", False, damage_adder_outputs)
-    checks.append(("gate-level simulation catches a damaged netlist", caught, detail[:DETAIL]))
-    caught, detail = sim_damage(gen_die.NETLIST, WORK / "qsim_chain", False, damage_scan_chain)
-    checks.append(("gate-level simulation catches a broken scan chain", caught, detail[:DETAIL]))
-    times["simulation"] = time.time() - t
-    t = time.time()
-    checks += bad_input_cases(WORK / "bad")
-    times["bad-input cases"] = time.time() - t
-    return checks, times
+    return sims_and_bad_inputs([
+        ("gate-level simulation catches a damaged netlist", gen_die.NETLIST, "qsim_damaged", False, damage_adder_outputs),
+        ("gate-level simulation catches a broken scan chain", gen_die.NETLIST, "qsim_chain", False, damage_scan_chain)])
 
 
 ROWS = {"build": (build_rows, "Damaged copies and bad inputs (make die: tests/die_damage.py build)"),

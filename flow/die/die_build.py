@@ -23,19 +23,8 @@ def build():
     add("netlist is gen_die.py's", not stale, "netlist, pad order and testbench current" if not stale else
         f"{', '.join(stale)} differ; run python3 flow/die/gen_die.py")
     times["pre-check"] = time.time() - t
-    t = time.time()
-    try:
-        rc, text, steps = place_and_route(out)
-        add("inputs in LEF, Liberty and GDS", True, "every netlist cell, pad, tap, fill and bond pad found")
-    except InputError as e:
-        add("inputs in LEF, Liberty and GDS", False, str(e).replace("\n", "; "))
-        rc, text, steps = None, "", {}
-    except NoVerdict as e:  # OpenROAD missing or hung: no placement to judge
-        add("OpenROAD ran", False, str(e))
-        rc, text, steps = None, "", {}
-    times["OpenROAD"] = time.time() - t
-    for k, v in steps.items():
-        times[f"  OpenROAD {k}"] = v
+    rc, text, steps = block.openroad_rows(add, times, lambda: place_and_route(out),
+                                          "every netlist cell, pad, tap, fill and bond pad found", InputError)
     placed = rc is not None and "FLOW-STEP groute" in text
     add("pads, rows, taps, power grid, placement", placed, "check_placement clean" if placed else
         ("not run" if rc is None else f"failed; see {out}/openroad.log"))

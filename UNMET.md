@@ -12,7 +12,7 @@ last run; rows are added or removed only by an edit. `make release` refuses whil
 |---|---|---|---|---|
 | char-10min | every cell x 3 corners characterised on 2 cores | 1123 s wall on 2 cores | docs/reports/char_speed.md | <= 600 s |
 | char-20x | characterisation cheaper than the method of commit 1f3b297, per grid point, least over the cells compared | least 1.9x per grid point (cc_inv_1); cc_fa_mirror_1 6.1x | docs/reports/char_speed.md | >= 20x |
-| xor-area | XOR2/XNOR2 area against the kit's | worst cc_xor2_1 2.00x, cc_xnor2_1 2.00x of the kit's (cc_xor2_1 worst) | views/cc_cells.lef | <= 1.10x |
+| xor-area | XOR2/XNOR2 area against the kit's | cc_xor2_1 2.00x, cc_xnor2_1 2.00x the kit's area (worst cc_xor2_1) | views/cc_cells.lef | <= 1.10x |
 | pt10-10t | the 10T pass-transistor adder in 10-transistor form, every transition right after extraction at tt and ss | 10 transistors; 45/56 right at tt, 45/56 right at ss | docs/reports/targets.md | 10 transistors, 56/56 at tt and ss |
 | maj16-16t | the 16T majority adder in 16 or fewer devices | 34 devices (31 transistors, 3 MOS capacitors) | cells/cc_fa_maj16_1/cc_fa_maj16_1.cdl | <= 16 devices |
 | majn-evaluate-leakage | MAJ-not evaluate-mode static power in the Liberty leakage (cc_majn_1, cc_fa_mxc_1, cc_fa_maj16_1 at tt) | tt evaluate-mode static power, worst state per cell: cc_majn_1 10230 nW (!A&!B&C&!R), cc_fa_mxc_1 9518 nW (A&!B&!CI&!R), cc_fa_maj16_1 11460 nW (!A&B&!CI&!R); Liberty: no leakage_power when !R in any | docs/reports/majn_leak.md | leakage_power of every evaluate state within 10% of the measured |

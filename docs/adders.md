@@ -62,8 +62,10 @@ outputs) was 55/56 at ss. OpenROAD first found no access point on its pin B (ano
 over the pin's Via1 spot); the in-cell router keeps that spot clear for this cell only
 (`RouteOptions::free_spots`). Its route is the longest of any cell's; `cinder-gen` builds the cells on
 every core (`make cells`: 25 s on 2 cores in the run of docs/reports/ci_time.md). The committed views/
-(LEF, Liberty) hold it; the die netlist has its ring and two array copies, but `make die`, `die-drc` and
-`die-lvs` were not re-run with it (the die report is from the die without the CPL).
+(LEF, Liberty) hold it; the die has its ring and two array copies, and the die report
+([docs/reports/die.md](reports/die.md)) is from `make die`, `die-drc`, `die-density` and `die-lvs` run
+on that die: DRC 0 outside the kit's recommended rules, density 0, core LVS match, whole-die LVS the
+kit pad cells' mismatch (UNMET.md, die-lvs).
 
 ## The draft: `cc_fa_pt10_1`
 Drawn but not in the library views (`make drafts` measures it: DRC, LVS, every transition at tt and ss:

@@ -13,16 +13,9 @@ Written by `flow/block.py` (`make block`): a signed 4 x 4 Baugh-Wooley multiplie
 | route | PASS | 0 violations after the last iteration |
 | merge | PASS | [INFO] merged 22 masters from build/cells/cc_cells.gds into build/flow/block/or/cc_mult4s.gds |
 | gate-level simulation equal to the reference | PASS | 256 of 256 vectors equal to the reference (reset before each) |
-| gate-level simulation catches an XOR2 made an XNOR2 | PASS | caught: TB FAIL reset: p=00000100 with rst=1, a=b=0; TB FAIL a=0 b=0 p=00000100 want 00000000; TB FAIL reset: p=00000100 with rst=1, a=b=0 |
 | PNG written | PASS | build/flow/block/cc_mult4s.png (285 KiB) |
 | DRC 0 (kit run_drc.py --no_density) | PASS | 0 errors |
 | LVS match (kit run_lvs.py, deep) | PASS | match |
-| LVS catches a damaged reference | PASS | caught: Xu_064_inv_4 input moved to pn6_0: mismatch (see build/flow/block/lvs_damaged/run.log) |
-| bad input stops the flow: unknown cell in the netlist | PASS | cell cc_xor3_1 (instances: u_035_xor2_1) is not a MACRO in the LEF build/cells/cc_cells.lef |
-| bad input stops the flow: cell missing from the LEF | PASS | cell cc_xnor2_1 (instances: u_041_xnor2_1, u_047_xnor2_1, u_048_xnor2_1 ...) is not a MACRO in the LEF build/flow/block/bad/no_xnor.lef |
-| bad input stops the flow: cell missing from a Liberty | PASS | cell cc_majn_1 (instances: u_016_majn_1, u_020_majn_1, u_024_majn_1 ...) is not a cell in the Liberty build/flow/block/bad/no_majn.lib |
-| bad input stops the flow: cell missing from the GDS | PASS | cell cc_fa_mirror_1 (instances: u_039_fa_mirror_1, u_050_fa_mirror_1) has no structure in the GDS build/flow/block/bad/no_fa.gds |
-| bad input stops the flow: tap cell missing from the LEF | PASS | flow cell cc_tap is not a MACRO in the LEF build/flow/block/bad/no_tap.lef |
 
 ## Size
 
@@ -42,21 +35,20 @@ Cells by master: cc_buf_1 3, cc_buf_2 3, cc_buf_4 3, cc_fa_cpl_1 2, cc_fa_maj16_
 
 | step | seconds |
 |---|---|
-| pre-check | 0.10 |
-| OpenROAD | 121.80 |
-|   OpenROAD read | 0.07 |
-|   OpenROAD floorplan | 0.00 |
-|   OpenROAD taps | 0.01 |
-|   OpenROAD pdn | 0.00 |
-|   OpenROAD place | 0.10 |
-|   OpenROAD groute | 0.15 |
-|   OpenROAD droute | 120.81 |
+| pre-check | 0.05 |
+| OpenROAD | 91.88 |
+|   OpenROAD read | 0.10 |
+|   OpenROAD floorplan | 0.01 |
+|   OpenROAD taps | 0.00 |
+|   OpenROAD pdn | 0.01 |
+|   OpenROAD place | 0.19 |
+|   OpenROAD groute | 0.19 |
+|   OpenROAD droute | 90.88 |
 |   OpenROAD fill | 0.00 |
 |   OpenROAD write | 0.02 |
-| merge | 4.27 |
-| simulation | 0.27 |
-| PNG | 10.37 |
-| DRC | 70.93 |
-| LVS | 31.22 |
-| bad-input cases | 0.14 |
-| total | 197.25 |
+| merge | 3.33 |
+| simulation | 0.07 |
+| PNG | 3.63 |
+| DRC | 46.95 |
+| LVS | 7.82 |
+| total | 142.22 |

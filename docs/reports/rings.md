@@ -11,22 +11,16 @@ Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, 
 | cc_ro_fa_cpl_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 7.6938 ns, predicted 7.1334 ns, ratio 1.079, OUT -0.016..1.227 V |
 | cc_ro_fa_mxc_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 13.4531 ns, predicted 12.6473 ns, ratio 1.064, OUT -0.025..1.238 V |
 | cc_ro_fa_maj16_1_11: oscillates, period within 10% of the Liberty prediction | PASS | loop of 22 cells through OUT, 11 inverting: odd, an oscillator; simulated 14.2975 ns, predicted 13.9519 ns, ratio 1.025, OUT -0.007..1.220 V |
-| cc_ro_fa_mirror_1_10 (even, damaged): static loop check refuses it | PASS | caught: loop of 20 cells through OUT, 10 inverting: even, a latch, not an oscillator |
-| cc_ro_fa_mirror_1_10 (even, damaged): simulation shows no oscillation | PASS | caught: 0 rising VDD/2 crossings of OUT after EN in 81.1 ns, OUT -0.000..-0.000 V after 3 predicted periods, -0.000 V at the end: settles to a DC state, not an oscillator |
-| bad input stops the ring flow: cell missing from the LEF | PASS | cell cc_inv_1 (instances: u_inv0, u_inv1, u_inv2 ...) is not a MACRO in the LEF build/flow/ring/bad/no_inv.lef |
-| bad input stops the ring flow: cell missing from the GDS | PASS | cell cc_fa_mirror_1 (instances: u_fa0, u_fa1, u_fa2 ...) has no structure in the GDS build/flow/ring/bad/no_adder.gds |
-| bad input stops the ring flow: ngspice missing from PATH | PASS | ring flow: openroad, magic, ngspice not on PATH |
 
 ## Rings
 
 | ring | stages (static loop) | predicted ns | simulated ns | ratio | OUT min..max V | die um | wall s (OpenROAD / merge / pex / ngspice / total) |
 |---|---|---|---|---|---|---|---|
-| cc_ro_fa_mirror_1_11 | 11 (11 adders in the loop, odd) | 5.8734 | 6.3158 | 1.075 | -0.022..1.231 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 35.2 / 4.5 / 0.9 / 60.2 / 100.9 |
-| cc_ro_fa_pt10r_1_11 | 11 (11 adders in the loop, odd) | 5.3614 | 5.6707 | 1.058 | -0.016..1.232 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 40.2 / 4.5 / 1.2 / 67.4 / 113.3 |
-| cc_ro_fa_cpl_1_11 | 11 (11 adders in the loop, odd) | 7.1334 | 7.6938 | 1.079 | -0.016..1.227 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 49.6 / 6.3 / 1.3 / 94.0 / 151.2 |
-| cc_ro_fa_mxc_1_11 | 11 (11 adders in the loop, odd) | 12.6473 | 13.4531 | 1.064 | -0.025..1.238 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 81.1 / 6.9 / 1.9 / 125.1 / 214.9 |
-| cc_ro_fa_maj16_1_11 | 11 (11 adders in the loop, odd) | 13.9519 | 14.2975 | 1.025 | -0.007..1.220 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 143.2 / 4.1 / 1.8 / 120.7 / 269.9 |
-| cc_ro_fa_mirror_1_10 | 10 (10 adders in the loop, NOT an oscillator) | 5.4242 | none | - | -0.000..-0.000 | 79.68 x 37.80 (core 70.08 x 22.68, 22 cells) | 24.2 / 7.5 / 1.4 / 26.2 / 59.2 |
+| cc_ro_fa_mirror_1_11 | 11 (11 adders in the loop, odd) | 5.8734 | 6.3158 | 1.075 | -0.022..1.231 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 26.6 / 3.6 / 0.8 / 45.6 / 76.6 |
+| cc_ro_fa_pt10r_1_11 | 11 (11 adders in the loop, odd) | 5.3614 | 5.6707 | 1.058 | -0.016..1.232 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 28.0 / 3.9 / 1.0 / 58.5 / 91.5 |
+| cc_ro_fa_cpl_1_11 | 11 (11 adders in the loop, odd) | 7.1334 | 7.6938 | 1.079 | -0.016..1.227 | 79.68 x 37.80 (core 70.08 x 22.68, 24 cells) | 28.8 / 3.6 / 1.1 / 63.9 / 97.5 |
+| cc_ro_fa_mxc_1_11 | 11 (11 adders in the loop, odd) | 12.6473 | 13.4531 | 1.064 | -0.025..1.238 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 55.2 / 3.1 / 1.1 / 125.6 / 185.0 |
+| cc_ro_fa_maj16_1_11 | 11 (11 adders in the loop, odd) | 13.9519 | 14.2975 | 1.025 | -0.007..1.220 | 114.24 x 52.92 (core 104.64 x 37.80, 24 cells) | 105.7 / 3.2 / 0.9 / 129.7 / 239.5 |
 
 ### cc_ro_fa_mirror_1_11: prediction per stage (last period)
 
@@ -373,4 +367,4 @@ cc_fa_maj16_1 CI->CO (A = 1, B = 0) outside the ring, standalone extracted cells
 | rise | 0.1556 | 0.4476 | 0.4237 | 0.4190 | 1.056 | 1.011 |
 | fall | 0.0943 | 0.4712 | 0.4699 | 0.4634 | 1.003 | 1.014 |
 
-Wall time of the whole ring run: 626.5 s.
+Wall time of the whole ring run: 454.1 s.
