@@ -118,6 +118,12 @@ def update(res, work):
             str(rows))
 
 
+def said(r):
+    """The release script's own line (make adds its error line after it)."""
+    lines = [l for l in r.stderr.splitlines() if "release" in l and "make:" not in l]
+    return lines[-1] if lines else (r.stderr.strip() or "no message")[-200:]
+
+
 def release(res, work):
     """`make release` in a scratch repository holding the project's Makefile, release script and gate."""
     w = work / "release"
@@ -134,29 +140,31 @@ def release(res, work):
 
     (w / "UNMET.md").write_text(HEAD + row("a") + row("b"))
     sh("git", "init", "-q")
-    sh("git", "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qm", "t", "--allow-empty")
+    sh("git", "config", "user.name", "cinder-carry test")     # the scratch repository's own identity:
+    sh("git", "config", "user.email", "test@invalid")        # CI runs with an empty HOME
+    sh("git", "commit", "-qm", "t", "--allow-empty")
     sh("git", "add", "-A")
-    sh("git", "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qm", "rows")
+    sh("git", "commit", "-qm", "rows")
     r = make_release("v0.0-test")
     tags = sh("git", "tag", "-l").stdout.split()
     res.add("gates", "make release refuses while UNMET.md holds a row (no tag made)",
             r.returncode != 0 and "refused" in r.stderr and "a, b" in r.stderr and not tags,
-            (r.stderr.strip().splitlines() or ["no message"])[-1] + f"; tags {tags}")
+            said(r) + f"; tags {tags}")
     (w / "UNMET.md").write_text(HEAD)
     r = make_release("v0.0-test")
     tags = sh("git", "tag", "-l").stdout.split()
     res.add("gates", "make release refuses a tree with uncommitted changes", r.returncode != 0 and not tags
-            and "uncommitted" in r.stderr, (r.stderr.strip().splitlines() or ["no message"])[-1])
-    sh("git", "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qam", "met")
+            and "uncommitted" in r.stderr, said(r))
+    sh("git", "commit", "-qam", "met")
     r = make_release("v0.0-test")
     tags = sh("git", "tag", "-l").stdout.split()
     res.add("gates", "make release tags when UNMET.md holds no row", r.returncode == 0 and tags == ["v0.0-test"],
             f"exit {r.returncode}: {r.stdout.strip()} {r.stderr.strip()[-200:]}; tags {tags}")
     (w / "UNMET.md").unlink()
-    sh("git", "-c", "user.name=t", "-c", "user.email=t@t", "commit", "-qam", "gone")
+    sh("git", "commit", "-qam", "gone")
     r = make_release("v0.1-test")
     res.add("gates", "make release refuses when UNMET.md is missing", r.returncode != 0 and "missing" in r.stderr,
-            (r.stderr.strip().splitlines() or ["no message"])[-1])
+            said(r))
 
 
 def run(res, work):
