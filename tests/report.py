@@ -3,7 +3,7 @@ nearest kit cell (from the kit's LEF). Every figure comes from the run or the fi
 import re
 from pathlib import Path
 
-from lib import kit
+from lib import cdl, kit
 from lib.tech import Tech
 
 
@@ -135,10 +135,9 @@ def write_adders(summary, names, cells_gds, cells_dir, out, drafts=()):
     for n in names:
         if not n.startswith("cc_fa_"):
             continue
-        cdl_text = (Path(cells_dir) / n / f"{n}.cdl").read_text()
-        t = len(re.findall(r"^M\S*\s", cdl_text, re.M))
-        caps = len(re.findall(r"^M\S*\s+(\S+)\s+\S+\s+\1\s+\1\s", cdl_text, re.M))  # drain = source = bulk
-        t = f"{t - caps} + {caps} MOS capacitors" if caps else t
+        path = Path(cells_dir) / n / f"{n}.cdl"
+        t, caps = cdl.devices(path.read_text(), n, path)
+        t = f"{t} + {caps} MOS capacitors" if caps else t
         w, h = ours[n]
         s = summary.get(n, {})
         lines.append(f"| {n}{' (draft)' if n in drafts else ''} | {t} | {round(w / site)} | {w:.2f} | {w * h:.2f} | {w * h / ref_area:.2f}x | "

@@ -6,6 +6,7 @@ figure, `report` the file that holds it. A check that cannot measure raises: no 
 Targets are numbers of the mission (../shared/notes/mission.md), kept here once; UNMET.md's target
 column is checked against them.
 """
+import functools
 import json
 import re
 from collections import namedtuple
@@ -14,6 +15,7 @@ from pathlib import Path
 import sys
 sys.path.insert(0, str(Path(__file__).resolve().parent / "lib"))
 import kit  # noqa: E402
+from lib import cdl  # noqa: E402
 import liberty  # noqa: E402
 import unmet  # noqa: E402
 from verdict import NoVerdict  # noqa: E402
@@ -101,14 +103,11 @@ def xor_area(ctx):
 
 
 def cdl_devices(text, cell, where):
-    """(transistors, MOS capacitors) of one .SUBCKT in a CDL (a capacitor: drain = source = bulk)."""
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b.*?^\.ENDS", text, re.M | re.S | re.I)
-    if not m:
-        raise NoVerdict(f"{where}: no .SUBCKT {cell}")
-    body = m.group(0)
-    devices = re.findall(r"^M\S*\s+(\S+)\s+\S+\s+(\S+)\s+(\S+)\s", body, re.M)
-    caps = sum(1 for d, s, b in devices if d == s == b)
-    return len(devices) - caps, caps
+    """(transistors, MOS capacitors) of one cell's CDL (lib/cdl.py); a CDL without it is no verdict."""
+    try:
+        return cdl.devices(text, cell, where)
+    except ValueError as e:
+        raise NoVerdict(str(e)) from None
 
 
 def maj16_16t(ctx):
@@ -141,17 +140,22 @@ def pt10_10t(ctx):
 
 # ---------------------------------------------------------------- Liberty
 def libs(ctx):
+    """[(file, parsed Liberty)] of the committed views, each file parsed once per run."""
     files = sorted(ctx.views.glob("cc_cells_*.lib"))
     if not files:
         raise NoVerdict(f"no Liberty in {_rel(ctx.views)}")
-    return files
+    return [(f, _parsed(f, f.stat().st_mtime_ns)) for f in files]
+
+
+@functools.lru_cache(maxsize=16)
+def _parsed(path, mtime_ns):
+    return liberty.parse(Path(path).read_text())
 
 
 def lib_corners(ctx):
     """[(file, nom_voltage, nom_temperature)] of the committed Liberty."""
     out = []
-    for f in libs(ctx):
-        g = liberty.parse(f.read_text())
+    for f, g in libs(ctx):
         v, t = g.attr("nom_voltage"), g.attr("nom_temperature")
         if v is None or t is None:
             raise NoVerdict(f"{_rel(f)}: no nom_voltage or nom_temperature")
@@ -168,9 +172,9 @@ def corners_1v5(ctx):
 
 def reset_pin_power(ctx):
     """Every cell with a reset pin R has internal_power on R in every Liberty."""
-    lacking, with_r = {}, 0
-    for f in libs(ctx):
-        for cell in liberty.parse(f.read_text()).find("cell"):
+    lacking, with_r, files = {}, 0, libs(ctx)
+    for f, lib in files:
+        for cell in lib.find("cell"):
             pin = cell.find("pin", "R")
             with_r += bool(pin)
             if pin and not pin[0].find("internal_power"):
@@ -180,7 +184,7 @@ def reset_pin_power(ctx):
     if not lacking:
         return True, f"internal_power on pin R of every reset cell ({with_r} cells x corners)", "views/"
     return False, "pin R has no internal_power in " + ", ".join(
-        f"{c} ({len(fs)} of {len(libs(ctx))} Liberty files)" for c, fs in sorted(lacking.items())), "views/"
+        f"{c} ({len(fs)} of {len(files)} Liberty files)" for c, fs in sorted(lacking.items())), "views/"
 
 
 # ---------------------------------------------------------------- the die

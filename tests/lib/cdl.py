@@ -27,6 +27,17 @@ def subckt_pins(text, cell, path="CDL"):
         raise SystemExit(str(e))
 
 
+def devices(text, cell, where="CDL"):
+    """(transistors, MOS capacitors) of one .SUBCKT (a capacitor: drain = source = bulk); ValueError
+    naming `where` when the CDL has no .SUBCKT `cell`."""
+    m = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b.*?^\.ENDS", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"{where}: no .SUBCKT {cell}")
+    found = re.findall(r"^M\S*\s+(\S+)\s+\S+\s+(\S+)\s+(\S+)\s", m.group(0), re.M)
+    caps = sum(1 for d, s, b in found if d == s == b)
+    return len(found) - caps, caps
+
+
 def has_devices(text):
     return re.search(r"^\s*[MX]", text, re.M | re.I) is not None
 
