@@ -68,12 +68,8 @@ def sim_catches_damage(routed_v, work):
     bad_v = work / f"{block.TOP}.v"
 
     def make():
-        text = Path(routed_v).read_text()
-        if "cc_xor2_1 " not in text:
-            raise DamageNotMade(f"no cc_xor2_1 instance in {routed_v} to make an XNOR2")
         work.mkdir(parents=True, exist_ok=True)
-        bad_v.write_text(text.replace("cc_xor2_1 ", "cc_xnor2_1 ", 1))
-        return f"first cc_xor2_1 of {Path(routed_v).name} made a cc_xnor2_1"
+        return rename_netlist_cell(routed_v, bad_v, "cc_xor2_1", "cc_xnor2_1")
     return copies.damage_row(make, lambda: block.simulate(bad_v, work))
 
 
