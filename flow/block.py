@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The block flow of issue 7: a signed 4 x 4 multiplier (flow/block/cc_mult4s.v) in our cells only.
+"""The block flow: a signed 4 x 4 multiplier (flow/block/cc_mult4s.v) in our cells only.
 Its netlist is checked (the generator's, using every library cell), its cells found in the LEF, the
 Liberty files and the GDS, then it is placed and routed by OpenROAD on cc_site (flow/block.tcl),
 merged with our cell GDS (flow/merge.py), checked with the kit's DRC and LVS, simulated at gate

@@ -315,7 +315,7 @@ def traced_differs(kit_gds, work, tech):
 
 
 def run_block(res):
-    """Issue 7: the OpenROAD block in every cell, placed, routed, merged, DRC, LVS, simulated
+    """The OpenROAD block in every cell, placed, routed, merged, DRC, LVS, simulated
     (flow/block.py); then its damaged copies and bad inputs (tests/block_damage.py), the damaged LVS
     beside the others."""
     sys.path.insert(0, str(ROOT / "flow"))
@@ -327,7 +327,7 @@ def run_block(res):
 
 
 def run_ring(res, jobs):
-    """Issue 8: one ring oscillator per library adder through the block flow, extracted and simulated at
+    """One ring oscillator per library adder through the block flow, extracted and simulated at
     tt against its Liberty prediction (flow/ring/ring.py); the even ring tests/ring_damage.py makes
     from a copy, built in the same pool as the odd rings, must not be called an oscillator; then bad
     inputs must stop the ring flow."""
@@ -344,7 +344,7 @@ def run_ring(res, jobs):
 
 
 def run_die(res):
-    """Issue 8, the fast part of the test die: generated netlist current, every cell in its views,
+    """The fast part of the test die: generated netlist current, every cell in its views,
     Icarus gate-level simulation of the generated netlist (scan, counter, ring dividers)
     (flow/die/die.py quick); two damaged copies of the netlist it must fail and missing cells in copies of
     LEF/Liberty/GDS stopping the flow (tests/die_damage.py quick). The die's OpenROAD, DRC and LVS run

@@ -1,4 +1,4 @@
-"""Target check (issue 29): the MAJ-not's evaluate-mode static power in its Liberty leakage.
+"""Target check: the MAJ-not's evaluate-mode static power in its Liberty leakage.
 
 Every cell that carries the MAJ-not capacitor block (CELLS: cc_majn_1, and the adders cc_fa_mxc_1 and
 cc_fa_maj16_1 whose carry is it) evaluates with R low: its summing node X is a capacitive divider of
@@ -454,7 +454,7 @@ def measured_line(by_cell):
 def write_report(path, runs, ok, text, where):
     """runs {cell: dict(power, xlev, ylev, lib, info, netlist, log)}; the paths already as written."""
     lines = [f"# MAJ-not cells: evaluate-mode static power against their Liberty leakage ({CORNER})", "",
-             "Written by `tests/target_majn_leak.py` (issue 29) from this run. Cells: every one with the MAJ-not "
+             "Written by `tests/target_majn_leak.py` from this run. Cells: every one with the MAJ-not "
              f"capacitor block ({', '.join(CELLS)}). Bench: each cell extracted by Magic between taps (char/pex.py), "
              f"ideal sources on its three inputs and R, its own supply; one ngspice session per cell at {CORNER} "
              f"({where['corner']}). Each state: R high with the inputs falling to 0, R low, the inputs set to "

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The test die of issue 8 (flow/die/): pads, rings, scan chain and adder array in kit and our cells,
+"""The test die (flow/die/): pads, rings, scan chain and adder array in kit and our cells,
 placed and routed by plain OpenROAD (flow/die/die.tcl), merged with every cell's GDS, seal ring
 (kit sealring.py), metal and active fill (kit filler.py), then checked.
 

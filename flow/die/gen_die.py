@@ -5,7 +5,7 @@ the script would write (exit 1 naming a stale file).
 
     python3 flow/die/gen_die.py [--check]
 
-The die (issue 8):
+The die:
 - one ring oscillator per library full adder (modules from flow/ring/gen_ring.py, 11 stages), each
   enabled by its own input pad en_<adder>; its OUT goes through cc_buf_1 into a ripple divider of
   DIV_BITS kit flip-flops (sg13g2_dfrbp_1, D = Q_N, each clocked by the previous Q: /2^DIV_BITS) and

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring oscillator netlists, one per library full adder (issue 8).
+"""Ring oscillator netlists, one per library full adder.
 
     python3 flow/ring/gen_ring.py --adder cc_fa_mirror_1 --stages 11 --out ring.v
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring oscillators of issue 8: one per library full adder (flow/block/gen_mult.py FULL_ADDERS), each
+"""Ring oscillators: one per library full adder (flow/block/gen_mult.py FULL_ADDERS), each
 stage the adder's carry path CI->CO made inverting by a cc_inv_1, or for an adder with the MAJ-not
 reset (RESET_ADDERS) by a cc_xnor2_1 with B = the ring reset R (flow/ring/gen_ring.py), through the
 block's own flow: OpenROAD on cc_site with our LEF, tap columns and PDN (flow/block.tcl through
@@ -879,7 +879,7 @@ def volts(v):
 
 
 def write_report(rings, results, wall):
-    lines = ["# Ring oscillators (issue 8)", "",
+    lines = ["# Ring oscillators", "",
              "Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, each stage the "
              "adder's carry path CI->CO (A = 1, B = tie-low; stage 0's A = EN) and a `cc_inv_1` (a reset adder: a "
              "`cc_xnor2_1` with B = R, the other stages' A = ~R; R high with EN low, then R low, then EN high); "

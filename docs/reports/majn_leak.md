@@ -1,6 +1,6 @@
 # MAJ-not cells: evaluate-mode static power against their Liberty leakage (tt)
 
-Written by `tests/target_majn_leak.py` (issue 29) from this run. Cells: every one with the MAJ-not capacitor block (cc_majn_1, cc_fa_mxc_1, cc_fa_maj16_1). Bench: each cell extracted by Magic between taps (char/pex.py), ideal sources on its three inputs and R, its own supply; one ngspice session per cell at tt (mos_tt, 1.2 V, 25 C). Each state: R high with the inputs falling to 0, R low, the inputs set to the state, 200 steps of 10 ps to settle, then the supply current averaged over 200 steps; the cell's outputs at the window's end agree with its Verilog model in every state. X is the summing node (the reset NMOS's drain); Y the output of the sense inverter on X (cc_majn_1's pin Y, the adders' inner node COb). Liberty: views/cc_cells_typ_1p20V_25C.lib (leakage_power_unit converted to pW), the leakage_power group whose `when` covers the state with R low. Bound: 10% of the measurement, at least 10 pW.
+Written by `tests/target_majn_leak.py` from this run. Cells: every one with the MAJ-not capacitor block (cc_majn_1, cc_fa_mxc_1, cc_fa_maj16_1). Bench: each cell extracted by Magic between taps (char/pex.py), ideal sources on its three inputs and R, its own supply; one ngspice session per cell at tt (mos_tt, 1.2 V, 25 C). Each state: R high with the inputs falling to 0, R low, the inputs set to the state, 200 steps of 10 ps to settle, then the supply current averaged over 200 steps; the cell's outputs at the window's end agree with its Verilog model in every state. X is the summing node (the reset NMOS's drain); Y the output of the sense inverter on X (cc_majn_1's pin Y, the adders' inner node COb). Liberty: views/cc_cells_typ_1p20V_25C.lib (leakage_power_unit converted to pW), the leakage_power group whose `when` covers the state with R low. Bound: 10% of the measurement, at least 10 pW.
 
 ## cc_majn_1 (inputs A, B, C)
 

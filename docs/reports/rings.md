@@ -1,4 +1,4 @@
-# Ring oscillators (issue 8)
+# Ring oscillators
 
 Written by `flow/ring/ring.py` (`make rings`): one ring per library full adder, each stage the adder's carry path CI->CO (A = 1, B = tie-low; stage 0's A = EN) and a `cc_inv_1` (a reset adder: a `cc_xnor2_1` with B = R, the other stages' A = ~R; R high with EN low, then R low, then EN high); placed and routed by OpenROAD (`flow/block.tcl`), merged with our cell GDS, extracted flat by Magic (coupling caps, cthresh 0), simulated in ngspice at tt 1.20 V 25 C, EN rising after 1 ns. Period: mean over 6 cycles of OUT after 3. Predicted: Liberty `views/cc_cells_typ_1p20V_25C.lib`, adder CI->CO (when A&!B) and inverter A->Y (xnor A->Y when !B), rise and fall, at each stage's iterated input slew and its load (fanout pin capacitance + extracted wire capacitance).
 
